@@ -1,0 +1,31 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "liberty/parser.hh"
+
+namespace obtra {
+
+enum class TimingSense { positive_unate, negative_unate, non_unate };
+std::string senseName(TimingSense s);
+
+// One combinational arc at one side-input state.
+struct Arc {
+  std::string related_pin, output_pin;
+  std::map<std::string, bool> side;  // every other input, tied for this arc
+  std::string when;                  // Liberty condition when the shipped library states one
+  std::string sdf_cond;
+  TimingSense sense = TimingSense::negative_unate;  // from the function at this side state
+  std::string label() const;         // "A->Y" or "A1->Y when A2&!B1"
+};
+
+// Arcs of a cell: the (related_pin, when) pairs its shipped timing groups name, each resolved to a
+// side-input state and a sense from the output function. Pins without a 'when' get the first
+// side state (inputs in order, 0 before 1) that makes the output follow the pin.
+std::vector<Arc> cellArcs(const LibGroup& shipped_cell);
+
+std::vector<std::string> inputPins(const LibGroup& cell);
+std::vector<std::string> outputPins(const LibGroup& cell);
+
+}  // namespace obtra

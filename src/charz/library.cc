@@ -1,0 +1,40 @@
+#include "charz/library.hh"
+
+#include <fmt/format.h>
+
+#include "liberty/writer.hh"
+#include "util/fs.hh"
+
+namespace obtra {
+
+CellSetup makeSetup(const Pdk& pdk, const LibraryRequest& req, const std::string& cell) {
+  CellSetup s;
+  s.pdk = &pdk;
+  s.lib = req.lib;
+  s.cell = cell;
+  s.variant = req.variant;
+  s.cond = req.cond;
+  s.shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
+  return s;
+}
+
+LibraryResult buildLibrary(Runner& runner, const Pdk& pdk, const LibraryRequest& req) {
+  if (!isModelCorner(req.cond.corner)) throw Error("unknown corner '" + req.cond.corner + "' (tt ss ff sf fs)");
+  if (req.cells.empty()) throw Error("no cells requested");
+  LibraryResult r;
+  r.shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
+  for (auto& c : req.cells)
+    if (!r.shipped->cell(libName(req.lib) + "__" + c))
+      throw Error("unknown cell " + c + " in " + libName(req.lib) + " (not in " + r.shipped->path() + ")");
+  r.library_name = fmt::format("obtra_{}__{}_{}", libName(req.lib),
+                               cornerName(req.cond.corner, req.cond.temp_c, req.cond.vdd), variantName(req.variant));
+  if (req.cond.temp_c < kModelTempMin_c || req.cond.temp_c > kModelTempMax_c)
+    r.notes.push_back(fmt::format("EXTRAPOLATED: {} C is outside {}..{} C, the range the models are qualified for.",
+                                  req.cond.temp_c, kModelTempMin_c, kModelTempMax_c));
+  for (auto& c : req.cells) r.cells.push_back(characteriseCell(runner, makeSetup(pdk, req, c)));
+  LibertyInfo info{r.library_name, makeSetup(pdk, req, req.cells.front()), r.notes};
+  r.liberty_text = writeLiberty(info, r.cells);
+  return r;
+}
+
+}  // namespace obtra

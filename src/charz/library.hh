@@ -1,0 +1,31 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "charz/nldm.hh"
+
+namespace obtra {
+
+// Characterisation temperatures the kit's models are meant for; outside, results are flagged.
+constexpr double kModelTempMin_c = -40, kModelTempMax_c = 125;
+
+struct LibraryRequest {
+  CellLib lib = CellLib::hd;
+  NetlistVariant variant = NetlistVariant::lod;
+  Condition cond;
+  std::vector<std::string> cells;
+  std::string header_corner = "tt_025C_1v80";  // shipped file that gives the header facts
+};
+
+struct LibraryResult {
+  std::string library_name;
+  std::vector<CellTables> cells;
+  std::shared_ptr<const ShippedLibrary> shipped;
+  std::string liberty_text;
+  std::vector<std::string> notes;
+};
+
+CellSetup makeSetup(const Pdk& pdk, const LibraryRequest& req, const std::string& cell);
+LibraryResult buildLibrary(Runner& runner, const Pdk& pdk, const LibraryRequest& req);
+
+}  // namespace obtra

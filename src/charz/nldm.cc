@@ -1,0 +1,218 @@
+#include "charz/nldm.hh"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cmath>
+
+#include "util/fs.hh"
+
+namespace obtra {
+
+namespace {
+
+// How long to wait for the output to settle after an input edge, from the load relative to the
+// cell's largest characterised load (where the shipped output transition is about 1.5 ns).
+constexpr double kSettleBase_s = 1e-9;
+constexpr double kSettleAtMaxLoad_s = 10e-9;
+constexpr double kFirstEdge_s = 50e-12;
+// Time-step bound as a fraction of the input ramp: keeps the 50 % crossings well resolved.
+constexpr double kStepsPerRamp = 20;
+
+std::string num(double v) { return fmt::format("{:.6g}", v); }
+
+const LibGroup& shippedCell(const CellSetup& s) {
+  const LibGroup* c = s.shipped->cell(s.fullName());
+  if (!c) throw Error("unknown cell " + s.fullName() + " (not in " + s.shipped->path() + ")");
+  return *c;
+}
+
+std::string dutPorts(const Subckt& net, const LibGroup& cell, const Arc& arc) {
+  auto outs = outputPins(cell);
+  std::string ports;
+  for (auto& p : net.pins) {
+    std::string node;
+    if (p == arc.related_pin) node = "in";
+    else if (p == arc.output_pin) node = "out";
+    else if (auto it = arc.side.find(p); it != arc.side.end()) node = it->second ? "vpwr" : "vgnd";
+    else if (std::find(outs.begin(), outs.end(), p) != outs.end()) node = "nc_" + p;
+    else if (p == "VPWR" || p == "VPB") node = "vpwr";
+    else if (p == "VGND" || p == "VNB") node = "vgnd";
+    else throw Error("cell " + net.name + ": pin " + p + " is neither in the Liberty nor a supply");
+    ports += (ports.empty() ? "" : " ") + node;
+  }
+  for (auto& pin : {arc.related_pin, arc.output_pin})
+    if (!net.hasPin(pin)) throw Error("netlist of " + net.name + " has no pin " + pin);
+  return ports;
+}
+
+}  // namespace
+
+Subckt setupNetlist(const CellSetup& s) {
+  if (s.netlist_override) return *s.netlist_override;
+  return readCell(*s.pdk, s.lib, s.cell, s.variant);
+}
+
+std::pair<std::vector<double>, std::vector<double>> shippedGrid(const CellSetup& s, const Arc& arc,
+                                                                std::string* template_name) {
+  const LibGroup& cell = shippedCell(s);
+  const LibGroup* pin = cell.group("pin", arc.output_pin);
+  if (!pin) throw Error("cell " + s.fullName() + " has no output pin " + arc.output_pin);
+  for (auto* t : pin->groupsOf("timing")) {
+    if (t->attrUnquoted("related_pin") != arc.related_pin || t->attrUnquoted("when") != arc.when) continue;
+    const LibGroup* tab = t->group("cell_rise");
+    if (!tab) tab = t->group("cell_fall");
+    if (!tab) break;
+    auto* i1 = tab->complexAttr("index_1");
+    auto* i2 = tab->complexAttr("index_2");
+    if (!i1 || !i2 || i1->empty() || i2->empty()) break;
+    if (template_name) *template_name = tab->name();
+    std::vector<double> slew = parseNumberList((*i1)[0]), load = parseNumberList((*i2)[0]);
+    for (auto& v : slew) v *= s.shipped->timeUnit();
+    for (auto& v : load) v *= s.shipped->capUnit();
+    return {slew, load};
+  }
+  throw Error("no shipped delay table for " + s.fullName() + " " + arc.label());
+}
+
+std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& arc,
+                                 const std::vector<std::pair<double, double>>& slew_load) {
+  const LibGroup& cell = shippedCell(s);
+  Subckt net = setupNetlist(s);
+  const ShippedLibrary& L = *s.shipped;
+  const double vdd = s.cond.vdd;
+  const double derate = L.slewDerate();
+  auto [grid_slew, grid_load] = shippedGrid(s, arc);
+  const double max_load = grid_load.back();
+
+  Batch b{fmt::format("{} {} {}", shortName(s.lib), s.cell, arc.label()), Deck::fromTemplate("tran_arc.sp"), {}, {}};
+  b.params = {{"cell_full", s.fullName()},
+              {"netlist", variantName(s.variant)},
+              {"arc", arc.label() + " (" + senseName(arc.sense) + ")"},
+              {"corner", s.cond.corner},
+              {"temp_c", num(s.cond.temp_c)},
+              {"vdd", num(vdd)},
+              {"model_lib", s.pdk->modelLib()},
+              {"gmin", num(s.gmin)},
+              {"subckt", net.toSpice()},
+              {"dut_ports", dutPorts(net, cell, arc)}};
+  Deck point = Deck::fromTemplate("tran_arc_point.sp");
+
+  // Output edge that follows each input edge.
+  bool out_rises_on_in_rise = arc.sense == TimingSense::positive_unate;
+  auto outEdge = [](bool rises) { return std::string(rises ? "rise" : "fall"); };
+  auto slewLevels = [&](bool out_rises) {
+    double lo = vdd * L.slewLowerPct(out_rises) / 100, hi = vdd * L.slewUpperPct(out_rises) / 100;
+    return out_rises ? std::pair{lo, hi} : std::pair{hi, lo};
+  };
+
+  for (size_t k = 0; k < slew_load.size(); ++k) {
+    auto [slew, load] = slew_load[k];
+    if (slew <= 0 || load < 0) throw Error(fmt::format("bad point: transition {} s, load {} F", slew, load));
+    // The index is the threshold-to-threshold time divided by the derate; the ramp is linear 0-100 %.
+    double t_rise = slew * derate / ((L.slewUpperPct(true) - L.slewLowerPct(true)) / 100);
+    double t_fall = slew * derate / ((L.slewUpperPct(false) - L.slewLowerPct(false)) / 100);
+    double settle = kSettleBase_s + kSettleAtMaxLoad_s * std::max(load, 0.0) / max_load;
+    double half_r = t_rise + settle, half_f = t_fall + settle;
+    double t_f_start = kFirstEdge_s + half_r;
+    double t_stop = t_f_start + half_f;
+    bool out_r = out_rises_on_in_rise, out_f = !out_rises_on_in_rise;
+    auto [sl0_r, sl1_r] = slewLevels(out_r);
+    auto [sl0_f, sl1_f] = slewLevels(out_f);
+    std::string id = fmt::format("p{}", k);
+    Deck::Params pp = {
+        {"point_id", id},
+        {"slew_lib", num(slew / L.timeUnit())},
+        {"load_lib", num(load / L.capUnit())},
+        {"load", num(load)},
+        {"vdd", num(vdd)},
+        {"t_delay", num(kFirstEdge_s)},
+        {"t_rise", num(t_rise)},
+        {"t_fall", num(t_fall)},
+        {"t_width", num(half_r - t_rise)},
+        {"t_period", num(4 * t_stop)},
+        {"t_step", num(std::min(t_rise, t_fall) / kStepsPerRamp)},
+        {"t_stop", num(t_stop)},
+        {"t_max", num(std::min(t_rise, t_fall) / kStepsPerRamp)},
+        {"v_in_r", num(vdd * L.inputThresholdPct(true) / 100)},
+        {"v_out_r", num(vdd * L.outputThresholdPct(out_r) / 100)},
+        {"edge_r", outEdge(out_r)},
+        {"v_sl0_r", num(sl0_r)},
+        {"v_sl1_r", num(sl1_r)},
+        {"t_r_end", num(t_f_start)},
+        {"t_f_start", num(t_f_start)},
+        {"v_in_f", num(vdd * L.inputThresholdPct(false) / 100)},
+        {"v_out_f", num(vdd * L.outputThresholdPct(out_f) / 100)},
+        {"edge_f", outEdge(out_f)},
+        {"v_sl0_f", num(sl0_f)},
+        {"v_sl1_f", num(sl1_f)},
+    };
+    b.points.push_back(PointSpec{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f"}});
+  }
+
+  auto res = runner.run(b);
+  requireAllOk(res);
+  std::vector<ArcPoint> out;
+  for (size_t k = 0; k < res.size(); ++k) {
+    auto& v = res[k].values;
+    ArcPoint p;
+    double d_r = v.at("dly_r"), d_f = v.at("dly_f");
+    double s_r = v.at("sl_r") / derate, s_f = v.at("sl_f") / derate;
+    // ngspice's source current is positive into the + node: charging the pin draws it negative.
+    p.cap_rise = -v.at("q_r") / vdd;
+    p.cap_fall = v.at("q_f") / vdd;
+    if (out_rises_on_in_rise) {
+      p.cell_rise = d_r, p.rise_transition = s_r, p.cell_fall = d_f, p.fall_transition = s_f;
+    } else {
+      p.cell_fall = d_r, p.fall_transition = s_r, p.cell_rise = d_f, p.rise_transition = s_f;
+    }
+    for (double x : {p.rise_transition, p.fall_transition, p.cap_rise, p.cap_fall})
+      if (!(x > 0))
+        throw Error(fmt::format("{}: point {} gave a non-positive transition or capacitance ({:g})", b.label,
+                                b.points[k].id, x));
+    out.push_back(p);
+  }
+  return out;
+}
+
+static double median(std::vector<double> v) {
+  std::sort(v.begin(), v.end());
+  size_t n = v.size();
+  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
+}
+
+CellTables characteriseCell(Runner& runner, const CellSetup& s) {
+  CellTables ct;
+  ct.cell_full = s.fullName();
+  for (const Arc& arc : cellArcs(shippedCell(s))) {
+    ArcTables at;
+    at.arc = arc;
+    auto [slew, load] = shippedGrid(s, arc, &at.template_name);
+    std::vector<std::pair<double, double>> pts;
+    for (double x : slew)
+      for (double y : load) pts.emplace_back(x, y);
+    auto meas = measureArc(runner, s, arc, pts);
+    for (Table2D* t : {&at.cell_rise, &at.cell_fall, &at.rise_transition, &at.fall_transition}) {
+      t->index_1 = slew;
+      t->index_2 = load;
+      t->values.assign(slew.size(), std::vector<double>(load.size()));
+    }
+    std::vector<double> cr, cf;
+    for (size_t i = 0; i < slew.size(); ++i)
+      for (size_t j = 0; j < load.size(); ++j) {
+        const ArcPoint& p = meas[i * load.size() + j];
+        at.cell_rise.values[i][j] = p.cell_rise;
+        at.cell_fall.values[i][j] = p.cell_fall;
+        at.rise_transition.values[i][j] = p.rise_transition;
+        at.fall_transition.values[i][j] = p.fall_transition;
+        cr.push_back(p.cap_rise);
+        cf.push_back(p.cap_fall);
+      }
+    at.cap_rise = median(cr);
+    at.cap_fall = median(cf);
+    ct.arcs.push_back(std::move(at));
+  }
+  return ct;
+}
+
+}  // namespace obtra

@@ -1,0 +1,30 @@
+#include "cli/common.hh"
+
+#include <fmt/format.h>
+
+namespace obtra::cli {
+
+void addGlobalOptions(CLI::App& app, GlobalOptions& g) {
+  app.add_option("-j,--jobs", g.jobs, "ngspice worker processes (default: all cores)");
+  app.add_flag("--no-cache", g.no_cache, "simulate every point, read and write no cache");
+  app.add_option("--cache-dir", g.cache_dir, "cache folder (default $OBTRA_CACHE or ~/.cache/obtra)");
+  app.add_flag("-q,--quiet", g.quiet, "no progress lines");
+}
+
+RunnerOptions runnerOptions(const GlobalOptions& g) {
+  RunnerOptions o;
+  o.jobs = g.jobs;
+  o.use_cache = !g.no_cache;
+  o.cache_dir = g.cache_dir;
+  o.progress = !g.quiet;
+  return o;
+}
+
+void printRunnerStats(const Runner& r) {
+  auto& s = r.stats();
+  fmt::print(stderr, "ngspice: {} runs, {} points simulated, {} cache hits{}, {:.1f} s\n", s.ngspice_runs,
+             s.points_simulated, s.cache_hits,
+             s.corrupt_entries ? fmt::format(" ({} corrupt entries re-run)", s.corrupt_entries) : "", s.wall_s);
+}
+
+}  // namespace obtra::cli

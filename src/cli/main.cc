@@ -1,0 +1,27 @@
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+
+#include "cli/common.hh"
+#include "util/fs.hh"
+
+int main(int argc, char** argv) {
+  CLI::App app{"obtra: sky130 device, ring and cell characterisation with ngspice"};
+  app.require_subcommand(1);
+  obtra::cli::GlobalOptions g;
+  obtra::cli::addGlobalOptions(app, g);
+  obtra::cli::setupCells(app, g);
+  obtra::cli::setupLiberty(app, g);
+  obtra::cli::setupCheck(app, g);
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError& e) {
+    return app.exit(e);
+  } catch (const obtra::Error& e) {
+    fmt::print(stderr, "obtra: error: {}\n", e.what());
+    return 1;
+  } catch (const std::exception& e) {
+    fmt::print(stderr, "obtra: error: {}\n", e.what());
+    return 1;
+  }
+  return 0;
+}

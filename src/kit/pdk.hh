@@ -1,0 +1,32 @@
+#pragma once
+#include <string>
+
+namespace obtra {
+
+enum class CellLib { hd, hdll };
+CellLib parseCellLib(const std::string& s);  // "hd" | "hdll", else Error
+std::string libName(CellLib lib);             // "sky130_fd_sc_hd" ...
+std::string shortName(CellLib lib);           // "hd" ...
+
+// Where the kit's files lie. Nothing is copied out of $PDK_ROOT.
+class Pdk {
+ public:
+  static Pdk fromEnv();  // $PDK_ROOT, clear Error when missing or incomplete
+  explicit Pdk(std::string root);
+
+  const std::string& root() const { return root_; }
+  std::string modelLib() const;  // combined/sky130.lib.spice
+  std::string cellNetlist(CellLib lib) const;
+  // Shipped Liberty for a corner name such as "tt_025C_1v80".
+  std::string shippedLiberty(CellLib lib, const std::string& corner_name) const;
+  std::string magicrc() const;
+  std::string cellMag(CellLib lib, const std::string& cell) const;
+
+ private:
+  std::string root_;
+};
+
+// Corners the combined model library knows.
+bool isModelCorner(const std::string& corner);
+
+}  // namespace obtra

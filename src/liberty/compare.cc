@@ -1,0 +1,79 @@
+#include "liberty/compare.hh"
+
+#include <fmt/format.h>
+
+#include "util/fs.hh"
+
+namespace obtra {
+
+Table2D shippedTable(const ShippedLibrary& lib, const std::string& cell_full, const Arc& arc,
+                     const std::string& kind) {
+  const LibGroup* cell = lib.cell(cell_full);
+  const LibGroup* pin = cell ? cell->group("pin", arc.output_pin) : nullptr;
+  if (pin)
+    for (auto* t : pin->groupsOf("timing")) {
+      if (t->attrUnquoted("related_pin") != arc.related_pin || t->attrUnquoted("when") != arc.when) continue;
+      const LibGroup* g = t->group(kind);
+      if (!g) break;
+      Table2D tab;
+      tab.index_1 = parseNumberList(g->complexAttr("index_1")->at(0));
+      tab.index_2 = parseNumberList(g->complexAttr("index_2")->at(0));
+      for (auto& v : tab.index_1) v *= lib.timeUnit();
+      for (auto& v : tab.index_2) v *= lib.capUnit();
+      for (auto& row : *g->complexAttr("values")) {
+        auto r = parseNumberList(row);
+        for (auto& v : r) v *= lib.timeUnit();
+        tab.values.push_back(r);
+      }
+      return tab;
+    }
+  throw Error("shipped " + lib.path() + " has no " + kind + " for " + cell_full + " " + arc.label());
+}
+
+std::vector<TableComparison> compareWithShipped(const CellTables& ours, const ShippedLibrary& shipped) {
+  std::vector<TableComparison> out;
+  for (auto& at : ours.arcs) {
+    std::pair<const char*, const Table2D*> kinds[] = {{"cell_rise", &at.cell_rise},
+                                                      {"rise_transition", &at.rise_transition},
+                                                      {"cell_fall", &at.cell_fall},
+                                                      {"fall_transition", &at.fall_transition}};
+    for (auto [kind, tab] : kinds) {
+      Table2D ref = shippedTable(shipped, ours.cell_full, at.arc, kind);
+      std::vector<ErrorSample> s;
+      for (size_t i = 0; i < tab->index_1.size(); ++i)
+        for (size_t j = 0; j < tab->index_2.size(); ++j)
+          s.push_back({tab->values[i][j], ref.values.at(i).at(j),
+                       fmt::format("slew {:.1f} ps, load {:.2f} fF", tab->index_1[i] * 1e12, tab->index_2[j] * 1e15)});
+      out.push_back({ours.cell_full, at.arc.label(), kind, summarize(s)});
+    }
+  }
+  return out;
+}
+
+std::vector<TableComparison> compareCapacitance(const CellTables& ours, const ShippedLibrary& shipped) {
+  std::vector<TableComparison> out;
+  const LibGroup* cell = shipped.cell(ours.cell_full);
+  for (auto& at : ours.arcs) {
+    const LibGroup* pin = cell ? cell->group("pin", at.arc.related_pin) : nullptr;
+    if (!pin) continue;
+    for (auto [kind, v] : {std::pair{"rise_capacitance", at.cap_rise}, std::pair{"fall_capacitance", at.cap_fall}}) {
+      std::string ref = pin->attrUnquoted(kind);
+      if (ref.empty()) continue;
+      out.push_back({ours.cell_full, at.arc.related_pin, kind,
+                     summarize({{v, std::stod(ref) * shipped.capUnit(), "pin " + at.arc.related_pin}})});
+    }
+  }
+  return out;
+}
+
+std::string comparisonMarkdown(const std::vector<TableComparison>& rows) {
+  std::string s = "| cell | arc | table | points | median abs | median signed | worst | worst at |\n"
+                  "|---|---|---|---|---|---|---|---|\n";
+  for (auto& r : rows)
+    s += fmt::format("| {} | {} | {} | {} | {:.1f} % | {} | {} | {} |\n", r.cell, r.arc, r.kind, r.stats.n,
+                     r.stats.median_abs * 100, pct(r.stats.median_signed), pct(r.stats.worst_signed),
+                     r.stats.worst_where);
+  return s;
+}
+
+}  // namespace obtra

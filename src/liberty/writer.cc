@@ -1,0 +1,145 @@
+#include "liberty/writer.hh"
+
+#include <fmt/format.h>
+
+#include <map>
+#include <set>
+
+#include "util/fs.hh"
+
+namespace obtra {
+
+namespace {
+
+std::string q(const std::string& s) { return "\"" + s + "\""; }
+std::string num(double v) { return fmt::format("{:.10f}", v); }
+
+std::string list(const std::vector<double>& v, double unit) {
+  std::string s;
+  for (size_t k = 0; k < v.size(); ++k) s += (k ? ", " : "") + num(v[k] / unit);
+  return q(s);
+}
+
+LibGroup tableGroup(const std::string& kind, const std::string& tmpl, const Table2D& t, double time_unit,
+                    double cap_unit) {
+  LibGroup g;
+  g.type = kind;
+  g.args = {q(tmpl)};
+  g.complex.push_back({"index_1", {list(t.index_1, time_unit)}});
+  g.complex.push_back({"index_2", {list(t.index_2, cap_unit)}});
+  std::vector<std::string> rows;
+  for (auto& r : t.values) rows.push_back(list(r, time_unit));
+  g.complex.push_back({"values", rows});
+  return g;
+}
+
+// Library-level attributes that describe the characterisation point: ours, not the shipped file's.
+const std::set<std::string> kOwnLibraryAttrs = {"nom_voltage", "nom_temperature", "nom_process",
+                                                "default_operating_conditions"};
+
+}  // namespace
+
+std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>& cells) {
+  const ShippedLibrary& L = *info.setup.shipped;
+  const LibGroup& src = L.root();
+  const Condition& c = info.setup.cond;
+  const double tu = L.timeUnit(), cu = L.capUnit();
+  std::string opc = cornerName(c.corner, c.temp_c, c.vdd);
+
+  LibGroup lib;
+  lib.type = "library";
+  lib.args = {q(info.library_name)};
+  for (auto& [k, v] : src.simple)
+    if (!kOwnLibraryAttrs.count(k)) lib.simple.emplace_back(k, v);
+  lib.simple.emplace_back("default_operating_conditions", q(opc));
+  lib.simple.emplace_back("nom_process", "1.0000000000");
+  lib.simple.emplace_back("nom_temperature", num(c.temp_c));
+  lib.simple.emplace_back("nom_voltage", num(c.vdd));
+  for (auto& [k, args] : src.complex) {
+    if (k == "voltage_map" && args.size() == 2) {
+      double v = std::stod(args[1]);
+      lib.complex.push_back({k, {args[0], num(v > 0 ? c.vdd : 0.0)}});  // supplies follow our VDD
+    } else {
+      lib.complex.push_back({k, args});
+    }
+  }
+  LibGroup oc;
+  oc.type = "operating_conditions";
+  oc.args = {q(opc)};
+  oc.simple = {{"voltage", num(c.vdd)}, {"process", "1.0000000000"}, {"temperature", num(c.temp_c)},
+               {"tree_type", q("balanced_tree")}};
+  lib.groups.push_back(oc);
+  for (auto& g : src.groups)
+    if (g.type != "cell" && g.type != "operating_conditions" && g.type != "normalized_driver_waveform")
+      lib.groups.push_back(g);
+
+  for (const CellTables& ct : cells) {
+    const LibGroup* sc = L.cell(ct.cell_full);
+    if (!sc) throw Error("cell " + ct.cell_full + " not in " + L.path());
+    LibGroup cell;
+    cell.type = "cell";
+    cell.args = {q(ct.cell_full)};
+    for (const char* a : {"area", "cell_footprint"})
+      if (auto* v = sc->attr(a)) cell.simple.emplace_back(a, *v);
+    for (auto* pg : sc->groupsOf("pg_pin")) cell.groups.push_back(*pg);
+
+    // Input capacitance per pin: the median over every arc the pin drives.
+    std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> caps;
+    for (auto& at : ct.arcs) {
+      caps[at.arc.related_pin].first.push_back(at.cap_rise);
+      caps[at.arc.related_pin].second.push_back(at.cap_fall);
+    }
+    for (auto* sp : sc->groupsOf("pin")) {
+      LibGroup pin;
+      pin.type = "pin";
+      pin.args = sp->args;
+      std::string dir = sp->attrUnquoted("direction");
+      pin.simple.emplace_back("direction", q(dir));
+      for (const char* a : {"related_power_pin", "related_ground_pin"})
+        if (auto* v = sp->attr(a)) pin.simple.emplace_back(a, *v);
+      if (dir == "input") {
+        auto it = caps.find(sp->name());
+        if (it == caps.end()) throw Error("no arc measured the capacitance of " + ct.cell_full + "/" + sp->name());
+        auto avg = [](const std::vector<double>& v) {
+          double s = 0;
+          for (double x : v) s += x;
+          return s / v.size();
+        };
+        double cr = avg(it->second.first), cf = avg(it->second.second);
+        pin.simple.emplace_back("capacitance", num(0.5 * (cr + cf) / cu));
+        pin.simple.emplace_back("rise_capacitance", num(cr / cu));
+        pin.simple.emplace_back("fall_capacitance", num(cf / cu));
+        if (auto* v = sp->attr("max_transition")) pin.simple.emplace_back("max_transition", *v);
+      } else if (dir == "output") {
+        if (auto* v = sp->attr("function")) pin.simple.emplace_back("function", *v);
+        if (auto* v = sp->attr("max_capacitance")) pin.simple.emplace_back("max_capacitance", *v);
+        for (auto& at : ct.arcs) {
+          if (at.arc.output_pin != sp->name()) continue;
+          LibGroup t;
+          t.type = "timing";
+          t.simple.emplace_back("related_pin", q(at.arc.related_pin));
+          t.simple.emplace_back("timing_sense", q(senseName(at.arc.sense)));
+          t.simple.emplace_back("timing_type", q("combinational"));
+          if (!at.arc.when.empty()) t.simple.emplace_back("when", q(at.arc.when));
+          if (!at.arc.sdf_cond.empty()) t.simple.emplace_back("sdf_cond", q(at.arc.sdf_cond));
+          t.groups.push_back(tableGroup("cell_rise", at.template_name, at.cell_rise, tu, cu));
+          t.groups.push_back(tableGroup("rise_transition", at.template_name, at.rise_transition, tu, cu));
+          t.groups.push_back(tableGroup("cell_fall", at.template_name, at.cell_fall, tu, cu));
+          t.groups.push_back(tableGroup("fall_transition", at.template_name, at.fall_transition, tu, cu));
+          pin.groups.push_back(t);
+        }
+      }
+      cell.groups.push_back(pin);
+    }
+    lib.groups.push_back(cell);
+  }
+
+  std::string head = "/* Written by Obtra from its own ngspice runs; header facts from " + L.path() + ".\n";
+  head += fmt::format("   cells {} ({} netlist), corner {}, {} C, {} V.\n", libName(info.setup.lib),
+                      variantName(info.setup.variant), c.corner, c.temp_c, c.vdd);
+  for (auto& n : info.notes) head += "   " + n + "\n";
+  head += "*/\n";
+  return head + writeGroup(lib);
+}
+
+}  // namespace obtra

@@ -1,0 +1,71 @@
+#pragma once
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "spice/cache.hh"
+#include "spice/deck.hh"
+
+namespace obtra {
+
+// One point of a batch: the control-block text it adds to the deck and the measures it must yield.
+struct PointSpec {
+  std::string id;
+  std::string text;
+  std::vector<std::string> measures;
+};
+
+// A deck template whose {points} placeholder takes the points' text; every other placeholder is in
+// params. Many points share one ngspice process, so the model library is parsed once per worker.
+struct Batch {
+  std::string label;  // what the user sees in progress and errors, e.g. "hd inv_1 A->Y"
+  Deck deck;
+  Deck::Params params;
+  std::vector<PointSpec> points;
+};
+
+struct PointResult {
+  bool ok = false;
+  bool from_cache = false;
+  std::map<std::string, double> values;
+  std::string error;  // names the deck and the point
+};
+
+struct RunnerOptions {
+  int jobs = 0;              // 0: hardware threads
+  bool use_cache = true;
+  std::string cache_dir;     // empty: Cache::defaultDir()
+  std::string work_dir = "out/decks";  // failed decks are kept here for the user to rerun
+  double timeout_base_s = 120, timeout_per_point_s = 60;
+  bool progress = true;
+  std::string ngspice = "ngspice";
+};
+
+struct RunnerStats {
+  int ngspice_runs = 0;
+  int points_simulated = 0;
+  int cache_hits = 0;
+  int corrupt_entries = 0;
+  double wall_s = 0;
+};
+
+class Runner {
+ public:
+  explicit Runner(RunnerOptions opt);
+  std::vector<PointResult> run(const Batch& batch);
+  const RunnerStats& stats() const { return stats_; }
+  const RunnerOptions& options() const { return opt_; }
+  // "ngspice-45 ..." first banner line; part of every cache key.
+  static std::string ngspiceVersion(const std::string& ngspice = "ngspice");
+
+ private:
+  RunnerOptions opt_;
+  std::unique_ptr<Cache> cache_;
+  RunnerStats stats_;
+};
+
+// Throw an Error for the first failed point (the message names deck and point).
+void requireAllOk(const std::vector<PointResult>& r);
+
+}  // namespace obtra

@@ -1,0 +1,11 @@
+* point {point_id}: input transition {slew_lib} (library units), load {load_lib}
+echo "OBTRA_POINT {point_id}"
+alter cl {load}
+alter @vin[pulse] = [ 0 {vdd} {t_delay} {t_rise} {t_fall} {t_width} {t_period} ]
+tran {t_step} {t_stop} 0 {t_max}
+meas tran dly_r trig v(in) val={v_in_r} rise=1 targ v(out) val={v_out_r} {edge_r}=1
+meas tran sl_r trig v(out) val={v_sl0_r} {edge_r}=1 targ v(out) val={v_sl1_r} {edge_r}=1
+meas tran q_r integ i(vin) from={t_delay} to={t_r_end}
+meas tran dly_f trig v(in) val={v_in_f} td={t_f_start} fall=1 targ v(out) val={v_out_f} td={t_f_start} {edge_f}=1
+meas tran sl_f trig v(out) val={v_sl0_f} td={t_f_start} {edge_f}=1 targ v(out) val={v_sl1_f} td={t_f_start} {edge_f}=1
+meas tran q_f integ i(vin) from={t_f_start} to={t_stop}
