@@ -16,8 +16,10 @@ namespace {
 constexpr double kSettleBase_s = 1e-9;
 constexpr double kSettleAtMaxLoad_s = 10e-9;
 constexpr double kFirstEdge_s = 50e-12;
-// Time-step bound as a fraction of the input ramp: keeps the 50 % crossings well resolved.
+// Time-step bound: a fraction of the input ramp, and never coarser than kMaxStep_s so that a fast
+// output edge after a slow input ramp is still resolved.
 constexpr double kStepsPerRamp = 20;
+constexpr double kMaxStep_s = 2e-12;
 
 std::string num(double v) { return fmt::format("{:.6g}", v); }
 
@@ -116,6 +118,7 @@ std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& 
     double half_r = t_rise + settle, half_f = t_fall + settle;
     double t_f_start = kFirstEdge_s + half_r;
     double t_stop = t_f_start + half_f;
+    double t_max = std::min(std::min(t_rise, t_fall) / kStepsPerRamp, kMaxStep_s);
     bool out_r = out_rises_on_in_rise, out_f = !out_rises_on_in_rise;
     auto [sl0_r, sl1_r] = slewLevels(out_r);
     auto [sl0_f, sl1_f] = slewLevels(out_f);
@@ -131,9 +134,9 @@ std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& 
         {"t_fall", num(t_fall)},
         {"t_width", num(half_r - t_rise)},
         {"t_period", num(4 * t_stop)},
-        {"t_step", num(std::min(t_rise, t_fall) / kStepsPerRamp)},
+        {"t_step", num(t_max)},
         {"t_stop", num(t_stop)},
-        {"t_max", num(std::min(t_rise, t_fall) / kStepsPerRamp)},
+        {"t_max", num(t_max)},
         {"v_in_r", num(vdd * L.inputThresholdPct(true) / 100)},
         {"v_out_r", num(vdd * L.outputThresholdPct(out_r) / 100)},
         {"edge_r", outEdge(out_r)},
