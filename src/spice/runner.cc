@@ -157,10 +157,16 @@ std::vector<PointResult> Runner::run(const Batch& batch) {
         PointResult& r = results[chunk[k]];
         auto it = log.points.find(ps.id);
         bool definite = true;  // a failure that the same deck would give again (cacheable)
-        if (it == log.points.end() || !it->second.seen) {
+        bool seen = it != log.points.end() && it->second.seen;
+        if (!log.reached_end && (!seen || pr.timed_out || pr.status != 0)) {
+          // The process died or hung: not a property of the deck, so never cached.
           definite = false;
-          r.error = pr.timed_out ? fmt::format("timed out after {:.0f} s", timeout)
-                                 : fmt::format("ngspice exited with status {} before this point", pr.status);
+          std::string when = seen ? "during" : "before";
+          r.error = pr.timed_out ? fmt::format("timed out after {:.0f} s {} this point", timeout, when)
+                                 : fmt::format("ngspice exited with status {} {} this point", pr.status, when);
+        } else if (!seen) {
+          definite = false;
+          r.error = "point missing from the ngspice log";
         } else {
           const PointOutcome& o = it->second;
           std::vector<std::string> missing;

@@ -1,1 +1,141 @@
 #include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include "spice/runner.hh"
+#include "util/fs.hh"
+
+using namespace obtra;
+namespace fs = std::filesystem;
+
+static std::string cases() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/"; }
+
+static RunnerOptions testOptions(const std::string& name) {
+  RunnerOptions o;
+  o.jobs = 2;
+  o.progress = false;
+  o.cache_dir = (fs::temp_directory_path() / ("obtra-runner-" + name + "-" + std::to_string(::getpid()))).string();
+  fs::remove_all(o.cache_dir);
+  o.work_dir = o.cache_dir + "/decks";
+  return o;
+}
+
+static Batch rcBatch() {
+  Batch b{"rc", Deck("rc.sp", readFile(cases() + "rc.sp")), {{"cap", "1p"}}, {}};
+  Deck point("rc_point.sp", readFile(cases() + "rc_point.sp"));
+  for (int k = 0; k < 3; ++k) {
+    std::string id = "p" + std::to_string(k);
+    b.points.push_back({id, point.expand({{"id", id}, {"r", std::to_string(1000 * (k + 1))}}), {"tpd"}});
+  }
+  return b;
+}
+
+TEST(Runner, BatchedPointsMeasureAndCache) {
+  RunnerOptions o = testOptions("rc");
+  {
+    Runner r(o);
+    auto res = r.run(rcBatch());
+    ASSERT_EQ(res.size(), 3u);
+    for (int k = 0; k < 3; ++k) {
+      ASSERT_TRUE(res[k].ok) << res[k].error;
+      double rc = 1000.0 * (k + 1) * 1e-12;
+      EXPECT_NEAR(res[k].values.at("tpd") / (0.693 * rc), 1.0, 0.02);
+    }
+    EXPECT_EQ(r.stats().ngspice_runs, 2);  // 3 points over 2 workers, not 3 processes
+    EXPECT_EQ(r.stats().points_simulated, 3);
+  }
+  Runner warm(o);
+  auto res = warm.run(rcBatch());
+  EXPECT_EQ(warm.stats().ngspice_runs, 0);
+  EXPECT_EQ(warm.stats().cache_hits, 3);
+  EXPECT_TRUE(res[2].from_cache);
+}
+
+TEST(Runner, CorruptCacheEntryIsReRun) {
+  RunnerOptions o = testOptions("corrupt");
+  double first;
+  {
+    Runner r(o);
+    first = r.run(rcBatch())[1].values.at("tpd");
+  }
+  // Truncate every entry of the cache to half its length.
+  for (auto& e : fs::recursive_directory_iterator(o.cache_dir))
+    if (e.path().extension() == ".json") {
+      std::string t = readFile(e.path().string());
+      std::ofstream(e.path(), std::ios::trunc) << t.substr(0, t.size() / 2);
+    }
+  Runner r(o);
+  auto res = r.run(rcBatch());
+  EXPECT_EQ(r.stats().corrupt_entries, 3);
+  EXPECT_EQ(r.stats().points_simulated, 3);
+  EXPECT_DOUBLE_EQ(res[1].values.at("tpd"), first);
+}
+
+TEST(Runner, NonConvergedRunIsAnErrorNamingDeckAndPoint) {
+  RunnerOptions o = testOptions("nc");
+  Runner r(o);
+  Batch b{"diodes", Deck("nonconverging.sp", readFile(cases() + "nonconverging.sp")), {{"vstep", "50"}}, {}};
+  b.points.push_back({"p0",
+                      "echo \"OBTRA_POINT p0\"\ntran 1p 5n 0 1p\n"
+                      "meas tran x trig v(a) val=1 rise=1 targ v(b) val=1 rise=1\n",
+                      {"x"}});
+  auto res = r.run(b);
+  ASSERT_EQ(res.size(), 1u);
+  EXPECT_FALSE(res[0].ok);
+  EXPECT_TRUE(res[0].values.empty());
+  EXPECT_NE(res[0].error.find("analysis failed"), std::string::npos) << res[0].error;
+  EXPECT_NE(res[0].error.find("point p0"), std::string::npos);
+  EXPECT_NE(res[0].error.find(".sp"), std::string::npos);
+  EXPECT_THROW(requireAllOk(res), Error);
+  // The failed deck is kept for the user to rerun by hand.
+  std::string deck = res[0].error.substr(res[0].error.find("deck ") + 5);
+  deck = deck.substr(0, deck.find(','));
+  EXPECT_TRUE(fileExists(deck)) << deck;
+}
+
+TEST(Runner, CrashIsAnErrorAndIsNotCached) {
+  RunnerOptions o = testOptions("crash");
+  o.ngspice = cases() + "fake_ngspice_crash.sh";
+  Runner r(o);
+  auto res = r.run(rcBatch());
+  for (auto& p : res) {
+    EXPECT_FALSE(p.ok);
+    EXPECT_NE(p.error.find("ngspice exited with status"), std::string::npos) << p.error;
+  }
+  Runner again(o);
+  again.run(rcBatch());
+  EXPECT_EQ(again.stats().cache_hits, 0);
+}
+
+// The CLI: bad input gives one line on stderr and leaves existing results as they were.
+static int runCli(const std::string& args, std::string* err) {
+  std::string errf = (fs::temp_directory_path() / ("obtra-cli-err-" + std::to_string(::getpid()))).string();
+  int rc = std::system((std::string(OBTRA_BINARY) + " " + args + " >/dev/null 2>" + errf).c_str());
+  *err = readFile(errf);
+  return WEXITSTATUS(rc);
+}
+
+TEST(Cli, UnknownCellLeavesExistingLibertyIntact) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP();
+  std::string out = (fs::temp_directory_path() / ("obtra-keep-" + std::to_string(::getpid()) + ".lib")).string();
+  writeFileAtomic(out, "library (keep) { }\n");
+  std::string err;
+  EXPECT_EQ(runCli("-q liberty --cells no_such_cell --out " + out, &err), 1);
+  EXPECT_NE(err.find("unknown cell no_such_cell"), std::string::npos) << err;
+  EXPECT_EQ(std::count(err.begin(), err.end(), '\n'), 1) << err;
+  EXPECT_EQ(readFile(out), "library (keep) { }\n");
+}
+
+TEST(Cli, MissingPdkIsOneLine) {
+  std::string err;
+  EXPECT_EQ(runCli("cells --twins", &err), 0 + (std::getenv("PDK_ROOT") ? 0 : 1));
+  EXPECT_EQ(runCli("", &err), 106);  // CLI11: a subcommand is required
+  std::string e2;
+  int rc = std::system((std::string("PDK_ROOT=/nonexistent ") + OBTRA_BINARY + " cells --twins >/dev/null 2>/tmp/obtra-pdk-err").c_str());
+  EXPECT_EQ(WEXITSTATUS(rc), 1);
+  e2 = readFile("/tmp/obtra-pdk-err");
+  EXPECT_NE(e2.find("sky130 models not found"), std::string::npos) << e2;
+  EXPECT_EQ(std::count(e2.begin(), e2.end(), '\n'), 1);
+}
