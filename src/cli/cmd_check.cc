@@ -119,8 +119,8 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       info += r.bound == "-";
     }
     printRunnerStats(runner);
-    fmt::print("check: {} passed, {} failed, {} information rows ({:.0f} s)\n", rows.size() - failed - info, failed,
-               info, wall);
+    fmt::print("{} information rows; wall time {:.0f} s\n", info, wall);
+    fmt::print("check: {} passed, {} failed\n", rows.size() - failed - info, failed);
     if (failed) throw obtra::Error(fmt::format("{} check(s) failed", failed));
   });
 }

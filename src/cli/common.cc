@@ -9,6 +9,7 @@ void addGlobalOptions(CLI::App& app, GlobalOptions& g) {
   app.add_flag("--no-cache", g.no_cache, "simulate every point, read and write no cache");
   app.add_option("--cache-dir", g.cache_dir, "cache folder (default $OBTRA_CACHE or ~/.cache/obtra)");
   app.add_flag("-q,--quiet", g.quiet, "no progress lines");
+  app.add_flag("--keep-decks", g.keep_decks, "keep every ngspice deck and log under out/decks");
 }
 
 RunnerOptions runnerOptions(const GlobalOptions& g) {
@@ -17,14 +18,16 @@ RunnerOptions runnerOptions(const GlobalOptions& g) {
   o.use_cache = !g.no_cache;
   o.cache_dir = g.cache_dir;
   o.progress = !g.quiet;
+  o.keep_decks = g.keep_decks;
   return o;
 }
 
 void printRunnerStats(const Runner& r) {
   auto& s = r.stats();
-  fmt::print(stderr, "ngspice: {} runs, {} points simulated, {} cache hits{}, {:.1f} s\n", s.ngspice_runs,
-             s.points_simulated, s.cache_hits,
-             s.corrupt_entries ? fmt::format(" ({} corrupt entries re-run)", s.corrupt_entries) : "", s.wall_s);
+  fmt::print(stderr, "ngspice: {} runs, {} points simulated, {} cache hits{}, {:.1f} s, peak worker RSS {} MB\n",
+             s.ngspice_runs, s.points_simulated, s.cache_hits,
+             s.corrupt_entries ? fmt::format(" ({} corrupt entries re-run)", s.corrupt_entries) : "", s.wall_s,
+             s.peak_worker_rss_kb / 1024);
 }
 
 }  // namespace obtra::cli

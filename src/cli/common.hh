@@ -13,6 +13,7 @@ struct GlobalOptions {
   bool no_cache = false;
   std::string cache_dir;
   bool quiet = false;
+  bool keep_decks = false;
 };
 
 void addGlobalOptions(CLI::App& app, GlobalOptions& g);

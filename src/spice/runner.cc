@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <mutex>
 #include <signal.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
@@ -48,6 +49,7 @@ namespace {
 struct ProcResult {
   int status = -1;  // exit code, or -signal
   bool timed_out = false;
+  long max_rss_kb = 0;
 };
 
 // ngspice -b deck > log; killed after timeout_s.
@@ -72,9 +74,11 @@ ProcResult runNgspice(const std::string& ngspice, const std::string& deck, const
   auto t0 = Clock::now();
   for (;;) {
     int st = 0;
-    pid_t w = waitpid(pid, &st, WNOHANG);
+    struct rusage ru {};
+    pid_t w = wait4(pid, &st, WNOHANG, &ru);
     if (w == pid) {
       r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -WTERMSIG(st);
+      r.max_rss_kb = ru.ru_maxrss;
       return r;
     }
     if (std::chrono::duration<double>(Clock::now() - t0).count() > timeout_s) {
@@ -189,13 +193,14 @@ std::vector<PointResult> Runner::run(const Batch& batch) {
         }
         if (cache_ && (r.ok || definite)) cache_->put(keys[chunk[k]], CachedPoint{r.ok, r.values, r.error});
       }
-      if (!any_failed) {
+      if (!any_failed && !opt_.keep_decks) {
         std::remove(deck_path.c_str());
         std::remove(log_path.c_str());
       }
       points_done += static_cast<int>(chunk.size());
       std::lock_guard<std::mutex> lock(mu);
       stats_.ngspice_runs++;
+      stats_.peak_worker_rss_kb = std::max(stats_.peak_worker_rss_kb, pr.max_rss_kb);
       stats_.points_simulated += static_cast<int>(chunk.size());
     }
   };

@@ -39,6 +39,7 @@ struct RunnerOptions {
   std::string work_dir = "out/decks";  // failed decks are kept here for the user to rerun
   double timeout_base_s = 120, timeout_per_point_s = 60;
   bool progress = true;
+  bool keep_decks = false;   // keep every deck and log in work_dir, not only failed ones
   std::string ngspice = "ngspice";
 };
 
@@ -48,6 +49,7 @@ struct RunnerStats {
   int cache_hits = 0;
   int corrupt_entries = 0;
   double wall_s = 0;
+  long peak_worker_rss_kb = 0;  // largest ngspice process
 };
 
 class Runner {
