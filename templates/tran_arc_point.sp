@@ -9,3 +9,5 @@ meas tran q_r integ i(vin) from={t_delay} to={t_r_end}
 meas tran dly_f trig v(in) val={v_in_f} td={t_f_start} fall=1 targ v(out) val={v_out_f} td={t_f_start} {edge_f}=1
 meas tran sl_f trig v(out) val={v_sl0_f} td={t_f_start} {edge_f}=1 targ v(out) val={v_sl1_f} td={t_f_start} {edge_f}=1
 meas tran q_f integ i(vin) from={t_f_start} to={t_stop}
+* free this point's vectors so a worker's memory does not grow with its point count
+destroy all

@@ -128,7 +128,10 @@ std::vector<PointResult> Runner::run(const Batch& batch) {
   if (misses.empty()) return results;
 
   // Split misses into one deck per worker (interleaved, so slow and fast points mix).
-  int n_decks = std::min<int>(opt_.jobs, static_cast<int>(misses.size()));
+  // A point's transient costs ~0.04 s against ~5 s of model loading: a deck gets at least
+  // kMinPointsPerDeck points before another worker (and another model load) is started.
+  constexpr int kMinPointsPerDeck = 16;
+  int n_decks = std::min<int>(opt_.jobs, (static_cast<int>(misses.size()) + kMinPointsPerDeck - 1) / kMinPointsPerDeck);
   std::vector<std::vector<size_t>> chunks(n_decks);
   for (size_t k = 0; k < misses.size(); ++k) chunks[k % n_decks].push_back(misses[k]);
 

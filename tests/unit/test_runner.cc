@@ -43,7 +43,7 @@ TEST(Runner, BatchedPointsMeasureAndCache) {
       double rc = 1000.0 * (k + 1) * 1e-12;
       EXPECT_NEAR(res[k].values.at("tpd") / (0.693 * rc), 1.0, 0.02);
     }
-    EXPECT_EQ(r.stats().ngspice_runs, 2);  // 3 points over 2 workers, not 3 processes
+    EXPECT_EQ(r.stats().ngspice_runs, 1);  // 3 points share one process
     EXPECT_EQ(r.stats().points_simulated, 3);
   }
   Runner warm(o);

@@ -76,7 +76,9 @@ kept (a unit test checks they survive the conversion).
 
 ## Measured (this machine, 8 cores, ngspice-45, tt 25 C 1.8 V)
 
-See `docs/inv_1_report.md` for the full tables.
+See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
+median |error| cell_rise 8.1 %, rise_transition 10.0 %, cell_fall 3.1 %, fall_transition 4.3 %;
+held-out direct runs within 4.3 % of the interpolated tables; 7x7 table cold 6 s, warm 0 ngspice runs.
 
 ## Dependencies
 
