@@ -23,5 +23,6 @@ void printRunnerStats(const Runner& r);  // on stderr: runs, points, hits
 void setupCells(CLI::App& app, GlobalOptions& g);
 void setupLiberty(CLI::App& app, GlobalOptions& g);
 void setupCheck(CLI::App& app, GlobalOptions& g);
+void setupDevices(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

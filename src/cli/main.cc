@@ -12,6 +12,7 @@ int main(int argc, char** argv) {
   obtra::cli::setupCells(app, g);
   obtra::cli::setupLiberty(app, g);
   obtra::cli::setupCheck(app, g);
+  obtra::cli::setupDevices(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -52,6 +52,7 @@ std::optional<CachedPoint> Cache::get(const std::string& key) {
     p.ok = j.at("ok").get<bool>();
     p.error = j.value("error", "");
     for (auto& [k, v] : j.at("values").items()) p.values[k] = v.get<double>();
+    if (j.contains("rows")) p.rows = j.at("rows").get<std::vector<std::vector<double>>>();
     return p;
   } catch (const std::exception&) {
     ++corrupt_;
@@ -65,6 +66,7 @@ void Cache::put(const std::string& key, const CachedPoint& p) {
   j["error"] = p.error;
   j["values"] = json::object();
   for (auto& [k, v] : p.values) j["values"][k] = v;
+  if (!p.rows.empty()) j["rows"] = p.rows;
   std::string payload = j.dump();
   writeFileAtomic(pathFor(key), kMagic + hash64Hex(payload) + "\n" + payload);
 }

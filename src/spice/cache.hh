@@ -2,6 +2,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <vector>
 
 namespace obtra {
 
@@ -11,6 +12,7 @@ struct CachedPoint {
   bool ok = false;
   std::map<std::string, double> values;
   std::string error;
+  std::vector<std::vector<double>> rows;
 };
 
 // One file per key under dir/xx/; each entry carries a checksum of its payload, so a truncated or

@@ -1,5 +1,6 @@
 #include "spice/measure.hh"
 
+#include <cctype>
 #include <regex>
 #include <sstream>
 
@@ -37,6 +38,14 @@ BatchLog parseBatchLog(const std::string& text) {
       cur->sim_errors.push_back(line);
     } else if (std::regex_search(line, m, kValue)) {
       cur->values[m[1]] = std::stod(m[2]);
+    } else if (!line.empty() && std::isdigit(static_cast<unsigned char>(line[0])) && line.find('\t') != std::string::npos) {
+      // A `print` table row: "12\t1.2e+00\t3.4e-05\t..."
+      std::istringstream row(line);
+      std::vector<double> v;
+      double x;
+      row >> x;  // index
+      while (row >> x) v.push_back(x);
+      if (!v.empty()) cur->rows.push_back(std::move(v));
     }
   }
   return log;

@@ -11,6 +11,8 @@ struct PointOutcome {
   std::vector<std::string> failed_measures;
   std::vector<std::string> sim_errors;  // ngspice lines that say the analysis itself failed
   bool seen = false;                    // the point's marker appeared in the log
+  // Rows of a `print` table (Index, sweep, vectors...), index column dropped, in print order.
+  std::vector<std::vector<double>> rows;
 };
 
 // Marker lines the point templates echo: "OBTRA_POINT <id>" before a point, "OBTRA_END" at the end.

@@ -2,6 +2,7 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <atomic>
 #include <chrono>
 #include <cstdio>
@@ -100,54 +101,79 @@ std::string joinPoints(const std::vector<const PointSpec*>& pts) {
 
 }  // namespace
 
-std::vector<PointResult> Runner::run(const Batch& batch) {
+std::vector<PointResult> Runner::run(const Batch& batch) { return runAll({&batch}).at(0); }
+
+std::vector<std::vector<PointResult>> Runner::runAll(const std::vector<const Batch*>& batches) {
   auto t_start = Clock::now();
   const std::string version = ngspiceVersion(opt_.ngspice);
-  std::vector<PointResult> results(batch.points.size());
-  std::vector<std::string> keys(batch.points.size());
-  std::vector<size_t> misses;
-
-  for (size_t i = 0; i < batch.points.size(); ++i) {
-    // The key is the hash of the deck that would run this point alone, plus the simulator version.
-    Deck::Params p = batch.params;
-    p["points"] = batch.points[i].text;
-    keys[i] = hash128Hex(version + "\n" + batch.deck.expand(p));
-    if (cache_) {
-      if (auto hit = cache_->get(keys[i])) {
-        results[i].ok = hit->ok;
-        results[i].values = hit->values;
-        results[i].error = hit->error;
-        results[i].from_cache = true;
-        ++stats_.cache_hits;
-        continue;
-      }
-    }
-    misses.push_back(i);
-  }
-  if (cache_) stats_.corrupt_entries = cache_->corruptSeen();
-  if (misses.empty()) return results;
-
-  // Split misses into one deck per worker (interleaved, so slow and fast points mix).
+  std::vector<std::vector<PointResult>> results(batches.size());
+  std::vector<std::vector<std::string>> keys(batches.size());
+  // A deck to run: some points of one batch.
+  struct Chunk {
+    size_t batch;
+    std::vector<size_t> points;
+  };
+  std::vector<Chunk> chunks;
   // A point's transient costs ~0.04 s against ~5 s of model loading: a deck gets at least
   // kMinPointsPerDeck points before another worker (and another model load) is started.
-  constexpr int kMinPointsPerDeck = 16;
-  int n_decks = std::min<int>(opt_.jobs, (static_cast<int>(misses.size()) + kMinPointsPerDeck - 1) / kMinPointsPerDeck);
-  std::vector<std::vector<size_t>> chunks(n_decks);
-  for (size_t k = 0; k < misses.size(); ++k) chunks[k % n_decks].push_back(misses[k]);
+  constexpr size_t kMinPointsPerDeck = 16;
+  size_t total_miss = 0;
+  std::vector<std::vector<size_t>> misses(batches.size());
+  for (size_t bi = 0; bi < batches.size(); ++bi) {
+    const Batch& batch = *batches[bi];
+    results[bi].resize(batch.points.size());
+    keys[bi].resize(batch.points.size());
+    for (size_t i = 0; i < batch.points.size(); ++i) {
+      // The key is the hash of the deck that would run this point alone, plus the simulator version.
+      Deck::Params p = batch.params;
+      p["points"] = batch.points[i].text;
+      keys[bi][i] = hash128Hex(version + "\n" + batch.deck.expand(p));
+      if (cache_) {
+        if (auto hit = cache_->get(keys[bi][i])) {
+          PointResult& r = results[bi][i];
+          r.ok = hit->ok;
+          r.values = hit->values;
+          r.error = hit->error;
+          r.rows = std::move(hit->rows);
+          r.from_cache = true;
+          ++stats_.cache_hits;
+          continue;
+        }
+      }
+      misses[bi].push_back(i);
+    }
+    total_miss += misses[bi].size();
+  }
+  if (cache_) stats_.corrupt_entries = cache_->corruptSeen();
+  if (total_miss == 0) return results;
+  // Split each batch's misses into decks (interleaved, so slow and fast points mix); the number of
+  // decks in all stays near the worker count.
+  for (size_t bi = 0; bi < batches.size(); ++bi) {
+    size_t n = misses[bi].size();
+    if (n == 0) continue;
+    size_t share = std::max<size_t>(1, (static_cast<size_t>(opt_.jobs) * n + total_miss - 1) / total_miss);
+    size_t n_decks = std::min(share, (n + kMinPointsPerDeck - 1) / kMinPointsPerDeck);
+    n_decks = std::max<size_t>(1, n_decks);
+    std::vector<Chunk> mine(n_decks, Chunk{bi, {}});
+    for (size_t k = 0; k < n; ++k) mine[k % n_decks].points.push_back(misses[bi][k]);
+    chunks.insert(chunks.end(), mine.begin(), mine.end());
+  }
 
   makeDirs(opt_.work_dir);
   std::atomic<size_t> next_chunk{0};
   std::atomic<int> points_done{0};
   std::mutex mu;
-  const int total = static_cast<int>(misses.size());
+  const int total = static_cast<int>(total_miss);
+  std::string label = batches.size() == 1 ? batches[0]->label : fmt::format("{} batches", batches.size());
 
   auto worker = [&]() {
     for (;;) {
       size_t ci = next_chunk++;
       if (ci >= chunks.size()) return;
-      auto& chunk = chunks[ci];
+      const Chunk& chunk = chunks[ci];
+      const Batch& batch = *batches[chunk.batch];
       std::vector<const PointSpec*> pts;
-      for (size_t i : chunk) pts.push_back(&batch.points[i]);
+      for (size_t i : chunk.points) pts.push_back(&batch.points[i]);
       Deck::Params p = batch.params;
       p["points"] = joinPoints(pts);
       std::string text = batch.deck.expand(p);
@@ -159,9 +185,9 @@ std::vector<PointResult> Runner::run(const Batch& batch) {
       ProcResult pr = runNgspice(opt_.ngspice, deck_path, log_path, timeout);
       BatchLog log = parseBatchLog(fileExists(log_path) ? readFile(log_path) : "");
       bool any_failed = false;
-      for (size_t k = 0; k < chunk.size(); ++k) {
+      for (size_t k = 0; k < chunk.points.size(); ++k) {
         const PointSpec& ps = *pts[k];
-        PointResult& r = results[chunk[k]];
+        PointResult& r = results[chunk.batch][chunk.points[k]];
         auto it = log.points.find(ps.id);
         bool definite = true;  // a failure that the same deck would give again (cacheable)
         bool seen = it != log.points.end() && it->second.seen;
@@ -184,9 +210,12 @@ std::vector<PointResult> Runner::run(const Batch& batch) {
           } else if (!missing.empty()) {
             r.error = "measure " + missing.front() + " failed";
             if (missing.size() > 1) r.error += fmt::format(" (and {} more)", missing.size() - 1);
+          } else if (o.rows.size() != ps.rows) {
+            r.error = fmt::format("expected {} rows of sweep data, got {}", ps.rows, o.rows.size());
           } else {
             r.ok = true;
             for (auto& m : ps.measures) r.values[m] = o.values.at(m);
+            r.rows = o.rows;
           }
         }
         if (!r.ok) {
@@ -194,33 +223,35 @@ std::vector<PointResult> Runner::run(const Batch& batch) {
           r.error = fmt::format("{}: point {}: {} (deck {}, log {})", batch.label, ps.id, r.error,
                                 deck_path, log_path);
         }
-        if (cache_ && (r.ok || definite)) cache_->put(keys[chunk[k]], CachedPoint{r.ok, r.values, r.error});
+        if (cache_ && (r.ok || definite))
+          cache_->put(keys[chunk.batch][chunk.points[k]], CachedPoint{r.ok, r.values, r.error, r.rows});
       }
       if (!any_failed && !opt_.keep_decks) {
         std::remove(deck_path.c_str());
         std::remove(log_path.c_str());
       }
-      points_done += static_cast<int>(chunk.size());
+      points_done += static_cast<int>(chunk.points.size());
       std::lock_guard<std::mutex> lock(mu);
       stats_.ngspice_runs++;
       stats_.peak_worker_rss_kb = std::max(stats_.peak_worker_rss_kb, pr.max_rss_kb);
-      stats_.points_simulated += static_cast<int>(chunk.size());
+      stats_.points_simulated += static_cast<int>(chunk.points.size());
     }
   };
 
   std::vector<std::thread> threads;
-  for (int t = 0; t < n_decks; ++t) threads.emplace_back(worker);
+  int n_threads = std::min<int>(opt_.jobs, static_cast<int>(chunks.size()));
+  for (int t = 0; t < n_threads; ++t) threads.emplace_back(worker);
   // Progress on stderr while the workers run (one line a few seconds apart).
   auto last = Clock::now();
   while (opt_.progress && points_done < total) {
     std::this_thread::sleep_for(std::chrono::milliseconds(100));
     auto now = Clock::now();
     double el = std::chrono::duration<double>(now - t_start).count();
-    if (std::chrono::duration<double>(now - last).count() >= 3.0) {
+    if (std::chrono::duration<double>(now - last).count() >= 5.0) {
       int d = points_done;
       double rate = d / el;
-      fmt::print(stderr, "[{}] {}/{} points, {:.1f} pt/s, ETA {}\n", batch.label, d, total, rate,
-                 d > 0 ? fmt::format("{:.0f} s", (total - d) / rate) : std::string("?"));
+      fmt::print(stderr, "[{}] {}/{} points simulated, {} decks, {:.1f} pt/s, ETA {}\n", label, d, total,
+                 chunks.size(), rate, d > 0 ? fmt::format("{:.0f} s", (total - d) / rate) : std::string("?"));
       last = now;
     }
   }

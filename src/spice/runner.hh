@@ -14,6 +14,7 @@ struct PointSpec {
   std::string id;
   std::string text;
   std::vector<std::string> measures;
+  size_t rows = 0;  // rows of `print` table data the point must yield (0: none)
 };
 
 // A deck template whose {points} placeholder takes the points' text; every other placeholder is in
@@ -29,6 +30,7 @@ struct PointResult {
   bool ok = false;
   bool from_cache = false;
   std::map<std::string, double> values;
+  std::vector<std::vector<double>> rows;
   std::string error;  // names the deck and the point
 };
 
@@ -56,6 +58,8 @@ class Runner {
  public:
   explicit Runner(RunnerOptions opt);
   std::vector<PointResult> run(const Batch& batch);
+  // Several batches in one pool: their decks share the workers.
+  std::vector<std::vector<PointResult>> runAll(const std::vector<const Batch*>& batches);
   const RunnerStats& stats() const { return stats_; }
   const RunnerOptions& options() const { return opt_; }
   // "ngspice-45 ..." first banner line; part of every cache key.
