@@ -24,5 +24,6 @@ void setupCells(CLI::App& app, GlobalOptions& g);
 void setupLiberty(CLI::App& app, GlobalOptions& g);
 void setupCheck(CLI::App& app, GlobalOptions& g);
 void setupDevices(CLI::App& app, GlobalOptions& g);
+void setupPredict(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

@@ -13,6 +13,7 @@ int main(int argc, char** argv) {
   obtra::cli::setupLiberty(app, g);
   obtra::cli::setupCheck(app, g);
   obtra::cli::setupDevices(app, g);
+  obtra::cli::setupPredict(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -10,12 +10,12 @@
 namespace obtra {
 
 namespace {
-constexpr double kAsinhScale_a = 1e-15;
+constexpr double kAsinhScale_a = 1e-18;  // log-like above ~10 aA; linear (and signed) below
 const char* kMagic = "# obtra device LUT v1";
 
 std::string axisLine(const char* name, const std::vector<double>& v) {
   std::string s = fmt::format("# axis {} {}", name, v.size());
-  for (double x : v) s += fmt::format(" {:g}", x);
+  for (double x : v) s += fmt::format(" {:.17g}", x);
   return s + "\n";
 }
 

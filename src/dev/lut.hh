@@ -16,7 +16,7 @@ struct DeviceLut {
   static DeviceLut fromData(const DeviceData& d);
   std::string text() const;
   static DeviceLut parse(const std::string& text, const std::string& origin);  // Error if malformed
-  // Multilinear in (T, Vsb, Vds, Vgs) on asinh(I / 1 fA): log-like where the current is exponential,
+  // Multilinear in (T, Vsb, Vds, Vgs) on asinh(I / 1 aA): log-like where the current is exponential,
   // and defined through zero where junction current reverses the sign at the floor.
   double current(double temp_c, double vgs, double vds, double vsb) const;
 };
