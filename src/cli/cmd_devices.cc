@@ -6,6 +6,7 @@
 
 #include "cli/common.hh"
 #include "dev/analysis.hh"
+#include "report/plot.hh"
 #include "util/fs.hh"
 
 namespace obtra::cli {
@@ -15,6 +16,7 @@ namespace {
 struct DevicesArgs {
   std::string devices, corner = "tt", temps, out_dir = "out/devices", report = "out/reports/devices.md";
   int held_out = 40;
+  double vgs_step = 0, vds_step = 0;
 };
 
 std::vector<std::string> splitList(const std::string& s) {
@@ -70,6 +72,10 @@ std::string deviceSection(const DeviceData& d, const DeviceFit& f, const ReplayR
        "| T (C) | floor (A) | of which gmin at most (A) | channel at Vgs=0, Vds=max, Vsb=0 (A) |\n|---|---|---|---|\n";
   for (auto& x : f.floor)
     s += fmt::format("| {:g} | {} | {} | {} |\n", x.temp_c, sci(x.floor_a), sci(x.gmin_share_a), sci(x.channel_at_vgs0_a));
+  s += fmt::format("\nPlot of the floor: {}_{}_floor.png (channel current at the source against the body "
+                   "current at Vds max, Vsb 0, every temperature). The source current keeps following the law "
+                   "below this floor at Vsb = 0: the floor is what a drain-terminal measurement would see.\n",
+                   d.spec.key(), d.corner);
   s += "\nTaylor check, exp(x) against 1 + x with x = lambda*Vds/(n*vT): the Vds where they part by\n\n"
        "| T (C) | 1 % | 5 % | 10 % |\n|---|---|---|---|\n";
   for (auto& t : taylorCheck(f.sub, d.grid.temps_c))
@@ -85,6 +91,8 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--devices", a->devices, "comma-separated models (default: all five at the twin-cell sizes)");
   cmd->add_option("--corner", a->corner, "model corner: tt ss ff sf fs")->capture_default_str();
   cmd->add_option("--temps", a->temps, "comma-separated sweep temperatures, C (default -40..125 in 8 steps)");
+  cmd->add_option("--vgs-step", a->vgs_step, "Vgs step of the sweep, V (default 0.025)");
+  cmd->add_option("--vds-step", a->vds_step, "Vds step of the sweep, V (default 0.05)");
   cmd->add_option("--held-out", a->held_out, "held-out bias points per held-out temperature")->capture_default_str();
   cmd->add_option("--out-dir", a->out_dir, "LUTs, fits and CSVs")->capture_default_str();
   cmd->add_option("--report", a->report, "markdown report")->capture_default_str();
@@ -107,6 +115,13 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
       grid.temps_c.clear();
       for (auto& t : splitList(a->temps)) grid.temps_c.push_back(std::stod(t));
     }
+    auto axis = [](double from, double to, double step) {
+      std::vector<double> v;
+      for (int k = 0; from + k * step <= to + 1e-9; ++k) v.push_back(std::round((from + k * step) * 1e6) / 1e6);
+      return v;
+    };
+    if (a->vgs_step > 0) grid.vgs = axis(0, 1.8, a->vgs_step);
+    if (a->vds_step > 0) grid.vds = axis(a->vds_step, 1.8, a->vds_step);
     Runner runner(runnerOptions(g));
     std::string version = Runner::ngspiceVersion();
 
@@ -129,6 +144,7 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
       writeFileAtomic(base + ".lut", DeviceLut::fromData(data.back()).text());
       writeFileAtomic(base + ".fit.json", fits.back().toJson());
       writeFileAtomic(base + "_floor.csv", floorCsv(data.back()));
+      runPlot({"floor", base + "_floor.csv", base + "_floor.png"});
       biases.push_back(heldOutBiases(grid, a->held_out, 1000 + static_cast<unsigned>(k)));
       direct.push_back(biasBatch(pdk, specs[k], a->corner, biases.back()));
     }

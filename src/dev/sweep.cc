@@ -40,7 +40,7 @@ Batch deviceBatch(const Pdk& pdk, const DeviceSpec& d, const std::string& corner
 SweepGrid SweepGrid::standard() {
   SweepGrid g;
   g.temps_c = {-40, -20, 0, 25, 50, 75, 100, 125};
-  g.vsb = {0, 0.2, 0.4, 0.6};
+  g.vsb = range(0, 0.6, 0.1);
   g.vds = range(0.05, 1.8, 0.05);
   g.vgs = range(0, 1.8, 0.025);
   return g;

@@ -10,7 +10,7 @@ namespace obtra {
 // Bias and temperature axes of a device sweep (voltages as magnitudes, temperatures in C).
 struct SweepGrid {
   std::vector<double> temps_c, vsb, vds, vgs;
-  static SweepGrid standard();  // -40..125 C in 8 steps, Vsb 0..0.6, Vds 0.05..1.8, Vgs 0..1.8
+  static SweepGrid standard();  // -40..125 C in 8 steps, Vsb 0..0.6 by 0.1, Vds 0.05..1.8 by 0.05 (Vds = 0 carries no current to take a log of), Vgs 0..1.8 by 0.025
   size_t size() const { return temps_c.size() * vsb.size() * vds.size() * vgs.size(); }
 };
 

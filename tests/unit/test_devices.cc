@@ -152,3 +152,15 @@ TEST(Taylor, OnePercentPoint) {
   EXPECT_NEAR(rows[0].vds_5pct / scale, 0.3554, 2e-4);
   EXPECT_NEAR(rows[0].vds_10pct / scale, 0.5318, 2e-4);
 }
+
+// The committed sample, written by obtra devices from ngspice runs, reads back and behaves like a FET.
+TEST(DeviceLut, CommittedSampleReads) {
+  std::string path = std::string(OBTRA_SOURCE_DIR) + "/tests/cases/sample_nfet_01v8_w0.65_l0.15_tt.lut";
+  DeviceLut lut = DeviceLut::parse(readFile(path), path);
+  EXPECT_EQ(lut.spec.model, "nfet_01v8");
+  EXPECT_EQ(lut.grid.temps_c, (std::vector<double>{25, 75}));
+  double on = lut.current(25, 1.8, 1.8, 0), off = lut.current(25, 0, 1.8, 0);
+  EXPECT_GT(on, 1e-4);   // a few hundred uA for W = 0.65 um
+  EXPECT_LT(off, 1e-9);
+  EXPECT_GT(lut.current(25, 1.0, 1.8, 0), lut.current(25, 1.0, 1.8, 0.5));  // body effect
+}
