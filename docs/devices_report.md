@@ -113,5 +113,6 @@ Taylor check, exp(x) against 1 + x with x = lambda*Vds/(n*vT): the Vds where the
 ## Time (8 cores)
 
 All five devices at the twin sizes (9 device/L pairs), tt: sweep + held-out runs 37 s with an empty
-cache (43 ngspice runs, 9x56 sweep points of 2628 biases each, 9x160 held-out points); 17 s warm
+cache (18 ngspice runs for 9x56 sweep points of 2628 biases each and 9x160 held-out points; peak
+worker RSS 292 MB); 17 s warm
 (no ngspice; the time is the Levenberg-Marquardt fits).
