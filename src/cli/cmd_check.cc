@@ -5,6 +5,7 @@
 #include <random>
 
 #include "charz/library.hh"
+#include "dev/analysis.hh"
 #include "cli/common.hh"
 #include "liberty/compare.hh"
 #include "report/sta.hh"
@@ -104,6 +105,43 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                         fmt::format("<= {:.0f} %", kDirectWorstBound * 100), st.worst_abs <= kDirectWorstBound});
       }
     }
+    // A device played back: LUT and laws against direct runs at held-out points, and the LUT with
+    // its currents scaled by 1000 (a planted fault) caught by the same replay.
+    {
+      DeviceSpec d = findDevice(twinDevices(pdk), "nfet_01v8", 0.65, 0.15);
+      SweepGrid grid = SweepGrid::standard();
+      grid.vgs.clear(), grid.vds.clear();
+      for (int k = 0; k <= 36; ++k) grid.vgs.push_back(0.05 * k);
+      for (int k = 1; k <= 18; ++k) grid.vds.push_back(0.1 * k);
+      DeviceData data = sweepDevice(runner, pdk, d, "tt", grid);
+      DeviceFit fit = fitDevice(data);
+      auto biases = heldOutBiases(grid, 20, 2026);
+      auto direct = measureBiases(runner, pdk, d, "tt", biases);
+      DeviceLut lut = DeviceLut::fromData(data);
+      DeviceLut planted = lut;
+      for (auto& x : planted.i_channel) x *= 1000;
+      auto worst = [](const ReplayResult& r, const std::string& what) {
+        ErrorStats w;
+        for (auto& row : r.rows)
+          if (row.what == what && row.stats.worst_abs >= w.worst_abs) w = row.stats;
+        return w;
+      };
+      ReplayResult good = replay(fit, lut, biases, direct), bad = replay(fit, planted, biases, direct);
+      ErrorStats wl = worst(good, "LUT"), wb = worst(bad, "LUT");
+      rows.push_back({"nfet_01v8 LUT vs direct runs, 80 held-out biases (-13/38/71/104 C)",
+                      fmt::format("worst {} at {}", pct(wl.worst_signed), wl.worst_where), "<= 5 %",
+                      wl.worst_abs <= kReplayTolerance});
+      rows.push_back({"planted: nfet_01v8 LUT currents x1000 caught by replay",
+                      fmt::format("worst {}", pct(wb.worst_signed)), "> 5 %", wb.worst_abs > kReplayTolerance});
+      for (const char* law : {"subthreshold law", "alpha-power law"}) {
+        ErrorStats w = worst(good, law);
+        rows.push_back({fmt::format("nfet_01v8 {} vs direct runs (information)", law),
+                        fmt::format("worst {} at {}, median {:.1f} %", pct(w.worst_signed), w.worst_where,
+                                    w.median_abs * 100),
+                        "-", true});
+      }
+    }
+
     StaReadResult sta = staReadLiberty(libs);
     rows.push_back({"OpenSTA reads every Liberty written",
                     fmt::format("exit {}, {} warnings, {} errors", sta.exit_code, sta.warnings, sta.errors),
