@@ -1,16 +1,15 @@
 * Obtra NLDM deck: {cell_full} ({netlist} netlist), arc {arc}
-* corner {corner}, temperature {temp_c} C, supply {vdd} V.
-* Each point (appended to the .control block) rewrites the input ramp and the load, runs one
-* transient with both input edges and measures delay, output transition and input charge.
+* corner {corner}. Each point (appended to the .control block) sets temperature and supply,
+* rewrites the input ramp and the load, runs one transient with both input edges and measures
+* delay, output transition and input charge.
 .lib "{model_lib}" {corner}
 .option gmin={gmin}
-.temp {temp_c}
 
 {subckt}
 
-vdd vpwr 0 {vdd}
+vdd vpwr 0 0
 vss vgnd 0 0
-vin in 0 pulse(0 {vdd} 50p 10p 10p 1n 4n)
+vin in 0 pulse(0 0 50p 10p 10p 1n 4n)
 xdut {dut_ports} {cell_full}
 cl out 0 1f
 

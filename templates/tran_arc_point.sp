@@ -1,8 +1,11 @@
-* point {point_id}: input transition {slew_lib} (library units), load {load_lib}
+* point {point_id}: input transition {slew_lib} (library units), load {load_lib}, {temp_c} C, {vdd} V
 echo "OBTRA_POINT {point_id}"
+option temp={temp_c}
+alter vdd dc={vdd}
 alter cl {load}
 alter @vin[pulse] = [ 0 {vdd} {t_delay} {t_rise} {t_fall} {t_width} {t_period} ]
-tran {t_step} {t_stop} 0 {t_max}
+* run a little past the last measure window: ngspice can fail on a vanishing last step to tstop
+tran {t_step} {t_end} 0 {t_max}
 meas tran dly_r trig v(in) val={v_in_r} rise=1 targ v(out) val={v_out_r} {edge_r}=1
 meas tran sl_r trig v(out) val={v_sl0_r} {edge_r}=1 targ v(out) val={v_sl1_r} {edge_r}=1
 meas tran q_r integ i(vin) from={t_delay} to={t_r_end}

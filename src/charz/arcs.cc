@@ -21,7 +21,13 @@ std::string senseName(TimingSense s) {
 std::string Arc::label() const {
   std::string s = related_pin + "->" + output_pin;
   if (!when.empty()) s += " when " + when;
+  else if (!shipped_sense.empty()) s += shipped_sense == "positive_unate" ? " (+)" : shipped_sense == "negative_unate" ? " (-)" : "";
   return s;
+}
+
+bool Arc::matches(const LibGroup& t) const {
+  return t.attrUnquoted("related_pin") == related_pin && t.attrUnquoted("when") == when &&
+         (shipped_sense.empty() || t.attrUnquoted("timing_sense") == shipped_sense);
 }
 
 static std::vector<std::string> pinsWithDirection(const LibGroup& cell, const std::string& dir) {
@@ -62,7 +68,8 @@ std::vector<Arc> cellArcs(const LibGroup& cell) {
       a.output_pin = pin->name();
       a.when = t->attrUnquoted("when");
       a.sdf_cond = t->attrUnquoted("sdf_cond");
-      if (!seen.insert({a.related_pin, a.when}).second) continue;
+      a.shipped_sense = t->attrUnquoted("timing_sense");
+      if (!seen.insert({a.related_pin, a.when + "|" + a.shipped_sense}).second) continue;
       std::vector<std::string> side;
       for (auto& i : inputs)
         if (i != a.related_pin) side.push_back(i);
@@ -75,14 +82,16 @@ std::vector<Arc> cellArcs(const LibGroup& cell) {
         hi[a.related_pin] = true;
         bool y0 = f.eval(lo), y1 = f.eval(hi);
         if (y0 == y1) continue;
+        TimingSense sense = y1 ? TimingSense::positive_unate : TimingSense::negative_unate;
+        if (!a.shipped_sense.empty() && a.shipped_sense != "non_unate" && senseName(sense) != a.shipped_sense) continue;
         a.side = s;
-        a.sense = y1 ? TimingSense::positive_unate : TimingSense::negative_unate;
+        a.sense = sense;
         found = true;
         break;
       }
       if (!found)
-        throw Error(fmt::format("cell {}: arc {} does not switch {} under any side-input state", cell.name(),
-                                a.related_pin, a.output_pin));
+        throw Error(fmt::format("cell {}: arc {} does not switch {} ({}) under any side-input state", cell.name(),
+                                a.related_pin, a.output_pin, a.shipped_sense));
       arcs.push_back(a);
     }
   }

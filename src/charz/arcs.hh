@@ -16,13 +16,17 @@ struct Arc {
   std::map<std::string, bool> side;  // every other input, tied for this arc
   std::string when;                  // Liberty condition when the shipped library states one
   std::string sdf_cond;
+  std::string shipped_sense;         // timing_sense of the shipped group this arc answers ("" if none)
   TimingSense sense = TimingSense::negative_unate;  // from the function at this side state
   std::string label() const;         // "A->Y" or "A1->Y when A2&!B1"
+  // The shipped timing group this arc answers: same related_pin, when and (if stated) sense.
+  bool matches(const LibGroup& timing) const;
 };
 
 // Arcs of a cell: the (related_pin, when) pairs its shipped timing groups name, each resolved to a
 // side-input state and a sense from the output function. Pins without a 'when' get the first
-// side state (inputs in order, 0 before 1) that makes the output follow the pin.
+// side state (inputs in order, 0 before 1) that makes the output follow the pin with the shipped
+// group's timing_sense (xor2 lists A twice, positive and negative, without a when).
 std::vector<Arc> cellArcs(const LibGroup& shipped_cell);
 
 std::vector<std::string> inputPins(const LibGroup& cell);

@@ -13,6 +13,7 @@ CellSetup makeSetup(const Pdk& pdk, const LibraryRequest& req, const std::string
   s.lib = req.lib;
   s.cell = cell;
   s.variant = req.variant;
+  s.flavour = req.flavour;
   s.cond = req.cond;
   s.shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
   return s;
@@ -26,12 +27,15 @@ LibraryResult buildLibrary(Runner& runner, const Pdk& pdk, const LibraryRequest&
   for (auto& c : req.cells)
     if (!r.shipped->cell(libName(req.lib) + "__" + c))
       throw Error("unknown cell " + c + " in " + libName(req.lib) + " (not in " + r.shipped->path() + ")");
-  r.library_name = fmt::format("obtra_{}__{}_{}", libName(req.lib),
-                               cornerName(req.cond.corner, req.cond.temp_c, req.cond.vdd), variantName(req.variant));
+  r.library_name = fmt::format("obtra_{}__{}_{}{}", libName(req.lib),
+                               cornerName(req.cond.corner, req.cond.temp_c, req.cond.vdd), variantName(req.variant),
+                               req.flavour == Flavour::shipped ? "" : "_" + flavourName(req.flavour));
   if (req.cond.temp_c < kModelTempMin_c || req.cond.temp_c > kModelTempMax_c)
     r.notes.push_back(fmt::format("EXTRAPOLATED: {} C is outside {}..{} C, the range the models are qualified for.",
                                   req.cond.temp_c, kModelTempMin_c, kModelTempMax_c));
-  for (auto& c : req.cells) r.cells.push_back(characteriseCell(runner, makeSetup(pdk, req, c)));
+  std::vector<CellSetup> setups;
+  for (auto& c : req.cells) setups.push_back(makeSetup(pdk, req, c));
+  r.cells = characteriseCells(runner, setups);
   LibertyInfo info{r.library_name, makeSetup(pdk, req, req.cells.front()), r.notes};
   r.liberty_text = writeLiberty(info, r.cells);
   return r;

@@ -12,6 +12,7 @@ constexpr double kModelTempMin_c = -40, kModelTempMax_c = 125;
 struct LibraryRequest {
   CellLib lib = CellLib::hd;
   NetlistVariant variant = NetlistVariant::lod;
+  Flavour flavour = Flavour::shipped;
   Condition cond;
   std::vector<std::string> cells;
   std::string header_corner = "tt_025C_1v80";  // shipped file that gives the header facts

@@ -4,6 +4,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
+#include <tuple>
+
+#include "kit/logic.hh"
 
 #include "util/fs.hh"
 
@@ -50,9 +54,37 @@ std::string dutPorts(const Subckt& net, const LibGroup& cell, const Arc& arc) {
 
 }  // namespace
 
+Flavour parseFlavour(const std::string& s) {
+  if (s == "shipped" || s == "hvt") return Flavour::shipped;
+  if (s == "svt") return Flavour::svt;
+  if (s == "lvt") return Flavour::lvt;
+  throw Error("unknown flavour '" + s + "' (expected shipped, svt or lvt)");
+}
+
+std::string flavourName(Flavour f) {
+  switch (f) {
+    case Flavour::shipped: return "shipped";
+    case Flavour::svt: return "svt";
+    case Flavour::lvt: return "lvt";
+  }
+  return "?";
+}
+
+void applyFlavour(Subckt& c, Flavour f) {
+  for (auto& fet : c.fets) {
+    if (f == Flavour::svt && fet.model == "sky130_fd_pr__pfet_01v8_hvt") fet.model = "sky130_fd_pr__pfet_01v8";
+    if (f == Flavour::lvt && fet.model == "sky130_fd_pr__nfet_01v8") fet.model = "sky130_fd_pr__nfet_01v8_lvt";
+  }
+}
+
+std::string CellSetup::libertyName() const {
+  return flavour == Flavour::shipped ? fullName() : fullName() + "_obtra_" + flavourName(flavour);
+}
+
 Subckt setupNetlist(const CellSetup& s) {
-  if (s.netlist_override) return *s.netlist_override;
-  return readCell(*s.pdk, s.lib, s.cell, s.variant);
+  Subckt c = s.netlist_override ? *s.netlist_override : readCell(*s.pdk, s.lib, s.cell, s.variant);
+  applyFlavour(c, s.flavour);
+  return c;
 }
 
 std::pair<std::vector<double>, std::vector<double>> shippedGrid(const CellSetup& s, const Arc& arc,
@@ -61,7 +93,7 @@ std::pair<std::vector<double>, std::vector<double>> shippedGrid(const CellSetup&
   const LibGroup* pin = cell.group("pin", arc.output_pin);
   if (!pin) throw Error("cell " + s.fullName() + " has no output pin " + arc.output_pin);
   for (auto* t : pin->groupsOf("timing")) {
-    if (t->attrUnquoted("related_pin") != arc.related_pin || t->attrUnquoted("when") != arc.when) continue;
+    if (!arc.matches(*t)) continue;
     const LibGroup* tab = t->group("cell_rise");
     if (!tab) tab = t->group("cell_fall");
     if (!tab) break;
@@ -77,23 +109,21 @@ std::pair<std::vector<double>, std::vector<double>> shippedGrid(const CellSetup&
   throw Error("no shipped delay table for " + s.fullName() + " " + arc.label());
 }
 
-std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& arc,
-                                 const std::vector<std::pair<double, double>>& slew_load) {
+Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoint>& pts) {
   const LibGroup& cell = shippedCell(s);
   Subckt net = setupNetlist(s);
   const ShippedLibrary& L = *s.shipped;
-  const double vdd = s.cond.vdd;
   const double derate = L.slewDerate();
   auto [grid_slew, grid_load] = shippedGrid(s, arc);
   const double max_load = grid_load.back();
 
-  Batch b{fmt::format("{} {} {}", shortName(s.lib), s.cell, arc.label()), Deck::fromTemplate("tran_arc.sp"), {}, {}};
+  Batch b{fmt::format("{} {}{} {}", shortName(s.lib), s.cell,
+                      s.flavour == Flavour::shipped ? "" : " " + flavourName(s.flavour), arc.label()),
+          Deck::fromTemplate("tran_arc.sp"), {}, {}};
   b.params = {{"cell_full", s.fullName()},
-              {"netlist", variantName(s.variant)},
+              {"netlist", variantName(s.variant) + ", " + flavourName(s.flavour) + " devices"},
               {"arc", arc.label() + " (" + senseName(arc.sense) + ")"},
               {"corner", s.cond.corner},
-              {"temp_c", num(s.cond.temp_c)},
-              {"vdd", num(vdd)},
               {"model_lib", s.pdk->modelLib()},
               {"gmin", num(s.gmin)},
               {"subckt", net.toSpice()},
@@ -103,18 +133,21 @@ std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& 
   // Output edge that follows each input edge.
   bool out_rises_on_in_rise = arc.sense == TimingSense::positive_unate;
   auto outEdge = [](bool rises) { return std::string(rises ? "rise" : "fall"); };
-  auto slewLevels = [&](bool out_rises) {
-    double lo = vdd * L.slewLowerPct(out_rises) / 100, hi = vdd * L.slewUpperPct(out_rises) / 100;
-    return out_rises ? std::pair{lo, hi} : std::pair{hi, lo};
-  };
 
-  for (size_t k = 0; k < slew_load.size(); ++k) {
-    auto [slew, load] = slew_load[k];
-    if (slew <= 0 || load < 0) throw Error(fmt::format("bad point: transition {} s, load {} F", slew, load));
+  for (size_t k = 0; k < pts.size(); ++k) {
+    auto [slew, load, temp_c, vdd] = pts[k];
+    if (slew <= 0 || load < 0 || vdd <= 0)
+      throw Error(fmt::format("bad point: transition {} s, load {} F, supply {} V", slew, load, vdd));
+    auto slewLevels = [&](bool out_rises) {
+      double lo = vdd * L.slewLowerPct(out_rises) / 100, hi = vdd * L.slewUpperPct(out_rises) / 100;
+      return out_rises ? std::pair{lo, hi} : std::pair{hi, lo};
+    };
     // The index is the threshold-to-threshold time divided by the derate; the ramp is linear 0-100 %.
     double t_rise = slew * derate / ((L.slewUpperPct(true) - L.slewLowerPct(true)) / 100);
     double t_fall = slew * derate / ((L.slewUpperPct(false) - L.slewLowerPct(false)) / 100);
-    double settle = kSettleBase_s + kSettleAtMaxLoad_s * std::max(load, 0.0) / max_load;
+    // Low supplies slow the output: the settling window grows as 1/(V - 0.5 V) below 1.8 V.
+    double slow = std::max(1.0, 1.3 / std::max(vdd - 0.5, 0.1));
+    double settle = (kSettleBase_s + kSettleAtMaxLoad_s * std::max(load, 0.0) / max_load) * slow;
     double half_r = t_rise + settle, half_f = t_fall + settle;
     double t_f_start = kFirstEdge_s + half_r;
     double t_stop = t_f_start + half_f;
@@ -127,6 +160,7 @@ std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& 
         {"point_id", id},
         {"slew_lib", num(slew / L.timeUnit())},
         {"load_lib", num(load / L.capUnit())},
+        {"temp_c", num(temp_c)},
         {"load", num(load)},
         {"vdd", num(vdd)},
         {"t_delay", num(kFirstEdge_s)},
@@ -136,6 +170,7 @@ std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& 
         {"t_period", num(4 * t_stop)},
         {"t_step", num(t_max)},
         {"t_stop", num(t_stop)},
+        {"t_end", num(t_stop + 0.1 * settle)},
         {"t_max", num(t_max)},
         {"v_in_r", num(vdd * L.inputThresholdPct(true) / 100)},
         {"v_out_r", num(vdd * L.outputThresholdPct(out_r) / 100)},
@@ -152,12 +187,18 @@ std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& 
     };
     b.points.push_back(PointSpec{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f"}});
   }
+  return b;
+}
 
-  auto res = runner.run(b);
+std::vector<ArcPoint> arcResults(const CellSetup& s, const Arc& arc, const Batch& b, const std::vector<PointResult>& res,
+                                 const std::vector<ArcCondPoint>& pts) {
   requireAllOk(res);
+  const double derate = s.shipped->slewDerate();
+  bool out_rises_on_in_rise = arc.sense == TimingSense::positive_unate;
   std::vector<ArcPoint> out;
   for (size_t k = 0; k < res.size(); ++k) {
     auto& v = res[k].values;
+    const double vdd = pts[k].vdd;
     ArcPoint p;
     double d_r = v.at("dly_r"), d_f = v.at("dly_f");
     double s_r = v.at("sl_r") / derate, s_f = v.at("sl_f") / derate;
@@ -178,44 +219,159 @@ std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& 
   return out;
 }
 
+std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& arc,
+                                 const std::vector<std::pair<double, double>>& slew_load) {
+  std::vector<ArcCondPoint> pts;
+  for (auto [x, y] : slew_load) pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
+  Batch b = arcBatch(s, arc, pts);
+  return arcResults(s, arc, b, runner.run(b), pts);
+}
+
 static double median(std::vector<double> v) {
   std::sort(v.begin(), v.end());
   size_t n = v.size();
   return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
 }
 
-CellTables characteriseCell(Runner& runner, const CellSetup& s) {
-  CellTables ct;
-  ct.cell_full = s.fullName();
-  for (const Arc& arc : cellArcs(shippedCell(s))) {
+namespace {
+
+constexpr size_t kLeakInputs = 4;  // vin0..vin3 in dc_leak.sp
+
+Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens) {
+  const LibGroup& cell = shippedCell(s);
+  Subckt net = setupNetlist(s);
+  auto ins = inputPins(cell);
+  if (ins.size() > kLeakInputs) throw Error(s.fullName() + ": more inputs than dc_leak.sp drives");
+  auto outs = outputPins(cell);
+  std::string ports;
+  for (auto& p : net.pins) {
+    std::string node;
+    auto it = std::find(ins.begin(), ins.end(), p);
+    if (it != ins.end()) node = fmt::format("in{}", it - ins.begin());
+    else if (std::find(outs.begin(), outs.end(), p) != outs.end()) node = "nc_" + p;
+    else if (p == "VPWR" || p == "VPB") node = "vpwr";
+    else if (p == "VGND" || p == "VNB") node = "vgnd";
+    else throw Error("cell " + net.name + ": pin " + p + " is neither in the Liberty nor a supply");
+    ports += (ports.empty() ? "" : " ") + node;
+  }
+  Batch b{fmt::format("{} {}{} leakage", shortName(s.lib), s.cell,
+                      s.flavour == Flavour::shipped ? "" : " " + flavourName(s.flavour)),
+          Deck::fromTemplate("dc_leak.sp"),
+          {{"cell_full", s.fullName()},
+           {"netlist", variantName(s.variant) + ", " + flavourName(s.flavour) + " devices"},
+           {"corner", s.cond.corner},
+           {"model_lib", s.pdk->modelLib()},
+           {"gmin", num(s.gmin)},
+           {"subckt", net.toSpice()},
+           {"dut_ports", ports}},
+          {}};
+  Deck point = Deck::fromTemplate("dc_leak_point.sp");
+  // The states the shipped library lists (each a full minterm of the inputs).
+  for (auto* lp : cell.groupsOf("leakage_power")) {
+    std::string when = lp->attrUnquoted("when");
+    BoolExpr w = BoolExpr::parse(when.empty() ? "1" : when);
+    std::map<std::string, bool> state;
+    bool found = false;
+    for (size_t v = 0; v < (size_t{1} << ins.size()) && !found; ++v) {
+      state.clear();
+      for (size_t k = 0; k < ins.size(); ++k) state[ins[k]] = (v >> k) & 1;
+      found = w.eval(state);
+    }
+    if (!found) throw Error(s.fullName() + ": leakage state '" + when + "' is never true");
+    std::string id = fmt::format("s{}", b.points.size());
+    Deck::Params pp = {{"point_id", id}, {"state", when}, {"temp_c", num(s.cond.temp_c)}, {"vdd", num(s.cond.vdd)}};
+    for (size_t k = 0; k < kLeakInputs; ++k)
+      pp[fmt::format("v{}", k)] = num(k < ins.size() && state[ins[k]] ? s.cond.vdd : 0.0);
+    b.points.push_back({id, point.expand(pp), {"i_leak"}});
+    whens->push_back(when);
+  }
+  return b;
+}
+
+}  // namespace
+
+std::vector<LeakageState> measureLeakage(Runner& runner, const CellSetup& s) {
+  std::vector<std::string> whens;
+  Batch b = leakageBatch(s, &whens);
+  auto res = runner.run(b);
+  requireAllOk(res);
+  std::vector<LeakageState> out;
+  for (size_t k = 0; k < res.size(); ++k) out.push_back({whens[k], s.cond.vdd * res[k].values.at("i_leak")});
+  return out;
+}
+
+std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<CellSetup>& setups) {
+  struct ArcJob {
+    size_t cell;
+    Arc arc;
+    std::string template_name;
+    std::vector<double> slew, load;
+    std::vector<ArcCondPoint> pts;
+    Batch batch;
+  };
+  std::vector<ArcJob> jobs;
+  std::vector<Batch> leak;
+  std::vector<std::vector<std::string>> leak_whens(setups.size());
+  for (size_t c = 0; c < setups.size(); ++c) {
+    const CellSetup& s = setups[c];
+    for (const Arc& arc : cellArcs(shippedCell(s))) {
+      ArcJob j{c, arc, "", {}, {}, {}, Batch{"", Deck("", ""), {}, {}}};
+      std::tie(j.slew, j.load) = shippedGrid(s, arc, &j.template_name);
+      for (double x : j.slew)
+        for (double y : j.load) j.pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
+      j.batch = arcBatch(s, arc, j.pts);
+      jobs.push_back(std::move(j));
+    }
+    leak.push_back(leakageBatch(s, &leak_whens[c]));
+  }
+  std::vector<const Batch*> all;
+  for (auto& j : jobs) all.push_back(&j.batch);
+  for (auto& b : leak) all.push_back(&b);
+  auto res = runner.runAll(all);
+
+  std::vector<CellTables> out(setups.size());
+  for (size_t c = 0; c < setups.size(); ++c) {
+    out[c].cell_full = setups[c].fullName();
+    out[c].liberty_name = setups[c].libertyName();
+    const auto& lr = res[jobs.size() + c];
+    requireAllOk(lr);
+    double sum = 0;
+    for (size_t k = 0; k < lr.size(); ++k) {
+      double p = setups[c].cond.vdd * lr[k].values.at("i_leak");
+      out[c].leakage.push_back({leak_whens[c][k], p});
+      sum += p;
+    }
+    out[c].cell_leakage_w = lr.empty() ? 0 : sum / lr.size();
+  }
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    const ArcJob& j = jobs[k];
+    auto meas = arcResults(setups[j.cell], j.arc, j.batch, res[k], j.pts);
     ArcTables at;
-    at.arc = arc;
-    auto [slew, load] = shippedGrid(s, arc, &at.template_name);
-    std::vector<std::pair<double, double>> pts;
-    for (double x : slew)
-      for (double y : load) pts.emplace_back(x, y);
-    auto meas = measureArc(runner, s, arc, pts);
+    at.arc = j.arc;
+    at.template_name = j.template_name;
     for (Table2D* t : {&at.cell_rise, &at.cell_fall, &at.rise_transition, &at.fall_transition}) {
-      t->index_1 = slew;
-      t->index_2 = load;
-      t->values.assign(slew.size(), std::vector<double>(load.size()));
+      t->index_1 = j.slew;
+      t->index_2 = j.load;
+      t->values.assign(j.slew.size(), std::vector<double>(j.load.size()));
     }
     std::vector<double> cr, cf;
-    for (size_t i = 0; i < slew.size(); ++i)
-      for (size_t j = 0; j < load.size(); ++j) {
-        const ArcPoint& p = meas[i * load.size() + j];
-        at.cell_rise.values[i][j] = p.cell_rise;
-        at.cell_fall.values[i][j] = p.cell_fall;
-        at.rise_transition.values[i][j] = p.rise_transition;
-        at.fall_transition.values[i][j] = p.fall_transition;
+    for (size_t i = 0; i < j.slew.size(); ++i)
+      for (size_t l = 0; l < j.load.size(); ++l) {
+        const ArcPoint& p = meas[i * j.load.size() + l];
+        at.cell_rise.values[i][l] = p.cell_rise;
+        at.cell_fall.values[i][l] = p.cell_fall;
+        at.rise_transition.values[i][l] = p.rise_transition;
+        at.fall_transition.values[i][l] = p.fall_transition;
         cr.push_back(p.cap_rise);
         cf.push_back(p.cap_fall);
       }
     at.cap_rise = median(cr);
     at.cap_fall = median(cf);
-    ct.arcs.push_back(std::move(at));
+    out[j.cell].arcs.push_back(std::move(at));
   }
-  return ct;
+  return out;
 }
+
+CellTables characteriseCell(Runner& runner, const CellSetup& s) { return characteriseCells(runner, {s}).at(0); }
 
 }  // namespace obtra

@@ -18,19 +18,29 @@ struct Condition {
   double vdd = 1.8;
 };
 
+// Threshold flavours: the kit's devices, or derived cells with devices substituted. Derived cells
+// are not kit cells: their names and reports say so.
+enum class Flavour { shipped, svt, lvt };
+Flavour parseFlavour(const std::string& s);
+std::string flavourName(Flavour f);
+// svt: pfet_01v8 for pfet_01v8_hvt; lvt: nfet_01v8_lvt for nfet_01v8 (pfet as shipped).
+void applyFlavour(Subckt& c, Flavour f);
+
 // Everything a characterisation of one cell needs.
 struct CellSetup {
   const Pdk* pdk = nullptr;
   CellLib lib = CellLib::hd;
   std::string cell;  // short name, e.g. inv_1
   NetlistVariant variant = NetlistVariant::lod;
+  Flavour flavour = Flavour::shipped;
   Condition cond;
   std::shared_ptr<const ShippedLibrary> shipped;  // header facts: thresholds, derate, units, grid
   double gmin = 1e-15;
   // Optional: a netlist to use instead of the kit's (planted faults, what-if studies).
   const Subckt* netlist_override = nullptr;
 
-  std::string fullName() const { return libName(lib) + "__" + cell; }
+  std::string fullName() const { return libName(lib) + "__" + cell; }  // the kit cell
+  std::string libertyName() const;  // kit name, or kit name + "_obtra_<flavour>" for derived cells
 };
 
 // One arc's measured values at one (input transition, load) point, in SI units; transitions are
@@ -47,22 +57,43 @@ struct ArcTables {
   double cap_rise = 0, cap_fall = 0;  // median over the table's points, F
 };
 
-struct CellTables {
-  std::string cell_full;
-  std::vector<ArcTables> arcs;
+// Leakage of one input state: the `when` the shipped library names and the power, W.
+struct LeakageState {
+  std::string when;
+  double power_w;
 };
+
+struct CellTables {
+  std::string cell_full;     // kit cell whose header facts are used
+  std::string liberty_name;  // name written (derived flavours carry a suffix)
+  std::vector<ArcTables> arcs;
+  std::vector<LeakageState> leakage;
+  double cell_leakage_w = 0;  // mean over the states (equal probability)
+};
+
+// Leakage power per input state (DC, every input vector the shipped library lists).
+std::vector<LeakageState> measureLeakage(Runner& runner, const CellSetup& s);
 
 // Measure an arc at arbitrary (slew, load) points, SI units. Every failure is an Error naming deck
 // and point.
 std::vector<ArcPoint> measureArc(Runner& runner, const CellSetup& s, const Arc& arc,
                                  const std::vector<std::pair<double, double>>& slew_load);
+// The same at points that also set temperature and supply (scaling tables, held-out T/V runs).
+struct ArcCondPoint {
+  double slew, load, temp_c, vdd;
+};
+Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoint>& pts);
+std::vector<ArcPoint> arcResults(const CellSetup& s, const Arc& arc, const Batch& b, const std::vector<PointResult>& res,
+                                 const std::vector<ArcCondPoint>& pts);
 
 // The shipped index grid of an arc (slew and load, SI).
 std::pair<std::vector<double>, std::vector<double>> shippedGrid(const CellSetup& s, const Arc& arc,
                                                                 std::string* template_name = nullptr);
 
-// All arcs of a cell on the shipped grid.
+// All arcs of a cell on the shipped grid, and its leakage per state.
 CellTables characteriseCell(Runner& runner, const CellSetup& s);
+// Many cells at once: every arc and leakage batch shares one worker pool.
+std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<CellSetup>& setups);
 
 // The netlist that the decks of this setup simulate.
 Subckt setupNetlist(const CellSetup& s);

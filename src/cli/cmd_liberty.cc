@@ -11,7 +11,7 @@ namespace obtra::cli {
 
 namespace {
 struct LibertyArgs {
-  std::string lib = "hd", corner = "tt", netlist = "lod", cells = "inv_1", out, report;
+  std::string lib = "hd", corner = "tt", netlist = "lod", cells = "inv_1", flavour = "shipped", out, report;
   std::string reference = "tt_025C_1v80";
   double temp_c = 25, vdd = 1.8;
 };
@@ -33,8 +33,10 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--corner", a->corner, "model corner: tt ss ff sf fs")->capture_default_str();
   cmd->add_option("--temp", a->temp_c, "temperature, C")->capture_default_str();
   cmd->add_option("--vdd", a->vdd, "supply, V")->capture_default_str();
-  cmd->add_option("--cells", a->cells, "comma-separated short names (inv_1,nand2_1)")->capture_default_str();
+  cmd->add_option("--cells", a->cells, "comma-separated short names (inv_1,nand2_1), or 'twins' for the seven twin cells")->capture_default_str();
   cmd->add_option("--netlist", a->netlist, "plain | lod | extracted")->capture_default_str();
+  cmd->add_option("--flavour", a->flavour, "shipped | svt (pfet_01v8 for the hvt pfet) | lvt (nfet_01v8_lvt)")
+      ->capture_default_str();
   cmd->add_option("--out", a->out, "Liberty file to write (default out/lib/<library>.lib)");
   cmd->add_option("--report", a->report, "comparison report (default out/reports/<library>.md)");
   cmd->add_option("--reference", a->reference, "shipped corner compared against")->capture_default_str();
@@ -43,6 +45,8 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
     LibraryRequest req;
     req.lib = parseCellLib(a->lib);
     req.variant = parseVariant(a->netlist);
+    req.flavour = parseFlavour(a->flavour);
+    if (a->cells == "twins") a->cells = "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1";
     req.cond = Condition{a->corner, a->temp_c, a->vdd};
     req.cells = splitComma(a->cells);
     Runner runner(runnerOptions(g));

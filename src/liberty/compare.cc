@@ -12,7 +12,7 @@ Table2D shippedTable(const ShippedLibrary& lib, const std::string& cell_full, co
   const LibGroup* pin = cell ? cell->group("pin", arc.output_pin) : nullptr;
   if (pin)
     for (auto* t : pin->groupsOf("timing")) {
-      if (t->attrUnquoted("related_pin") != arc.related_pin || t->attrUnquoted("when") != arc.when) continue;
+      if (!arc.matches(*t)) continue;
       const LibGroup* g = t->group(kind);
       if (!g) break;
       Table2D tab;

@@ -5,6 +5,7 @@
 #include <map>
 #include <set>
 
+#include "kit/netlist.hh"
 #include "util/fs.hh"
 
 namespace obtra {
@@ -44,6 +45,8 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
   const LibGroup& src = L.root();
   const Condition& c = info.setup.cond;
   const double tu = L.timeUnit(), cu = L.capUnit();
+  std::string lu = src.attrUnquoted("leakage_power_unit");  // "1nW"
+  const double leak_unit = lu.size() > 1 ? spiceNumber(lu.substr(0, lu.size() - 1)) : 1e-9;
   std::string opc = cornerName(c.corner, c.temp_c, c.vdd);
 
   LibGroup lib;
@@ -78,9 +81,19 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
     if (!sc) throw Error("cell " + ct.cell_full + " not in " + L.path());
     LibGroup cell;
     cell.type = "cell";
-    cell.args = {q(ct.cell_full)};
+    cell.args = {q(ct.liberty_name.empty() ? ct.cell_full : ct.liberty_name)};
     for (const char* a : {"area", "cell_footprint"})
       if (auto* v = sc->attr(a)) cell.simple.emplace_back(a, *v);
+    if (!ct.leakage.empty()) {
+      cell.simple.emplace_back("cell_leakage_power", num(ct.cell_leakage_w / leak_unit));
+      for (auto& st : ct.leakage) {
+        LibGroup lp;
+        lp.type = "leakage_power";
+        lp.simple = {{"value", num(st.power_w / leak_unit)}};
+        if (!st.when.empty()) lp.simple.emplace_back("when", q(st.when));
+        cell.groups.push_back(lp);
+      }
+    }
     for (auto* pg : sc->groupsOf("pg_pin")) cell.groups.push_back(*pg);
 
     // Input capacitance per pin: the median over every arc the pin drives.
@@ -135,8 +148,10 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
   }
 
   std::string head = "/* Written by Obtra from its own ngspice runs; header facts from " + L.path() + ".\n";
-  head += fmt::format("   cells {} ({} netlist), corner {}, {} C, {} V.\n", libName(info.setup.lib),
-                      variantName(info.setup.variant), c.corner, c.temp_c, c.vdd);
+  head += fmt::format("   cells {} ({} netlist, {} devices), corner {}, {} C, {} V.\n", libName(info.setup.lib),
+                      variantName(info.setup.variant), flavourName(info.setup.flavour), c.corner, c.temp_c, c.vdd);
+  if (info.setup.flavour != Flavour::shipped)
+    head += "   DERIVED FLAVOUR: devices substituted in the kit netlists; these are not kit cells.\n";
   for (auto& n : info.notes) head += "   " + n + "\n";
   head += "*/\n";
   return head + writeGroup(lib);

@@ -1,0 +1,26 @@
+* Obtra leakage deck: {cell_full} ({netlist}), corner {corner}.
+* Each point sets temperature, supply and the input state, solves the operating point and reports
+* the current drawn from VPWR; leakage power = VDD x that current.
+.lib "{model_lib}" {corner}
+.option gmin={gmin}
+* Leakage is pA to nA: converge far below the default abstol of 1 pA.
+.option abstol=1e-20 reltol=1e-6 vntol=1e-9
+.option numdgt=10
+
+{subckt}
+
+vdd vpwr 0 0
+vss vgnd 0 0
+vin0 in0 0 0
+vin1 in1 0 0
+vin2 in2 0 0
+vin3 in3 0 0
+xdut {dut_ports} {cell_full}
+
+.control
+set num_threads=1
+{points}
+echo "OBTRA_END"
+quit
+.endc
+.end
