@@ -84,10 +84,13 @@ std::vector<Arc> cellArcs(const LibGroup& cell) {
         if (y0 == y1) continue;
         TimingSense sense = y1 ? TimingSense::positive_unate : TimingSense::negative_unate;
         if (!a.shipped_sense.empty() && a.shipped_sense != "non_unate" && senseName(sense) != a.shipped_sense) continue;
-        a.side = s;
-        a.sense = sense;
-        found = true;
-        break;
+        if (!found) {
+          a.side = s;
+          a.sense = sense;
+          found = true;
+        } else if (sense == a.sense && a.when.empty()) {
+          a.other_sides.push_back(s);
+        }
       }
       if (!found)
         throw Error(fmt::format("cell {}: arc {} does not switch {} ({}) under any side-input state", cell.name(),

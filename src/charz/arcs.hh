@@ -14,6 +14,9 @@ std::string senseName(TimingSense s);
 struct Arc {
   std::string related_pin, output_pin;
   std::map<std::string, bool> side;  // every other input, tied for this arc
+  // Further side states that sensitise the arc with the same sense, when the shipped group names no
+  // `when`: the library's default_arc_mode is worst_edges, so tables take the worst over all of them.
+  std::vector<std::map<std::string, bool>> other_sides;
   std::string when;                  // Liberty condition when the shipped library states one
   std::string sdf_cond;
   std::string shipped_sense;         // timing_sense of the shipped group this arc answers ("" if none)

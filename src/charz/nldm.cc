@@ -20,6 +20,10 @@ namespace {
 constexpr double kSettleBase_s = 1e-9;
 constexpr double kSettleAtMaxLoad_s = 10e-9;
 constexpr double kFirstEdge_s = 50e-12;
+// The transient ends a little after the last measure window, on a 10 ps grid: ngspice-45 was seen
+// to abort with "Timestep too small" on the final step to some stop times (7.12801 ns and
+// 7.21301 ns failed, 7.13 ns and 7.2 ns ran, same deck otherwise).
+constexpr double kEndGrid_s = 10e-12;
 // Time-step bound: a fraction of the input ramp, and never coarser than kMaxStep_s so that a fast
 // output edge after a slow input ramp is still resolved.
 constexpr double kStepsPerRamp = 20;
@@ -170,7 +174,7 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
         {"t_period", num(4 * t_stop)},
         {"t_step", num(t_max)},
         {"t_stop", num(t_stop)},
-        {"t_end", num(t_stop + 0.1 * settle)},
+        {"t_end", num(std::ceil((t_stop + 0.05 * settle) / kEndGrid_s) * kEndGrid_s)},
         {"t_max", num(t_max)},
         {"v_in_r", num(vdd * L.inputThresholdPct(true) / 100)},
         {"v_out_r", num(vdd * L.outputThresholdPct(out_r) / 100)},
@@ -303,7 +307,8 @@ std::vector<LeakageState> measureLeakage(Runner& runner, const CellSetup& s) {
 std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<CellSetup>& setups) {
   struct ArcJob {
     size_t cell;
-    Arc arc;
+    Arc arc;       // with the side state this job simulates
+    bool first;    // the arc's first side state (the others merge into it)
     std::string template_name;
     std::vector<double> slew, load;
     std::vector<ArcCondPoint> pts;
@@ -315,12 +320,17 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
   for (size_t c = 0; c < setups.size(); ++c) {
     const CellSetup& s = setups[c];
     for (const Arc& arc : cellArcs(shippedCell(s))) {
-      ArcJob j{c, arc, "", {}, {}, {}, Batch{"", Deck("", ""), {}, {}}};
-      std::tie(j.slew, j.load) = shippedGrid(s, arc, &j.template_name);
-      for (double x : j.slew)
-        for (double y : j.load) j.pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
-      j.batch = arcBatch(s, arc, j.pts);
-      jobs.push_back(std::move(j));
+      std::vector<std::map<std::string, bool>> sides = {arc.side};
+      sides.insert(sides.end(), arc.other_sides.begin(), arc.other_sides.end());
+      for (size_t k = 0; k < sides.size(); ++k) {
+        ArcJob j{c, arc, k == 0, "", {}, {}, {}, Batch{"", Deck("", ""), {}, {}}};
+        j.arc.side = sides[k];
+        std::tie(j.slew, j.load) = shippedGrid(s, arc, &j.template_name);
+        for (double x : j.slew)
+          for (double y : j.load) j.pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
+        j.batch = arcBatch(s, j.arc, j.pts);
+        jobs.push_back(std::move(j));
+      }
     }
     leak.push_back(leakageBatch(s, &leak_whens[c]));
   }
@@ -346,6 +356,20 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
   for (size_t k = 0; k < jobs.size(); ++k) {
     const ArcJob& j = jobs[k];
     auto meas = arcResults(setups[j.cell], j.arc, j.batch, res[k], j.pts);
+    if (!j.first) {
+      // Another side state of the arc just stored: keep the worst (largest) of each entry.
+      ArcTables& at = out[j.cell].arcs.back();
+      for (size_t i = 0; i < j.slew.size(); ++i)
+        for (size_t l = 0; l < j.load.size(); ++l) {
+          const ArcPoint& p = meas[i * j.load.size() + l];
+          auto mx = [](double& a, double b) { a = std::max(a, b); };
+          mx(at.cell_rise.values[i][l], p.cell_rise);
+          mx(at.cell_fall.values[i][l], p.cell_fall);
+          mx(at.rise_transition.values[i][l], p.rise_transition);
+          mx(at.fall_transition.values[i][l], p.fall_transition);
+        }
+      continue;
+    }
     ArcTables at;
     at.arc = j.arc;
     at.template_name = j.template_name;
