@@ -2,6 +2,7 @@
 """Obtra's one plotting script: reads the CSV files obtra writes, draws PNGs.
 
   plot.py floor DEVICE_floor.csv OUT.png      |I| vs Vgs per temperature: channel, drain, body
+  plot.py hist errors.csv OUT.png              relative-error histograms per library, netlist, table
 """
 import csv
 import sys
@@ -37,7 +38,29 @@ def floor(csv_path, png_path):
     fig.savefig(png_path, dpi=110)
 
 
+def hist(csv_path, png_path):
+    groups = defaultdict(list)
+    with open(csv_path) as f:
+        for row in csv.DictReader(f):
+            groups[(row["lib"], row["netlist"])].append((row["kind"], 100 * float(row["rel"])))
+    keys = sorted(groups)
+    kinds = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    fig, axes = plt.subplots(len(keys), 1, figsize=(9, 2.6 * len(keys)), squeeze=False)
+    for ax, key in zip(axes[:, 0], keys):
+        for kind in kinds:
+            vals = [min(max(v, -60), 60) for k, v in groups[key] if k == kind]
+            if vals:
+                ax.hist(vals, bins=60, range=(-60, 60), histtype="step", label=f"{kind} (n {len(vals)})")
+        ax.set_title(f"{key[0]} {key[1]}: (ours - shipped) / shipped, % (clipped at +-60)", fontsize=9)
+        ax.axvline(-25, color="grey", lw=0.5, ls="--")
+        ax.axvline(25, color="grey", lw=0.5, ls="--")
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png_path, dpi=100)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("floor",):
+    commands = {"floor": floor, "hist": hist}
+    if len(sys.argv) != 4 or sys.argv[1] not in commands:
         sys.exit(__doc__)
-    {"floor": floor}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    commands[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -25,5 +25,7 @@ void setupLiberty(CLI::App& app, GlobalOptions& g);
 void setupCheck(CLI::App& app, GlobalOptions& g);
 void setupDevices(CLI::App& app, GlobalOptions& g);
 void setupPredict(CLI::App& app, GlobalOptions& g);
+void setupCompare(CLI::App& app, GlobalOptions& g);
+void setupPaths(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

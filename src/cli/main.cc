@@ -14,6 +14,8 @@ int main(int argc, char** argv) {
   obtra::cli::setupCheck(app, g);
   obtra::cli::setupDevices(app, g);
   obtra::cli::setupPredict(app, g);
+  obtra::cli::setupCompare(app, g);
+  obtra::cli::setupPaths(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -30,8 +30,8 @@ Table2D shippedTable(const ShippedLibrary& lib, const std::string& cell_full, co
   throw Error("shipped " + lib.path() + " has no " + kind + " for " + cell_full + " " + arc.label());
 }
 
-std::vector<TableComparison> compareWithShipped(const CellTables& ours, const ShippedLibrary& shipped) {
-  std::vector<TableComparison> out;
+std::vector<EntryError> entryErrors(const CellTables& ours, const ShippedLibrary& shipped) {
+  std::vector<EntryError> out;
   for (auto& at : ours.arcs) {
     std::pair<const char*, const Table2D*> kinds[] = {{"cell_rise", &at.cell_rise},
                                                       {"rise_transition", &at.rise_transition},
@@ -39,13 +39,25 @@ std::vector<TableComparison> compareWithShipped(const CellTables& ours, const Sh
                                                       {"fall_transition", &at.fall_transition}};
     for (auto [kind, tab] : kinds) {
       Table2D ref = shippedTable(shipped, ours.cell_full, at.arc, kind);
-      std::vector<ErrorSample> s;
       for (size_t i = 0; i < tab->index_1.size(); ++i)
         for (size_t j = 0; j < tab->index_2.size(); ++j)
-          s.push_back({tab->values[i][j], ref.values.at(i).at(j),
-                       fmt::format("slew {:.1f} ps, load {:.2f} fF", tab->index_1[i] * 1e12, tab->index_2[j] * 1e15)});
-      out.push_back({ours.cell_full, at.arc.label(), kind, summarize(s)});
+          out.push_back({ours.cell_full, at.arc.label(), kind,
+                         {tab->values[i][j], ref.values.at(i).at(j),
+                          fmt::format("slew {:.1f} ps, load {:.2f} fF", tab->index_1[i] * 1e12, tab->index_2[j] * 1e15)}});
     }
+  }
+  return out;
+}
+
+std::vector<TableComparison> compareWithShipped(const CellTables& ours, const ShippedLibrary& shipped) {
+  std::vector<TableComparison> out;
+  std::vector<EntryError> all = entryErrors(ours, shipped);
+  for (size_t k = 0; k < all.size();) {
+    size_t e = k;
+    std::vector<ErrorSample> s;
+    while (e < all.size() && all[e].arc == all[k].arc && all[e].kind == all[k].kind) s.push_back(all[e++].sample);
+    out.push_back({all[k].cell, all[k].arc, all[k].kind, summarize(s)});
+    k = e;
   }
   return out;
 }

@@ -13,6 +13,13 @@ struct TableComparison {
   ErrorStats stats;
 };
 
+// Every table entry of ours against the shipped entry (the same grid), for histograms.
+struct EntryError {
+  std::string cell, arc, kind;
+  ErrorSample sample;
+};
+std::vector<EntryError> entryErrors(const CellTables& ours, const ShippedLibrary& shipped);
+
 std::vector<TableComparison> compareWithShipped(const CellTables& ours, const ShippedLibrary& shipped);
 // Input capacitance (rise/fall) of each pin against the shipped pin.
 std::vector<TableComparison> compareCapacitance(const CellTables& ours, const ShippedLibrary& shipped);

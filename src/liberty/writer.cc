@@ -35,8 +35,11 @@ LibGroup tableGroup(const std::string& kind, const std::string& tmpl, const Tabl
 }
 
 // Library-level attributes that describe the characterisation point: ours, not the shipped file's.
+// Wire-load defaults are dropped with the wire_load groups: Obtra characterises cells, not wires,
+// and a timed path is compared with a transistor-level run that has no wire model either.
 const std::set<std::string> kOwnLibraryAttrs = {"nom_voltage", "nom_temperature", "nom_process",
-                                                "default_operating_conditions"};
+                                                "default_operating_conditions", "default_wire_load",
+                                                "default_wire_load_mode"};
 
 }  // namespace
 
@@ -73,7 +76,8 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
                {"tree_type", q("balanced_tree")}};
   lib.groups.push_back(oc);
   for (auto& g : src.groups)
-    if (g.type != "cell" && g.type != "operating_conditions" && g.type != "normalized_driver_waveform")
+    if (g.type != "cell" && g.type != "operating_conditions" && g.type != "normalized_driver_waveform" &&
+        g.type != "wire_load")
       lib.groups.push_back(g);
 
   for (const CellTables& ct : cells) {

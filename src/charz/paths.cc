@@ -1,0 +1,138 @@
+#include "charz/paths.hh"
+
+#include <fmt/format.h>
+
+#include <cmath>
+#include <cstdio>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <sys/wait.h>
+
+#include "kit/verilog.hh"
+#include "report/sta.hh"
+#include "util/fs.hh"
+
+namespace obtra {
+
+namespace {
+std::string num(double v) { return fmt::format("{:.6g}", v); }
+}  // namespace
+
+std::string runSta(const std::string& script, const std::vector<std::pair<std::string, std::string>>& env,
+                   int* warnings, int* errors, int* exit_code) {
+  std::string cmd;
+  for (auto& [k, v] : env) cmd += k + "='" + v + "' ";
+  cmd += "sta -no_init -no_splash -exit " + tclDir() + "/" + script + " 2>&1";
+  FILE* p = popen(cmd.c_str(), "r");
+  if (!p) throw Error("cannot run sta (OpenSTA)");
+  std::string log;
+  char buf[4096];
+  while (fgets(buf, sizeof buf, p)) log += buf;
+  int st = pclose(p);
+  *exit_code = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  *warnings = *errors = 0;
+  std::istringstream in(log);
+  std::string line;
+  while (std::getline(in, line)) {
+    if (line.find("Warning") != std::string::npos) ++*warnings;
+    if (line.find("Error") != std::string::npos) ++*errors;
+  }
+  return log;
+}
+
+PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, const std::string& liberty_path,
+                    double slew_s, double load_f, const std::string& out_dir) {
+  PathTiming r;
+  std::string prefix = libName(req.lib) + "__";
+  std::string vtext = Deck::fromTemplate("path_chain.v").expand({{"prefix", prefix}});
+  r.netlist_path = out_dir + "/path8_" + shortName(req.lib) + ".v";
+  r.sdf_path = out_dir + "/path8_" + shortName(req.lib) + ".sdf";
+  writeFileAtomic(r.netlist_path, vtext);
+  VerilogModule m = parseStructuralVerilog(vtext, r.netlist_path);
+  if (m.inputs.size() != 1 || m.outputs.size() != 1) throw Error("path design needs one input and one output");
+
+  // OpenSTA with our Liberty.
+  auto shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
+  int ec = 0;
+  r.sta_log = runSta("sta_path.tcl",
+                     {{"OBTRA_LIB", liberty_path},
+                      {"OBTRA_NETLIST", r.netlist_path},
+                      {"OBTRA_TOP", m.name},
+                      {"OBTRA_SDF", r.sdf_path},
+                      {"OBTRA_SLEW", num(slew_s / shipped->timeUnit())},
+                      {"OBTRA_LOAD", num(load_f / shipped->capUnit())}},
+                     &r.sta_warnings, &r.sta_errors, &ec);
+  static const std::regex kArrival(R"(([-0-9.]+)\s+data arrival time)");
+  std::vector<double> arr;
+  for (auto it = std::sregex_iterator(r.sta_log.begin(), r.sta_log.end(), kArrival); it != std::sregex_iterator(); ++it)
+    arr.push_back(std::stod((*it)[1]) * shipped->timeUnit());
+  if (ec != 0 || arr.size() < 2)
+    throw Error(fmt::format("OpenSTA could not time {} (exit {}): {}", r.netlist_path, ec, r.sta_log.substr(0, 300)));
+  r.sta_rise_s = arr[0], r.sta_fall_s = arr[1];
+
+  // ngspice on the kit netlists of the same cells, the same variant.
+  std::set<std::string> cells;
+  std::string subckts, instances;
+  for (auto& inst : m.instances) {
+    if (inst.cell.rfind(prefix, 0) != 0) throw Error("path cell " + inst.cell + " is not in " + libName(req.lib));
+    std::string shortc = inst.cell.substr(prefix.size());
+    Subckt c = readCell(pdk, req.lib, shortc, req.variant);
+    if (cells.insert(shortc).second) subckts += c.toSpice() + "\n";
+    std::string line = "X" + inst.name;
+    for (auto& p : c.pins) {
+      std::string net;
+      for (auto& [pin, n] : inst.pins)
+        if (pin == p) net = n;
+      if (net.empty()) {
+        if (p == "VPWR" || p == "VPB") net = "vpwr";
+        else if (p == "VGND" || p == "VNB") net = "vgnd";
+        else throw Error("instance " + inst.name + " leaves pin " + p + " unconnected");
+      }
+      if (net == "1'b1") net = "vpwr";
+      if (net == "1'b0") net = "vgnd";
+      line += " " + net;
+    }
+    instances += line + " " + inst.cell + "\n";
+  }
+  const double vdd = req.cond.vdd;
+  double ramp = slew_s * shipped->slewDerate() / ((shipped->slewUpperPct(true) - shipped->slewLowerPct(true)) / 100);
+  double half = ramp + 5e-9;
+  Batch b{"path8 " + shortName(req.lib), Deck::fromTemplate("tran_path.sp"),
+          {{"design", m.name},
+           {"lib", libName(req.lib)},
+           {"netlist", variantName(req.variant)},
+           {"corner", req.cond.corner},
+           {"temp_c", num(req.cond.temp_c)},
+           {"vdd", num(vdd)},
+           {"slew_lib", num(slew_s / shipped->timeUnit())},
+           {"load", num(load_f)},
+           {"model_lib", pdk.modelLib()},
+           {"gmin", "1e-15"},
+           {"subckts", subckts},
+           {"instances", instances},
+           {"input", m.inputs[0]},
+           {"output", m.outputs[0]},
+           {"t_delay", "100p"},
+           {"t_ramp", num(ramp)},
+           {"t_width", num(half - ramp)},
+           {"t_period", num(8 * half)}},
+          {}};
+  Deck point = Deck::fromTemplate("tran_path_point.sp");
+  b.points.push_back({"path",
+                      point.expand({{"input", m.inputs[0]},
+                                    {"output", m.outputs[0]},
+                                    {"t_step", "2p"},
+                                    {"t_stop", num(std::ceil((100e-12 + 2 * half + 0.5e-9) / 10e-12) * 10e-12)},
+                                    {"t_max", num(std::min(ramp / 20, 2e-12))},
+                                    {"v_mid", num(vdd * shipped->inputThresholdPct(true) / 100)},
+                                    {"t_fall", num(100e-12 + half)}}),
+                      {"tpd_r", "tpd_f"}});
+  auto res = runner.run(b);
+  requireAllOk(res);
+  r.spice_rise_s = res[0].values.at("tpd_r");
+  r.spice_fall_s = res[0].values.at("tpd_f");
+  return r;
+}
+
+}  // namespace obtra

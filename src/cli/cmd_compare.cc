@@ -1,0 +1,119 @@
+#include <fmt/format.h>
+
+#include <filesystem>
+#include <map>
+#include <regex>
+#include <sstream>
+
+#include "charz/library.hh"
+#include "cli/common.hh"
+#include "liberty/compare.hh"
+#include "report/plot.hh"
+#include "util/fs.hh"
+
+namespace obtra::cli {
+
+namespace {
+
+struct CompareArgs {
+  std::string libs = "hd,hdll", process = "tt", netlists = "plain,lod", cells = "twins", out_dir = "out/compare";
+};
+
+std::vector<std::string> splitList(const std::string& s) {
+  std::vector<std::string> v;
+  std::stringstream in(s);
+  std::string t;
+  while (std::getline(in, t, ','))
+    if (!t.empty()) v.push_back(t);
+  return v;
+}
+
+struct ShippedCorner {
+  std::string name, process;
+  double temp_c, vdd;
+};
+
+// The kit's Liberty corners of a library (ccsnoise variants skipped), from their file names.
+std::vector<ShippedCorner> shippedCorners(const Pdk& pdk, CellLib lib) {
+  std::string dir = dirName(pdk.shippedLiberty(lib, "x"));
+  static const std::regex kName(R"(__(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)\.lib(\.gz)?$)");
+  std::vector<ShippedCorner> out;
+  for (auto& e : std::filesystem::directory_iterator(dir)) {
+    std::smatch m;
+    std::string f = e.path().filename().string();
+    if (!std::regex_search(f, m, kName)) continue;
+    double t = std::stod(m[3]) * (m[2] == "n" ? -1 : 1);
+    double v = std::stod(m[4]) + std::stod(m[5]) / 100;
+    out.push_back({cornerName(m[1], t, v), m[1], t, v});
+  }
+  std::sort(out.begin(), out.end(), [](auto& a, auto& b) { return a.name < b.name; });
+  return out;
+}
+
+}  // namespace
+
+void setupCompare(CLI::App& app, GlobalOptions& g) {
+  auto a = std::make_shared<CompareArgs>();
+  auto* cmd = app.add_subcommand("compare", "our Liberty at every shipped corner of a process, against the kit's tables");
+  cmd->add_option("--libs", a->libs, "hd,hdll")->capture_default_str();
+  cmd->add_option("--process", a->process, "shipped corners whose process is one of these (tt,ss,ff)")->capture_default_str();
+  cmd->add_option("--netlists", a->netlists, "netlist variants, each compared (plain,lod,extracted)")->capture_default_str();
+  cmd->add_option("--cells", a->cells, "cells, or 'twins'")->capture_default_str();
+  cmd->add_option("--out-dir", a->out_dir, "CSV, report and histograms")->capture_default_str();
+  cmd->callback([a, &g]() {
+    Pdk pdk = Pdk::fromEnv();
+    Runner runner(runnerOptions(g));
+    std::string cells = a->cells == "twins" ? "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1" : a->cells;
+    auto procs = splitList(a->process);
+    std::string csv = "lib,netlist,corner,cell,arc,kind,where,ours,shipped,rel\n";
+    // (lib, netlist, corner, cell, kind) -> samples; and (lib, netlist, kind) over everything.
+    std::map<std::vector<std::string>, std::vector<ErrorSample>> per_cell, per_lib;
+    for (auto& libname : splitList(a->libs)) {
+      CellLib lib = parseCellLib(libname);
+      for (auto& corner : shippedCorners(pdk, lib)) {
+        if (std::find(procs.begin(), procs.end(), corner.process) == procs.end()) continue;
+        for (auto& nl : splitList(a->netlists)) {
+          LibraryRequest req;
+          req.lib = lib;
+          req.variant = parseVariant(nl);
+          req.cond = Condition{corner.process, corner.temp_c, corner.vdd};
+          req.cells = splitList(cells);
+          fmt::print(stderr, "compare: {} {} at {}\n", libname, nl, corner.name);
+          LibraryResult r = buildLibrary(runner, pdk, req);
+          writeFileAtomic(a->out_dir + "/" + r.library_name + ".lib", r.liberty_text);
+          auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, corner.name));
+          for (auto& ct : r.cells)
+            for (auto& e : entryErrors(ct, *ref)) {
+              csv += fmt::format("{},{},{},{},\"{}\",{},\"{}\",{:.6e},{:.6e},{:.6f}\n", libname, nl, corner.name, e.cell,
+                                 e.arc, e.kind, e.sample.where, e.sample.ours, e.sample.ref, e.sample.rel());
+              EntryError ee = e;
+              ee.sample.where = corner.name + ", " + e.arc + ", " + e.sample.where;
+              per_cell[{libname, nl, corner.name, e.cell, e.kind}].push_back(ee.sample);
+              per_lib[{libname, nl, e.kind}].push_back(ee.sample);
+            }
+        }
+      }
+    }
+    writeFileAtomic(a->out_dir + "/errors.csv", csv);
+    std::string md = "# Obtra against the shipped Liberty tables\n\nEvery table entry of every arc; relative error "
+                     "(ours - shipped) / shipped. Per library, netlist variant and arc type:\n\n"
+                     "| lib | netlist | table | entries | median abs | median signed | worst | worst at |\n|---|---|---|---|---|---|---|---|\n";
+    for (auto& [k, s] : per_lib) {
+      ErrorStats st = summarize(s);
+      md += fmt::format("| {} | {} | {} | {} | {:.1f} % | {} | {} | {} |\n", k[0], k[1], k[2], st.n, st.median_abs * 100,
+                        pct(st.median_signed), pct(st.worst_signed), st.worst_where);
+    }
+    md += "\nPer cell (every arc of the cell together):\n\n| lib | netlist | corner | cell | table | median abs | median signed | worst | worst at |\n|---|---|---|---|---|---|---|---|---|\n";
+    for (auto& [k, s] : per_cell) {
+      ErrorStats st = summarize(s);
+      md += fmt::format("| {} | {} | {} | {} | {} | {:.1f} % | {} | {} | {} |\n", k[0], k[1], k[2], k[3], k[4],
+                        st.median_abs * 100, pct(st.median_signed), pct(st.worst_signed), st.worst_where);
+    }
+    writeFileAtomic(a->out_dir + "/compare.md", md);
+    runPlot({"hist", a->out_dir + "/errors.csv", a->out_dir + "/histograms.png"});
+    printRunnerStats(runner);
+    fmt::print("{}\nwrote {}/compare.md, errors.csv, histograms.png\n", md.substr(0, md.find("\nPer cell")), a->out_dir);
+  });
+}
+
+}  // namespace obtra::cli

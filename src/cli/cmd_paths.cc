@@ -1,0 +1,134 @@
+#include <fmt/format.h>
+
+#include <cmath>
+#include <cstdio>
+#include <tuple>
+#include <sstream>
+#include <sys/wait.h>
+
+#include "charz/paths.hh"
+#include "cli/common.hh"
+#include "report/sta.hh"
+#include "report/stats.hh"
+#include "util/fs.hh"
+
+namespace obtra::cli {
+
+namespace {
+
+struct PathsArgs {
+  std::string libs = "hd,hdll", netlist = "lod", corner = "tt", out_dir = "out/paths";
+  double temp_c = 25, vdd = 1.8, slew_ns = 0.1, load_pf = 0.005;
+};
+
+std::vector<std::string> splitList(const std::string& s) {
+  std::vector<std::string> v;
+  std::stringstream in(s);
+  std::string t;
+  while (std::getline(in, t, ','))
+    if (!t.empty()) v.push_back(t);
+  return v;
+}
+
+struct ToolRun {
+  int exit_code = -1, warnings = 0;
+  std::string log;
+};
+
+ToolRun runYosys(const std::vector<std::pair<std::string, std::string>>& env) {
+  std::string cmd = "TMPDIR=/tmp ";
+  for (auto& [k, v] : env) cmd += k + "='" + v + "' ";
+  cmd += "yosys -q -l /dev/stdout -c " + tclDir() + "/yosys_map.tcl 2>&1";
+  ToolRun r;
+  FILE* p = popen(cmd.c_str(), "r");
+  if (!p) throw Error("cannot run yosys");
+  char buf[4096];
+  while (fgets(buf, sizeof buf, p)) r.log += buf;
+  int st = pclose(p);
+  r.exit_code = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  std::istringstream in(r.log);
+  std::string line;
+  while (std::getline(in, line))
+    if (line.find("Warning") != std::string::npos) ++r.warnings;
+  return r;
+}
+
+}  // namespace
+
+void setupPaths(CLI::App& app, GlobalOptions& g) {
+  auto a = std::make_shared<PathsArgs>();
+  auto* cmd = app.add_subcommand("paths", "Yosys maps an adder with our libraries; OpenSTA times it and an 8-cell "
+                                          "path, SDF out; the path against ngspice");
+  cmd->add_option("--libs", a->libs)->capture_default_str();
+  cmd->add_option("--netlist", a->netlist)->capture_default_str();
+  cmd->add_option("--corner", a->corner)->capture_default_str();
+  cmd->add_option("--temp", a->temp_c)->capture_default_str();
+  cmd->add_option("--vdd", a->vdd)->capture_default_str();
+  cmd->add_option("--slew", a->slew_ns, "input transition, ns")->capture_default_str();
+  cmd->add_option("--load", a->load_pf, "output load, pF")->capture_default_str();
+  cmd->add_option("--out-dir", a->out_dir)->capture_default_str();
+  cmd->callback([a, &g]() {
+    Pdk pdk = Pdk::fromEnv();
+    Runner runner(runnerOptions(g));
+    constexpr double kPathBound = 0.10;
+    std::string md = "| lib | check | measured | bound |\n|---|---|---|---|\n";
+    int failed = 0;
+    for (auto& libname : splitList(a->libs)) {
+      LibraryRequest req;
+      req.lib = parseCellLib(libname);
+      req.variant = parseVariant(a->netlist);
+      req.cond = Condition{a->corner, a->temp_c, a->vdd};
+      req.cells = {"nand2_1", "inv_1", "inv_8", "nor3_2", "a21oi_2", "xor2_1", "mux2i_1"};
+      LibraryResult lib = buildLibrary(runner, pdk, req);
+      std::string lib_path = a->out_dir + "/" + lib.library_name + ".lib";
+      writeFileAtomic(lib_path, lib.liberty_text);
+
+      // Yosys maps the adder onto our cells; OpenSTA times the mapped netlist.
+      std::string mapped = a->out_dir + "/adder4_" + libname + ".v";
+      ToolRun y = runYosys({{"OBTRA_DESIGN", std::string(OBTRA_SOURCE_DIR) + "/tests/cases/adder4.v"},
+                            {"OBTRA_TOP", "adder4"},
+                            {"OBTRA_LIB", lib_path},
+                            {"OBTRA_MAPPED", mapped}});
+      bool ok = y.exit_code == 0 && fileExists(mapped);
+      md += fmt::format("| {} | Yosys maps adder4 (abc -liberty) | exit {}, {} warnings | exit 0 |\n", libname, y.exit_code,
+                        y.warnings);
+      if (!ok) {
+        ++failed;
+        fmt::print(stderr, "{}\n", y.log);
+        continue;
+      }
+      int w = 0, e = 0, ec = 0;
+      std::string log = runSta("sta_time.tcl",
+                               {{"OBTRA_LIB", lib_path},
+                                {"OBTRA_NETLIST", mapped},
+                                {"OBTRA_TOP", "adder4"},
+                                {"OBTRA_SDF", a->out_dir + "/adder4_" + libname + ".sdf"},
+                                {"OBTRA_SLEW_NS", fmt::format("{}", a->slew_ns)},
+                                {"OBTRA_LOAD_PF", fmt::format("{}", a->load_pf)}},
+                               &w, &e, &ec);
+      writeFileAtomic(a->out_dir + "/adder4_" + libname + "_sta.log", log);
+      md += fmt::format("| {} | OpenSTA times mapped adder4, writes and reads SDF | exit {}, {} warnings, {} errors | 0 |\n",
+                        libname, ec, w, e);
+      failed += ec != 0 || w != 0 || e != 0;
+
+      PathTiming p = timePath(runner, pdk, req, lib_path, a->slew_ns * 1e-9, a->load_pf * 1e-12, a->out_dir);
+      writeFileAtomic(a->out_dir + "/path8_" + libname + "_sta.log", p.sta_log);
+      md += fmt::format("| {} | OpenSTA path8, SDF written and read | {} warnings, {} errors | 0 |\n", libname,
+                        p.sta_warnings, p.sta_errors);
+      failed += p.sta_warnings != 0 || p.sta_errors != 0;
+      for (auto [edge, sta, sp] : {std::tuple{"input rise", p.sta_rise_s, p.spice_rise_s},
+                                   std::tuple{"input fall", p.sta_fall_s, p.spice_fall_s}}) {
+        double rel = (sta - sp) / sp;
+        md += fmt::format("| {} | path8 {}: OpenSTA {:.1f} ps vs ngspice {:.1f} ps | {} | <= 10 % |\n", libname, edge,
+                          sta * 1e12, sp * 1e12, pct(rel), kPathBound * 100);
+        failed += std::fabs(rel) > kPathBound;
+      }
+    }
+    writeFileAtomic(a->out_dir + "/paths.md", md);
+    printRunnerStats(runner);
+    fmt::print("{}", md);
+    if (failed) throw Error(fmt::format("{} path check(s) failed (see {}/paths.md)", failed, a->out_dir));
+  });
+}
+
+}  // namespace obtra::cli

@@ -1,0 +1,22 @@
+* Obtra path deck: {design} from {lib} cells ({netlist} netlist), corner {corner}, {temp_c} C, {vdd} V.
+* The path input is driven by a linear ramp of the library's transition {slew_lib} (library units);
+* the output carries {load}. Delays are input 50 % to output 50 %, as STA reports them.
+.lib "{model_lib}" {corner}
+.option gmin={gmin}
+.temp {temp_c}
+
+{subckts}
+
+vdd vpwr 0 {vdd}
+vss vgnd 0 0
+vin {input} 0 pulse(0 {vdd} {t_delay} {t_ramp} {t_ramp} {t_width} {t_period})
+{instances}
+cload {output} 0 {load}
+
+.control
+set num_threads=1
+{points}
+echo "OBTRA_END"
+quit
+.endc
+.end

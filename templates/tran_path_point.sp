@@ -1,0 +1,5 @@
+* the one point: both input edges through the whole path
+echo "OBTRA_POINT path"
+tran {t_step} {t_stop} 0 {t_max}
+meas tran tpd_r trig v({input}) val={v_mid} rise=1 targ v({output}) val={v_mid} cross=1
+meas tran tpd_f trig v({input}) val={v_mid} fall=1 targ v({output}) val={v_mid} td={t_fall} cross=1
