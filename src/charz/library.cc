@@ -16,6 +16,7 @@ CellSetup makeSetup(const Pdk& pdk, const LibraryRequest& req, const std::string
   s.flavour = req.flavour;
   s.cond = req.cond;
   s.shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
+  if (auto it = req.netlist_override.find(cell); it != req.netlist_override.end()) s.netlist_override = &it->second;
   return s;
 }
 

@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -16,6 +17,8 @@ struct LibraryRequest {
   Condition cond;
   std::vector<std::string> cells;
   std::string header_corner = "tt_025C_1v80";  // shipped file that gives the header facts
+  // A netlist to characterise instead of the kit's, per short cell name (planted faults).
+  std::map<std::string, Subckt> netlist_override;
 };
 
 struct LibraryResult {

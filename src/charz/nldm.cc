@@ -7,6 +7,7 @@
 #include <map>
 #include <tuple>
 
+#include "fit/table_fit.hh"
 #include "kit/logic.hh"
 
 #include "util/fs.hh"
@@ -328,6 +329,11 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
         std::tie(j.slew, j.load) = shippedGrid(s, arc, &j.template_name);
         for (double x : j.slew)
           for (double y : j.load) j.pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
+        // Cell centres too: the table is fitted for its bilinear interpolation (fit/table_fit.hh).
+        for (size_t a = 0; a + 1 < j.slew.size(); ++a)
+          for (size_t e = 0; e + 1 < j.load.size(); ++e)
+            j.pts.push_back({0.5 * (j.slew[a] + j.slew[a + 1]), 0.5 * (j.load[e] + j.load[e + 1]), s.cond.temp_c,
+                             s.cond.vdd});
         j.batch = arcBatch(s, j.arc, j.pts);
         jobs.push_back(std::move(j));
       }
@@ -353,44 +359,45 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
     }
     out[c].cell_leakage_w = lr.empty() ? 0 : sum / lr.size();
   }
+  // Per arc: measured values at nodes and centres, merged over side states (worst), then fitted.
+  using Grid = std::vector<std::vector<double>>;
+  struct Samples {
+    Grid node[4], centre[4];
+    std::vector<double> cr, cf;
+  };
+  auto kindOf = [](const ArcPoint& p, int k) {
+    return k == 0 ? p.cell_rise : k == 1 ? p.cell_fall : k == 2 ? p.rise_transition : p.fall_transition;
+  };
+  Samples cur;
   for (size_t k = 0; k < jobs.size(); ++k) {
     const ArcJob& j = jobs[k];
     auto meas = arcResults(setups[j.cell], j.arc, j.batch, res[k], j.pts);
-    if (!j.first) {
-      // Another side state of the arc just stored: keep the worst (largest) of each entry.
-      ArcTables& at = out[j.cell].arcs.back();
-      for (size_t i = 0; i < j.slew.size(); ++i)
-        for (size_t l = 0; l < j.load.size(); ++l) {
-          const ArcPoint& p = meas[i * j.load.size() + l];
-          auto mx = [](double& a, double b) { a = std::max(a, b); };
-          mx(at.cell_rise.values[i][l], p.cell_rise);
-          mx(at.cell_fall.values[i][l], p.cell_fall);
-          mx(at.rise_transition.values[i][l], p.rise_transition);
-          mx(at.fall_transition.values[i][l], p.fall_transition);
-        }
-      continue;
+    const size_t n1 = j.slew.size(), n2 = j.load.size();
+    if (j.first) {
+      cur = Samples{};
+      for (int q = 0; q < 4; ++q) {
+        cur.node[q].assign(n1, std::vector<double>(n2, -1e300));
+        cur.centre[q].assign(n1 - 1, std::vector<double>(n2 - 1, -1e300));
+      }
+      for (size_t i = 0; i < n1 * n2; ++i) cur.cr.push_back(meas[i].cap_rise), cur.cf.push_back(meas[i].cap_fall);
     }
+    // Another side state of the arc keeps the worst (largest) of each entry.
+    for (int q = 0; q < 4; ++q) {
+      for (size_t i = 0; i < n1; ++i)
+        for (size_t l = 0; l < n2; ++l) cur.node[q][i][l] = std::max(cur.node[q][i][l], kindOf(meas[i * n2 + l], q));
+      for (size_t i = 0; i + 1 < n1; ++i)
+        for (size_t l = 0; l + 1 < n2; ++l)
+          cur.centre[q][i][l] = std::max(cur.centre[q][i][l], kindOf(meas[n1 * n2 + i * (n2 - 1) + l], q));
+    }
+    bool last = k + 1 == jobs.size() || jobs[k + 1].first;
+    if (!last) continue;
     ArcTables at;
     at.arc = j.arc;
     at.template_name = j.template_name;
-    for (Table2D* t : {&at.cell_rise, &at.cell_fall, &at.rise_transition, &at.fall_transition}) {
-      t->index_1 = j.slew;
-      t->index_2 = j.load;
-      t->values.assign(j.slew.size(), std::vector<double>(j.load.size()));
-    }
-    std::vector<double> cr, cf;
-    for (size_t i = 0; i < j.slew.size(); ++i)
-      for (size_t l = 0; l < j.load.size(); ++l) {
-        const ArcPoint& p = meas[i * j.load.size() + l];
-        at.cell_rise.values[i][l] = p.cell_rise;
-        at.cell_fall.values[i][l] = p.cell_fall;
-        at.rise_transition.values[i][l] = p.rise_transition;
-        at.fall_transition.values[i][l] = p.fall_transition;
-        cr.push_back(p.cap_rise);
-        cf.push_back(p.cap_fall);
-      }
-    at.cap_rise = median(cr);
-    at.cap_fall = median(cf);
+    Table2D* tabs[4] = {&at.cell_rise, &at.cell_fall, &at.rise_transition, &at.fall_transition};
+    for (int q = 0; q < 4; ++q) *tabs[q] = fitTableToSamples(j.slew, j.load, cur.node[q], cur.centre[q]);
+    at.cap_rise = median(cur.cr);
+    at.cap_fall = median(cur.cf);
     out[j.cell].arcs.push_back(std::move(at));
   }
   return out;

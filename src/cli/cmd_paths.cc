@@ -49,7 +49,7 @@ ToolRun runYosys(const std::vector<std::pair<std::string, std::string>>& env) {
   std::istringstream in(r.log);
   std::string line;
   while (std::getline(in, line))
-    if (line.find("Warning") != std::string::npos) ++r.warnings;
+    if (line.rfind("Warning:", 0) == 0) ++r.warnings;  // Yosys's own; ABC's "ABC: Warning: combinational" is chatter
   return r;
 }
 
@@ -78,7 +78,8 @@ void setupPaths(CLI::App& app, GlobalOptions& g) {
       req.lib = parseCellLib(libname);
       req.variant = parseVariant(a->netlist);
       req.cond = Condition{a->corner, a->temp_c, a->vdd};
-      req.cells = {"nand2_1", "inv_1", "inv_8", "nor3_2", "a21oi_2", "xor2_1", "mux2i_1"};
+      // The twins plus buf_1: ABC's mappers (&nf, stime) crash on a library without a buffer.
+      req.cells = {"nand2_1", "inv_1", "inv_8", "nor3_2", "a21oi_2", "xor2_1", "mux2i_1", "buf_1"};
       LibraryResult lib = buildLibrary(runner, pdk, req);
       std::string lib_path = a->out_dir + "/" + lib.library_name + ".lib";
       writeFileAtomic(lib_path, lib.liberty_text);

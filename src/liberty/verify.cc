@@ -1,0 +1,142 @@
+#include "liberty/verify.hh"
+
+#include <fmt/format.h>
+
+#include <cmath>
+#include <map>
+#include <functional>
+#include <random>
+
+#include "kit/netlist.hh"
+#include "liberty/compare.hh"
+#include "util/fs.hh"
+
+namespace obtra {
+
+namespace {
+
+LibGroup* firstTiming(LibGroup& lib, const std::string& cell) {
+  for (auto& c : lib.groups)
+    if (c.type == "cell" && c.name() == cell)
+      for (auto& p : c.groups)
+        if (p.type == "pin" && p.attrUnquoted("direction") == "output")
+          for (auto& t : p.groups)
+            if (t.type == "timing") return &t;
+  throw Error("planted fault: no timing group in cell " + cell);
+}
+
+std::string header(const std::string& text) { return text.substr(0, text.find("*/\n") + 3); }
+
+}  // namespace
+
+std::string plantSwapRiseFall(const std::string& text, const std::string& cell) {
+  LibGroup lib = parseLiberty(text, "planted");
+  LibGroup* t = firstTiming(lib, cell);
+  for (auto& g : t->groups) {
+    if (g.type == "cell_rise") g.type = "cell_fall";
+    else if (g.type == "cell_fall") g.type = "cell_rise";
+    else if (g.type == "rise_transition") g.type = "fall_transition";
+    else if (g.type == "fall_transition") g.type = "rise_transition";
+  }
+  return header(text) + writeGroup(lib);
+}
+
+std::string plantTimeUnit(const std::string& text) {
+  LibGroup lib = parseLiberty(text, "planted");
+  for (auto& [k, v] : lib.simple)
+    if (k == "time_unit") v = "\"1ps\"";
+  return header(text) + writeGroup(lib);
+}
+
+std::string plantWrongSense(const std::string& text, const std::string& cell) {
+  LibGroup lib = parseLiberty(text, "planted");
+  LibGroup* t = firstTiming(lib, cell);
+  for (auto& [k, v] : t->simple)
+    if (k == "timing_sense") v = v == "\"negative_unate\"" ? "\"positive_unate\"" : "\"negative_unate\"";
+  return header(text) + writeGroup(lib);
+}
+
+std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const std::string& liberty_path,
+                                           const LibraryRequest& req, int points, unsigned seed) {
+  // Read the file fresh (not memoised: a planted copy may reuse a path).
+  LibGroup lib = parseLiberty(readFile(liberty_path), liberty_path);
+  std::string tu = lib.attrUnquoted("time_unit");
+  double time_unit = spiceNumber(tu.substr(0, tu.size() - 1));
+  auto* cl = lib.complexAttr("capacitive_load_unit");
+  if (!cl || cl->size() != 2) throw Error(liberty_path + ": no capacitive_load_unit");
+  double cap_unit = std::stod((*cl)[0]) * spiceNumber("1" + unquote((*cl)[1]).substr(0, 1));
+
+  std::mt19937 rng(seed);
+  std::vector<VerifyRow> rows;
+  std::string prefix = libName(req.lib) + "__";
+  for (auto& cg : lib.groups) {
+    if (cg.type != "cell") continue;
+    std::string name = cg.name();
+    std::string shortc = name.substr(prefix.size());
+    if (auto k = shortc.find("_obtra_"); k != std::string::npos) shortc = shortc.substr(0, k);
+    LibraryRequest ref = req;
+    ref.netlist_override.clear();  // always against the reference netlist
+    CellSetup s = makeSetup(pdk, ref, shortc);
+    auto true_arcs = cellArcs(*s.shipped->cell(s.fullName()));
+    std::map<std::string, int> seen;  // (related_pin|when) -> how many of ours matched so far
+    for (auto& pin : cg.groups) {
+      if (pin.type != "pin" || pin.attrUnquoted("direction") != "output") continue;
+      for (auto& t : pin.groups) {
+        if (t.type != "timing") continue;
+        std::string key = t.attrUnquoted("related_pin") + "|" + t.attrUnquoted("when");
+        int nth = seen[key]++;
+        const Arc* arc = nullptr;
+        for (auto& a : true_arcs)
+          if (a.related_pin + "|" + a.when == key && nth-- == 0) arc = &a;
+        if (!arc) throw Error(fmt::format("{}: {} has a timing group for {} the cell does not have", liberty_path, name, key));
+        bool says_positive = t.attrUnquoted("timing_sense") == "positive_unate";
+        auto table = [&](const char* kind) {
+          const LibGroup* g = t.group(kind);
+          if (!g) throw Error(fmt::format("{}: {} {} has no {}", liberty_path, name, arc->label(), kind));
+          Table2D tab;
+          tab.index_1 = parseNumberList(g->complexAttr("index_1")->at(0));
+          tab.index_2 = parseNumberList(g->complexAttr("index_2")->at(0));
+          for (auto& v : tab.index_1) v *= time_unit;
+          for (auto& v : tab.index_2) v *= cap_unit;
+          for (auto& row : *g->complexAttr("values")) {
+            auto r = parseNumberList(row);
+            for (auto& v : r) v *= time_unit;
+            tab.values.push_back(r);
+          }
+          return tab;
+        };
+        // The grid the check draws from is the shipped grid of the arc (units of the kit), so a
+        // wrong unit in the file under test cannot hide by moving the points with it.
+        auto [gs, gl] = shippedGrid(s, *arc);
+        std::uniform_real_distribution<double> us(std::log(gs.front()), std::log(gs.back()));
+        std::uniform_real_distribution<double> ul(std::log(gl.front()), std::log(gl.back()));
+        std::vector<std::pair<double, double>> pts;
+        for (int k = 0; k < points; ++k) pts.emplace_back(std::exp(us(rng)), std::exp(ul(rng)));
+        auto direct = measureArc(runner, s, *arc, pts);
+        // What the Liberty claims for an input rise and an input fall, by its own sense; the direct
+        // run knows the true edges.
+        bool true_positive = arc->sense == TimingSense::positive_unate;
+        std::vector<std::pair<const char*, std::function<double(const ArcPoint&)>>> claims = {
+            {says_positive ? "cell_rise" : "cell_fall",
+             [&](const ArcPoint& p) { return true_positive ? p.cell_rise : p.cell_fall; }},
+            {says_positive ? "rise_transition" : "fall_transition",
+             [&](const ArcPoint& p) { return true_positive ? p.rise_transition : p.fall_transition; }},
+            {says_positive ? "cell_fall" : "cell_rise",
+             [&](const ArcPoint& p) { return true_positive ? p.cell_fall : p.cell_rise; }},
+            {says_positive ? "fall_transition" : "rise_transition",
+             [&](const ArcPoint& p) { return true_positive ? p.fall_transition : p.rise_transition; }}};
+        for (auto& [kind, measured] : claims) {
+          Table2D tab = table(kind);
+          std::vector<ErrorSample> es;
+          for (size_t k = 0; k < pts.size(); ++k)
+            es.push_back({tab.lookup(pts[k].first, pts[k].second), measured(direct[k]),
+                          fmt::format("slew {:.1f} ps, load {:.2f} fF", pts[k].first * 1e12, pts[k].second * 1e15)});
+          rows.push_back({name, arc->label(), kind, summarize(es)});
+        }
+      }
+    }
+  }
+  return rows;
+}
+
+}  // namespace obtra
