@@ -27,5 +27,6 @@ void setupDevices(CLI::App& app, GlobalOptions& g);
 void setupPredict(CLI::App& app, GlobalOptions& g);
 void setupCompare(CLI::App& app, GlobalOptions& g);
 void setupPaths(CLI::App& app, GlobalOptions& g);
+void setupScaling(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

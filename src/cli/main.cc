@@ -16,6 +16,7 @@ int main(int argc, char** argv) {
   obtra::cli::setupPredict(app, g);
   obtra::cli::setupCompare(app, g);
   obtra::cli::setupPaths(app, g);
+  obtra::cli::setupScaling(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {
