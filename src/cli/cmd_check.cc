@@ -5,6 +5,7 @@
 #include <random>
 
 #include "charz/library.hh"
+#include "liberty/verify.hh"
 #include "dev/analysis.hh"
 #include "cli/common.hh"
 #include "liberty/compare.hh"
@@ -141,6 +142,48 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                         "-", true});
       }
     }
+
+    // Planted faults in the Liberty we wrote, each caught by a value out of tolerance on that arc
+    // when the file is checked against direct runs of the kit netlist.
+    {
+      LibraryRequest req;
+      req.cells = {"inv_1"};
+      LibraryResult r = buildLibrary(runner, pdk, req);
+      const std::string cell = "sky130_fd_sc_hd__inv_1";
+      auto verify = [&](const std::string& text, const std::string& name, const LibraryRequest& q) {
+        std::string path = *out_dir + "/planted_" + name + ".lib";
+        writeFileAtomic(path, text);
+        double w = 0;
+        std::string where;
+        for (auto& row : verifyAgainstDirect(runner, pdk, path, q, 3, 2026))
+          if (row.stats.worst_abs > w) w = row.stats.worst_abs, where = row.kind + " " + row.stats.worst_where;
+        return std::pair{w, where};
+      };
+      auto [wc, wcw] = verify(r.liberty_text, "clean", req);
+      rows.push_back({"hd inv_1 Liberty read back vs direct runs (3 points)", fmt::format("worst {:.1f} % ({})", wc * 100, wcw),
+                      "<= 5 %", wc <= kDirectTolerance});
+      for (auto [name, text] : {std::pair{"rise/fall swapped", plantSwapRiseFall(r.liberty_text, cell)},
+                                std::pair{"time_unit 1ps (x1000)", plantTimeUnit(r.liberty_text)},
+                                std::pair{"wrong timing_sense", plantWrongSense(r.liberty_text, cell)}}) {
+        auto [w, where] = verify(text, std::string(name).substr(0, 4), req);
+        rows.push_back({fmt::format("planted: hd inv_1 {} caught", name), fmt::format("worst {:.0f} % ({})", w * 100, where),
+                        "> 5 %", w > kDirectTolerance});
+      }
+      LibraryRequest bad;
+      bad.lib = CellLib::hdll;
+      bad.cells = {"inv_1"};
+      Subckt net = readCell(pdk, CellLib::hdll, "inv_1", NetlistVariant::lod);
+      for (auto& f : net.fets)
+        if (f.isNmos()) f.l_um *= 2;
+      bad.netlist_override.emplace("inv_1", net);
+      auto [wl, wlw] = verify(buildLibrary(runner, pdk, bad).liberty_text, "hdll_nfet_2l", bad);
+      rows.push_back({"planted: hdll inv_1 nfet length doubled caught", fmt::format("worst {:.0f} % ({})", wl * 100, wlw),
+                      "> 5 %", wl > kDirectTolerance});
+    }
+
+    // Mapping, timing and SDF with every library, and an 8-cell path against ngspice.
+    for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "lod", Condition{}, 0.1, 0.005, *out_dir + "/paths"))
+      rows.push_back({pr.check, pr.measured, pr.bound, pr.pass});
 
     StaReadResult sta = staReadLiberty(libs);
     rows.push_back({"OpenSTA reads every Liberty written",

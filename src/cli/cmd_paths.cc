@@ -55,6 +55,63 @@ ToolRun runYosys(const std::vector<std::pair<std::string, std::string>>& env) {
 
 }  // namespace
 
+std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vector<std::string>& libs,
+                                     const std::string& netlist, const Condition& cond, double slew_ns, double load_pf,
+                                     const std::string& out_dir) {
+  constexpr double kPathBound = 0.10;
+  std::vector<PathCheckRow> rows;
+  for (auto& libname : libs) {
+    LibraryRequest req;
+    req.lib = parseCellLib(libname);
+    req.variant = parseVariant(netlist);
+    req.cond = cond;
+    // The twins plus buf_1: ABC's mappers (&nf, stime) crash on a library without a buffer.
+    req.cells = {"nand2_1", "inv_1", "inv_8", "nor3_2", "a21oi_2", "xor2_1", "mux2i_1", "buf_1"};
+    LibraryResult lib = buildLibrary(runner, pdk, req);
+    std::string lib_path = out_dir + "/" + lib.library_name + ".lib";
+    writeFileAtomic(lib_path, lib.liberty_text);
+
+    // Yosys maps the adder onto our cells; OpenSTA times the mapped netlist.
+    std::string mapped = out_dir + "/adder4_" + libname + ".v";
+    ToolRun y = runYosys({{"OBTRA_DESIGN", std::string(OBTRA_SOURCE_DIR) + "/tests/cases/adder4.v"},
+                          {"OBTRA_TOP", "adder4"},
+                          {"OBTRA_LIB", lib_path},
+                          {"OBTRA_MAPPED", mapped}});
+    bool ok = y.exit_code == 0 && fileExists(mapped);
+    rows.push_back({libname + " Yosys maps adder4 (abc -liberty)", fmt::format("exit {}, {} warnings", y.exit_code, y.warnings),
+                    "exit 0", ok});
+    if (!ok) {
+      writeFileAtomic(out_dir + "/adder4_" + libname + "_yosys.log", y.log);
+      continue;
+    }
+    int w = 0, e = 0, ec = 0;
+    std::string log = runSta("sta_time.tcl",
+                             {{"OBTRA_LIB", lib_path},
+                              {"OBTRA_NETLIST", mapped},
+                              {"OBTRA_TOP", "adder4"},
+                              {"OBTRA_SDF", out_dir + "/adder4_" + libname + ".sdf"},
+                              {"OBTRA_SLEW_NS", fmt::format("{}", slew_ns)},
+                              {"OBTRA_LOAD_PF", fmt::format("{}", load_pf)}},
+                             &w, &e, &ec);
+    writeFileAtomic(out_dir + "/adder4_" + libname + "_sta.log", log);
+    rows.push_back({libname + " OpenSTA times mapped adder4, writes and reads SDF",
+                    fmt::format("exit {}, {} warnings, {} errors", ec, w, e), "0 warnings", ec == 0 && w == 0 && e == 0});
+
+    PathTiming p = timePath(runner, pdk, req, lib_path, slew_ns * 1e-9, load_pf * 1e-12, out_dir);
+    writeFileAtomic(out_dir + "/path8_" + libname + "_sta.log", p.sta_log);
+    rows.push_back({libname + " OpenSTA path8, SDF written and read", fmt::format("{} warnings, {} errors", p.sta_warnings, p.sta_errors),
+                    "0 warnings", p.sta_warnings == 0 && p.sta_errors == 0});
+    for (auto [edge, sta, sp] : {std::tuple{"input rise", p.sta_rise_s, p.spice_rise_s},
+                                 std::tuple{"input fall", p.sta_fall_s, p.spice_fall_s}}) {
+      double rel = (sta - sp) / sp;
+      rows.push_back({fmt::format("{} path8 (8 cells) {}: OpenSTA {:.1f} ps vs ngspice {:.1f} ps", libname, edge, sta * 1e12,
+                                  sp * 1e12),
+                      pct(rel), "<= 10 %", std::fabs(rel) <= kPathBound});
+    }
+  }
+  return rows;
+}
+
 void setupPaths(CLI::App& app, GlobalOptions& g) {
   auto a = std::make_shared<PathsArgs>();
   auto* cmd = app.add_subcommand("paths", "Yosys maps an adder with our libraries; OpenSTA times it and an 8-cell "
@@ -70,60 +127,13 @@ void setupPaths(CLI::App& app, GlobalOptions& g) {
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
     Runner runner(runnerOptions(g));
-    constexpr double kPathBound = 0.10;
-    std::string md = "| lib | check | measured | bound |\n|---|---|---|---|\n";
+    auto rows = pathChecks(runner, pdk, splitList(a->libs), a->netlist, Condition{a->corner, a->temp_c, a->vdd}, a->slew_ns,
+                           a->load_pf, a->out_dir);
+    std::string md = "| check | measured | bound | result |\n|---|---|---|---|\n";
     int failed = 0;
-    for (auto& libname : splitList(a->libs)) {
-      LibraryRequest req;
-      req.lib = parseCellLib(libname);
-      req.variant = parseVariant(a->netlist);
-      req.cond = Condition{a->corner, a->temp_c, a->vdd};
-      // The twins plus buf_1: ABC's mappers (&nf, stime) crash on a library without a buffer.
-      req.cells = {"nand2_1", "inv_1", "inv_8", "nor3_2", "a21oi_2", "xor2_1", "mux2i_1", "buf_1"};
-      LibraryResult lib = buildLibrary(runner, pdk, req);
-      std::string lib_path = a->out_dir + "/" + lib.library_name + ".lib";
-      writeFileAtomic(lib_path, lib.liberty_text);
-
-      // Yosys maps the adder onto our cells; OpenSTA times the mapped netlist.
-      std::string mapped = a->out_dir + "/adder4_" + libname + ".v";
-      ToolRun y = runYosys({{"OBTRA_DESIGN", std::string(OBTRA_SOURCE_DIR) + "/tests/cases/adder4.v"},
-                            {"OBTRA_TOP", "adder4"},
-                            {"OBTRA_LIB", lib_path},
-                            {"OBTRA_MAPPED", mapped}});
-      bool ok = y.exit_code == 0 && fileExists(mapped);
-      md += fmt::format("| {} | Yosys maps adder4 (abc -liberty) | exit {}, {} warnings | exit 0 |\n", libname, y.exit_code,
-                        y.warnings);
-      if (!ok) {
-        ++failed;
-        fmt::print(stderr, "{}\n", y.log);
-        continue;
-      }
-      int w = 0, e = 0, ec = 0;
-      std::string log = runSta("sta_time.tcl",
-                               {{"OBTRA_LIB", lib_path},
-                                {"OBTRA_NETLIST", mapped},
-                                {"OBTRA_TOP", "adder4"},
-                                {"OBTRA_SDF", a->out_dir + "/adder4_" + libname + ".sdf"},
-                                {"OBTRA_SLEW_NS", fmt::format("{}", a->slew_ns)},
-                                {"OBTRA_LOAD_PF", fmt::format("{}", a->load_pf)}},
-                               &w, &e, &ec);
-      writeFileAtomic(a->out_dir + "/adder4_" + libname + "_sta.log", log);
-      md += fmt::format("| {} | OpenSTA times mapped adder4, writes and reads SDF | exit {}, {} warnings, {} errors | 0 |\n",
-                        libname, ec, w, e);
-      failed += ec != 0 || w != 0 || e != 0;
-
-      PathTiming p = timePath(runner, pdk, req, lib_path, a->slew_ns * 1e-9, a->load_pf * 1e-12, a->out_dir);
-      writeFileAtomic(a->out_dir + "/path8_" + libname + "_sta.log", p.sta_log);
-      md += fmt::format("| {} | OpenSTA path8, SDF written and read | {} warnings, {} errors | 0 |\n", libname,
-                        p.sta_warnings, p.sta_errors);
-      failed += p.sta_warnings != 0 || p.sta_errors != 0;
-      for (auto [edge, sta, sp] : {std::tuple{"input rise", p.sta_rise_s, p.spice_rise_s},
-                                   std::tuple{"input fall", p.sta_fall_s, p.spice_fall_s}}) {
-        double rel = (sta - sp) / sp;
-        md += fmt::format("| {} | path8 {}: OpenSTA {:.1f} ps vs ngspice {:.1f} ps | {} | <= 10 % |\n", libname, edge,
-                          sta * 1e12, sp * 1e12, pct(rel), kPathBound * 100);
-        failed += std::fabs(rel) > kPathBound;
-      }
+    for (auto& r : rows) {
+      md += fmt::format("| {} | {} | {} | {} |\n", r.check, r.measured, r.bound, r.pass ? "pass" : "FAIL");
+      failed += !r.pass;
     }
     writeFileAtomic(a->out_dir + "/paths.md", md);
     printRunnerStats(runner);

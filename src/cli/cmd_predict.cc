@@ -3,6 +3,7 @@
 #include <cmath>
 
 #include "cli/common.hh"
+#include "charz/ring.hh"
 #include "dev/analysis.hh"
 #include "util/fs.hh"
 
@@ -15,6 +16,13 @@ struct PredictDeviceArgs {
   bool lut = false;
 };
 }  // namespace
+
+struct PredictRingArgs {
+  std::string lib = "hd", cell = "inv_1", netlist = "lod", corner = "tt", dir = "out/rings";
+  double vdd = 1.8, temp_c = 25;
+  int stages = 20;
+  bool leak = false;
+};
 
 void setupPredict(CLI::App& app, GlobalOptions&) {
   auto* cmd = app.add_subcommand("predict", "evaluate a fitted model at a point you name");
@@ -65,6 +73,41 @@ void setupPredict(CLI::App& app, GlobalOptions&) {
         fmt::print("region: {} ({})\n", regionName(r), r == DeviceFit::Region::strong ? "alpha-power law" : "subthreshold law");
     }
     fmt::print("{:.6e}\n", i);
+  });
+
+  auto r = std::make_shared<PredictRingArgs>();
+  auto* ring = cmd->add_subcommand("ring", "frequency of an enable-NAND ring from its calibrated model, Hz");
+  ring->add_option("--lib", r->lib)->capture_default_str();
+  ring->add_option("--cell", r->cell)->capture_default_str();
+  ring->add_option("--vdd", r->vdd, "V")->required();
+  ring->add_option("--temp", r->temp_c, "C")->required();
+  ring->add_option("--stages", r->stages, "stages after the enable gate")->capture_default_str();
+  ring->add_option("--netlist", r->netlist)->capture_default_str();
+  ring->add_option("--corner", r->corner)->capture_default_str();
+  ring->add_flag("--leak", r->leak, "the N_leak leakage ring");
+  ring->add_option("--dir", r->dir, "where obtra rings wrote its models")->capture_default_str();
+  ring->callback([r]() {
+    if (r->leak) throw Error("the N_leak ring model is not built yet (issue: rings, N_leak part)");
+    RingSpec spec;
+    spec.lib = parseCellLib(r->lib);
+    spec.cell = r->cell;
+    spec.variant = parseVariant(r->netlist);
+    spec.corner = r->corner;
+    // The model is calibrated per stage count; another count scales f with 1/(stages + 1).
+    std::string path;
+    for (int n : {r->stages, 20}) {
+      spec.stages = n;
+      if (fileExists(ringModelPath(r->dir, spec))) {
+        path = ringModelPath(r->dir, spec);
+        break;
+      }
+    }
+    if (path.empty())
+      throw Error(fmt::format("no ring model for {} {} at {}: run 'obtra rings --libs {} --cells {}' first", r->lib,
+                              r->cell, r->dir, r->lib, r->cell));
+    RingModel m = RingModel::fromJson(readFile(path), path);
+    double f = m.frequency(r->vdd, r->temp_c) * m.spec.loopStages() / (r->stages + 1);
+    fmt::print("model {} (calibrated with {} stages)\n{:.6e}\n", path, m.spec.stages, f);
   });
 }
 

@@ -3,6 +3,9 @@
 
 #include <string>
 
+#include "charz/nldm.hh"
+#include "charz/ring.hh"
+#include "kit/pdk.hh"
 #include "spice/runner.hh"
 
 namespace obtra::cli {
@@ -20,6 +23,19 @@ void addGlobalOptions(CLI::App& app, GlobalOptions& g);
 RunnerOptions runnerOptions(const GlobalOptions& g);
 void printRunnerStats(const Runner& r);  // on stderr: runs, points, hits
 
+// A row of an acceptance table: what was checked, the measured figure, its bound, pass or not.
+struct PathCheckRow {
+  std::string check, measured, bound;
+  bool pass;
+};
+// Yosys maps tests/cases/adder4.v onto each library (twins + buf_1), OpenSTA times it and writes
+// and reads SDF, and the 8-cell path is timed by OpenSTA and by ngspice.
+std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vector<std::string>& libs,
+                                     const std::string& netlist, const Condition& cond, double slew_ns, double load_pf,
+                                     const std::string& out_dir);
+
+std::string ringModelPath(const std::string& dir, const RingSpec& r);
+void setupRings(CLI::App& app, GlobalOptions& g);
 void setupCells(CLI::App& app, GlobalOptions& g);
 void setupLiberty(CLI::App& app, GlobalOptions& g);
 void setupCheck(CLI::App& app, GlobalOptions& g);
@@ -28,5 +44,6 @@ void setupPredict(CLI::App& app, GlobalOptions& g);
 void setupCompare(CLI::App& app, GlobalOptions& g);
 void setupPaths(CLI::App& app, GlobalOptions& g);
 void setupScaling(CLI::App& app, GlobalOptions& g);
+void setupTvCheck(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

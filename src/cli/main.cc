@@ -17,6 +17,8 @@ int main(int argc, char** argv) {
   obtra::cli::setupCompare(app, g);
   obtra::cli::setupPaths(app, g);
   obtra::cli::setupScaling(app, g);
+  obtra::cli::setupTvCheck(app, g);
+  obtra::cli::setupRings(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -1,0 +1,56 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "charz/library.hh"
+#include "dev/analysis.hh"
+
+namespace obtra {
+
+// An enable-NAND ring of one twin cell: nand2_1 (A feedback, B enable) and `stages` inverting
+// stages of the cell, each loaded only by the next.
+struct RingSpec {
+  CellLib lib = CellLib::hd;
+  std::string cell = "inv_1";
+  NetlistVariant variant = NetlistVariant::lod;
+  std::string corner = "tt";
+  int stages = 20;
+  std::map<std::string, Subckt> netlist_override;  // planted faults: short cell name -> netlist
+  int loopStages() const { return stages + 1; }  // N in f = 1/(2 N d)
+};
+
+struct RingPoint {
+  double temp_c, vdd;
+  double freq_hz = 0, i_osc_a = 0, i_leak_a = 0;
+  double energyPerCycle() const { return vdd * i_osc_a / freq_hz; }
+};
+
+// Simulate the ring at each (T, V); every failure is an Error naming deck and point.
+std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSpec& r,
+                                    const std::vector<std::pair<double, double>>& temp_vdd);
+
+// f = 1 / (2 N d) with d = k1 C V / I_eff + d0, where 1 / I_eff = (1/In + 1/Ip) / 2: the stage
+// delay averaged over a falling half (nfet current) and a rising half (pfet current), In and Ip the
+// alpha-power fits at |Vgs| = |Vds| = V, Vsb = 0. k1 and C only ever appear as their product K, so
+// the two parameters are K (farads) and d0 (seconds), and 1/f is linear in (K, d0): two calibration
+// points determine them exactly, and nothing more is fitted.
+// Why d0: with K alone, f N V (1/In + 1/Ip) varies by 28 % over 1.4..1.95 V x -40..125 C for hd inv_1
+// (measured): the switching current is not a fixed fraction of the on-current. A constant part of
+// the delay takes up most of that; splitting K into separate n and p halves instead (1/f = N V (a/In
+// + b/Ip)) was measured worse (median 12 %, a < 0).
+struct RingModel {
+  RingSpec spec;
+  DeviceFit nfet, pfet;
+  double k_f = 0, d0_s = 0;
+  double frequency(double vdd, double temp_c) const;
+  std::string toJson() const;
+  static RingModel fromJson(const std::string& text, const std::string& origin);
+};
+
+RingModel calibrateRing(const RingSpec& spec, const DeviceFit& nfet, const DeviceFit& pfet, const RingPoint& p1,
+                        const RingPoint& p2);
+
+// The FETs a cell's netlist uses (first nfet and first pfet: model and L), fitted from sweeps.
+std::pair<DeviceFit, DeviceFit> cellDeviceFits(Runner& runner, const Pdk& pdk, const RingSpec& r);
+
+}  // namespace obtra

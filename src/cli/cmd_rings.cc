@@ -1,0 +1,112 @@
+#include <fmt/format.h>
+
+#include <chrono>
+#include <cmath>
+#include <random>
+#include <sstream>
+
+#include "charz/ring.hh"
+#include "cli/common.hh"
+#include "report/stats.hh"
+#include "util/fs.hh"
+
+namespace obtra::cli {
+
+namespace {
+struct RingsArgs {
+  std::string libs = "hd,hdll", cells = "twins", netlist = "lod", corner = "tt", out_dir = "out/rings";
+  int stages = 20, held_out = 20;
+};
+std::vector<std::string> splitList(const std::string& s) {
+  std::vector<std::string> v;
+  std::stringstream in(s);
+  std::string t;
+  while (std::getline(in, t, ','))
+    if (!t.empty()) v.push_back(t);
+  return v;
+}
+}  // namespace
+
+std::string ringModelPath(const std::string& dir, const RingSpec& r) {
+  return fmt::format("{}/{}_{}_{}_{}_x{}.json", dir, shortName(r.lib), r.cell, variantName(r.variant), r.corner, r.stages);
+}
+
+// Calibration points (V, T) and the held-out plane (V in 1.4..1.95, T in -40..125, off both).
+const std::pair<double, double> kCal1 = {25, 1.8}, kCal2 = {110, 1.4};
+std::vector<std::pair<double, double>> ringHeldOut(int n, unsigned seed) {
+  std::mt19937 rng(seed);
+  std::uniform_real_distribution<double> ut(-40, 125), uv(1.4, 1.95);
+  std::vector<std::pair<double, double>> pts;
+  while (static_cast<int>(pts.size()) < n) {
+    double t = std::round(ut(rng) * 10) / 10, v = std::round(uv(rng) * 1000) / 1000;
+    if (std::fabs(t - kCal1.first) < 3 && std::fabs(v - kCal1.second) < 0.03) continue;
+    if (std::fabs(t - kCal2.first) < 3 && std::fabs(v - kCal2.second) < 0.03) continue;
+    pts.push_back({t, v});
+  }
+  return pts;
+}
+
+void setupRings(CLI::App& app, GlobalOptions& g) {
+  auto a = std::make_shared<RingsArgs>();
+  auto* cmd = app.add_subcommand("rings", "enable-NAND rings of the twin cells; f = 1/(2 N d), d = k1 C V / I");
+  cmd->add_option("--libs", a->libs)->capture_default_str();
+  cmd->add_option("--cells", a->cells)->capture_default_str();
+  cmd->add_option("--stages", a->stages, "stages after the enable nand2_1 (even)")->capture_default_str();
+  cmd->add_option("--netlist", a->netlist)->capture_default_str();
+  cmd->add_option("--corner", a->corner)->capture_default_str();
+  cmd->add_option("--held-out", a->held_out, "held-out (V, T) points per ring")->capture_default_str();
+  cmd->add_option("--out-dir", a->out_dir)->capture_default_str();
+  cmd->callback([a, &g]() {
+    auto t0 = std::chrono::steady_clock::now();
+    Pdk pdk = Pdk::fromEnv();
+    Runner runner(runnerOptions(g));
+    std::string cells = a->cells == "twins" ? "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1" : a->cells;
+    std::string md = fmt::format(
+        "# Enable-NAND rings ({} stages after the enable gate, {} netlist, {} corner)\n\n"
+        "Model: f = 1/(2 N d), d = K V (1/In + 1/Ip)/2 + d0, N = stages + 1, In and Ip the alpha-power fits of the "
+        "cell's nfet and pfet at |Vgs| = |Vds| = V; K (= k1 C) and d0 from two points: {} C {} V and {} C {} V. "
+        "Held-out: {} (V, T) points drawn in 1.4..1.95 V x -40..125 C.\n\n"
+        "| lib | cell | K (fF) | d0 (ps) | f 1.8 V 25 C (MHz) | leakage 1.8 V 25 C (nA) | energy/cycle (fJ) | held-out median | worst | worst at |\n"
+        "|---|---|---|---|---|---|---|---|---|---|\n",
+        a->stages, a->netlist, a->corner, kCal1.first, kCal1.second, kCal2.first, kCal2.second, a->held_out);
+    int points = 0;
+    for (auto& cell : splitList(cells))
+      for (auto& libname : splitList(a->libs)) {
+        RingSpec r;
+        r.lib = parseCellLib(libname);
+        r.cell = cell;
+        r.variant = parseVariant(a->netlist);
+        r.corner = a->corner;
+        r.stages = a->stages;
+        auto [fn, fp] = cellDeviceFits(runner, pdk, r);
+        std::vector<std::pair<double, double>> tv = {kCal1, kCal2};
+        auto held = ringHeldOut(a->held_out, 77);
+        tv.insert(tv.end(), held.begin(), held.end());
+        auto sim = simulateRing(runner, pdk, r, tv);
+        points += static_cast<int>(sim.size());
+        RingModel m = calibrateRing(r, fn, fp, sim[0], sim[1]);
+        writeFileAtomic(ringModelPath(a->out_dir, r), m.toJson());
+        std::vector<ErrorSample> es;
+        std::string csv = "temp_c,vdd,f_sim_hz,f_model_hz,i_osc_a,i_leak_a\n";
+        for (size_t k = 0; k < sim.size(); ++k) {
+          double fm = m.frequency(sim[k].vdd, sim[k].temp_c);
+          csv += fmt::format("{:g},{:g},{:.6e},{:.6e},{:.6e},{:.6e}\n", sim[k].temp_c, sim[k].vdd, sim[k].freq_hz, fm,
+                             sim[k].i_osc_a, sim[k].i_leak_a);
+          if (k >= 2) es.push_back({fm, sim[k].freq_hz, fmt::format("{:g} C, {:.3f} V", sim[k].temp_c, sim[k].vdd)});
+        }
+        writeFileAtomic(fmt::format("{}/{}_{}_points.csv", a->out_dir, libname, cell), csv);
+        ErrorStats st = summarize(es);
+        md += fmt::format("| {} | {} | {:.3f} | {:.3f} | {:.1f} | {:.3f} | {:.1f} | {:.2f} % | {} | {} |\n", libname, cell,
+                          m.k_f * 1e15, m.d0_s * 1e12, sim[0].freq_hz / 1e6, sim[0].i_leak_a * 1e9,
+                          sim[0].energyPerCycle() * 1e15, st.median_abs * 100, pct(st.worst_signed), st.worst_where);
+      }
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    md += fmt::format("\nTime: {:.0f} s for {} ring points ({:.2f} s per point on {} workers, including device fits).\n", wall,
+                      points, wall / std::max(points, 1), runner.options().jobs);
+    writeFileAtomic(a->out_dir + "/rings.md", md);
+    printRunnerStats(runner);
+    fmt::print("{}", md);
+  });
+}
+
+}  // namespace obtra::cli

@@ -1,0 +1,1 @@
+xs{k} {ports} {cell_full}
