@@ -1,0 +1,45 @@
+// The nfet length doubled in hdll inv_1: the ring built from that netlist runs far off the model
+// calibrated on the kit's ring, beyond the held-out tolerance (needs PDK_ROOT and ngspice).
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+
+#include "charz/ring.hh"
+#include "util/fs.hh"
+
+using namespace obtra;
+
+TEST(RingFault, DoubledNfetLengthIsCaughtOnTheRing) {
+  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT not set";
+  Pdk pdk = Pdk::fromEnv();
+  RunnerOptions o;
+  o.progress = false;
+  Runner runner(o);
+  RingSpec r;
+  r.lib = CellLib::hdll;
+  r.cell = "inv_1";
+  r.stages = 10;  // a shorter ring keeps the test quick; the model scales with N
+  auto [fn, fp] = cellDeviceFits(runner, pdk, r);
+  const std::vector<std::pair<double, double>> tv = {{25, 1.8}, {110, 1.4}, {-20, 1.6}, {60, 1.9}, {5, 1.5}};
+  auto kit = simulateRing(runner, pdk, r, tv);
+  RingModel m = calibrateRing(r, fn, fp, kit[0], kit[1]);
+
+  RingSpec bad = r;
+  Subckt net = readCell(pdk, CellLib::hdll, "inv_1", NetlistVariant::lod);
+  for (auto& f : net.fets)
+    if (f.isNmos()) f.l_um *= 2;
+  bad.netlist_override.emplace("inv_1", net);
+  auto faulty = simulateRing(runner, pdk, bad, tv);
+
+  double worst_kit = 0, worst_bad = 0;
+  for (size_t k = 2; k < tv.size(); ++k) {
+    double fm = m.frequency(tv[k].second, tv[k].first);
+    worst_kit = std::max(worst_kit, std::fabs(fm / kit[k].freq_hz - 1));
+    worst_bad = std::max(worst_bad, std::fabs(fm / faulty[k].freq_hz - 1));
+  }
+  // Held-out tolerance 5 % is met on the kit ring at these points only if the model holds there;
+  // the fault must exceed it by far.
+  EXPECT_GT(worst_bad, 0.05);
+  EXPECT_GT(worst_bad, 3 * worst_kit);
+}
