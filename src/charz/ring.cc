@@ -40,8 +40,7 @@ Arc invertingArc(const LibGroup& cell) {
 
 }  // namespace
 
-std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSpec& r,
-                                    const std::vector<std::pair<double, double>>& temp_vdd) {
+Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd) {
   if (r.stages < 2 || r.stages % 2) throw Error("a ring needs an even number (>= 2) of stages after the enable gate");
   LibraryRequest req;
   req.lib = r.lib;
@@ -102,7 +101,10 @@ std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSp
                                       {"v_mid", num(v / 2)}}),
                         {"i_leak", "t_a", "t_b", "i_osc"}});
   }
-  auto res = runner.run(b);
+  return b;
+}
+
+std::vector<RingPoint> ringResults(const std::vector<PointResult>& res, const std::vector<std::pair<double, double>>& temp_vdd) {
   requireAllOk(res);
   std::vector<RingPoint> out;
   for (size_t k = 0; k < res.size(); ++k) {
@@ -114,6 +116,11 @@ std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSp
     out.push_back(p);
   }
   return out;
+}
+
+std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSpec& r,
+                                    const std::vector<std::pair<double, double>>& temp_vdd) {
+  return ringResults(runner.run(ringBatch(pdk, r, temp_vdd)), temp_vdd);
 }
 
 static double onCurrent(const DeviceFit& f, double vdd, double temp_c) {

@@ -25,6 +25,9 @@ struct RingPoint {
   double energyPerCycle() const { return vdd * i_osc_a / freq_hz; }
 };
 
+// The ring's deck and points, and their results (so many rings can share one worker pool).
+Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd);
+std::vector<RingPoint> ringResults(const std::vector<PointResult>& res, const std::vector<std::pair<double, double>>& temp_vdd);
 // Simulate the ring at each (T, V); every failure is an Error naming deck and point.
 std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSpec& r,
                                     const std::vector<std::pair<double, double>>& temp_vdd);

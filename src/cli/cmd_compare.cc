@@ -16,6 +16,7 @@ namespace obtra::cli {
 namespace {
 
 struct CompareArgs {
+  std::string models = "combined";
   std::string libs = "hd,hdll", process = "tt", netlists = "plain,lod", cells = "twins", out_dir = "out/compare";
 };
 
@@ -60,8 +61,11 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--netlists", a->netlists, "netlist variants, each compared (plain,lod,extracted)")->capture_default_str();
   cmd->add_option("--cells", a->cells, "cells, or 'twins'")->capture_default_str();
   cmd->add_option("--out-dir", a->out_dir, "CSV, report and histograms")->capture_default_str();
+  cmd->add_option("--models", a->models, "model set: combined (default) or ngspice (libs.tech/ngspice)")
+      ->capture_default_str();
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
+    pdk.setModelSet(a->models);
     Runner runner(runnerOptions(g));
     std::string cells = a->cells == "twins" ? "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1" : a->cells;
     auto procs = splitList(a->process);
@@ -80,7 +84,7 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
           req.cells = splitList(cells);
           fmt::print(stderr, "compare: {} {} at {}\n", libname, nl, corner.name);
           LibraryResult r = buildLibrary(runner, pdk, req);
-          writeFileAtomic(a->out_dir + "/" + r.library_name + ".lib", r.liberty_text);
+          writeFileAtomic(a->out_dir + "/" + r.library_name + "_" + a->models + ".lib", r.liberty_text);
           auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, corner.name));
           for (auto& ct : r.cells)
             for (auto& e : entryErrors(ct, *ref)) {
@@ -95,7 +99,7 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
       }
     }
     writeFileAtomic(a->out_dir + "/errors.csv", csv);
-    std::string md = "# Obtra against the shipped Liberty tables\n\nEvery table entry of every arc; relative error "
+    std::string md = "# Obtra against the shipped Liberty tables (" + a->models + " models)\n\nEvery table entry of every arc; relative error "
                      "(ours - shipped) / shipped. Per library, netlist variant and arc type:\n\n"
                      "| lib | netlist | table | entries | median abs | median signed | worst | worst at |\n|---|---|---|---|---|---|---|---|\n";
     for (auto& [k, s] : per_lib) {

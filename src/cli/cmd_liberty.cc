@@ -11,6 +11,7 @@ namespace obtra::cli {
 
 namespace {
 struct LibertyArgs {
+  std::string models = "combined";
   std::string lib = "hd", corner = "tt", netlist = "lod", cells = "inv_1", flavour = "shipped", out, report;
   std::string reference = "tt_025C_1v80";
   double temp_c = 25, vdd = 1.8;
@@ -40,8 +41,11 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--out", a->out, "Liberty file to write (default out/lib/<library>.lib)");
   cmd->add_option("--report", a->report, "comparison report (default out/reports/<library>.md)");
   cmd->add_option("--reference", a->reference, "shipped corner compared against")->capture_default_str();
+  cmd->add_option("--models", a->models, "model set: combined (default) or ngspice (libs.tech/ngspice)")
+      ->capture_default_str();
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
+    pdk.setModelSet(a->models);
     LibraryRequest req;
     req.lib = parseCellLib(a->lib);
     req.variant = parseVariant(a->netlist);

@@ -70,6 +70,12 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
         "|---|---|---|---|---|---|---|---|---|---|\n",
         a->stages, a->netlist, a->corner, kCal1.first, kCal1.second, kCal2.first, kCal2.second, a->held_out);
     int points = 0;
+    std::vector<std::pair<double, double>> tv = {kCal1, kCal2};
+    auto held = ringHeldOut(a->held_out, 77);
+    tv.insert(tv.end(), held.begin(), held.end());
+    // Every ring's points in one pool.
+    std::vector<RingSpec> specs;
+    std::vector<Batch> batches;
     for (auto& cell : splitList(cells))
       for (auto& libname : splitList(a->libs)) {
         RingSpec r;
@@ -78,28 +84,34 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
         r.variant = parseVariant(a->netlist);
         r.corner = a->corner;
         r.stages = a->stages;
-        auto [fn, fp] = cellDeviceFits(runner, pdk, r);
-        std::vector<std::pair<double, double>> tv = {kCal1, kCal2};
-        auto held = ringHeldOut(a->held_out, 77);
-        tv.insert(tv.end(), held.begin(), held.end());
-        auto sim = simulateRing(runner, pdk, r, tv);
-        points += static_cast<int>(sim.size());
-        RingModel m = calibrateRing(r, fn, fp, sim[0], sim[1]);
-        writeFileAtomic(ringModelPath(a->out_dir, r), m.toJson());
-        std::vector<ErrorSample> es;
-        std::string csv = "temp_c,vdd,f_sim_hz,f_model_hz,i_osc_a,i_leak_a\n";
-        for (size_t k = 0; k < sim.size(); ++k) {
-          double fm = m.frequency(sim[k].vdd, sim[k].temp_c);
-          csv += fmt::format("{:g},{:g},{:.6e},{:.6e},{:.6e},{:.6e}\n", sim[k].temp_c, sim[k].vdd, sim[k].freq_hz, fm,
-                             sim[k].i_osc_a, sim[k].i_leak_a);
-          if (k >= 2) es.push_back({fm, sim[k].freq_hz, fmt::format("{:g} C, {:.3f} V", sim[k].temp_c, sim[k].vdd)});
-        }
-        writeFileAtomic(fmt::format("{}/{}_{}_points.csv", a->out_dir, libname, cell), csv);
-        ErrorStats st = summarize(es);
-        md += fmt::format("| {} | {} | {:.3f} | {:.3f} | {:.1f} | {:.3f} | {:.1f} | {:.2f} % | {} | {} |\n", libname, cell,
-                          m.k_f * 1e15, m.d0_s * 1e12, sim[0].freq_hz / 1e6, sim[0].i_leak_a * 1e9,
-                          sim[0].energyPerCycle() * 1e15, st.median_abs * 100, pct(st.worst_signed), st.worst_where);
+        specs.push_back(r);
+        batches.push_back(ringBatch(pdk, r, tv));
       }
+    std::vector<const Batch*> ptrs;
+    for (auto& b : batches) ptrs.push_back(&b);
+    auto all = runner.runAll(ptrs);
+    for (size_t q = 0; q < specs.size(); ++q) {
+      const RingSpec& r = specs[q];
+      std::string libname = shortName(r.lib), cell = r.cell;
+      auto [fn, fp] = cellDeviceFits(runner, pdk, r);
+      auto sim = ringResults(all[q], tv);
+      points += static_cast<int>(sim.size());
+      RingModel m = calibrateRing(r, fn, fp, sim[0], sim[1]);
+      writeFileAtomic(ringModelPath(a->out_dir, r), m.toJson());
+      std::vector<ErrorSample> es;
+      std::string csv = "temp_c,vdd,f_sim_hz,f_model_hz,i_osc_a,i_leak_a\n";
+      for (size_t k = 0; k < sim.size(); ++k) {
+        double fm = m.frequency(sim[k].vdd, sim[k].temp_c);
+        csv += fmt::format("{:g},{:g},{:.6e},{:.6e},{:.6e},{:.6e}\n", sim[k].temp_c, sim[k].vdd, sim[k].freq_hz, fm,
+                           sim[k].i_osc_a, sim[k].i_leak_a);
+        if (k >= 2) es.push_back({fm, sim[k].freq_hz, fmt::format("{:g} C, {:.3f} V", sim[k].temp_c, sim[k].vdd)});
+      }
+      writeFileAtomic(fmt::format("{}/{}_{}_points.csv", a->out_dir, libname, cell), csv);
+      ErrorStats st = summarize(es);
+      md += fmt::format("| {} | {} | {:.3f} | {:.3f} | {:.1f} | {:.3f} | {:.1f} | {:.2f} % | {} | {} |\n", libname, cell,
+                        m.k_f * 1e15, m.d0_s * 1e12, sim[0].freq_hz / 1e6, sim[0].i_leak_a * 1e9,
+                        sim[0].energyPerCycle() * 1e15, st.median_abs * 100, pct(st.worst_signed), st.worst_where);
+    }
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     md += fmt::format("\nTime: {:.0f} s for {} ring points ({:.2f} s per point on {} workers, including device fits).\n", wall,
                       points, wall / std::max(points, 1), runner.options().jobs);

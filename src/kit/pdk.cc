@@ -28,8 +28,12 @@ Pdk::Pdk(std::string root) : root_(std::move(root)) {
     throw Error("sky130 models not found at " + modelLib() + " (check PDK_ROOT)");
 }
 
-std::string Pdk::modelLib() const {
-  return root_ + "/sky130A/libs.tech/combined/sky130.lib.spice";
+std::string Pdk::modelLib() const { return root_ + "/sky130A/libs.tech/" + model_set_ + "/sky130.lib.spice"; }
+
+void Pdk::setModelSet(const std::string& name) {
+  if (name != "combined" && name != "ngspice") throw Error("unknown model set '" + name + "' (combined or ngspice)");
+  model_set_ = name;
+  if (!fileExists(modelLib())) throw Error("model set " + name + " not found at " + modelLib());
 }
 
 std::string Pdk::cellNetlist(CellLib lib) const {

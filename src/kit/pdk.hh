@@ -15,7 +15,11 @@ class Pdk {
   explicit Pdk(std::string root);
 
   const std::string& root() const { return root_; }
-  std::string modelLib() const;  // combined/sky130.lib.spice
+  // "combined" (libs.tech/combined, the default: loads several times faster) or "ngspice"
+  // (libs.tech/ngspice, the per-size models, for comparison). Part of every deck, so of every key.
+  void setModelSet(const std::string& name);
+  const std::string& modelSet() const { return model_set_; }
+  std::string modelLib() const;
   std::string cellNetlist(CellLib lib) const;
   // Shipped Liberty for a corner name such as "tt_025C_1v80".
   std::string shippedLiberty(CellLib lib, const std::string& corner_name) const;
@@ -24,6 +28,7 @@ class Pdk {
 
  private:
   std::string root_;
+  std::string model_set_ = "combined";
 };
 
 // Corners the combined model library knows.

@@ -152,8 +152,9 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
   }
 
   std::string head = "/* Written by Obtra from its own ngspice runs; header facts from " + L.path() + ".\n";
-  head += fmt::format("   cells {} ({} netlist, {} devices), corner {}, {} C, {} V.\n", libName(info.setup.lib),
-                      variantName(info.setup.variant), flavourName(info.setup.flavour), c.corner, c.temp_c, c.vdd);
+  head += fmt::format("   cells {} ({} netlist, {} devices), corner {}, {} C, {} V, models {}.\n", libName(info.setup.lib),
+                      variantName(info.setup.variant), flavourName(info.setup.flavour), c.corner, c.temp_c, c.vdd,
+                      info.setup.pdk->modelLib());
   if (info.setup.flavour != Flavour::shipped)
     head += "   DERIVED FLAVOUR: devices substituted in the kit netlists; these are not kit cells.\n";
   for (auto& n : info.notes) head += "   " + n + "\n";

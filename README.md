@@ -21,15 +21,28 @@ reports compare against.
 
 ```
 obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
-  cells --twins         the seven twin cells in hd and hdll: presence, pins, device sizes
-  liberty               --lib hd|hdll --corner tt --temp 25 --vdd 1.8 --cells inv_1[,..]
-                        --netlist plain|lod|extracted --out FILE.lib --report FILE.md
-  check                 acceptance: characterise hd and hdll inv_1, OpenSTA reads them, medians
-                        against the shipped tables, held-out direct ngspice runs
+  cells --twins   the seven twin cells in hd and hdll: presence, pins, device sizes
+  liberty         --lib hd|hdll --corner tt --temp 25 --vdd 1.8 --cells inv_1[,..]|twins
+                  --netlist plain|lod|extracted --flavour shipped|svt|lvt --out F.lib --report F.md
+  compare         our Liberty at every shipped corner of a process (--process tt), every table entry
+                  against the kit's: per cell/arc type/library medians and worsts, errors.csv, histograms
+  scaling         delay of every arc against supply (1.2..1.95 V) and temperature (-55..150 C, outside
+                  -40..125 flagged); temperature-inversion supply per arc
+  tvcheck         held-out (slew, load, T, V): libraries on a 4x4 T x V grid interpolated, vs ngspice
+  paths           Yosys maps an adder onto each library; OpenSTA times it, writes and reads SDF; an
+                  8-cell path timed by OpenSTA against ngspice
+  devices         sweeps of the five sky130_fd_pr FETs at the twin-cell sizes; subthreshold and
+                  alpha-power fits, look-up tables, Taylor check, current floor, held-out replay
+  rings           enable-NAND rings of the twins (20 stages); f = 1/(2 N d) model, held-out errors
+  predict device  --device nfet_01v8 [--w --l] --vgs --vds [--vsb] --temp [--lut]   -> A
+  predict ring    --lib hd --cell inv_1 --vdd --temp [--stages]                     -> Hz
+  check           the acceptance run CI calls (summary table, non-zero exit on any failure)
 ```
 Progress lines go to stderr; `obtra <subcommand> --help` lists every option. Errors are one line
 (`obtra: error: ...`) and exit 1; files are written to a temporary name and renamed, so a failed
 run leaves earlier results intact. `bench/speed.sh` times obtra against a single-point deck.
+Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr/bin/python3 or
+`$OBTRA_PYTHON`); obtra calls it itself and goes on without pictures if it is missing.
 
 ## How a characterisation runs
 
@@ -49,6 +62,23 @@ run leaves earlier results intact. `bench/speed.sh` times obtra against a single
   median fall_transition error of hd inv_1 from 4.3 % to 2.4 %: a slow input ramp let the step grow
   past the fast output edge at small loads. With the 2 ps cap the tables agree with a ramp/200 run
   to the printed digits.
+- **Tables for interpolation**: besides the 49 nodes, every cell centre of the grid is simulated
+  and the table values are a least-squares fit (relative error) of the bilinear surface to nodes
+  and centres (`src/fit/table_fit.cc`). Exact nodes left cell centres up to 5.2 % below a direct
+  run (delay is concave in slew and load between the geometric indices); fitted, the worst at the
+  same centre is 3.0 % and nodes move by 1-2 %. The cost is 36 more points per arc.
+- **Arcs**: one per shipped timing group (related_pin, `when`, and the sense where hd lists an
+  xor/mux pin twice without `when`); the side inputs from the `when`, else the state that makes the
+  output follow the pin with that sense. For groups without `when` every sensitising state is
+  simulated and the worst entry kept (the library's `default_arc_mode` is `worst_edges`;
+  a21oi_2 B1 has three). timing_sense comes from the function at that state, never copied.
+- **Leakage**: `leakage_power` per input state the shipped cell lists (DC operating point, current
+  from VPWR, abstol 1e-20) and `cell_leakage_power` as their mean.
+- **Flavours**: `svt` puts pfet_01v8 in place of pfet_01v8_hvt, `lvt` nfet_01v8_lvt in place of
+  nfet_01v8; their cells are named `<kit cell>_obtra_<flavour>` and the file says DERIVED.
+- **Header**: units, thresholds, derate, templates, voltage_map (supplies set to our VDD) come
+  from the shipped file; operating_conditions and nom_* are ours; wire-load tables are dropped
+  (cells only, and paths are compared with ngspice runs that have no wires).
 - **Failures**: a measure that fails, an aborted analysis ("Timestep too small": ngspice still
   prints measures from the partial data, and Obtra rejects them), a crash or a timeout is an error
   naming the point, the deck and its log (kept under `out/decks/`), never a number.
@@ -74,22 +104,38 @@ run leaves earlier results intact. `bench/speed.sh` times obtra against a single
 comparison needs them on both sides. Stress-on is the choice for the CDL too: its `sa/sb/sd` are
 kept (a unit test checks they survive the conversion).
 
-## Measured (this machine, 8 cores, ngspice-45, tt 25 C 1.8 V)
+## Measured (this machine, 8 cores, ngspice-45)
 
 See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
 median |error| cell_rise 8.1 %, rise_transition 10.0 %, cell_fall 3.1 %, fall_transition 4.3 %;
 held-out direct runs within 4.3 % of the interpolated tables; 7x7 table cold 6 s, warm 0 ngspice runs.
 
+- All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
+  `docs/compare_histograms.png`): medians per library/netlist/arc type 8.4-19.6 %; per cell and
+  arc type all within 25 % for `plain`. Worst entries are at 1.5 ns input and 0.5 fF, where the delay
+  itself is a few ps (see `docs/inv_1_report.md` for why).
+- Paths: an 8-cell chain (inv, nand2, nor3, a21oi, xor2, mux2i, inv_8, inv) timed by OpenSTA with
+  our Liberty against ngspice on the same kit netlists: hd +1.4/+1.5 %, hdll +1.4/-1.6 % (rise/fall).
+  Yosys maps a 4-bit adder with each library (the twins plus buf_1: ABC's `&nf` and `stime`
+  segfault on a library without a buffer); OpenSTA reads every Liberty and SDF with no warning.
+- Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
+- Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
+- Rings: `out/rings/rings.md` after `obtra rings`.
+
 ## Dependencies
 
 Debian packages installed by `scripts/deps.sh`: cmake, g++, libeigen3-dev, libgtest-dev,
-libcli11-dev, nlohmann-json3-dev, libfmt-dev, libxxhash-dev, zlib1g-dev. ngspice 45, OpenSTA
+libcli11-dev, nlohmann-json3-dev, libfmt-dev, libxxhash-dev, zlib1g-dev, python3-matplotlib. ngspice 45, OpenSTA
 (`sta`), Yosys and Magic come with the chip machine image (Debian's ngspice 44 is the fallback).
 
 ## Layout
 
 `src/spice` deck, runner, cache, measure parsing · `src/kit` PDK paths, netlist reading (hd spice,
-hdll CDL), Magic extraction, switch-level logic check, twin pairing · `src/liberty` reader, header
-facts, writer, comparison · `src/charz` arcs and NLDM measurement · `src/report` statistics, OpenSTA
-runs · `src/cli` one file per subcommand · `templates/` decks · `tcl/` OpenSTA scripts · `tests/unit`
-GoogleTest, `tests/cases` inputs written for the tests · `bench/` speed benchmark.
+hdll CDL), Magic extraction, switch-level logic check, structural Verilog, twin pairing ·
+`src/liberty` reader, header facts, writer, comparison, verification against direct runs ·
+`src/charz` arcs, NLDM and leakage measurement, libraries, scaling, paths, rings · `src/dev` device
+sweeps, LUTs, floor, replay · `src/fit` Eigen fits (polynomials, subthreshold, alpha-power,
+interpolation-aware tables) · `src/report` statistics, OpenSTA runs, plots · `src/cli` one file per
+subcommand · `templates/` SPICE decks, the Magic script and the path Verilog · `tcl/` OpenSTA and
+Yosys scripts · `scripts/plot.py` · `tests/unit` GoogleTest, `tests/cases` inputs written for the
+tests · `bench/` speed benchmark · `docs/` short committed reports.
