@@ -86,8 +86,9 @@ Per cell (extracted):
 
 - With the per-size models (libs.tech/ngspice) the extracted inv_1 is within 10 % on every table at
   both corners (worst median 8.9 %, cell_fall at 100 C). With the combined models its rising edge
-  misses: cell_rise +9.9 %, rise_transition +12.5 % at 25 C (the combined cards add a default
-  drain/source series resistance, nrd = nrs = 0.14/W, that the per-size cards do not).
+  misses: cell_rise +9.9 %, rise_transition +12.5 % at 25 C. The combined cards default nrd/nrs
+  to 0.14/W, but setting nrd = nrs = 0 on them changed no digit (the cards have rdsmod = 0), so the
+  difference lies in the cards' parameters themselves.
 - inv_8 extracted misses on the rising edge with both model sets (cell_rise -18 to -25 %,
   rise_transition -10 to -20 %): too fast. Its eight pfet fingers share diffusion, so the inner
   fingers sit far from a diffusion edge, where the stress terms are weaker; Obtra gives every
