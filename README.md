@@ -107,8 +107,9 @@ kept (a unit test checks they survive the conversion).
 ## Measured (this machine, 8 cores, ngspice-45)
 
 See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
-median |error| cell_rise 8.1 %, rise_transition 10.0 %, cell_fall 3.1 %, fall_transition 4.3 %;
-held-out direct runs within 4.3 % of the interpolated tables; 7x7 table cold 6 s, warm 0 ngspice runs.
+median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_transition 3.9 %;
+held-out direct runs within 2.3 % of the interpolated tables (3.0 % at the worst cell centre);
+7x7 table cold 6 s, warm 0 ngspice runs.
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
   `docs/compare_histograms.png`): medians per library/netlist/arc type 8.4-19.6 %; per cell and

@@ -72,7 +72,15 @@ netlist brings it to +2.6 %.
 (nrd/nrs) that extraction does not set, which slows the pull-up. Meeting 10 % there is issue 4's
 work.
 
-## Held-out direct runs (obtra check)
+## Held-out direct runs (obtra check), tables fitted for interpolation
+
+Since the tables are fitted to nodes and cell centres (README, "Tables for interpolation"), the same
+check reads: hd worst -1.9 / -0.8 / -2.3 / -1.7 % (cell_rise, rise_transition, cell_fall,
+fall_transition), hdll -1.7 / +0.2 / -2.1 / -1.5 %; at the cell centre hd -2.7 / +0.3 / -3.0 /
+-2.8 %, hdll -1.8 / +2.3 / -2.8 / -2.4 %. Medians against the shipped tables moved by under 1
+point (hd lod: 7.6, 9.4, 3.5, 3.9 %). The table below is the earlier run with exact nodes.
+
+### Before the fit (exact nodes)
 
 Three (slew, load) points drawn uniformly in log space inside the grid (fixed seed 2026, never
 tuned), plus the geometric centre of the 122-282 ps x 3.6-9.5 fF cell for information. A direct
