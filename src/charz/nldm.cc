@@ -8,6 +8,7 @@
 #include <tuple>
 
 #include "fit/table_fit.hh"
+#include "spice/tran_time.hh"
 #include "kit/logic.hh"
 
 #include "util/fs.hh"
@@ -21,10 +22,8 @@ namespace {
 constexpr double kSettleBase_s = 1e-9;
 constexpr double kSettleAtMaxLoad_s = 10e-9;
 constexpr double kFirstEdge_s = 50e-12;
-// The transient ends a little after the last measure window, on a 10 ps grid: ngspice-45 was seen
-// to abort with "Timestep too small" on the final step to some stop times (7.12801 ns and
-// 7.21301 ns failed, 7.13 ns and 7.2 ns ran, same deck otherwise).
-constexpr double kEndGrid_s = 10e-12;
+// The transient ends a little after the last measure window, at a stop time ngspice can reach
+// (spice/tran_time.hh).
 // Time-step bound: a fraction of the input ramp, and never coarser than kMaxStep_s so that a fast
 // output edge after a slow input ramp is still resolved.
 constexpr double kStepsPerRamp = 20;
@@ -175,7 +174,7 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
         {"t_period", num(4 * t_stop)},
         {"t_step", num(t_max)},
         {"t_stop", num(t_stop)},
-        {"t_end", num(std::ceil((t_stop + 0.05 * settle) / kEndGrid_s) * kEndGrid_s)},
+        {"t_end", num(safeStopTime(t_stop + 0.05 * settle, t_max))},
         {"t_max", num(t_max)},
         {"v_in_r", num(vdd * L.inputThresholdPct(true) / 100)},
         {"v_out_r", num(vdd * L.outputThresholdPct(out_r) / 100)},

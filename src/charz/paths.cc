@@ -10,6 +10,7 @@
 #include <sys/wait.h>
 
 #include "kit/verilog.hh"
+#include "spice/tran_time.hh"
 #include "report/sta.hh"
 #include "util/fs.hh"
 
@@ -123,7 +124,7 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                       point.expand({{"input", m.inputs[0]},
                                     {"output", m.outputs[0]},
                                     {"t_step", "2p"},
-                                    {"t_stop", num(std::ceil((100e-12 + 2 * half + 0.5e-9) / 10e-12) * 10e-12)},
+                                    {"t_stop", num(safeStopTime(100e-12 + 2 * half + 0.5e-9, std::min(ramp / 20, 2e-12)))},
                                     {"t_max", num(std::min(ramp / 20, 2e-12))},
                                     {"v_mid", num(vdd * shipped->inputThresholdPct(true) / 100)},
                                     {"t_fall", num(100e-12 + half)}}),
