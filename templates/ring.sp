@@ -9,7 +9,7 @@
 vdd vpwr 0 0
 vss vgnd 0 0
 * The enable rises after the operating point, so the ring starts from a defined state.
-ven en 0 pulse(0 0 100p 10p 10p 1 2)
+ven en 0 pwl(0 0 100p 0 110p 0)
 xen {enable_ports} {nand_full}
 {stage_lines}
 .control

@@ -3,7 +3,7 @@
 echo "OBTRA_POINT {point_id}"
 option temp={temp_c}
 alter vdd dc={vdd}
-alter @ven[pulse] = [ 0 {vdd} 100p 10p 10p 1 2 ]
+alter @ven[pwl] = [ 0 0 100p 0 110p {vdd} ]
 op
 let i_leak = -i(vdd)
 print i_leak

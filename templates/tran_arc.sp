@@ -9,7 +9,9 @@
 
 vdd vpwr 0 0
 vss vgnd 0 0
-vin in 0 pulse(0 0 50p 10p 10p 1n 4n)
+* PWL, not PULSE: with PULSE sources ngspice-45 aborted ("Timestep too small" on vin#branch) on
+* the last step of some transients; the same corners as PWL ran every time and gave the same digits.
+vin in 0 pwl(0 0 1 0)
 xdut {dut_ports} {cell_full}
 cl out 0 1f
 

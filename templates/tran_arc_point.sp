@@ -3,8 +3,8 @@ echo "OBTRA_POINT {point_id}"
 option temp={temp_c}
 alter vdd dc={vdd}
 alter cl {load}
-alter @vin[pulse] = [ 0 {vdd} {t_delay} {t_rise} {t_fall} {t_width} {t_period} ]
-* run a little past the last measure window: ngspice can fail on a vanishing last step to tstop
+alter @vin[pwl] = [ 0 0 {t_delay} 0 {t_rise_end} {vdd} {t_f_start} {vdd} {t_fall_end} 0 ]
+* run a little past the last measure window
 tran {t_step} {t_end} 0 {t_max}
 meas tran dly_r trig v(in) val={v_in_r} rise=1 targ v(out) val={v_out_r} {edge_r}=1
 meas tran sl_r trig v(out) val={v_sl0_r} {edge_r}=1 targ v(out) val={v_sl1_r} {edge_r}=1

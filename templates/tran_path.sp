@@ -9,7 +9,8 @@
 
 vdd vpwr 0 {vdd}
 vss vgnd 0 0
-vin {input} 0 pulse(0 {vdd} {t_delay} {t_ramp} {t_ramp} {t_width} {t_period})
+* PWL rather than PULSE (see tran_arc.sp)
+vin {input} 0 pwl(0 0 {t_delay} 0 {t_rise_end} {vdd} {t_fall_start} {vdd} {t_fall_end} 0)
 {instances}
 cload {output} 0 {load}
 

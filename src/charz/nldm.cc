@@ -8,7 +8,6 @@
 #include <tuple>
 
 #include "fit/table_fit.hh"
-#include "spice/tran_time.hh"
 #include "kit/logic.hh"
 
 #include "util/fs.hh"
@@ -22,8 +21,6 @@ namespace {
 constexpr double kSettleBase_s = 1e-9;
 constexpr double kSettleAtMaxLoad_s = 10e-9;
 constexpr double kFirstEdge_s = 50e-12;
-// The transient ends a little after the last measure window, at a stop time ngspice can reach
-// (spice/tran_time.hh).
 // Time-step bound: a fraction of the input ramp, and never coarser than kMaxStep_s so that a fast
 // output edge after a slow input ramp is still resolved.
 constexpr double kStepsPerRamp = 20;
@@ -168,13 +165,11 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
         {"load", num(load)},
         {"vdd", num(vdd)},
         {"t_delay", num(kFirstEdge_s)},
-        {"t_rise", num(t_rise)},
-        {"t_fall", num(t_fall)},
-        {"t_width", num(half_r - t_rise)},
-        {"t_period", num(4 * t_stop)},
+        {"t_rise_end", num(kFirstEdge_s + t_rise)},
+        {"t_fall_end", num(t_f_start + t_fall)},
         {"t_step", num(t_max)},
         {"t_stop", num(t_stop)},
-        {"t_end", num(safeStopTime(t_stop + 0.05 * settle, t_max))},
+        {"t_end", num(t_stop + 0.05 * settle)},
         {"t_max", num(t_max)},
         {"v_in_r", num(vdd * L.inputThresholdPct(true) / 100)},
         {"v_out_r", num(vdd * L.outputThresholdPct(out_r) / 100)},

@@ -10,7 +10,6 @@
 #include <sys/wait.h>
 
 #include "kit/verilog.hh"
-#include "spice/tran_time.hh"
 #include "report/sta.hh"
 #include "util/fs.hh"
 
@@ -115,16 +114,16 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
            {"input", m.inputs[0]},
            {"output", m.outputs[0]},
            {"t_delay", "100p"},
-           {"t_ramp", num(ramp)},
-           {"t_width", num(half - ramp)},
-           {"t_period", num(8 * half)}},
+           {"t_rise_end", num(100e-12 + ramp)},
+           {"t_fall_start", num(100e-12 + half)},
+           {"t_fall_end", num(100e-12 + half + ramp)}},
           {}};
   Deck point = Deck::fromTemplate("tran_path_point.sp");
   b.points.push_back({"path",
                       point.expand({{"input", m.inputs[0]},
                                     {"output", m.outputs[0]},
                                     {"t_step", "2p"},
-                                    {"t_stop", num(safeStopTime(100e-12 + 2 * half + 0.5e-9, std::min(ramp / 20, 2e-12)))},
+                                    {"t_stop", num(100e-12 + 2 * half + 0.5e-9)},
                                     {"t_max", num(std::min(ramp / 20, 2e-12))},
                                     {"v_mid", num(vdd * shipped->inputThresholdPct(true) / 100)},
                                     {"t_fall", num(100e-12 + half)}}),

@@ -5,7 +5,6 @@
 
 #include <cmath>
 
-#include "spice/tran_time.hh"
 #include "util/fs.hh"
 
 namespace obtra {
@@ -96,7 +95,7 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
                                       {"temp_c", num(t)},
                                       {"vdd", num(v)},
                                       {"t_step", num(d_est / 10)},
-                                      {"t_stop", num(safeStopTime(20 * period, d_est / 10))},
+                                      {"t_stop", num(20 * period)},
                                       {"t_max", num(d_est / 10)},
                                       {"probe", fmt::format("n{}", r.stages / 2)},
                                       {"v_mid", num(v / 2)}}),
