@@ -184,7 +184,7 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
         {"v_sl0_f", num(sl0_f)},
         {"v_sl1_f", num(sl1_f)},
     };
-    b.points.push_back(PointSpec{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f"}});
+    b.points.push_back(PointSpec{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f"}, 0, t_stop});
   }
   return b;
 }

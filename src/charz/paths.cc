@@ -127,7 +127,9 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                                     {"t_max", num(std::min(ramp / 20, 2e-12))},
                                     {"v_mid", num(vdd * shipped->inputThresholdPct(true) / 100)},
                                     {"t_fall", num(100e-12 + half)}}),
-                      {"tpd_r", "tpd_f"}});
+                      {"tpd_r", "tpd_f"},
+                      0,
+                      100e-12 + 2 * half});
   auto res = runner.run(b);
   requireAllOk(res);
   r.spice_rise_s = res[0].values.at("tpd_r");

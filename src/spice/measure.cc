@@ -36,6 +36,8 @@ BatchLog parseBatchLog(const std::string& text) {
                line.find("Gmin stepping failed") != std::string::npos ||
                line.find("source stepping failed") != std::string::npos) {
       cur->sim_errors.push_back(line);
+      static const std::regex kAbortTime(R"(Timestep too small; time = ([-+0-9.eE]+))");
+      if (std::regex_search(line, m, kAbortTime)) cur->abort_time = std::stod(m[1]);
     } else if (std::regex_search(line, m, kValue)) {
       cur->values[m[1]] = std::stod(m[2]);
     } else if (!line.empty() && std::isdigit(static_cast<unsigned char>(line[0])) && line.find('\t') != std::string::npos) {

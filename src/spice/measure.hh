@@ -10,6 +10,7 @@ struct PointOutcome {
   std::map<std::string, double> values;
   std::vector<std::string> failed_measures;
   std::vector<std::string> sim_errors;  // ngspice lines that say the analysis itself failed
+  double abort_time = -1;               // "Timestep too small; time = X": X, else -1
   bool seen = false;                    // the point's marker appeared in the log
   // Rows of a `print` table (Index, sweep, vectors...), index column dropped, in print order.
   std::vector<std::vector<double>> rows;

@@ -205,7 +205,8 @@ std::vector<std::vector<PointResult>> Runner::runAll(const std::vector<const Bat
           std::vector<std::string> missing;
           for (auto& m : ps.measures)
             if (!o.values.count(m)) missing.push_back(m);
-          if (!o.sim_errors.empty()) {
+          bool late_abort = ps.t_complete > 0 && o.abort_time >= ps.t_complete;
+          if (!o.sim_errors.empty() && !late_abort) {
             r.error = "analysis failed: " + o.sim_errors.front();
           } else if (!missing.empty()) {
             r.error = "measure " + missing.front() + " failed";

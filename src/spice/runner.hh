@@ -15,6 +15,11 @@ struct PointSpec {
   std::string text;
   std::vector<std::string> measures;
   size_t rows = 0;  // rows of `print` table data the point must yield (0: none)
+  // The transient time by which every measure of the point is complete (0: none given). ngspice-45
+  // sometimes aborts the very last step of a transient ("Timestep too small" at tstop, measured on
+  // 3 of ~4000 points, PULSE and PWL sources alike). An abort at or after this time has left every
+  // measured value fully simulated, so it is not an error; an abort before it always is.
+  double t_complete = 0;
 };
 
 // A deck template whose {points} placeholder takes the points' text; every other placeholder is in

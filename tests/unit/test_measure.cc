@@ -35,3 +35,8 @@ TEST(Measure, AbortedAnalysisIsRecordedEvenIfAMeasurePrints) {
   EXPECT_FALSE(b.reached_end);
   EXPECT_EQ(b.points["p0"].sim_errors.size(), 2u);
 }
+
+TEST(Measure, AbortTimeIsRead) {
+  BatchLog b = parseBatchLog("OBTRA_POINT p0\ndoAnalyses: TRAN:  Timestep too small; time = 2.00013e-08, timestep = 2.5e-24\n");
+  EXPECT_DOUBLE_EQ(b.points["p0"].abort_time, 2.00013e-08);
+}

@@ -139,3 +139,22 @@ TEST(Cli, MissingPdkIsOneLine) {
   EXPECT_NE(e2.find("sky130 models not found"), std::string::npos) << e2;
   EXPECT_EQ(std::count(e2.begin(), e2.end(), '\n'), 1);
 }
+
+// An abort after every measure's window is complete is not an error; before it, it is.
+TEST(Runner, AbortAfterTheMeasuredWindowOnlyIsAccepted) {
+  for (double t_complete : {1.96e-8, 3e-8}) {
+    RunnerOptions o = testOptions(t_complete < 2e-8 ? "late" : "early");
+    o.ngspice = cases() + "fake_ngspice_late_abort.sh";
+    Runner r(o);
+    Batch b{"late abort", Deck("t.sp", "{points}"), {}, {}};
+    b.points.push_back({"p0", "* p0\n", {"tpd"}, 0, t_complete});
+    auto res = r.run(b);
+    if (t_complete < 2e-8) {
+      EXPECT_TRUE(res[0].ok) << res[0].error;
+      EXPECT_DOUBLE_EQ(res[0].values.at("tpd"), 6.522669e-10);
+    } else {
+      EXPECT_FALSE(res[0].ok);
+      EXPECT_NE(res[0].error.find("Timestep too small"), std::string::npos);
+    }
+  }
+}

@@ -79,9 +79,11 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
 - **Header**: units, thresholds, derate, templates, voltage_map (supplies set to our VDD) come
   from the shipped file; operating_conditions and nom_* are ours; wire-load tables are dropped
   (cells only, and paths are compared with ngspice runs that have no wires).
-- **Input source**: PWL with the ramp's corners. With PULSE, ngspice-45 aborted the final step of
-  a few transients ("Timestep too small" on the source branch at tstop); as PWL the same decks ran
-  and gave the same digits.
+- **Last-step aborts**: ngspice-45 sometimes aborts the very last step of a transient ("Timestep
+  too small" on the input source's branch, at tstop; 3 of ~4000 points, PULSE and PWL sources
+  alike). Each point states the time by which all its measures are complete and the transient runs
+  50 ps or more past it; an abort at or after that time leaves every measured value fully
+  simulated and is accepted, an abort before it is an error (unit-tested both ways).
 - **Failures**: a measure that fails, an aborted analysis ("Timestep too small": ngspice still
   prints measures from the partial data, and Obtra rejects them), a crash or a timeout is an error
   naming the point, the deck and its log (kept under `out/decks/`), never a number.
