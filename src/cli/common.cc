@@ -2,6 +2,8 @@
 
 #include <fmt/format.h>
 
+#include <cstdio>
+
 namespace obtra::cli {
 
 void addGlobalOptions(CLI::App& app, GlobalOptions& g) {
@@ -23,6 +25,7 @@ RunnerOptions runnerOptions(const GlobalOptions& g) {
 }
 
 void printRunnerStats(const Runner& r) {
+  std::fflush(stdout);  // keep tables on stdout whole when both streams go to one log
   auto& s = r.stats();
   fmt::print(stderr, "ngspice: {} runs, {} points simulated, {} cache hits{}, {:.1f} s, peak worker RSS {} MB\n",
              s.ngspice_runs, s.points_simulated, s.cache_hits,

@@ -107,9 +107,9 @@ changes none of these digits.
 | same, warm cache | 0.0 s of ngspice (49 hits of 49) |
 | same with -j 1 (one process, 49 points) | 6.7 s |
 | one point inside a batched worker | about 0.04 s |
-| ratio obtra / single point (bench/speed.sh) | 1.5-1.6 (target ≤ 2.0) |
+| ratio obtra / single point (bench/speed.sh) | 1.41 with cell centres and leakage (87 points), 1.5-1.6 before (target ≤ 2.0) |
 | peak ngspice RSS per worker, 7 or 49 points | 79 MB (flat: `destroy all` after each point) |
-| CI (.ci/run: build, 36 unit tests, obtra check on an empty cache) | 56 s |
+| CI (.ci/run: build, 47 unit tests, obtra check on an empty cache) | 5 min 51 s (check 243 s: 4045 points, 78 ngspice runs) |
 
 ## hdll's slew derate
 
