@@ -19,28 +19,6 @@ namespace {
 std::string num(double v) { return fmt::format("{:.6g}", v); }
 }  // namespace
 
-std::string runSta(const std::string& script, const std::vector<std::pair<std::string, std::string>>& env,
-                   int* warnings, int* errors, int* exit_code) {
-  std::string cmd;
-  for (auto& [k, v] : env) cmd += k + "='" + v + "' ";
-  cmd += "sta -no_init -no_splash -exit " + tclDir() + "/" + script + " 2>&1";
-  FILE* p = popen(cmd.c_str(), "r");
-  if (!p) throw Error("cannot run sta (OpenSTA)");
-  std::string log;
-  char buf[4096];
-  while (fgets(buf, sizeof buf, p)) log += buf;
-  int st = pclose(p);
-  *exit_code = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
-  *warnings = *errors = 0;
-  std::istringstream in(log);
-  std::string line;
-  while (std::getline(in, line)) {
-    if (line.find("Warning") != std::string::npos) ++*warnings;
-    if (line.find("Error") != std::string::npos) ++*errors;
-  }
-  return log;
-}
-
 PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, const std::string& liberty_path,
                     double slew_s, double load_f, const std::string& out_dir) {
   PathTiming r;

@@ -2,6 +2,7 @@
 #include <string>
 
 #include "charz/library.hh"
+#include "report/sta.hh"
 
 namespace obtra {
 
@@ -18,8 +19,5 @@ struct PathTiming {
 PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, const std::string& liberty_path,
                     double slew_s, double load_f, const std::string& out_dir);
 
-// Run an OpenSTA script with environment settings; returns its log, counts warnings/errors.
-std::string runSta(const std::string& script, const std::vector<std::pair<std::string, std::string>>& env,
-                   int* warnings, int* errors, int* exit_code);
 
 }  // namespace obtra

@@ -20,14 +20,6 @@ struct CompareArgs {
   std::string libs = "hd,hdll", process = "tt", netlists = "plain,lod", cells = "twins", out_dir = "out/compare";
 };
 
-std::vector<std::string> splitList(const std::string& s) {
-  std::vector<std::string> v;
-  std::stringstream in(s);
-  std::string t;
-  while (std::getline(in, t, ','))
-    if (!t.empty()) v.push_back(t);
-  return v;
-}
 
 struct ShippedCorner {
   std::string name, process;

@@ -19,14 +19,6 @@ struct DevicesArgs {
   double vgs_step = 0, vds_step = 0;
 };
 
-std::vector<std::string> splitList(const std::string& s) {
-  std::vector<std::string> v;
-  std::stringstream in(s);
-  std::string t;
-  while (std::getline(in, t, ','))
-    if (!t.empty()) v.push_back(t);
-  return v;
-}
 
 std::string sci(double v) { return std::isfinite(v) ? fmt::format("{:.3g}", v) : std::string("-"); }
 std::string volts(double v) { return std::isfinite(v) && v < 1e3 ? fmt::format("{:.3f}", v) : std::string("> 1000"); }

@@ -17,14 +17,6 @@ struct LibertyArgs {
   double temp_c = 25, vdd = 1.8;
 };
 
-std::vector<std::string> splitComma(const std::string& s) {
-  std::vector<std::string> v;
-  std::stringstream in(s);
-  std::string t;
-  while (std::getline(in, t, ','))
-    if (!t.empty()) v.push_back(t);
-  return v;
-}
 }  // namespace
 
 void setupLiberty(CLI::App& app, GlobalOptions& g) {
@@ -52,7 +44,7 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
     req.flavour = parseFlavour(a->flavour);
     if (a->cells == "twins") a->cells = "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1";
     req.cond = Condition{a->corner, a->temp_c, a->vdd};
-    req.cells = splitComma(a->cells);
+    req.cells = splitList(a->cells);
     Runner runner(runnerOptions(g));
     LibraryResult r = buildLibrary(runner, pdk, req);
     std::string out = a->out.empty() ? "out/lib/" + r.library_name + ".lib" : a->out;

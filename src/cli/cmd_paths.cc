@@ -21,14 +21,6 @@ struct PathsArgs {
   double temp_c = 25, vdd = 1.8, slew_ns = 0.1, load_pf = 0.005;
 };
 
-std::vector<std::string> splitList(const std::string& s) {
-  std::vector<std::string> v;
-  std::stringstream in(s);
-  std::string t;
-  while (std::getline(in, t, ','))
-    if (!t.empty()) v.push_back(t);
-  return v;
-}
 
 struct ToolRun {
   int exit_code = -1, warnings = 0;

@@ -17,14 +17,6 @@ struct RingsArgs {
   std::string libs = "hd,hdll", cells = "twins", netlist = "lod", corner = "tt", out_dir = "out/rings";
   int stages = 20, held_out = 20;
 };
-std::vector<std::string> splitList(const std::string& s) {
-  std::vector<std::string> v;
-  std::stringstream in(s);
-  std::string t;
-  while (std::getline(in, t, ','))
-    if (!t.empty()) v.push_back(t);
-  return v;
-}
 }  // namespace
 
 std::string ringModelPath(const std::string& dir, const RingSpec& r) {

@@ -15,14 +15,6 @@ struct ScalingArgs {
               out_dir = "out/scaling";
   double vmin = 1.2, vmax = 1.95, vstep = 0.05;
 };
-std::vector<std::string> splitList(const std::string& s) {
-  std::vector<std::string> v;
-  std::stringstream in(s);
-  std::string t;
-  while (std::getline(in, t, ','))
-    if (!t.empty()) v.push_back(t);
-  return v;
-}
 }  // namespace
 
 void setupScaling(CLI::App& app, GlobalOptions& g) {

@@ -3,6 +3,7 @@
 #include <fmt/format.h>
 
 #include <cstdio>
+#include <sstream>
 
 namespace obtra::cli {
 
@@ -12,6 +13,15 @@ void addGlobalOptions(CLI::App& app, GlobalOptions& g) {
   app.add_option("--cache-dir", g.cache_dir, "cache folder (default $OBTRA_CACHE or ~/.cache/obtra)");
   app.add_flag("-q,--quiet", g.quiet, "no progress lines");
   app.add_flag("--keep-decks", g.keep_decks, "keep every ngspice deck and log under out/decks");
+}
+
+std::vector<std::string> splitList(const std::string& s) {
+  std::vector<std::string> v;
+  std::stringstream in(s);
+  std::string t;
+  while (std::getline(in, t, ','))
+    if (!t.empty()) v.push_back(t);
+  return v;
 }
 
 RunnerOptions runnerOptions(const GlobalOptions& g) {

@@ -20,6 +20,7 @@ struct GlobalOptions {
 };
 
 void addGlobalOptions(CLI::App& app, GlobalOptions& g);
+std::vector<std::string> splitList(const std::string& comma_separated);  // empty items dropped
 RunnerOptions runnerOptions(const GlobalOptions& g);
 void printRunnerStats(const Runner& r);  // on stderr: runs, points, hits
 

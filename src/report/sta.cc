@@ -14,24 +14,34 @@ std::string tclDir() {
   return std::string(OBTRA_SOURCE_DIR) + "/tcl";
 }
 
+std::string runSta(const std::string& script, const std::vector<std::pair<std::string, std::string>>& env,
+                   int* warnings, int* errors, int* exit_code) {
+  std::string cmd;
+  for (auto& [k, v] : env) cmd += k + "='" + v + "' ";
+  cmd += "sta -no_init -no_splash -exit " + tclDir() + "/" + script + " 2>&1";
+  FILE* p = popen(cmd.c_str(), "r");
+  if (!p) throw Error("cannot run sta (OpenSTA)");
+  std::string log;
+  char buf[4096];
+  while (fgets(buf, sizeof buf, p)) log += buf;
+  int st = pclose(p);
+  *exit_code = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  if (*exit_code == 127) throw Error("sta (OpenSTA) not found on PATH");
+  *warnings = *errors = 0;
+  std::istringstream in(log);
+  std::string line;
+  while (std::getline(in, line)) {
+    if (line.find("Warning") != std::string::npos) ++*warnings;
+    if (line.find("Error") != std::string::npos) ++*errors;
+  }
+  return log;
+}
+
 StaReadResult staReadLiberty(const std::vector<std::string>& libs) {
   std::string list;
   for (auto& l : libs) list += (list.empty() ? "" : " ") + l;
-  std::string cmd = "OBTRA_LIBS='" + list + "' sta -no_init -no_splash -exit " + tclDir() + "/read_liberty.tcl 2>&1";
-  FILE* p = popen(cmd.c_str(), "r");
-  if (!p) throw Error("cannot run sta (OpenSTA)");
   StaReadResult r;
-  char buf[4096];
-  while (fgets(buf, sizeof buf, p)) r.log += buf;
-  int st = pclose(p);
-  r.exit_code = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
-  std::istringstream in(r.log);
-  std::string line;
-  while (std::getline(in, line)) {
-    if (line.find("Warning") != std::string::npos) ++r.warnings;
-    if (line.find("Error") != std::string::npos) ++r.errors;
-  }
-  if (r.exit_code == 127) throw Error("sta (OpenSTA) not found on PATH");
+  r.log = runSta("read_liberty.tcl", {{"OBTRA_LIBS", list}}, &r.warnings, &r.errors, &r.exit_code);
   return r;
 }
 

@@ -15,4 +15,9 @@ struct StaReadResult {
 StaReadResult staReadLiberty(const std::vector<std::string>& libs);
 std::string tclDir();  // $OBTRA_TCL, else the source tree's tcl/
 
+// Run an OpenSTA script from tcl/ with environment settings; returns its log and counts the
+// lines that say Warning or Error.
+std::string runSta(const std::string& script, const std::vector<std::pair<std::string, std::string>>& env,
+                   int* warnings, int* errors, int* exit_code);
+
 }  // namespace obtra

@@ -121,7 +121,7 @@ held-out direct runs within 2.3 % of the interpolated tables (3.0 % at the worst
   arc type all within 25 % for `plain`. Worst entries are at 1.5 ns input and 0.5 fF, where the delay
   itself is a few ps (see `docs/inv_1_report.md` for why).
 - Paths: an 8-cell chain (inv, nand2, nor3, a21oi, xor2, mux2i, inv_8, inv) timed by OpenSTA with
-  our Liberty against ngspice on the same kit netlists: hd +1.4/+1.5 %, hdll +1.4/-1.6 % (rise/fall).
+  our Liberty against ngspice on the same kit netlists: hd +1.9/+1.9 %, hdll +1.8/-1.2 % (rise/fall).
   Yosys maps a 4-bit adder with each library (the twins plus buf_1: ABC's `&nf` and `stime`
   segfault on a library without a buffer); OpenSTA reads every Liberty and SDF with no warning.
 - Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
