@@ -15,7 +15,8 @@ namespace obtra::cli {
 namespace {
 struct RingsArgs {
   std::string libs = "hd,hdll", cells = "twins", netlist = "lod", corner = "tt", out_dir = "out/rings";
-  int stages = 20, held_out = 20;
+  std::string kind = "cells,leak";
+  int stages = 20, held_out = 20, leak_stages = 5;
 };
 }  // namespace
 
@@ -48,10 +49,20 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--corner", a->corner)->capture_default_str();
   cmd->add_option("--held-out", a->held_out, "held-out (V, T) points per ring")->capture_default_str();
   cmd->add_option("--out-dir", a->out_dir)->capture_default_str();
+  cmd->add_option("--kind", a->kind, "cells (enable-NAND rings of the twins), leak (N_leak and Standard rings)")
+      ->capture_default_str();
+  cmd->add_option("--leak-stages", a->leak_stages, "delay stages of the leakage ring")->capture_default_str();
   cmd->callback([a, &g]() {
     auto t0 = std::chrono::steady_clock::now();
     Pdk pdk = Pdk::fromEnv();
     Runner runner(runnerOptions(g));
+    auto kinds = splitList(a->kind);
+    for (auto& k : kinds)
+      if (k != "cells" && k != "leak") throw Error("unknown ring kind '" + k + "' (cells, leak)");
+    if (std::find(kinds.begin(), kinds.end(), "leak") != kinds.end()) {
+      fmt::print("{}", runLeakRings(runner, pdk, a->corner, a->leak_stages, a->held_out, a->out_dir).markdown);
+      if (std::find(kinds.begin(), kinds.end(), "cells") == kinds.end()) return;
+    }
     std::string cells = a->cells == "twins" ? "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1" : a->cells;
     std::string md = fmt::format(
         "# Enable-NAND rings ({} stages after the enable gate, {} netlist, {} corner)\n\n"

@@ -4,7 +4,9 @@
 #include <string>
 
 #include "charz/nldm.hh"
+#include "charz/leak_ring.hh"
 #include "charz/ring.hh"
+#include "report/stats.hh"
 #include "kit/pdk.hh"
 #include "spice/runner.hh"
 
@@ -36,6 +38,17 @@ std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::
                                      const std::string& out_dir);
 
 std::string ringModelPath(const std::string& dir, const RingSpec& r);
+// The N_leak ring swept, calibrated and held out; the Standard ring's supply sensitivity beside it.
+struct LeakRingRun {
+  LeakRingModel model;
+  ErrorStats held, sweep;
+  double sens_pct_per_v = 0, sens_c_per_v = 0;
+  int points = 0;
+  std::string markdown;
+};
+LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corner, int stages, int held_out,
+                         const std::string& out_dir);
+std::string leakModelPath(const std::string& dir, const LeakRingSpec& r);
 void setupRings(CLI::App& app, GlobalOptions& g);
 void setupCells(CLI::App& app, GlobalOptions& g);
 void setupLiberty(CLI::App& app, GlobalOptions& g);

@@ -28,6 +28,13 @@ BatchLog parseBatchLog(const std::string& text) {
     }
     if (!cur) continue;
     std::smatch m;
+    if (line.find("Transient op finished successfully") != std::string::npos) {
+      // ngspice's last resort for the operating point solved it: the stepping failures before it
+      // are not errors of the point.
+      while (!cur->sim_errors.empty() && cur->sim_errors.back().find("stepping failed") != std::string::npos)
+        cur->sim_errors.pop_back();
+      continue;
+    }
     if (std::regex_search(line, m, kFailed)) {
       cur->failed_measures.push_back(m[1]);
     } else if (line.find("Timestep too small") != std::string::npos ||

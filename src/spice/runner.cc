@@ -19,6 +19,9 @@
 #include "util/fs.hh"
 
 namespace obtra {
+
+// Bump when parseBatchLog judges a log differently.
+constexpr const char* kLogReading = "log-2";
 using Clock = std::chrono::steady_clock;
 
 std::string Runner::ngspiceVersion(const std::string& ngspice) {
@@ -124,10 +127,11 @@ std::vector<std::vector<PointResult>> Runner::runAll(const std::vector<const Bat
     results[bi].resize(batch.points.size());
     keys[bi].resize(batch.points.size());
     for (size_t i = 0; i < batch.points.size(); ++i) {
-      // The key is the hash of the deck that would run this point alone, plus the simulator version.
+      // The key is the hash of the deck that would run this point alone, plus the simulator version
+      // and the version of how logs are judged (a cached failure must not outlive a fixed reading).
       Deck::Params p = batch.params;
       p["points"] = batch.points[i].text;
-      keys[bi][i] = hash128Hex(version + "\n" + batch.deck.expand(p));
+      keys[bi][i] = hash128Hex(version + "\n" + kLogReading + "\n" + batch.deck.expand(p));
       if (cache_) {
         if (auto hit = cache_->get(keys[bi][i])) {
           PointResult& r = results[bi][i];

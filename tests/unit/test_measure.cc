@@ -40,3 +40,15 @@ TEST(Measure, AbortTimeIsRead) {
   BatchLog b = parseBatchLog("OBTRA_POINT p0\ndoAnalyses: TRAN:  Timestep too small; time = 2.00013e-08, timestep = 2.5e-24\n");
   EXPECT_DOUBLE_EQ(b.points["p0"].abort_time, 2.00013e-08);
 }
+
+TEST(Measure, SteppingFailureRescuedByTransientOpIsNotAnError) {
+  std::string rescued =
+      "OBTRA_POINT p0\n"
+      "Warning: Dynamic gmin stepping failed\n"
+      "Warning: source stepping failed\n"
+      "Note: Transient op started\n"
+      "Note: Transient op finished successfully\n";
+  EXPECT_TRUE(parseBatchLog(rescued).points["p0"].sim_errors.empty());
+  std::string failed = "OBTRA_POINT p0\nWarning: source stepping failed\nNote: Transient op started\n";
+  EXPECT_EQ(parseBatchLog(failed).points["p0"].sim_errors.size(), 1u);
+}
