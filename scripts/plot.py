@@ -3,6 +3,7 @@
 
   plot.py floor DEVICE_floor.csv OUT.png      |I| vs Vgs per temperature: channel, drain, body
   plot.py hist errors.csv OUT.png              relative-error histograms per library, netlist, table
+  plot.py tsense tsense_points.csv OUT.png     temperature-estimate error vs T per corner and supply
 """
 import csv
 import sys
@@ -59,8 +60,34 @@ def hist(csv_path, png_path):
     fig.savefig(png_path, dpi=100)
 
 
+def tsense(csv_path, png_path):
+    lines = defaultdict(lambda: ([], [], []))
+    with open(csv_path) as f:
+        for row in csv.DictReader(f):
+            t, el, es = lines[(row["corner"], float(row["vdd"]))]
+            t.append(float(row["temp_c"]))
+            el.append(float(row["err_linear_c"]))
+            es.append(float(row["err_shape_c"]) if row["err_shape_c"] else float("nan"))
+    fig, axes = plt.subplots(1, 2, figsize=(12, 5), sharey=True)
+    styles = {1.2: ":", 1.5: "-.", 1.8: "-", 1.95: "--"}
+    colours = {"tt": "k", "ss": "b", "ff": "r", "sf": "g", "fs": "m"}
+    for (corner, vdd), (t, el, es) in sorted(lines.items()):
+        kw = dict(color=colours.get(corner, "grey"), ls=styles.get(vdd, "-"), lw=1, label=f"{corner} {vdd:g} V")
+        axes[0].plot(t, el, **kw)
+        axes[1].plot(t, es, **kw)
+    for ax, title in zip(axes, ["ln F = a/T + b (20, 80 C)", "tt shape of ln F(1/T), calibrated at 20, 80 C"]):
+        ax.set_title(title)
+        ax.set_xlabel("temperature (C)")
+        ax.axhline(0, color="grey", lw=0.5)
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("estimated - true (C)")
+    axes[1].legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(png_path, dpi=100)
+
+
 if __name__ == "__main__":
-    commands = {"floor": floor, "hist": hist}
+    commands = {"floor": floor, "hist": hist, "tsense": tsense}
     if len(sys.argv) != 4 or sys.argv[1] not in commands:
         sys.exit(__doc__)
     commands[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -58,6 +58,8 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     constexpr double kShippedMedianBound = 0.25;
     // Direct ngspice runs against the interpolated table, worst case.
     constexpr double kDirectWorstBound = 0.05;
+    // Two-point temperature estimate at tt 1.8 V: TSENSE_BOUND_REASON
+    constexpr double kTsenseBoundC = 2.0;
 
     for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
       LibraryRequest req;
@@ -179,6 +181,44 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       auto [wl, wlw] = verify(buildLibrary(runner, pdk, bad).liberty_text, "hdll_nfet_2l", bad);
       rows.push_back({"planted: hdll inv_1 nfet length doubled caught", fmt::format("worst {:.0f} % ({})", wl * 100, wlw),
                       "> 5 %", wl > kDirectTolerance});
+    }
+
+    // The N_leak ring: model calibrated at 20 and 80 C (1.8 V), replayed at temperatures it never
+    // saw; the two-point temperature estimate from the same sweep; Celsius for kelvin planted.
+    {
+      LeakRingSpec ls;
+      std::vector<std::pair<double, double>> sweep, held = {{12.5, 1.8}, {37.5, 1.8}, {62.5, 1.8}, {92.5, 1.8}},
+                                                    low_v = {{50, 1.3}};
+      for (double t : tsenseTemps()) sweep.push_back({t, 1.8});
+      Batch bs = leakRingBatch(pdk, ls, sweep), bh = leakRingBatch(pdk, ls, held), bl = leakRingBatch(pdk, ls, low_v);
+      auto res = runner.runAll({&bs, &bh, &bl});
+      auto ps = leakRingResults(bs, res[0], sweep), ph = leakRingResults(bh, res[1], held),
+           pl = leakRingResults(bl, res[2], low_v);
+      auto [fn, fp] = leakRingDeviceFits(runner, pdk, ls);
+      auto at = [&](double t) {
+        for (auto& p : ps)
+          if (p.temp_c == t) return p;
+        throw obtra::Error("check: no ring point at " + std::to_string(t));
+      };
+      LeakRingModel m = calibrateLeakRing(ls, fn, at(20), at(80));
+      writeFileAtomic(leakModelPath(*out_dir, ls), m.toJson());
+      std::vector<ErrorSample> es;
+      for (auto& p : ph) es.push_back({m.frequency(p.vdd, p.temp_c), p.freq_hz, fmt::format("{:g} C", p.temp_c)});
+      ErrorStats st = summarize(es);
+      rows.push_back({"N_leak ring model vs direct runs, 4 held-out temperatures at 1.8 V",
+                      fmt::format("worst {} ({}), median {:.2f} %", pct(st.worst_signed), st.worst_where, st.median_abs * 100),
+                      "<= 5 %", st.worst_abs <= kDirectWorstBound});
+      double lv = m.frequency(pl[0].vdd, pl[0].temp_c) / pl[0].freq_hz - 1;
+      rows.push_back({"N_leak ring model at 50 C, 1.3 V (information: supply error, docs/leak_rings_report.md)",
+                      pct(lv), "-", true});
+      TsenseResult tr = estimateErrors(ps, 20, 80, true, nullptr, false);
+      rows.push_back({"tsense ln F = a/T + b (20, 80 C) vs simulated T, 10..100 C every 5 C, tt 1.8 V",
+                      fmt::format("worst {:+.2f} C at {:g} C, median {:.2f} C", tr.lin_worst, tr.lin_worst_at, tr.lin_median),
+                      fmt::format("<= {:g} C", kTsenseBoundC), std::fabs(tr.lin_worst) <= kTsenseBoundC});
+      TsenseResult bad = estimateErrors(ps, 20, 80, false, nullptr, false);
+      rows.push_back({"planted: Celsius for kelvin in the ln F fit caught",
+                      fmt::format("worst {:+.1f} C at {:g} C", bad.lin_worst, bad.lin_worst_at),
+                      fmt::format("> {:g} C", kTsenseBoundC), std::fabs(bad.lin_worst) > kTsenseBoundC});
     }
 
     // Mapping, timing and SDF with every library, and an 8-cell path against ngspice.

@@ -6,6 +6,7 @@
 #include "charz/nldm.hh"
 #include "charz/leak_ring.hh"
 #include "charz/ring.hh"
+#include "fit/tsense.hh"
 #include "report/stats.hh"
 #include "kit/pdk.hh"
 #include "spice/runner.hh"
@@ -49,6 +50,20 @@ struct LeakRingRun {
 LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corner, int stages, int held_out,
                          const std::string& out_dir);
 std::string leakModelPath(const std::string& dir, const LeakRingSpec& r);
+// Temperature estimates over a 10..100 C sweep of one ring (corner, supply): the line and, when a
+// reference shape is given, the corrected estimate. `kelvin` false is the planted Celsius fault.
+struct TsenseRow {
+  double temp_c, freq_hz, est_linear, est_shape;
+};
+struct TsenseResult {
+  ArrheniusFit lin;
+  std::vector<TsenseRow> rows;
+  double lin_worst = 0, lin_median = 0, lin_worst_at = 0, shape_worst = 0, shape_median = 0, shape_worst_at = 0;
+};
+TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, double t2, bool kelvin,
+                            const ShapeFit* shape_ref, bool skip_ref_temps);
+std::vector<double> tsenseTemps();  // 10..100 C every 5 C
+void setupTsense(CLI::App& app, GlobalOptions& g);
 void setupRings(CLI::App& app, GlobalOptions& g);
 void setupCells(CLI::App& app, GlobalOptions& g);
 void setupLiberty(CLI::App& app, GlobalOptions& g);

@@ -19,6 +19,7 @@ int main(int argc, char** argv) {
   obtra::cli::setupScaling(app, g);
   obtra::cli::setupTvCheck(app, g);
   obtra::cli::setupRings(app, g);
+  obtra::cli::setupTsense(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

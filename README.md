@@ -33,9 +33,12 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
                   8-cell path timed by OpenSTA against ngspice
   devices         sweeps of the five sky130_fd_pr FETs at the twin-cell sizes; subthreshold and
                   alpha-power fits, look-up tables, Taylor check, current floor, held-out replay
-  rings           enable-NAND rings of the twins (20 stages); f = 1/(2 N d) model, held-out errors
+  rings           --kind cells,leak: enable-NAND rings of the twins (20 stages) and the N_leak /
+                  Standard leakage rings (5 stages); f = 1/(2 N d) models, held-out errors
+  tsense          N_leak ring 10..100 C every 5 C at each --corners/--vdds; ln F = a/T + b from
+                  20 and 80 C, the tt-shape correction, estimate errors and a plot
   predict device  --device nfet_01v8 [--w --l] --vgs --vds [--vsb] --temp [--lut]   -> A
-  predict ring    --lib hd --cell inv_1 --vdd --temp [--stages]                     -> Hz
+  predict ring    --lib hd --cell inv_1 --vdd --temp [--stages] [--leak]            -> Hz
   check           the acceptance run CI calls (summary table, non-zero exit on any failure)
 ```
 Progress lines go to stderr; `obtra <subcommand> --help` lists every option. Errors are one line
@@ -126,7 +129,8 @@ held-out direct runs within 2.3 % of the interpolated tables (3.0 % at the worst
   segfault on a library without a buffer); OpenSTA reads every Liberty and SDF with no warning.
 - Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
-- Rings: `out/rings/rings.md` after `obtra rings`.
+- Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
+- Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
 
 ## Dependencies
 
