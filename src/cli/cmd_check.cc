@@ -58,8 +58,9 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     constexpr double kShippedMedianBound = 0.25;
     // Direct ngspice runs against the interpolated table, worst case.
     constexpr double kDirectWorstBound = 0.05;
-    // Two-point temperature estimate at tt 1.8 V: TSENSE_BOUND_REASON
-    constexpr double kTsenseBoundC = 2.0;
+    // Two-point temperature estimate at tt 1.8 V: measured worst +0.20 C there and +0.74 C over
+    // tt/ss/ff/sf x 1.2..1.95 V (docs/tsense_report.md); 1 C leaves room for neither.
+    constexpr double kTsenseBoundC = 1.0;
 
     for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
       LibraryRequest req;
