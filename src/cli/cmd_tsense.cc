@@ -16,7 +16,7 @@ namespace obtra::cli {
 
 namespace {
 struct TsenseArgs {
-  std::string corners = "tt,ss,ff,sf,fs", vdds = "1.2,1.5,1.8,1.95", out_dir = "out/tsense";
+  std::string corners = "tt,ss,ff,sf", vdds = "1.2,1.5,1.8,1.95", out_dir = "out/tsense";
   int stages = 5;
   double t1 = 20, t2 = 80;
 };
@@ -83,7 +83,7 @@ TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, 
 void setupTsense(CLI::App& app, GlobalOptions& g) {
   auto a = std::make_shared<TsenseArgs>();
   auto* cmd = app.add_subcommand("tsense", "two-point ln F = a/T + b temperature estimate from the N_leak ring");
-  cmd->add_option("--corners", a->corners, "model corners to sweep (tt first: its ln F shape is the reference)")
+  cmd->add_option("--corners", a->corners, "model corners (tt is the shape reference; fs also works but ran ~80 s per point at 1.2 V and hit the deck time-out)")
       ->capture_default_str();
   cmd->add_option("--vdds", a->vdds, "supplies (V)")->capture_default_str();
   cmd->add_option("--stages", a->stages, "delay stages of the ring")->capture_default_str();
