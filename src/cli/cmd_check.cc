@@ -223,7 +223,8 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     }
 
     // Mapping, timing and SDF with every library, and an 8-cell path against ngspice.
-    for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "lod", Condition{}, 0.1, 0.005, *out_dir + "/paths"))
+    // At an off-grid point: no shipped corner and no characterised T/V of any other check.
+    for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "lod", Condition{"tt", 47, 1.71}, 0.1, 0.005, *out_dir + "/paths"))
       rows.push_back({pr.check, pr.measured, pr.bound, pr.pass});
 
     StaReadResult sta = staReadLiberty(libs);
