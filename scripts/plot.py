@@ -4,6 +4,7 @@
   plot.py floor DEVICE_floor.csv OUT.png      |I| vs Vgs per temperature: channel, drain, body
   plot.py hist errors.csv OUT.png              relative-error histograms per library, netlist, table
   plot.py tsense tsense_points.csv OUT.png     temperature-estimate error vs T per corner and supply
+  plot.py leak leak_points.csv OUT.png         N_leak ring: simulated and model f vs T; vs supply
 """
 import csv
 import sys
@@ -86,8 +87,43 @@ def tsense(csv_path, png_path):
     fig.savefig(png_path, dpi=100)
 
 
+def leak(csv_path, png_path):
+    sets = defaultdict(list)
+    with open(csv_path) as f:
+        for row in csv.DictReader(f):
+            sets[row["set"]].append(row)
+    fig, axes = plt.subplots(1, 2, figsize=(12, 5))
+    ts = sets["tsweep"]
+    axes[0].semilogy([float(r["temp_c"]) for r in ts], [float(r["f_sim_hz"]) for r in ts], "ko", label="ngspice")
+    axes[0].semilogy([float(r["temp_c"]) for r in ts], [float(r["f_model_hz"]) for r in ts], "r-", label="model")
+    axes[0].axvspan(10, 100, color="grey", alpha=0.1, label="10..100 C")
+    axes[0].set_xlabel("temperature (C), 1.8 V")
+    axes[0].set_ylabel("f (Hz)")
+    for name, style in (("vsweep", "ko-"), ("standard", "bs-")):
+        rows = sets[name]
+        if not rows:
+            continue
+        v = [float(r["vdd"]) for r in rows]
+        f = [float(r["f_sim_hz"]) for r in rows]
+        f0 = f[min(range(len(v)), key=lambda i: abs(v[i] - 1.8))]
+        axes[1].plot(v, [x / f0 for x in f], style, label="N_leak" if name == "vsweep" else "Standard")
+    rows = sets["vsweep"]
+    if rows:
+        fm = [float(r["f_model_hz"]) for r in rows]
+        v = [float(r["vdd"]) for r in rows]
+        f0 = fm[min(range(len(v)), key=lambda i: abs(v[i] - 1.8))]
+        axes[1].plot(v, [x / f0 for x in fm], "r--", label="N_leak model")
+    axes[1].set_xlabel("supply (V), 25 C")
+    axes[1].set_ylabel("f / f(1.8 V)")
+    for ax in axes:
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png_path, dpi=100)
+
+
 if __name__ == "__main__":
-    commands = {"floor": floor, "hist": hist, "tsense": tsense}
+    commands = {"floor": floor, "hist": hist, "tsense": tsense, "leak": leak}
     if len(sys.argv) != 4 or sys.argv[1] not in commands:
         sys.exit(__doc__)
     commands[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -6,6 +6,7 @@
 
 #include "charz/leak_ring.hh"
 #include "cli/common.hh"
+#include "report/plot.hh"
 #include "report/stats.hh"
 #include "util/fs.hh"
 
@@ -97,6 +98,7 @@ LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corn
   rows("vsweep", sim_v, true);
   rows("standard", sim_std, false);
   writeFileAtomic(out_dir + "/leak_points.csv", csv);
+  runPlot({"leak", out_dir + "/leak_points.csv", out_dir + "/leak_rings.png"});
 
   std::vector<ErrorSample> es, es_t;
   for (size_t k = 2; k < sim.size(); ++k)

@@ -60,3 +60,24 @@ Supply sensitivity at 25 C over 1.2..1.95 V (least-squares slope of ln f):
 d ln f/dT of N_leak at 25 C: 0.0673 /K (6.73 %/K); C/V = (d ln f/dV) / (d ln f/dT).
 
 Time: 145 s for 72 ring points on 8 workers (16.2 s per point-worker), with the device fits.
+
+Plot: `leak_rings.png` (f against T at 1.8 V, simulated and model; f against supply at 25 C,
+normalised at 1.8 V, N_leak and Standard).
+
+## Reading the results
+
+- The N_leak ring oscillates full-swing from -40 to 125 C and from 1.2 to 1.95 V: 0.75 Hz at -40 C,
+  38.6 Hz at 20 C, 1275 Hz at 80 C (tt, 1.8 V). ln f is straight in 1/T from about 10 C up; below
+  that f flattens (at -40 C it is 3.6x the model): the pull-down's Vgs = 0 channel current has
+  fallen to the level of the currents the law does not hold (junction, GIDL).
+- Supply: N_leak f falls 20 % from 1.2 to 1.95 V (-23 %/V, -3.5 C/V at 25 C); Standard rises
+  330 % (+190 %/V, +28 C/V). The ratio (8x lower %/V) is the paper's point, in sky130.
+- Model misses (not within 5 %): the held-out worst is -20 % at 64.5 C, 1.229 V and the error is a
+  function of supply alone (-19 % at 1.2 V, +6 % at 1.95 V, at every temperature). The model's
+  current rises with V (the law's DIBL; the device itself gives 1.6x from Vds 0.6 to 0.975 V) while
+  the ring slows. What slows it is not in the pull-down's law: the pull-up's own drain current at
+  Vgs = 0 (GIDL and junction, rising with V) opposes the discharge. Evidence: with the nfet 3x the
+  pfet this held yb at 0.53 V at 1.95 V and f fell 23 % from 1.2 to 1.95 V (tolerances of that run:
+  default chgtol); widening the nfet to 12x moved yb's floor to 0. Calibrating at two supplies would
+  fit V but then lose the temperature slope the law gets wrong by 3 % (m = 0.97); two points do not
+  fix both, and no third parameter is fitted.
