@@ -78,6 +78,6 @@ normalised at 1.8 V, N_leak and Standard).
   the ring slows. What slows it is not in the pull-down's law: the pull-up's own drain current at
   Vgs = 0 (GIDL and junction, rising with V) opposes the discharge. Evidence: with the nfet 3x the
   pfet this held yb at 0.53 V at 1.95 V and f fell 23 % from 1.2 to 1.95 V (tolerances of that run:
-  default chgtol); widening the nfet to 12x moved yb's floor to 0. Calibrating at two supplies would
+  default chgtol); widening the nfet to 12x cut that fall to 5 % at the same tolerances. Calibrating at two supplies would
   fit V but then lose the temperature slope the law gets wrong by 3 % (m = 0.97); two points do not
   fix both, and no third parameter is fitted.
