@@ -131,8 +131,8 @@ held-out direct runs within 2.3 % of the interpolated tables (3.0 % at the worst
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
 - Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
-- `obtra check` from an empty cache: 350 s on 6 cores (the whole `.ci/run`, with deps, build and 52
-  unit tests: 8 min 3 s); 863 s on 2 cores (`taskset -c 0,1 obtra -j 2 check`). 37 pass rows.
+- `obtra check` from an empty cache: 350 s on 6 cores (the whole `.ci/run`, with deps, build and 56
+  unit tests: 8 min 3 s to 9 min 20 s); 863 s on 2 cores (`taskset -c 0,1 obtra -j 2 check`). 37 pass rows.
 
 ## Dependencies
 
