@@ -56,12 +56,7 @@ TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, 
   std::vector<std::pair<double, double>> el, es;
   std::optional<ShapeFit> sf;
   if (shape_ref) {
-    std::vector<double> rt, rf;
-    for (size_t i = 0; i < shape_ref->inv_t.size(); ++i) {
-      rt.push_back(1 / shape_ref->inv_t[i] - 273.15);
-      rf.push_back(std::exp(shape_ref->ln_f[i]));
-    }
-    sf = ShapeFit::calibrate(rt, rf, t1, at(t1), t2, at(t2));
+    sf = shape_ref->calibrated(t1, at(t1), t2, at(t2));
   }
   for (auto& p : sweep) {
     if (p.temp_c < 10 - 1e-9 || p.temp_c > 100 + 1e-9) continue;
@@ -133,7 +128,7 @@ void setupTsense(CLI::App& app, GlobalOptions& g) {
         std::vector<double> rt, rf;
         for (auto& p : pts.back())
           if (std::fmod(p.temp_c, 10.0) == 0) rt.push_back(p.temp_c), rf.push_back(p.freq_hz);
-        ref = ShapeFit::calibrate(rt, rf, a->t1, 1, a->t2, 2);  // only its reference curve is used
+        ref = ShapeFit::reference(rt, rf);
       }
     }
     std::string csv = "corner,vdd,temp_c,f_hz,est_linear_c,err_linear_c,est_shape_c,err_shape_c\n";

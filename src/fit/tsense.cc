@@ -33,8 +33,7 @@ double ArrheniusFit::estimate(double freq_hz) const {
   return kelvin ? t - kZeroCelsius_k : t;
 }
 
-ShapeFit ShapeFit::calibrate(const std::vector<double>& ref_t_c, const std::vector<double>& ref_f_hz, double t1_c,
-                             double f1_hz, double t2_c, double f2_hz) {
+ShapeFit ShapeFit::reference(const std::vector<double>& ref_t_c, const std::vector<double>& ref_f_hz) {
   if (ref_t_c.size() != ref_f_hz.size() || ref_t_c.size() < 4) throw Error("the ln F shape needs at least 4 reference points");
   std::vector<size_t> idx(ref_t_c.size());
   std::iota(idx.begin(), idx.end(), 0);
@@ -44,6 +43,11 @@ ShapeFit ShapeFit::calibrate(const std::vector<double>& ref_t_c, const std::vect
     s.inv_t.push_back(1 / toKelvin(ref_t_c[i]));
     s.ln_f.push_back(std::log(ref_f_hz[i]));
   }
+  return s;
+}
+
+ShapeFit ShapeFit::calibrated(double t1_c, double f1_hz, double t2_c, double f2_hz) const {
+  ShapeFit s = *this;
   double g1 = s.g(1 / toKelvin(t1_c)), g2 = s.g(1 / toKelvin(t2_c));
   if (std::fabs(g1 - g2) < 1e-12) throw Error("temperature calibration points coincide on the ln F shape");
   s.A = (std::log(f1_hz) - std::log(f2_hz)) / (g1 - g2);

@@ -22,8 +22,13 @@ struct ArrheniusFit {
 struct ShapeFit {
   std::vector<double> inv_t, ln_f;  // reference, ascending 1/T
   double A = 1, B = 0;
+  // The reference curve alone (A = 1, B = 0), then a copy calibrated at two points.
+  static ShapeFit reference(const std::vector<double>& ref_t_c, const std::vector<double>& ref_f_hz);
+  ShapeFit calibrated(double t1_c, double f1_hz, double t2_c, double f2_hz) const;
   static ShapeFit calibrate(const std::vector<double>& ref_t_c, const std::vector<double>& ref_f_hz, double t1_c,
-                            double f1_hz, double t2_c, double f2_hz);
+                            double f1_hz, double t2_c, double f2_hz) {
+    return reference(ref_t_c, ref_f_hz).calibrated(t1_c, f1_hz, t2_c, f2_hz);
+  }
   double g(double inv_t) const;
   double lnF(double temp_c) const;
   double estimate(double freq_hz) const;  // Celsius; Error outside the reference's range
