@@ -7,6 +7,7 @@
 
 #include "dev/sweep.hh"
 #include "util/fs.hh"
+#include "util/json_model.hh"
 
 namespace obtra {
 
@@ -160,8 +161,7 @@ std::string LeakRingModel::toJson() const {
 }
 
 LeakRingModel LeakRingModel::fromJson(const std::string& text, const std::string& origin) {
-  try {
-    auto j = nlohmann::json::parse(text);
+  return readJsonModel(text, "leak-ring model", origin, [&](const nlohmann::json& j) {
     LeakRingModel md;
     md.spec.config = parseLeakConfig(j.at("config"));
     md.spec.corner = j.at("corner");
@@ -174,11 +174,7 @@ LeakRingModel LeakRingModel::fromJson(const std::string& text, const std::string
     md.m = j.at("m");
     md.nfet = DeviceFit::fromJson(j.at("nfet").dump(), origin);
     return md;
-  } catch (const Error&) {
-    throw;
-  } catch (const std::exception& e) {
-    throw Error("malformed leak-ring model " + origin + ": " + e.what());
-  }
+  });
 }
 
 }  // namespace obtra

@@ -15,6 +15,7 @@ CellSetup makeSetup(const Pdk& pdk, const LibraryRequest& req, const std::string
   s.variant = req.variant;
   s.flavour = req.flavour;
   s.cond = req.cond;
+  s.grid = req.grid;
   s.shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
   if (auto it = req.netlist_override.find(cell); it != req.netlist_override.end()) s.netlist_override = &it->second;
   return s;
@@ -28,9 +29,10 @@ LibraryResult buildLibrary(Runner& runner, const Pdk& pdk, const LibraryRequest&
   for (auto& c : req.cells)
     if (!r.shipped->cell(libName(req.lib) + "__" + c))
       throw Error("unknown cell " + c + " in " + libName(req.lib) + " (not in " + r.shipped->path() + ")");
-  r.library_name = fmt::format("obtra_{}__{}_{}{}", libName(req.lib),
+  r.library_name = fmt::format("obtra_{}__{}_{}{}{}", libName(req.lib),
                                cornerName(req.cond.corner, req.cond.temp_c, req.cond.vdd), variantName(req.variant),
-                               req.flavour == Flavour::shipped ? "" : "_" + flavourName(req.flavour));
+                               req.flavour == Flavour::shipped ? "" : "_" + flavourName(req.flavour),
+                               req.grid == IndexGrid::shipped ? "" : "_" + gridName(req.grid));
   if (req.cond.temp_c < kModelTempMin_c || req.cond.temp_c > kModelTempMax_c)
     r.notes.push_back(fmt::format("EXTRAPOLATED: {} C is outside {}..{} C, the range the models are qualified for.",
                                   req.cond.temp_c, kModelTempMin_c, kModelTempMax_c));

@@ -15,6 +15,7 @@ struct LibraryRequest {
   NetlistVariant variant = NetlistVariant::lod;
   Flavour flavour = Flavour::shipped;
   Condition cond;
+  IndexGrid grid = IndexGrid::shipped;
   std::vector<std::string> cells;
   std::string header_corner = "tt_025C_1v80";  // shipped file that gives the header facts
   // A netlist to characterise instead of the kit's, per short cell name (planted faults).

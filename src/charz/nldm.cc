@@ -78,6 +78,25 @@ void applyFlavour(Subckt& c, Flavour f) {
   }
 }
 
+IndexGrid parseGrid(const std::string& s) {
+  if (s == "shipped") return IndexGrid::shipped;
+  if (s == "fine") return IndexGrid::fine;
+  throw Error("unknown grid '" + s + "' (expected shipped or fine)");
+}
+
+std::string gridName(IndexGrid g) { return g == IndexGrid::fine ? "fine" : "shipped"; }
+
+std::vector<double> refineGeometric(const std::vector<double>& ix) {
+  std::vector<double> out;
+  for (size_t k = 0; k < ix.size(); ++k) {
+    if (k) out.push_back(ix[k - 1] > 0 ? std::sqrt(ix[k - 1] * ix[k]) : 0.5 * (ix[k - 1] + ix[k]));
+    out.push_back(ix[k]);
+  }
+  return out;
+}
+
+std::string fineTemplateName(size_t n1, size_t n2) { return fmt::format("del_1_{}_{}", n1, n2); }
+
 std::string CellSetup::libertyName() const {
   return flavour == Flavour::shipped ? fullName() : fullName() + "_obtra_" + flavourName(flavour);
 }
@@ -286,7 +305,7 @@ Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens) {
     Deck::Params pp = {{"point_id", id}, {"state", when}, {"temp_c", num(s.cond.temp_c)}, {"vdd", num(s.cond.vdd)}};
     for (size_t k = 0; k < kLeakInputs; ++k)
       pp[fmt::format("v{}", k)] = num(k < ins.size() && state[ins[k]] ? s.cond.vdd : 0.0);
-    b.points.push_back({id, point.expand(pp), {"i_leak"}});
+    b.points.push_back({id, point.expand(pp), {"i_leak"}, 0, 0, {}});
     whens->push_back(when);
   }
   return b;
@@ -326,6 +345,11 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
         ArcJob j{c, arc, k == 0, "", {}, {}, {}, Batch{"", Deck("", ""), {}, {}}};
         j.arc.side = sides[k];
         std::tie(j.slew, j.load) = shippedGrid(s, arc, &j.template_name);
+        if (s.grid == IndexGrid::fine) {
+          j.slew = refineGeometric(j.slew);
+          j.load = refineGeometric(j.load);
+          j.template_name = fineTemplateName(j.slew.size(), j.load.size());
+        }
         for (double x : j.slew)
           for (double y : j.load) j.pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
         // Cell centres too: the table is fitted for its bilinear interpolation (fit/table_fit.hh).
@@ -368,8 +392,10 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
     return k == 0 ? p.cell_rise : k == 1 ? p.cell_fall : k == 2 ? p.rise_transition : p.fall_transition;
   };
   Samples cur;
+  size_t first_job = 0;
   for (size_t k = 0; k < jobs.size(); ++k) {
     const ArcJob& j = jobs[k];
+    if (j.first) first_job = k;
     auto meas = arcResults(setups[j.cell], j.arc, j.batch, res[k], j.pts);
     const size_t n1 = j.slew.size(), n2 = j.load.size();
     if (j.first) {
@@ -391,7 +417,7 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
     bool last = k + 1 == jobs.size() || jobs[k + 1].first;
     if (!last) continue;
     ArcTables at;
-    at.arc = j.arc;
+    at.arc = jobs[first_job].arc;  // the arc's own side state (j's is the last one merged)
     at.template_name = j.template_name;
     Table2D* tabs[4] = {&at.cell_rise, &at.cell_fall, &at.rise_transition, &at.fall_transition};
     for (int q = 0; q < 4; ++q) *tabs[q] = fitTableToSamples(j.slew, j.load, cur.node[q], cur.centre[q]);

@@ -26,6 +26,15 @@ std::string flavourName(Flavour f);
 // svt: pfet_01v8 for pfet_01v8_hvt; lvt: nfet_01v8_lvt for nfet_01v8 (pfet as shipped).
 void applyFlavour(Subckt& c, Flavour f);
 
+// Table indices: the shipped cell's own (slew, load) grid, or that grid with the geometric midpoint
+// of every interval added (13x13 for 7x7). The fine grid keeps every shipped index, so comparisons
+// with the kit's tables are still made at its nodes; it exists because bilinear interpolation over
+// the shipped 2.3x index steps misses curved delay surfaces by up to ~8 % (docs/heldout_report.md).
+enum class IndexGrid { shipped, fine };
+IndexGrid parseGrid(const std::string& s);
+std::string gridName(IndexGrid g);
+std::vector<double> refineGeometric(const std::vector<double>& ix);
+
 // Everything a characterisation of one cell needs.
 struct CellSetup {
   const Pdk* pdk = nullptr;
@@ -34,6 +43,7 @@ struct CellSetup {
   NetlistVariant variant = NetlistVariant::lod;
   Flavour flavour = Flavour::shipped;
   Condition cond;
+  IndexGrid grid = IndexGrid::shipped;
   std::shared_ptr<const ShippedLibrary> shipped;  // header facts: thresholds, derate, units, grid
   double gmin = 1e-15;
   // Optional: a netlist to use instead of the kit's (planted faults, what-if studies).
@@ -87,6 +97,8 @@ std::vector<ArcPoint> arcResults(const CellSetup& s, const Arc& arc, const Batch
                                  const std::vector<ArcCondPoint>& pts);
 
 // The shipped index grid of an arc (slew and load, SI).
+// The Liberty template a table on the fine grid names ("del_1_13_13" for "del_1_7_7").
+std::string fineTemplateName(size_t n1, size_t n2);
 std::pair<std::vector<double>, std::vector<double>> shippedGrid(const CellSetup& s, const Arc& arc,
                                                                 std::string* template_name = nullptr);
 

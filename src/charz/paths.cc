@@ -146,7 +146,7 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                                     {"t_fall", num(100e-12 + half)}}),
                       {"tpd_r", "tpd_f"},
                       0,
-                      100e-12 + 2 * half});
+                      100e-12 + 2 * half, {}});
   if (!routed) {
     auto res = runner.run(b);
     requireAllOk(res);

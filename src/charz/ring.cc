@@ -6,6 +6,7 @@
 #include <cmath>
 
 #include "util/fs.hh"
+#include "util/json_model.hh"
 
 namespace obtra {
 
@@ -99,7 +100,7 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
                                       {"t_max", num(d_est / 10)},
                                       {"probe", fmt::format("n{}", r.stages / 2)},
                                       {"v_mid", num(v / 2)}}),
-                        {"i_leak", "t_a", "t_b", "i_osc"}});
+                        {"i_leak", "t_a", "t_b", "i_osc"}, 0, 0, {}});
   }
   return b;
 }
@@ -168,8 +169,7 @@ std::string RingModel::toJson() const {
 }
 
 RingModel RingModel::fromJson(const std::string& text, const std::string& origin) {
-  try {
-    auto j = nlohmann::json::parse(text);
+  return readJsonModel(text, "ring model", origin, [&](const nlohmann::json& j) {
     RingModel m;
     m.spec.lib = parseCellLib(j.at("lib"));
     m.spec.cell = j.at("cell");
@@ -181,11 +181,7 @@ RingModel RingModel::fromJson(const std::string& text, const std::string& origin
     m.nfet = DeviceFit::fromJson(j.at("nfet").dump(), origin);
     m.pfet = DeviceFit::fromJson(j.at("pfet").dump(), origin);
     return m;
-  } catch (const Error&) {
-    throw;
-  } catch (const std::exception& e) {
-    throw Error("malformed ring model " + origin + ": " + e.what());
-  }
+  });
 }
 
 std::pair<DeviceFit, DeviceFit> cellDeviceFits(Runner& runner, const Pdk& pdk, const RingSpec& r) {

@@ -12,7 +12,7 @@ namespace obtra::cli {
 namespace {
 struct LibertyArgs {
   std::string models = "combined";
-  std::string lib = "hd", corner = "tt", netlist = "lod", cells = "inv_1", flavour = "shipped", out, report;
+  std::string lib = "hd", corner = "tt", netlist = "lod", cells = "inv_1", flavour = "shipped", grid = "fine", out, report;
   std::string reference = "tt_025C_1v80";
   double temp_c = 25, vdd = 1.8;
 };
@@ -30,6 +30,8 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--netlist", a->netlist, "plain | lod | extracted")->capture_default_str();
   cmd->add_option("--flavour", a->flavour, "shipped | svt (pfet_01v8 for the hvt pfet) | lvt (nfet_01v8_lvt)")
       ->capture_default_str();
+  cmd->add_option("--grid", a->grid, "table indices: fine (the shipped grid + the geometric midpoint of each interval, 13x13) | shipped (the kit's 7x7)")
+      ->capture_default_str();
   cmd->add_option("--out", a->out, "Liberty file to write (default out/lib/<library>.lib)");
   cmd->add_option("--report", a->report, "comparison report (default out/reports/<library>.md)");
   cmd->add_option("--reference", a->reference, "shipped corner compared against")->capture_default_str();
@@ -45,6 +47,7 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
     if (a->cells == "twins") a->cells = "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1";
     req.cond = Condition{a->corner, a->temp_c, a->vdd};
     req.cells = splitList(a->cells);
+    req.grid = parseGrid(a->grid);
     Runner runner(runnerOptions(g));
     LibraryResult r = buildLibrary(runner, pdk, req);
     std::string out = a->out.empty() ? "out/lib/" + r.library_name + ".lib" : a->out;

@@ -127,11 +127,13 @@ void setupPaths(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--load", a->load_pf, "output load, pF")->capture_default_str();
   cmd->add_option("--out-dir", a->out_dir)->capture_default_str();
   cmd->add_flag("--routed", a->routed,
-                "place (cells 25 um apart), route and extract the path with OpenROAD; SPEF to OpenSTA and ngspice (hd)");
+                "place (cells 25 um apart), route and extract the path with OpenROAD; SPEF to OpenSTA and ngspice");
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
-    if (a->routed)
-      for (auto& l : splitList(a->libs)) pdk.techLef(parseCellLib(l));  // hd only: fail before any run
+    if (a->routed)  // every LEF present before any run
+      for (auto& l : splitList(a->libs))
+        for (auto& f : {pdk.techLef(parseCellLib(l)), pdk.cellLef(parseCellLib(l))})
+          if (!fileExists(f)) throw Error("--routed needs " + f);
     Runner runner(runnerOptions(g));
     auto rows = pathChecks(runner, pdk, splitList(a->libs), a->netlist, Condition{a->corner, a->temp_c, a->vdd}, a->slew_ns,
                            a->load_pf, a->out_dir, a->routed);

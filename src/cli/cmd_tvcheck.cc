@@ -13,7 +13,7 @@ namespace obtra::cli {
 namespace {
 
 struct TvArgs {
-  std::string lib = "hd", cell = "inv_1", netlist = "lod", corner = "tt";
+  std::string lib = "hd", cell = "inv_1", netlist = "lod", corner = "tt", grid = "fine";
   int points = 12;
 };
 
@@ -37,6 +37,7 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--netlist", a->netlist)->capture_default_str();
   cmd->add_option("--corner", a->corner)->capture_default_str();
   cmd->add_option("--points", a->points, "held-out points")->capture_default_str();
+  cmd->add_option("--grid", a->grid, "table indices: fine (shipped + midpoints) or shipped")->capture_default_str();
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
     Runner runner(runnerOptions(g));
@@ -48,6 +49,7 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
     req.lib = parseCellLib(a->lib);
     req.variant = parseVariant(a->netlist);
     req.cells = {a->cell};
+    req.grid = parseGrid(a->grid);
     for (size_t i = 0; i < vs.size(); ++i)
       for (double t : ts) {
         req.cond = Condition{a->corner, t, vs[i]};
@@ -102,10 +104,10 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
                           st.median_abs * 100, pct(st.worst_signed), st.worst_where);
       }
     }
-    std::string out = fmt::format("out/reports/tvcheck_{}_{}.md", a->lib, a->cell);
-    writeFileAtomic(out, fmt::format("# Held-out (slew, load, T, V) for {} {} ({} netlist)\n\nTables at V {} x T {} C; "
+    std::string out = fmt::format("out/reports/tvcheck_{}_{}_{}.md", a->lib, a->cell, a->grid);
+    writeFileAtomic(out, fmt::format("# Held-out (slew, load, T, V) for {} {} ({} netlist, {} grid)\n\nTables at V {} x T {} C; "
                                      "cubic Lagrange in V and T between libraries, bilinear inside each.\n\n{}",
-                                     a->lib, a->cell, a->netlist, fmt::join(vs, "/"), fmt::join(ts, "/"), md));
+                                     a->lib, a->cell, a->netlist, a->grid, fmt::join(vs, "/"), fmt::join(ts, "/"), md));
     printRunnerStats(runner);
     fmt::print("{}report {}\n", md, out);
     if (failed) throw Error(fmt::format("{} table(s) beyond 5 % at held-out (slew, load, T, V) points", failed));

@@ -75,5 +75,6 @@ void setupCompare(CLI::App& app, GlobalOptions& g);
 void setupPaths(CLI::App& app, GlobalOptions& g);
 void setupScaling(CLI::App& app, GlobalOptions& g);
 void setupTvCheck(CLI::App& app, GlobalOptions& g);
+void setupHeldOut(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

@@ -18,6 +18,7 @@ int main(int argc, char** argv) {
   obtra::cli::setupPaths(app, g);
   obtra::cli::setupScaling(app, g);
   obtra::cli::setupTvCheck(app, g);
+  obtra::cli::setupHeldOut(app, g);
   obtra::cli::setupRings(app, g);
   obtra::cli::setupTsense(app, g);
   try {

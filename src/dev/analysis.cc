@@ -8,8 +8,10 @@
 #include <limits>
 #include <map>
 #include <random>
+#include <stdexcept>
 
 #include "util/fs.hh"
+#include "util/json_model.hh"
 
 namespace obtra {
 using nlohmann::json;
@@ -97,8 +99,7 @@ std::string DeviceFit::toJson() const {
 }
 
 DeviceFit DeviceFit::fromJson(const std::string& text, const std::string& origin) {
-  try {
-    json j = json::parse(text);
+  return readJsonModel(text, "device fit", origin, [&](const json& j) {
     DeviceFit f;
     f.spec = DeviceSpec{j.at("device"), j.at("w_um"), j.at("l_um"), j.value("note", "")};
     f.corner = j.at("corner");
@@ -109,13 +110,11 @@ DeviceFit DeviceFit::fromJson(const std::string& text, const std::string& origin
     f.sub.lambda = polyFrom(s.at("lambda"));
     f.sub.gamma = polyFrom(s.at("gamma"));
     auto p = j.at("alpha_power").at("params").get<std::vector<double>>();
-    if (p.size() != AlphaPowerModel::kParams) throw Error("alpha_power params");
+    if (p.size() != AlphaPowerModel::kParams) throw std::runtime_error("alpha_power params: wrong count");
     f.strong.set(p.data());
     for (auto& x : j.at("floor")) f.floor.push_back({x[0], x[1], x[2], x[3]});
     return f;
-  } catch (const std::exception& e) {
-    throw Error("malformed device fit " + origin + ": " + e.what());
-  }
+  });
 }
 
 std::vector<TaylorRow> taylorCheck(const SubthresholdModel& m, const std::vector<double>& temps_c) {

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <tuple>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "util/fs.hh"
@@ -112,35 +113,83 @@ void computeLod(std::vector<ExtDevice>& devs) {
   }
 }
 
-static std::string classKey(const std::string& model, const std::string& g, const std::string& b,
-                            std::string t1, std::string t2) {
-  if (t2 < t1) std::swap(t1, t2);
-  return fmt::format("{}|{}|{}|{}|{}", model, g, b, t1, t2);
-}
+namespace {
+
+// Netlist FETs matched to layout devices: same model and w/l, and nets that agree under one
+// mapping. Pins map to themselves; each internal layout net (Magic's a_123_47#) maps to one
+// internal netlist net (the CDL's sndA1), found by a depth-first search. The map may merge: the hdll
+// CDL writes a21oi_2's two series stacks as one m=2 pair sharing sndA1, the layout has two nodes.
+// Interchangeable layout devices (same model, size and nets) are tried once per position, so
+// parallel fingers cost no search.
+struct LodMatcher {
+  const Subckt& c;
+  const std::vector<ExtDevice>& devs;
+  std::set<std::string> pins;
+  std::map<std::string, std::string> rev;  // layout net -> netlist net (internal only)
+  std::vector<int> match;                  // per FET: layout device
+  std::vector<bool> used;
+
+  LodMatcher(const Subckt& c, const std::vector<ExtDevice>& d)
+      : c(c), devs(d), pins(c.pins.begin(), c.pins.end()), match(c.fets.size(), -1), used(d.size(), false) {}
+
+  // Map layout net b to netlist net a; record new entries in `added` for undo.
+  bool bind(const std::string& a, const std::string& b, std::vector<std::string>& added) {
+    if (pins.count(a) || pins.count(b)) return a == b;
+    auto r = rev.find(b);
+    if (r != rev.end()) return r->second == a;
+    rev[b] = a, added.push_back(b);
+    return true;
+  }
+  void unbind(std::vector<std::string>& added) {
+    for (auto& b : added) rev.erase(b);
+    added.clear();
+  }
+  static bool sameShape(const ExtDevice& x, const ExtDevice& y) {
+    return x.model == y.model && x.gate == y.gate && x.bulk == y.bulk && x.w == y.w && x.l == y.l &&
+           ((x.terms[0].net == y.terms[0].net && x.terms[1].net == y.terms[1].net) ||
+            (x.terms[0].net == y.terms[1].net && x.terms[1].net == y.terms[0].net));
+  }
+  bool solve(size_t k) {
+    if (k == c.fets.size()) return true;
+    const Fet& f = c.fets[k];
+    std::vector<const ExtDevice*> tried;
+    for (size_t e = 0; e < devs.size(); ++e) {
+      const ExtDevice& d = devs[e];
+      if (used[e] || d.model != f.model || d.terms.size() != 2) continue;
+      if (std::abs(d.w * f.l_um - d.l * f.w_um) > 1e-6 * d.l * f.w_um) continue;  // same w/l
+      if (std::any_of(tried.begin(), tried.end(), [&](const ExtDevice* t) { return sameShape(*t, d); })) continue;
+      tried.push_back(&d);
+      for (int orient = 0; orient < 2; ++orient) {
+        std::vector<std::string> added;
+        const std::string& td = d.terms[orient].net;
+        const std::string& ts = d.terms[1 - orient].net;
+        if (bind(f.g, d.gate, added) && bind(f.b, d.bulk, added) && bind(f.d, td, added) && bind(f.s, ts, added)) {
+          used[e] = true, match[k] = static_cast<int>(e);
+          if (solve(k + 1)) return true;
+          used[e] = false, match[k] = -1;
+        }
+        unbind(added);
+      }
+    }
+    return false;
+  }
+};
+
+}  // namespace
 
 void applyExtLod(Subckt& c, const std::vector<ExtDevice>& devs, const std::string& origin) {
   if (devs.size() != c.fets.size())
     throw Error(fmt::format("extraction {} lists {} devices, its netlist {}", origin, devs.size(),
                             c.fets.size()));
-  // Lengths in the netlist (um) against the .ext's units: one scale for the whole file.
-  std::map<std::string, std::vector<const ExtDevice*>> pool;
-  for (auto& d : devs) {
-    std::string key = classKey(d.model, d.gate, d.bulk, d.terms[0].net, d.terms[1].net);
-    pool[key].push_back(&d);
-  }
-  for (auto& f : c.fets) {
-    auto it = pool.find(classKey(f.model, f.g, f.b, f.d, f.s));
-    const ExtDevice* d = nullptr;
-    if (it != pool.end()) {
-      auto& v = it->second;
-      auto hit = std::find_if(v.begin(), v.end(), [&](const ExtDevice* e) {
-        return std::abs(e->w * f.l_um - e->l * f.w_um) <= 1e-6 * e->l * f.w_um;  // same w/l
-      });
-      if (hit != v.end()) d = *hit, v.erase(hit);
-    }
-    if (!d)
-      throw Error(fmt::format("extraction {}: device X{} ({} {} {} {}) has no match in the .ext",
-                              origin, f.name, f.model, f.d, f.g, f.s));
+  LodMatcher m(c, devs);
+  if (!m.solve(0))
+    throw Error(fmt::format("extraction {}: no one-to-one match of the netlist's {} devices to the layout's "
+                            "(model, w/l and nets; first device X{})",
+                            origin, c.fets.size(), c.fets.empty() ? "" : c.fets[0].name));
+  for (size_t k = 0; k < c.fets.size(); ++k) {
+    Fet& f = c.fets[k];
+    const ExtDevice* d = &devs[m.match[k]];
+    // Lengths in the netlist (um) against the .ext's units, from this device's own l.
     double um = f.l_um / static_cast<double>(d->l);
     f.extra.erase(std::remove_if(f.extra.begin(), f.extra.end(),
                                  [](auto& kv) { return kv.first == "sa" || kv.first == "sb" || kv.first == "sd"; }),

@@ -24,15 +24,24 @@ const CellLayout& cellLayout(const Pdk& pdk, CellLib lib, const std::string& cel
   std::lock_guard<std::mutex> lock(mu);
   if (auto it = memo.find(full); it != memo.end()) return it->second;
 
-  std::string mag = pdk.cellMag(lib, cell);
-  if (!fileExists(mag)) throw Error("no layout for " + full + " at " + mag);
+  // The cell's .mag where the kit has one (hd), else the library's GDS (hdll).
+  std::string mag = pdk.cellMag(lib, cell), gds = pdk.libraryGds(lib), source;
   std::string work = (fs::temp_directory_path() / fmt::format("obtra-magic-{}-{}", ::getpid(), full)).string();
-  makeDirs(work);
   std::string out = work + "/" + full + ".spice";
-  Deck script = Deck::fromTemplate("magic_extract.tcl");
-  std::string mag_noext = mag.substr(0, mag.size() - 4);
-  writeFileAtomic(work + "/extract.tcl",
-                  script.expand({{"mag_path", mag_noext}, {"work_dir", work}, {"out_spice", out}}));
+  std::string script;
+  if (fileExists(mag)) {
+    source = mag;
+    script = Deck::fromTemplate("magic_extract.tcl")
+                 .expand({{"mag_path", mag.substr(0, mag.size() - 4)}, {"work_dir", work}, {"out_spice", out}});
+  } else if (fileExists(gds)) {
+    source = gds + " (cell " + full + ")";
+    script = Deck::fromTemplate("magic_extract_gds.tcl")
+                 .expand({{"gds_path", gds}, {"cell", full}, {"work_dir", work}, {"out_spice", out}});
+  } else {
+    throw Error("no layout for " + full + ": neither " + mag + " nor " + gds);
+  }
+  makeDirs(work);
+  writeFileAtomic(work + "/extract.tcl", script);
   std::string cmd = fmt::format(
       "cd '{}' && magic -dnull -noconsole -rcfile '{}' extract.tcl > magic.log 2>&1", work, pdk.magicrc());
   int rc = std::system(cmd.c_str());
@@ -41,8 +50,9 @@ const CellLayout& cellLayout(const Pdk& pdk, CellLib lib, const std::string& cel
     throw Error(fmt::format("Magic extraction of {} failed (exit {}), log in {}/magic.log", full, rc, work));
   CellLayout lay;
   lay.spice_text = readFile(out);
-  lay.spice_origin = "Magic extraction of " + mag;
+  lay.spice_origin = "Magic extraction of " + source;
   lay.devices = readExtDevices(readFile(ext), ext);
+  if (lay.devices.empty()) throw Error("Magic found no transistors in the layout of " + full + " (" + source + ")");
   computeLod(lay.devices);
   fs::remove_all(work);
   return memo.emplace(full, std::move(lay)).first->second;
@@ -73,6 +83,17 @@ Subckt extractCell(const Pdk& pdk, CellLib lib, const std::string& cell) {
   std::string full = libName(lib) + "__" + cell;
   Subckt c = parseSubckt(lay.spice_text, full, false, lay.spice_origin);
   canonicalCaps(c, lay.spice_origin);
+  // The hdll GDS labels some pins as plain text, not as pin shapes (nand2_1's A, nor3_2's Y), so
+  // Magic names the net but leaves it out of the port list. Ports are matched by name: such a
+  // pin of the kit netlist is added when a net of that name is there.
+  Subckt kit = readCell(pdk, lib, cell, NetlistVariant::plain);
+  for (auto& p : kit.pins) {
+    if (c.hasPin(p)) continue;
+    bool present = false;
+    for (auto& f : c.fets) present |= f.d == p || f.g == p || f.s == p || f.b == p;
+    if (!present) throw Error(fmt::format("{}: pin {} of the kit netlist is not a net of the layout", lay.spice_origin, p));
+    c.pins.push_back(p);
+  }
   applyExtLod(c, lay.devices, lay.spice_origin);
   return c;
 }

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <map>
 #include <mutex>
 #include <sstream>
@@ -191,9 +192,22 @@ Subckt readCell(const Pdk& pdk, CellLib lib, const std::string& cell, NetlistVar
   if (v == NetlistVariant::extracted) return extractCell(pdk, lib, cell);
   std::string path = pdk.cellNetlist(lib);
   Subckt c = parseSubckt(kitText(path), full, lib == CellLib::hdll, path);
-  // hdll's CDL already carries its layout's sa/sb/sd; hd's spice carries none, so each finger takes
-  // its own from the cell's layout (inner fingers of a shared strip sit far from its edges).
-  if (v == NetlistVariant::lod && lib == CellLib::hd) {
+  // Each finger takes its own sa/sb from the cell's layout (inner fingers of a shared strip sit far
+  // from its edges): hd's .mag, hdll's GDS. The hdll CDL writes one device with m=8 and sa=sb=0.265
+  // for all eight fingers, so its multi-finger devices are split into fingers first.
+  if (v == NetlistVariant::lod) {
+    std::vector<Fet> fingers;
+    for (auto& f : c.fets) {
+      long n = std::lround(f.m);
+      if (n < 1 || std::fabs(f.m - n) > 1e-9) throw Error(fmt::format("{}: device X{} has m={}, not a finger count", path, f.name, f.m));
+      for (long k = 0; k < n; ++k) {
+        Fet g = f;
+        g.m = 1;
+        if (n > 1) g.name += fmt::format("_f{}", k);
+        fingers.push_back(g);
+      }
+    }
+    c.fets = fingers;
     const CellLayout& lay = cellLayout(pdk, lib, cell);
     applyExtLod(c, lay.devices, lay.spice_origin);
   }

@@ -48,20 +48,26 @@ std::string Pdk::shippedLiberty(CellLib lib, const std::string& corner_name) con
   return root_ + "/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__" + corner_name + ".lib.gz";
 }
 
-std::string Pdk::techLef(CellLib lib) const {
-  if (lib != CellLib::hd) throw Error("placement and routing need the hd technology LEF; " + libName(lib) + " has none");
+// hdll ships no technology LEF; its cells sit on hd's site (unithd) and metal stack, so hd's
+// nominal tlef serves both.
+std::string Pdk::techLef(CellLib) const {
   return root_ + "/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef";
 }
 
 std::string Pdk::cellLef(CellLib lib) const {
-  if (lib != CellLib::hd) throw Error("placement and routing need the hd LEF; " + libName(lib) + " has none");
-  return root_ + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+  return lib == CellLib::hd ? root_ + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+                            : root_ + "/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef";
 }
 
 std::string Pdk::magicrc() const { return root_ + "/sky130A/libs.tech/magic/sky130A.magicrc"; }
 
 std::string Pdk::cellMag(CellLib lib, const std::string& cell) const {
   return root_ + "/sky130A/libs.ref/" + libName(lib) + "/mag/" + libName(lib) + "__" + cell + ".mag";
+}
+
+std::string Pdk::libraryGds(CellLib lib) const {
+  return lib == CellLib::hd ? root_ + "/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+                            : root_ + "/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds";
 }
 
 bool isModelCorner(const std::string& c) {

@@ -24,9 +24,10 @@ class Pdk {
   // Shipped Liberty for a corner name such as "tt_025C_1v80".
   std::string shippedLiberty(CellLib lib, const std::string& corner_name) const;
   std::string magicrc() const;
-  std::string techLef(CellLib lib) const;  // hd only (nominal corner), else Error
+  std::string techLef(CellLib lib) const;  // hd's nominal tlef (hdll uses the same site and stack)
   std::string cellLef(CellLib lib) const;
-  std::string cellMag(CellLib lib, const std::string& cell) const;
+  std::string cellMag(CellLib lib, const std::string& cell) const;  // hd: the kit's .mag per cell
+  std::string libraryGds(CellLib lib) const;  // hdll: the library's GDS (it ships no .mag)
 
  private:
   std::string root_;

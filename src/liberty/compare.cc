@@ -39,11 +39,12 @@ std::vector<EntryError> entryErrors(const CellTables& ours, const ShippedLibrary
                                                       {"fall_transition", &at.fall_transition}};
     for (auto [kind, tab] : kinds) {
       Table2D ref = shippedTable(shipped, ours.cell_full, at.arc, kind);
-      for (size_t i = 0; i < tab->index_1.size(); ++i)
-        for (size_t j = 0; j < tab->index_2.size(); ++j)
+      // At the shipped nodes; a fine-grid table holds them as nodes too, so the lookup reads a node.
+      for (size_t i = 0; i < ref.index_1.size(); ++i)
+        for (size_t j = 0; j < ref.index_2.size(); ++j)
           out.push_back({ours.cell_full, at.arc.label(), kind,
-                         {tab->values[i][j], ref.values.at(i).at(j),
-                          fmt::format("slew {:.1f} ps, load {:.2f} fF", tab->index_1[i] * 1e12, tab->index_2[j] * 1e15)}});
+                         {tab->lookup(ref.index_1[i], ref.index_2[j]), ref.values.at(i).at(j),
+                          fmt::format("slew {:.1f} ps, load {:.2f} fF", ref.index_1[i] * 1e12, ref.index_2[j] * 1e15)}});
     }
   }
   return out;

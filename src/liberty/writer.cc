@@ -79,6 +79,27 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
     if (g.type != "cell" && g.type != "operating_conditions" && g.type != "normalized_driver_waveform" &&
         g.type != "wire_load")
       lib.groups.push_back(g);
+  // Templates the shipped header lacks (the fine grid's): same variables, placeholder indices as the
+  // kit writes them; each table carries its own index_1/index_2.
+  std::set<std::string> have;
+  for (auto& g : src.groups)
+    if (g.type == "lu_table_template" && !g.args.empty()) have.insert(g.args[0]);
+  for (const CellTables& ct : cells)
+    for (auto& at : ct.arcs) {
+      if (!have.insert(q(at.template_name)).second) continue;
+      LibGroup t;
+      t.type = "lu_table_template";
+      t.args = {q(at.template_name)};
+      t.simple = {{"variable_1", q("input_net_transition")}, {"variable_2", q("total_output_net_capacitance")}};
+      auto placeholders = [](size_t n) {
+        std::string s;
+        for (size_t k = 1; k <= n; ++k) s += (k > 1 ? ", " : "") + std::to_string(k);
+        return q(s);
+      };
+      t.complex = {{"index_1", {placeholders(at.cell_rise.index_1.size())}},
+                   {"index_2", {placeholders(at.cell_rise.index_2.size())}}};
+      lib.groups.push_back(t);
+    }
 
   for (const CellTables& ct : cells) {
     const LibGroup* sc = L.cell(ct.cell_full);

@@ -224,7 +224,8 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       Deck::Params p = batch.params;
       p["points"] = joinPoints(pts);
       std::string text = batch.deck.expand(p);
-      std::string tag = hash128Hex(text).substr(0, 16);
+      // The chunk number keeps two identical decks (the same points asked twice) from sharing files.
+      std::string tag = fmt::format("{}_{}", hash128Hex(text).substr(0, 16), ci);
       std::string deck_path = opt_.work_dir + "/" + tag + ".sp";
       std::string log_path = opt_.work_dir + "/" + tag + ".log";
       writeFileAtomic(deck_path, text);

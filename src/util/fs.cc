@@ -2,6 +2,7 @@
 
 #include <zlib.h>
 
+#include <atomic>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -40,7 +41,9 @@ std::string readFile(const std::string& path) {
 void writeFileAtomic(const std::string& path, const std::string& text) {
   std::string dir = dirName(path);
   if (!dir.empty()) makeDirs(dir);
-  std::string tmp = path + ".tmp." + std::to_string(::getpid());
+  // pid and a per-process counter: two threads writing the same path never share a temp file.
+  static std::atomic<unsigned> serial{0};
+  std::string tmp = path + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(serial++);
   {
     std::ofstream out(tmp, std::ios::binary | std::ios::trunc);
     if (!out) throw Error("cannot write " + tmp);

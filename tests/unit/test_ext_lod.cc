@@ -99,3 +99,28 @@ TEST(ExtLod, EveryHdTwinTakesItsFingersFromTheLayout) {
     }
   }
 }
+
+TEST(ExtLod, InternalNetsMatchUnderAnyName) {
+  // The hdll CDL names nand2's stack node sndA; Magic names it a_123_47#. Pins must agree.
+  std::string ext =
+      "device msubckt sky130_fd_pr__nfet_01v8 177 47 178 48 l=30 w=130 \"VNB\" \"A\" 60 0 \"a_123_47#\" 130 3510,184 \"Y\" 130 8060,384\n"
+      "device msubckt sky130_fd_pr__nfet_01v8 93 47 94 48 l=30 w=130 \"VNB\" \"B\" 60 0 \"VGND\" 130 8060,384 \"a_123_47#\" 130 3510,184\n";
+  auto devs = readExtDevices(ext, "nand2.ext");
+  computeLod(devs);
+  Subckt c;
+  c.name = "nand2";
+  c.pins = {"A", "B", "VGND", "VNB", "Y"};
+  c.fets = {{"MN0", "sky130_fd_pr__nfet_01v8", "Y", "A", "sndA", "VNB", 0.65, 0.15, 1, {}},
+            {"MN1", "sky130_fd_pr__nfet_01v8", "sndA", "B", "VGND", "VNB", 0.65, 0.15, 1, {}}};
+  applyExtLod(c, devs, "nand2.ext");
+  auto sa = [](const Fet& f) {
+    for (auto& [k, v] : f.extra)
+      if (k == "sa") return std::stod(v);
+    return -1.0;
+  };
+  // B's finger is the strip's left end, A's the right: A sees more diffusion on its source side.
+  EXPECT_LT(sa(c.fets[1]), sa(c.fets[0]));
+  // A pin may not stand in for an internal net.
+  c.fets[1].s = "Y";
+  EXPECT_THROW(applyExtLod(c, devs, "nand2.ext"), Error);
+}
