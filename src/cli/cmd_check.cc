@@ -2,8 +2,11 @@
 
 #include <chrono>
 #include <cmath>
+#include <map>
 #include <random>
+#include <tuple>
 
+#include "charz/heldout.hh"
 #include "charz/library.hh"
 #include "liberty/verify.hh"
 #include "dev/analysis.hh"
@@ -20,27 +23,6 @@ struct CheckRow {
   std::string check, measured, bound;
   bool pass;
 };
-
-// Held-out points: drawn uniformly in log(slew) x log(load) over the grid's span with a fixed
-// seed (never tuned), rejected if within 2 % of an index.
-std::vector<std::pair<double, double>> offGridPoints(const Table2D& t, int n) {
-  std::mt19937 rng(2026);
-  auto draw = [&](const std::vector<double>& ix) {
-    std::uniform_real_distribution<double> u(std::log(ix.front()), std::log(ix.back()));
-    for (;;) {
-      double x = std::exp(u(rng));
-      bool near = false;
-      for (double v : ix) near |= std::fabs(x / v - 1) < 0.02;
-      if (!near) return x;
-    }
-  };
-  std::vector<std::pair<double, double>> pts;
-  for (int k = 0; k < n; ++k) {
-    double a = draw(t.index_1);
-    pts.emplace_back(a, draw(t.index_2));
-  }
-  return pts;
-}
 
 }  // namespace
 
@@ -77,50 +59,62 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                                     tc.stats.worst_where),
                         fmt::format("<= {:.0f} %", kShippedMedianBound * 100), tc.stats.median_abs <= kShippedMedianBound});
 
-      // Direct runs off the grid against bilinear interpolation of the table just written.
-      CellSetup s = makeSetup(pdk, req, "inv_1");
-      const ArcTables& at = r.cells[0].arcs.at(0);
-      auto pts = offGridPoints(at.cell_rise, 3);
-      // For information: the geometric centre of one mid-grid cell, where bilinear interpolation of
-      // a curved surface sags most (not a pass mark; reported so the grid's own error is visible).
-      const auto& i1 = at.cell_rise.index_1;
-      const auto& i2 = at.cell_rise.index_2;
-      pts.emplace_back(std::sqrt(i1[3] * i1[4]), std::sqrt(i2[2] * i2[3]));
-      auto direct = measureArc(runner, s, at.arc, pts);
-      std::pair<const char*, std::pair<const Table2D*, double ArcPoint::*>> kinds[] = {
-          {"cell_rise", {&at.cell_rise, &ArcPoint::cell_rise}},
-          {"rise_transition", {&at.rise_transition, &ArcPoint::rise_transition}},
-          {"cell_fall", {&at.cell_fall, &ArcPoint::cell_fall}},
-          {"fall_transition", {&at.fall_transition, &ArcPoint::fall_transition}}};
-      for (auto& [kind, tm] : kinds) {
-        std::vector<ErrorSample> es;
-        auto lookupErr = [&](size_t k) {
-          return ErrorSample{tm.first->lookup(pts[k].first, pts[k].second), direct[k].*tm.second,
-                             fmt::format("slew {:.1f} ps, load {:.2f} fF", pts[k].first * 1e12, pts[k].second * 1e15)};
-        };
-        ErrorSample centre = lookupErr(pts.size() - 1);
-        rows.push_back({fmt::format("{} inv_1 {} at a grid-cell centre (information)", shortName(lib), kind),
-                        fmt::format("{} at {}", pct(centre.rel()), centre.where), "-", true});
-        for (size_t k = 0; k + 1 < pts.size(); ++k)
-          es.push_back(lookupErr(k));
-        ErrorStats st = summarize(es);
-        rows.push_back({fmt::format("{} inv_1 {} table vs direct run, 3 off-grid points", shortName(lib), kind),
-                        fmt::format("worst {} at {}", pct(st.worst_signed), st.worst_where),
-                        fmt::format("<= {:.0f} %", kDirectWorstBound * 100), st.worst_abs <= kDirectWorstBound});
+      // For information: the geometric centre of one mid-grid cell of the shipped 7x7 grid, where
+      // bilinear interpolation of a curved surface sags most.
+      {
+        CellSetup s = makeSetup(pdk, req, "inv_1");
+        const ArcTables& at = r.cells[0].arcs.at(0);
+        const auto& i1 = at.cell_rise.index_1;
+        const auto& i2 = at.cell_rise.index_2;
+        std::pair<double, double> c{std::sqrt(i1[3] * i1[4]), std::sqrt(i2[2] * i2[3])};
+        ArcPoint d = measureArc(runner, s, at.arc, {c}).at(0);
+        for (auto [kind, tab, val] : {std::tuple{"cell_rise", &at.cell_rise, d.cell_rise},
+                                      std::tuple{"rise_transition", &at.rise_transition, d.rise_transition},
+                                      std::tuple{"cell_fall", &at.cell_fall, d.cell_fall},
+                                      std::tuple{"fall_transition", &at.fall_transition, d.fall_transition}}) {
+          ErrorSample e{tab->lookup(c.first, c.second), val,
+                        fmt::format("slew {:.1f} ps, load {:.2f} fF", c.first * 1e12, c.second * 1e15)};
+          rows.push_back({fmt::format("{} inv_1 {} at a shipped-grid cell centre (information)", shortName(lib), kind),
+                          fmt::format("{} at {}", pct(e.rel()), e.where), "-", true});
+        }
+      }
+      // The default Liberty (fine grid) against direct runs at off-grid points of every arc.
+      {
+        LibraryRequest fine = req;
+        fine.grid = IndexGrid::fine;
+        fine.cells = {"inv_1", "nand2_1"};
+        LibraryResult rf = buildLibrary(runner, pdk, fine);
+        std::string fpath = *out_dir + "/" + rf.library_name + ".lib";
+        writeFileAtomic(fpath, rf.liberty_text);
+        libs.push_back(fpath);
+        std::map<std::string, std::vector<ErrorSample>> by_kind;
+        for (auto& hc : heldOutErrors(runner, pdk, fine, rf, 6, 2026))
+          for (auto& [kind, es] : hc.by_kind)
+            for (auto& e : es) by_kind[kind].push_back({e.ours, e.ref, hc.liberty_name.substr(hc.liberty_name.find("__") + 2) + " " + e.where});
+        for (auto& [kind, es] : by_kind) {
+          ErrorStats st = summarize(es);
+          rows.push_back({fmt::format("{} inv_1+nand2_1 {} fine-grid table vs direct runs, {} off-grid points",
+                                      shortName(lib), kind, st.n),
+                          fmt::format("worst {} at {}, median {:.2f} %", pct(st.worst_signed), st.worst_where,
+                                      st.median_abs * 100),
+                          fmt::format("<= {:.0f} %", kDirectWorstBound * 100), st.worst_abs <= kDirectWorstBound});
+        }
       }
     }
-    // Magic-extracted hd inverters (parasitic C, each finger's sa/sb from the layout) against every
-    // entry of the shipped tt 25 C tables; the bound is a 10 % median.
-    {
+    // Magic-extracted inverters (parasitic C, each finger's sa/sb from the layout) against every
+    // entry of the shipped tt 25 C tables; the bound is a 10 % median for hd. hdll (from the
+    // library GDS) is held to the same bound.
+    for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
       constexpr double kExtractedMedianBound = 0.10;
       LibraryRequest req;
+      req.lib = lib;
       req.variant = NetlistVariant::extracted;
       req.cells = {"inv_1", "inv_8"};
       LibraryResult r = buildLibrary(runner, pdk, req);
       std::string path = *out_dir + "/" + r.library_name + ".lib";
       writeFileAtomic(path, r.liberty_text);
       libs.push_back(path);
-      auto ref = ShippedLibrary::load(pdk.shippedLiberty(CellLib::hd, "tt_025C_1v80"));
+      auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, "tt_025C_1v80"));
       for (auto& cell : r.cells) {
         std::vector<ErrorSample> es;
         for (auto& e : entryErrors(cell, *ref)) es.push_back(e.sample);
@@ -248,9 +242,10 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     // At an off-grid point: no shipped corner and no characterised T/V of any other check.
     for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "lod", Condition{"tt", 47, 1.71}, 0.1, 0.005, *out_dir + "/paths"))
       rows.push_back({pr.check, pr.measured, pr.bound, pr.pass});
-    // The same path on Magic-extracted hd cells (parasitic C, per-finger stress) on both sides,
+    // The same path on Magic-extracted cells (hd from .mag, hdll from GDS; parasitic C, per-finger
+    // stress) on both sides,
     // placed, routed and extracted by OpenROAD: its SPEF read by OpenSTA, simulated by ngspice.
-    for (auto& pr : pathChecks(runner, pdk, {"hd"}, "extracted", Condition{"tt", 47, 1.71}, 0.1, 0.005,
+    for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "extracted", Condition{"tt", 47, 1.71}, 0.1, 0.005,
                                *out_dir + "/paths_extracted", true))
       rows.push_back({pr.check + " (extracted cells)", pr.measured, pr.bound, pr.pass});
 
