@@ -1,7 +1,8 @@
-# Magic: extract one standard cell with parasitic capacitance (filled by obtra).
-# The .ext goes to our work folder, never beside the kit's .mag.
+# Magic: extract one standard cell with parasitic capacitance (filled by obtra). The load lines
+# read the cell: its .mag (hd), or the library GDS read-only (hdll ships no .mag). The .ext goes
+# to our work folder, never beside the kit's files.
 drc off
-load {mag_path} -dereference
+{load}
 extract path {work_dir}
 extract all
 ext2spice subcircuit top on

@@ -44,14 +44,20 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     // tt/ss/ff/sf x 1.2..1.95 V (docs/tsense_report.md); 1 C leaves room for neither.
     constexpr double kTsenseBoundC = 1.0;
 
+    // Characterise, write under out_dir, and keep the path for the OpenSTA read-back at the end.
+    auto build = [&](const LibraryRequest& q) {
+      LibraryResult r = buildLibrary(runner, pdk, q);
+      std::string path = *out_dir + "/" + r.library_name + ".lib";
+      writeFileAtomic(path, r.liberty_text);
+      libs.push_back(path);
+      return r;
+    };
+
     for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
       LibraryRequest req;
       req.lib = lib;
       req.cells = {"inv_1"};
-      LibraryResult r = buildLibrary(runner, pdk, req);
-      std::string path = *out_dir + "/" + r.library_name + ".lib";
-      writeFileAtomic(path, r.liberty_text);
-      libs.push_back(path);
+      LibraryResult r = build(req);
       auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, "tt_025C_1v80"));
       for (auto& tc : compareWithShipped(r.cells[0], *ref))
         rows.push_back({fmt::format("{} inv_1 {} vs shipped, median", shortName(lib), tc.kind),
@@ -83,10 +89,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
         LibraryRequest fine = req;
         fine.grid = IndexGrid::fine;
         fine.cells = {"inv_1", "nand2_1"};
-        LibraryResult rf = buildLibrary(runner, pdk, fine);
-        std::string fpath = *out_dir + "/" + rf.library_name + ".lib";
-        writeFileAtomic(fpath, rf.liberty_text);
-        libs.push_back(fpath);
+        LibraryResult rf = build(fine);
         std::map<std::string, std::vector<ErrorSample>> by_kind;
         for (auto& hc : heldOutErrors(runner, pdk, fine, rf, 6, 2026))
           for (auto& [kind, es] : hc.by_kind)
@@ -110,10 +113,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       req.lib = lib;
       req.variant = NetlistVariant::extracted;
       req.cells = {"inv_1", "inv_8"};
-      LibraryResult r = buildLibrary(runner, pdk, req);
-      std::string path = *out_dir + "/" + r.library_name + ".lib";
-      writeFileAtomic(path, r.liberty_text);
-      libs.push_back(path);
+      LibraryResult r = build(req);
       auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, "tt_025C_1v80"));
       for (auto& cell : r.cells) {
         std::vector<ErrorSample> es;

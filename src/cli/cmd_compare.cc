@@ -74,6 +74,9 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
           req.variant = parseVariant(nl);
           req.cond = Condition{corner.process, corner.temp_c, corner.vdd};
           req.cells = splitList(cells);
+          // Header facts and each cell's grid from the corner compared against: the kit's grids
+          // differ between corners (hd tt_100C_1v80 has 3.51 fF where tt_025C_1v80 has 3.47 fF).
+          req.header_corner = corner.name;
           fmt::print(stderr, "compare: {} {} at {}\n", libname, nl, corner.name);
           LibraryResult r = buildLibrary(runner, pdk, req);
           writeFileAtomic(a->out_dir + "/" + r.library_name + "_" + a->models + ".lib", r.liberty_text);

@@ -28,18 +28,18 @@ const CellLayout& cellLayout(const Pdk& pdk, CellLib lib, const std::string& cel
   std::string mag = pdk.cellMag(lib, cell), gds = pdk.libraryGds(lib), source;
   std::string work = (fs::temp_directory_path() / fmt::format("obtra-magic-{}-{}", ::getpid(), full)).string();
   std::string out = work + "/" + full + ".spice";
-  std::string script;
+  std::string load;
   if (fileExists(mag)) {
     source = mag;
-    script = Deck::fromTemplate("magic_extract.tcl")
-                 .expand({{"mag_path", mag.substr(0, mag.size() - 4)}, {"work_dir", work}, {"out_spice", out}});
+    load = Deck::fromTemplate("magic_load_mag.tcl").expand({{"mag_path", mag.substr(0, mag.size() - 4)}});
   } else if (fileExists(gds)) {
     source = gds + " (cell " + full + ")";
-    script = Deck::fromTemplate("magic_extract_gds.tcl")
-                 .expand({{"gds_path", gds}, {"cell", full}, {"work_dir", work}, {"out_spice", out}});
+    load = Deck::fromTemplate("magic_load_gds.tcl").expand({{"gds_path", gds}, {"cell", full}});
   } else {
     throw Error("no layout for " + full + ": neither " + mag + " nor " + gds);
   }
+  std::string script =
+      Deck::fromTemplate("magic_extract.tcl").expand({{"load", load}, {"work_dir", work}, {"out_spice", out}});
   makeDirs(work);
   writeFileAtomic(work + "/extract.tcl", script);
   std::string cmd = fmt::format(

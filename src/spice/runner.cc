@@ -224,8 +224,9 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       Deck::Params p = batch.params;
       p["points"] = joinPoints(pts);
       std::string text = batch.deck.expand(p);
-      // The chunk number keeps two identical decks (the same points asked twice) from sharing files.
-      std::string tag = fmt::format("{}_{}", hash128Hex(text).substr(0, 16), ci);
+      // Process id and chunk number keep identical decks (the same points asked twice, or by two
+      // obtra runs at once) from sharing a deck or log file.
+      std::string tag = fmt::format("{}_{}_{}", hash128Hex(text).substr(0, 16), ::getpid(), ci);
       std::string deck_path = opt_.work_dir + "/" + tag + ".sp";
       std::string log_path = opt_.work_dir + "/" + tag + ".log";
       writeFileAtomic(deck_path, text);

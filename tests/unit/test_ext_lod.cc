@@ -100,6 +100,34 @@ TEST(ExtLod, EveryHdTwinTakesItsFingersFromTheLayout) {
   }
 }
 
+TEST(ExtLod, EveryHdllTwinSplitsItsFingersAndReadsTheGds) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root) GTEST_SKIP() << "PDK_ROOT not set";
+  if (std::system("command -v magic >/dev/null 2>&1") != 0) GTEST_SKIP() << "no magic";
+  Pdk pdk(root);
+  for (auto& cell : twinCells()) {
+    Subckt cdl = readCell(pdk, CellLib::hdll, cell, NetlistVariant::plain);
+    Subckt c = readCell(pdk, CellLib::hdll, cell, NetlistVariant::lod);
+    double fingers = 0;
+    for (auto& f : cdl.fets) fingers += f.m;
+    EXPECT_EQ(c.fets.size(), static_cast<size_t>(fingers)) << cell;
+    for (auto& f : c.fets) {
+      EXPECT_EQ(f.m, 1) << cell << " X" << f.name;
+      double sa = spiceNumber(param(f, "sa")), sb = spiceNumber(param(f, "sb"));
+      EXPECT_GE(std::min(sa, sb), 0.2) << cell << " X" << f.name;
+      EXPECT_LT(std::max(sa, sb), 6.0) << cell << " X" << f.name;
+    }
+    // The extracted netlist has every pin of the kit's, even those the GDS labels as text only.
+    Subckt x = readCell(pdk, CellLib::hdll, cell, NetlistVariant::extracted);
+    for (auto& p : cdl.pins) EXPECT_TRUE(x.hasPin(p)) << cell << " " << p;
+  }
+  // inv_8: the CDL's one sa=0.265 for all eight fingers becomes each finger's own distance.
+  Subckt c = readCell(pdk, CellLib::hdll, "inv_8", NetlistVariant::lod);
+  double hi = 0;
+  for (auto& f : c.fets) hi = std::max(hi, spiceNumber(param(f, "sa")));
+  EXPECT_GT(hi, 2.0);
+}
+
 TEST(ExtLod, InternalNetsMatchUnderAnyName) {
   // The hdll CDL names nand2's stack node sndA; Magic names it a_123_47#. Pins must agree.
   std::string ext =

@@ -6,8 +6,8 @@ scripts/deps.sh && cmake -S . -B build && cmake --build build -j && ctest --test
 ```
 
 The first command builds Obtra and characterises the default sample, sky130_fd_sc_hd inv_1 at tt,
-25 C, 1.8 V: it writes `out/lib/obtra_sky130_fd_sc_hd__tt_025C_1v80_lod.lib` and a comparison with
-the shipped tt_025C_1v80 tables in `out/reports/`. The second runs the unit tests (GoogleTest via
+25 C, 1.8 V: it writes `out/lib/obtra_sky130_fd_sc_hd__tt_025C_1v80_lod_fine.lib` and a comparison
+with the shipped tt_025C_1v80 tables in `out/reports/`. The second runs the unit tests (GoogleTest via
 ctest) and `obtra check`, the acceptance run CI calls. Both need `$PDK_ROOT` (sky130A and
 sky130_fd_sc_hdll; `/opt/pdk` on the chip machine), ngspice and OpenSTA (`sta`) on PATH.
 
@@ -23,15 +23,18 @@ reports compare against.
 obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
   cells --twins   the seven twin cells in hd and hdll: presence, pins, device sizes
   liberty         --lib hd|hdll --corner tt --temp 25 --vdd 1.8 --cells inv_1[,..]|twins
-                  --netlist plain|lod|extracted --flavour shipped|svt|lvt --out F.lib --report F.md
+                  --netlist plain|lod|extracted --flavour shipped|svt|lvt --grid fine|shipped
+                  --out F.lib --report F.md
   compare         our Liberty at every shipped corner of a process (--process tt), every table entry
                   against the kit's: per cell/arc type/library medians and worsts, errors.csv, histograms
   scaling         delay of every arc against supply (1.2..1.95 V) and temperature (-55..150 C, outside
                   -40..125 flagged); temperature-inversion supply per arc
+  heldout         our Liberty at one (corner, T, V), every arc, looked up at off-grid (slew, load)
+                  points against direct ngspice runs (worst and median per cell and table)
   tvcheck         held-out (slew, load, T, V): libraries on a 4x4 T x V grid interpolated, vs ngspice
   paths           Yosys maps an adder onto each library; OpenSTA times it, writes and reads SDF; an
                   8-cell path timed by OpenSTA against ngspice; --routed: placed, routed and
-                  extracted by OpenROAD, the SPEF read by OpenSTA and simulated by ngspice (hd)
+                  extracted by OpenROAD, the SPEF read by OpenSTA and simulated by ngspice
   devices         sweeps of the five sky130_fd_pr FETs at the twin-cell sizes; subthreshold and
                   alpha-power fits, look-up tables, Taylor check, current floor, held-out replay
   rings           --kind cells,leak: enable-NAND rings of the twins (20 stages) and the N_leak /
@@ -66,11 +69,21 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
   median fall_transition error of hd inv_1 from 4.3 % to 2.4 %: a slow input ramp let the step grow
   past the fast output edge at small loads. With the 2 ps cap the tables agree with a ramp/200 run
   to the printed digits.
-- **Tables for interpolation**: besides the 49 nodes, every cell centre of the grid is simulated
+- **Table grid** (`--grid`): `fine`, the default of `liberty`, `heldout` and `tvcheck`, is each
+  cell's shipped index grid with the geometric midpoint of every interval added (13x13 for 7x7,
+  template `del_1_13_13` written into the header); every shipped index stays a node, so comparisons
+  with the kit's tables read our values at its nodes. `shipped` writes the kit's 7x7 indices
+  (`compare` uses it). Measured (`docs/heldout_report.md`, 10 off-grid points on every arc of the
+  twins, tt 25 C): on the shipped grid cell_fall misses by up to -6.7 % at slow inputs and small
+  loads (nor3_2; the slew index jumps from 650.7 to 1500 ps across a concave curve); on the fine
+  grid every table is within 1.5 % except where inv_8's fall delay itself is 2 ps (0.2 ps off).
+  Cost: 3.7x the points.
+- **Tables for interpolation**: besides the nodes, every cell centre of the grid is simulated
   and the table values are a least-squares fit (relative error) of the bilinear surface to nodes
-  and centres (`src/fit/table_fit.cc`). Exact nodes left cell centres up to 5.2 % below a direct
-  run (delay is concave in slew and load between the geometric indices); fitted, the worst at the
-  same centre is 3.0 % and nodes move by 1-2 %. The cost is 36 more points per arc.
+  and centres (`src/fit/table_fit.cc`). On the shipped grid, exact nodes left cell centres up to
+  5.2 % below a direct run (delay is concave in slew and load between the geometric indices);
+  fitted, the worst at the same centre is 3.0 % and nodes move by 1-2 %. On the fine grid, exact
+  nodes were measured worse than fitted ones too (fall_transition 2.2 % against 1.5 % worst).
 - **Arcs**: one per shipped timing group (related_pin, `when`, and the sense where hd lists an
   xor/mux pin twice without `when`); the side inputs from the `when`, else the state that makes the
   output follow the pin with that sense. For groups without `when` every sensitising state is
@@ -107,22 +120,28 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
 - `plain`: each kit netlist as shipped — hd from `sky130_fd_sc_hd.spice`; hdll from the CDL,
   converted (join `+` lines, M→X, prefix `sky130_fd_pr__`, drop `topography area perim mult`, keep
   `m` and the CDL's own `sa sb sd`).
-- `lod`: hd with the length-of-diffusion stress terms of its layout: each FET of the kit netlist
-  takes the `sa`/`sb` of its own finger, read from Magic's `.ext` of the cell (gate position, and
-  the outer diffusion length = the outer terminal's area / W; `src/kit/ext_lod.cc`). Fingers that
-  share a diffusion strip each see the distance to the strip's two ends, so the inner fingers of
-  inv_8 sit 1.1-1.5 um from an edge, not 0.26 um. `sd=0.28` as the hdll CDL writes it. Parallel
-  fingers (same model, size and nets) are interchangeable, so the netlist's devices are matched to
-  the layout's by class. hdll is the same as `plain`: its CDL already carries `sa/sb/sd` (and has
-  no `.mag` to read).
-- `extracted`: Magic extraction of the cell's `.mag` (`templates/magic_extract.tcl`, parasitic
-  capacitance, ports connected by name) with the same per-finger stress terms. Magic writes its
-  `.ext` into a temporary folder of ours, never beside the kit's `.mag`.
+- `lod`: the kit netlist with the length-of-diffusion stress terms of its layout: each FET takes
+  the `sa`/`sb` of its own finger, read from Magic's `.ext` of the cell (gate position, and the
+  outer diffusion length = the outer terminal's area / W; `src/kit/ext_lod.cc`). hd's layout is its
+  `.mag`; hdll ships none, so Magic reads the cell from the library GDS
+  (`templates/magic_extract_gds.tcl`). Fingers that share a diffusion strip each see the distance
+  to the strip's two ends, so the inner fingers of inv_8 sit 1.1-1.5 um from an edge, not 0.26 um.
+  `sd=0.28` as the hdll CDL writes it. The hdll CDL's multi-finger devices (`m=8`, one sa=sb=0.265
+  for all) are split into single fingers first. Netlist devices are matched to layout devices by
+  model, w/l and nets, pins by name and internal nets by a search (the CDL's `sndA1` is Magic's
+  `a_123_47#`, and the CDL merges a21oi_2's two series stacks into one node that the layout keeps
+  as two). A device with no match stops the run.
+- `extracted`: Magic extraction of the cell's layout (`.mag` for hd, the GDS for hdll; parasitic
+  capacitance, ports connected by name) with the same per-finger stress terms. The hdll GDS labels
+  some pins as text rather than pin shapes (nand2_1's A, nor3_2's Y); such a pin of the kit netlist
+  is added to the port list when the layout has a net of that name, else the run stops. Magic
+  writes its `.ext` into a temporary folder of ours, never beside the kit's files.
 
 **Why `lod` is the default**: without `sa/sb` BSIM4 switches stress off, which leaves the hvt pfet
-15-20 % weak and the nfet a few % strong; the hdll CDL carries the terms, so a fair hd-vs-hdll
-comparison needs them on both sides. Stress-on is the choice for the CDL too: its `sa/sb/sd` are
-kept (a unit test checks they survive the conversion).
+15-20 % weak and the nfet a few % strong; the hdll CDL carries one uniform set of terms, so a fair
+hd-vs-hdll comparison takes both from their layouts. For hdll this moved the tt medians against the
+shipped tables from 18.6/18.0 % (cell_rise/rise_transition, CDL terms) to 8.6/10.7 %; `plain`
+keeps the CDL's own `sa/sb/sd` (a unit test checks they survive the conversion).
 
 ## Measured (this machine, 8 cores, ngspice-45)
 
