@@ -151,29 +151,38 @@ held-out direct runs within 2.3 % of the interpolated tables (3.0 % at the worst
 7x7 table cold 6 s, warm 0 ngspice runs.
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
-  `docs/compare_histograms.png`): medians per library/netlist/arc type: hd lod 8.8-9.9 %, hd plain
-  9.6-10.9 %, hdll 8.8-18.6 %; per cell and arc type all within 25 % for `plain`. Per-finger
-  stress terms moved hd lod cell_rise from 19.3 to 9.9 % and rise_transition from 13.9 to 8.8 %.
-  Worst entries are at 1.5 ns input and 0.5 fF, where the delay itself is a few ps (see
-  `docs/inv_1_report.md` for why).
+  `docs/compare_histograms.png`), medians per library/netlist/arc type: hd lod 8.5-9.3 %, hd
+  plain 8.9-10.3 %, hd extracted 4.5-6.2 %; hdll lod 8.5-10.7 %, hdll plain 8.8-18.6 %, hdll
+  extracted 3.1-6.7 %. Per cell and arc type all within 25 % for `plain` (largest: hdll inv_8
+  cell_rise 24.1 %). Per-finger stress terms from the layout moved hd lod cell_rise from 19.3 to
+  9.3 % and hdll lod cell_rise from 18.6 to 8.6 %. Worst entries are at 1.5 ns input and 0.5 fF,
+  where the delay itself is a few ps (see `docs/inv_1_report.md` for why).
 - ss and ff corners (`docs/compare_ssff_report.md`): ff medians 5.5-23.7 % (within 25 %); ss
   medians 23-66 %, ours faster, with both of the kit's model sets: the shipped ss tables are about
   twice as slow as the kit's ss models give today.
-- Magic-extracted hd inverters (`docs/extracted_report.md`): median of all entries inv_1 6.9 %,
-  inv_8 5.5 % at tt 25 C (bound 10 %); per table all within 10 % except inv_1 rise_transition at 25 C.
+- Magic-extracted inverters (`docs/extracted_report.md`): median of all entries hd inv_1 6.9 %,
+  inv_8 5.5 % at tt 25 C (bound 10 %); per table all within 10 % except hd inv_1 rise_transition
+  at 25 C. hdll, extracted from the library GDS: see the same report and `obtra check`.
 - Paths: an 8-cell chain (inv, nand2, nor3, a21oi, xor2, mux2i, inv_8, inv) timed by OpenSTA with
   our Liberty against ngspice on the same kit netlists: hd +1.9/+1.9 %, hdll +1.6/-1.1 % (rise/fall,
   47 C 1.71 V). The same chain of Magic-extracted hd cells placed 25 um apart, routed and extracted
   by OpenROAD (`obtra paths --routed`, `tcl/openroad_spef.tcl`, OpenRCX rules of
   OpenROAD-flow-scripts' sky130hd platform): OpenSTA reads the SPEF, ngspice simulates the same R
-  and C: -0.6/+1.9 % at 25 C 1.8 V, -0.9/+1.9 % at 47 C 1.71 V (in `obtra check`). Coupling
+  and C: -0.6/+1.9 % at 25 C 1.8 V, -0.9/+1.9 % at 47 C 1.71 V (in `obtra check`). hdll cells
+  (extracted from the GDS, placed with hd's tech LEF: same `unithd` site and metal stack, and hdll's
+  merged cell LEF): -0.1/-1.1 % at 47 C 1.71 V. Coupling
   capacitors are grounded on both sides (as OpenSTA does without crosstalk analysis); kept between
   the nets in ngspice they slow the path by 1.0/1.3 % at both points, reported as information.
   Yosys maps a 4-bit adder with each library (the twins plus buf_1: ABC's `&nf` and `stime`
   segfault on a library without a buffer); OpenSTA reads every Liberty, SDF and SPEF with no warning.
-- Held-out (slew, load, T, V) on hd inv_1 (`docs/tvcheck_report.md`): medians 0.9-1.8 %, worst
-  -2.6/-2.2/-6.2/+2.7 %; the cell_fall miss is the shipped slew grid's chord (650.7 -> 1500 ps) at
-  2.45 fF and high supply, not the T/V interpolation (-0.12 % there).
+- Held-out (slew, load) on every arc of the twins (`docs/heldout_report.md`, 10 points per arc,
+  tt 25 C 1.8 V): fine grid medians 0.01-0.13 %, worst within 1.5 % for every table but inv_8
+  cell_fall, where the delay is 2 ps and the table 0.16-0.19 ps off (-6.8 % hd, -9.7 % hdll);
+  shipped grid worst -6.7 % (nor3_2 cell_fall at 1.1 ns, 3 fF) besides inv_8.
+- Held-out (slew, load, T, V) on hd inv_1 (`docs/tvcheck_report.md`): fine grid worst
+  -0.8/+0.7/-0.7/+0.7 %; the shipped grid gave -2.6/-2.2/-6.2/+2.7 %, the cell_fall miss being the
+  shipped slew grid's chord (650.7 -> 1500 ps) at 2.45 fF and high supply, not the T/V
+  interpolation (-0.12 % there).
 - Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).

@@ -52,3 +52,24 @@ Extracted, per corner (combined models):
 - The worst entries are at 0.5 fF with a slow input (650 ps, 1.5 ns), where cell_fall is a few ps
   or changes sign; relative error there means little (docs/inv_1_report.md).
 - The per-size models take about 35 s to load instead of 5 s.
+
+## hdll inv_1 and inv_8, extracted from the library GDS (session 4)
+
+hdll ships no `.mag`; Magic reads each cell from `sky130_fd_sc_hdll.gds` (read-only). `lod` is the
+CDL netlist with its `m=N` devices split into fingers and each finger's sa/sb from that layout;
+`plain` keeps the CDL's uniform sa=sb=0.265. tt_025C_1v80 (hdll's only tt file), combined models,
+median |error| over every entry (`obtra compare --libs hdll --netlists plain,lod,extracted`):
+
+| cell | netlist | all tables | cell_rise | rise_transition | cell_fall | fall_transition |
+|---|---|---|---|---|---|---|
+| inv_1 | extracted | 5.7 % | 9.6 % | 11.1 % | 3.1 % | 1.1 % |
+| inv_1 | lod | 7.2 % | 7.4 % | 9.8 % | 4.3 % | 6.1 % |
+| inv_1 | plain | 7.1 % | 7.5 % | 9.5 % | 4.4 % | 6.0 % |
+| inv_8 | extracted | 7.4 % | 4.9 % | 9.3 % | 7.7 % | 6.5 % |
+| inv_8 | lod | 14.3 % | 12.3 % | 15.7 % | 13.4 % | 15.0 % |
+| inv_8 | plain | 21.2 % | 24.1 % | 23.0 % | 13.3 % | 12.5 % |
+
+Both hdll inverters meet the hd bound (10 % median) when extracted; per table one misses, inv_1
+rise_transition 11.1 % (ours slow, the same sign and size as hd inv_1's 12.5 %, which the per-size
+pfet models took to 1.9 %). For inv_8 the per-finger terms halve the CDL's miss and the
+parasitic capacitance does the rest.
