@@ -146,9 +146,10 @@ keeps the CDL's own `sa/sb/sd` (a unit test checks they survive the conversion).
 ## Measured (this machine, 8 cores, ngspice-45)
 
 See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
-median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_transition 3.9 %;
-held-out direct runs within 2.3 % of the interpolated tables (3.0 % at the worst cell centre);
-7x7 table cold 6 s, warm 0 ngspice runs.
+median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_transition 3.9 %.
+A full twin-cell library (hd, seven cells, 18 arcs with their side states, leakage), tt 25 C 1.8 V,
+fine grid: cold 4 min 52 s, 29 ngspice runs, 6922 points; warm 6.4 s, 0 ngspice runs (the time is
+Magic reading the layouts for the stress terms).
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
   `docs/compare_histograms.png`), medians per library/netlist/arc type: hd lod 8.5-9.3 %, hd
@@ -187,10 +188,9 @@ held-out direct runs within 2.3 % of the interpolated tables (3.0 % at the worst
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
 - Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
-- `obtra check` from an empty cache: 562 s on 8 cores (the whole `.ci/run` on a clean clone, with
-  deps, build and 66 unit tests: 12 min 17 s); 44 pass rows, 12 information rows. Before the
-  extracted inverters and the routed path joined it: 508 s; 863 s on 2 cores then
-  (`taskset -c 0,1 obtra -j 2 check`).
+- `obtra check` from an empty cache: 901 s on 8 cores; the whole `.ci/run` on a clean clone (deps,
+  build, 69 unit tests, check) 18 min 18 s; 51 pass rows, 13 information rows. It grew from 562 s
+  with the fine-grid held-out rows, the hdll extracted inverters and the hdll routed path.
 
 ## Dependencies
 
