@@ -34,7 +34,7 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
       ->capture_default_str();
   cmd->add_option("--out", a->out, "Liberty file to write (default out/lib/<library>.lib)");
   cmd->add_option("--report", a->report, "comparison report (default out/reports/<library>.md)");
-  cmd->add_option("--reference", a->reference, "shipped corner compared against")->capture_default_str();
+  cmd->add_option("--reference", a->reference, "shipped corner compared against; its header and grids are used")->capture_default_str();
   cmd->add_option("--models", a->models, "model set: combined (default) or ngspice (libs.tech/ngspice)")
       ->capture_default_str();
   cmd->callback([a, &g]() {
@@ -48,6 +48,9 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
     req.cond = Condition{a->corner, a->temp_c, a->vdd};
     req.cells = splitList(a->cells);
     req.grid = parseGrid(a->grid);
+    // Header facts and each cell's grid from the file compared against: the kit's grids differ
+    // between corners (ss files run to 10 ns and 0.6 pF).
+    req.header_corner = a->reference;
     Runner runner(runnerOptions(g));
     LibraryResult r = buildLibrary(runner, pdk, req);
     std::string out = a->out.empty() ? "out/lib/" + r.library_name + ".lib" : a->out;

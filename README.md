@@ -158,9 +158,11 @@ Magic reading the layouts for the stress terms).
   cell_rise 24.1 %). Per-finger stress terms from the layout moved hd lod cell_rise from 19.3 to
   9.3 % and hdll lod cell_rise from 18.6 to 8.6 %. Worst entries are at 1.5 ns input and 0.5 fF,
   where the delay itself is a few ps (see `docs/inv_1_report.md` for why).
-- ss and ff corners (`docs/compare_ssff_report.md`): ff medians 5.5-23.7 % (within 25 %); ss
-  medians 23-66 %, ours faster, with both of the kit's model sets: the shipped ss tables are about
-  twice as slow as the kit's ss models give today.
+- ss and ff corners (`docs/compare_ssff_report.md`, lod, each corner on its own grid): medians per
+  library/process/arc type ff 9.0-14.0 %, ss 14.4-23.3 % (ours faster); per corner 3 of 36 ss
+  tables exceed 25 % (hd ss_100C_1v40 / ss_100C_1v60 cell_fall 26.4 / 25.7 %, ss_n40C_1v28
+  fall_transition 28.6 %). Session 3's "ss tables twice as slow" came from pairing entries of
+  different grids by position and is withdrawn.
 - Magic-extracted inverters (`docs/extracted_report.md`): median of all entries hd inv_1 6.9 %,
   inv_8 5.5 % at tt 25 C (bound 10 %); per table all within 10 % except hd inv_1 rise_transition
   at 25 C. hdll, extracted from the library GDS: see the same report and `obtra check`.
