@@ -12,6 +12,16 @@ using namespace obtra;
 
 static std::string cases() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/"; }
 
+// The kit and Magic, or why a layout test cannot run here ("" when both are present).
+static std::string layoutSkipReason() {
+  if (!std::getenv("PDK_ROOT")) return "PDK_ROOT not set";
+  if (std::system("command -v magic >/dev/null 2>&1") != 0) return "no magic";
+  return "";
+}
+#define REQUIRE_LAYOUT()                                              \
+  if (auto why = layoutSkipReason(); !why.empty()) GTEST_SKIP() << why; \
+  Pdk pdk(std::getenv("PDK_ROOT"))
+
 static std::string param(const Fet& f, const std::string& k) {
   for (auto& [key, v] : f.extra)
     if (key == k) return v;
@@ -69,10 +79,7 @@ TEST(ExtLod, MalformedDeviceLineIsAnError) {
 }
 
 TEST(ExtLod, KitInv8InnerFingersSitFarFromTheEdge) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) GTEST_SKIP() << "PDK_ROOT not set";
-  Pdk pdk(root);
-  if (std::system("command -v magic >/dev/null 2>&1") != 0) GTEST_SKIP() << "no magic";
+  REQUIRE_LAYOUT();
   Subckt c = readCell(pdk, CellLib::hd, "inv_8", NetlistVariant::extracted);
   double lo = 1e9, hi = 0;
   for (auto& f : c.fets) {
@@ -86,10 +93,7 @@ TEST(ExtLod, KitInv8InnerFingersSitFarFromTheEdge) {
 }
 
 TEST(ExtLod, EveryHdTwinTakesItsFingersFromTheLayout) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) GTEST_SKIP() << "PDK_ROOT not set";
-  if (std::system("command -v magic >/dev/null 2>&1") != 0) GTEST_SKIP() << "no magic";
-  Pdk pdk(root);
+  REQUIRE_LAYOUT();
   for (auto& cell : twinCells()) {
     Subckt c = readCell(pdk, CellLib::hd, cell, NetlistVariant::lod);
     for (auto& f : c.fets) {
@@ -101,10 +105,7 @@ TEST(ExtLod, EveryHdTwinTakesItsFingersFromTheLayout) {
 }
 
 TEST(ExtLod, EveryHdllTwinSplitsItsFingersAndReadsTheGds) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) GTEST_SKIP() << "PDK_ROOT not set";
-  if (std::system("command -v magic >/dev/null 2>&1") != 0) GTEST_SKIP() << "no magic";
-  Pdk pdk(root);
+  REQUIRE_LAYOUT();
   for (auto& cell : twinCells()) {
     Subckt cdl = readCell(pdk, CellLib::hdll, cell, NetlistVariant::plain);
     Subckt c = readCell(pdk, CellLib::hdll, cell, NetlistVariant::lod);
