@@ -25,41 +25,35 @@ std::vector<std::pair<double, double>> drawOffGrid(const Table2D& t, int n, std:
   return pts;
 }
 
-std::vector<HeldOutCell> heldOutErrors(Runner& runner, const Pdk& pdk, const LibraryRequest& req,
-                                       const LibraryResult& lib, int points_per_arc, unsigned seed) {
+std::map<ArcKey, std::vector<ArcPoint>> directWorstOverSides(Runner& runner, const Pdk& pdk, const LibraryRequest& req,
+                                                             const LibraryResult& lib,
+                                                             const std::map<ArcKey, std::vector<ArcCondPoint>>& points) {
   struct Job {
-    size_t cell, arc;
+    ArcKey key;
     Arc arc_side;
     Batch batch;
   };
-  std::mt19937 rng(seed);
   std::vector<Job> jobs;
-  std::map<std::pair<size_t, size_t>, std::vector<ArcCondPoint>> points;
-  const Condition& cond = req.cond;
-  for (size_t c = 0; c < lib.cells.size(); ++c) {
-    CellSetup s = makeSetup(pdk, req, req.cells.at(c));
-    for (size_t ai = 0; ai < lib.cells[c].arcs.size(); ++ai) {
-      const ArcTables& at = lib.cells[c].arcs[ai];
-      auto& pts = points[{c, ai}];
-      for (auto [x, y] : drawOffGrid(at.cell_rise, points_per_arc, rng)) pts.push_back({x, y, cond.temp_c, cond.vdd});
-      std::vector<std::map<std::string, bool>> sides = {at.arc.side};
-      sides.insert(sides.end(), at.arc.other_sides.begin(), at.arc.other_sides.end());
-      for (auto& side : sides) {
-        Arc arc = at.arc;
-        arc.side = side;
-        jobs.push_back({c, ai, arc, arcBatch(s, arc, pts)});
-      }
+  for (auto& [key, pts] : points) {
+    CellSetup s = makeSetup(pdk, req, req.cells.at(key.first));
+    const ArcTables& at = lib.cells.at(key.first).arcs.at(key.second);
+    std::vector<std::map<std::string, bool>> sides = {at.arc.side};
+    sides.insert(sides.end(), at.arc.other_sides.begin(), at.arc.other_sides.end());
+    for (auto& side : sides) {
+      Arc arc = at.arc;
+      arc.side = side;
+      jobs.push_back({key, arc, arcBatch(s, arc, pts)});
     }
   }
   std::vector<const Batch*> all;
   for (auto& j : jobs) all.push_back(&j.batch);
   auto res = runner.runAll(all);
 
-  std::map<std::pair<size_t, size_t>, std::vector<ArcPoint>> direct;
+  std::map<ArcKey, std::vector<ArcPoint>> direct;
   for (size_t k = 0; k < jobs.size(); ++k) {
     const Job& j = jobs[k];
-    auto m = arcResults(makeSetup(pdk, req, req.cells[j.cell]), j.arc_side, j.batch, res[k], points.at({j.cell, j.arc}));
-    auto [it, fresh] = direct.try_emplace({j.cell, j.arc}, m);
+    auto m = arcResults(makeSetup(pdk, req, req.cells[j.key.first]), j.arc_side, j.batch, res[k], points.at(j.key));
+    auto [it, fresh] = direct.try_emplace(j.key, m);
     if (fresh) continue;
     for (size_t p = 0; p < m.size(); ++p) {
       auto& d = it->second[p];
@@ -69,6 +63,21 @@ std::vector<HeldOutCell> heldOutErrors(Runner& runner, const Pdk& pdk, const Lib
       d.fall_transition = std::max(d.fall_transition, m[p].fall_transition);
     }
   }
+  return direct;
+}
+
+std::vector<HeldOutCell> heldOutErrors(Runner& runner, const Pdk& pdk, const LibraryRequest& req,
+                                       const LibraryResult& lib, int points_per_arc, unsigned seed) {
+  std::mt19937 rng(seed);
+  std::map<ArcKey, std::vector<ArcCondPoint>> points;
+  const Condition& cond = req.cond;
+  for (size_t c = 0; c < lib.cells.size(); ++c)
+    for (size_t ai = 0; ai < lib.cells[c].arcs.size(); ++ai) {
+      auto& pts = points[{c, ai}];
+      for (auto [x, y] : drawOffGrid(lib.cells[c].arcs[ai].cell_rise, points_per_arc, rng))
+        pts.push_back({x, y, cond.temp_c, cond.vdd});
+    }
+  auto direct = directWorstOverSides(runner, pdk, req, lib, points);
   const std::pair<const char*, std::pair<Table2D ArcTables::*, double ArcPoint::*>> kinds[] = {
       {"cell_rise", {&ArcTables::cell_rise, &ArcPoint::cell_rise}},
       {"cell_fall", {&ArcTables::cell_fall, &ArcPoint::cell_fall}},

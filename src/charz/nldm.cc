@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <set>
 #include <tuple>
 
 #include "fit/table_fit.hh"
@@ -323,56 +324,170 @@ std::vector<LeakageState> measureLeakage(Runner& runner, const CellSetup& s) {
   return out;
 }
 
+namespace {
+
+// Adaptive refinement of the fine grid: after the fit, a cell whose centre the fitted bilinear
+// surface still misses by more than kRefineTol (relative, with the fit's floor) has its curved
+// interval(s) split at the geometric midpoint, and only the new points are simulated. Bounded
+// by kRefinePasses so that a surface that bends everywhere cannot grow the table without end.
+constexpr double kRefineTol = 0.02;
+constexpr int kRefinePasses = 2;
+constexpr double kRefineAbs_s = 0.05e-12;
+
+using Key = std::pair<double, double>;
+struct Sample {
+  double v[4];    // cell_rise, cell_fall, rise_transition, fall_transition: worst over side states
+  double cr, cf;  // input capacitance, the arc's own side state
+};
+
+double kindOf(const ArcPoint& p, int k) {
+  return k == 0 ? p.cell_rise : k == 1 ? p.cell_fall : k == 2 ? p.rise_transition : p.fall_transition;
+}
+
+struct ArcWork {
+  size_t cell;
+  Arc arc;  // with its own side state
+  std::vector<std::map<std::string, bool>> sides;
+  std::string template_name;
+  std::vector<double> slew, load;
+  std::map<Key, Sample> samples;
+
+  Key centre(size_t i, size_t l) const { return {0.5 * (slew[i] + slew[i + 1]), 0.5 * (load[l] + load[l + 1])}; }
+  std::vector<Key> gridPoints() const {  // nodes, then cell centres (fit/table_fit.hh)
+    std::vector<Key> k;
+    for (double x : slew)
+      for (double y : load) k.push_back({x, y});
+    for (size_t i = 0; i + 1 < slew.size(); ++i)
+      for (size_t l = 0; l + 1 < load.size(); ++l) k.push_back(centre(i, l));
+    return k;
+  }
+  std::vector<std::vector<double>> nodes(int q) const {
+    std::vector<std::vector<double>> node(slew.size(), std::vector<double>(load.size()));
+    for (size_t i = 0; i < slew.size(); ++i)
+      for (size_t l = 0; l < load.size(); ++l) node[i][l] = samples.at({slew[i], load[l]}).v[q];
+    return node;
+  }
+  std::vector<std::vector<double>> centres(int q) const {
+    std::vector<std::vector<double>> ctr(slew.size() - 1, std::vector<double>(load.size() - 1));
+    for (size_t i = 0; i + 1 < slew.size(); ++i)
+      for (size_t l = 0; l + 1 < load.size(); ++l) ctr[i][l] = samples.at(centre(i, l)).v[q];
+    return ctr;
+  }
+  Table2D fit(int q) const { return fitTableToSamples(slew, load, nodes(q), centres(q)); }
+  // Splits the curved interval(s) of every cell whose centre a fitted table misses; true if any.
+  // why: the tables that missed and how many cells each.
+  bool refine(std::string& why) {
+    std::set<size_t> split_s, split_l;
+    static const char* kNames[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    for (int q = 0; q < 4; ++q) {
+      auto miss = cellsMissingCentre(fit(q), nodes(q), centres(q), kRefineTol, kRefineAbs_s);
+      for (const CentreMiss& m : miss) {
+        if (m.split_1) split_s.insert(m.i);
+        if (m.split_2) split_l.insert(m.j);
+      }
+      if (!miss.empty()) why += fmt::format("{}{} {} cells", why.empty() ? "" : ", ", kNames[q], miss.size());
+    }
+    auto split = [](std::vector<double>& ix, const std::set<size_t>& at) {
+      std::vector<double> out;
+      for (size_t k = 0; k < ix.size(); ++k) {
+        out.push_back(ix[k]);
+        if (at.count(k)) out.push_back(std::sqrt(ix[k] * ix[k + 1]));
+      }
+      ix = out;
+    };
+    split(slew, split_s);
+    split(load, split_l);
+    return !split_s.empty() || !split_l.empty();
+  }
+};
+
+}  // namespace
+
 std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<CellSetup>& setups) {
-  struct ArcJob {
-    size_t cell;
-    Arc arc;       // with the side state this job simulates
-    bool first;    // the arc's first side state (the others merge into it)
-    std::string template_name;
-    std::vector<double> slew, load;
-    std::vector<ArcCondPoint> pts;
-    Batch batch;
-  };
-  std::vector<ArcJob> jobs;
+  std::vector<ArcWork> arcs;
   std::vector<Batch> leak;
   std::vector<std::vector<std::string>> leak_whens(setups.size());
   for (size_t c = 0; c < setups.size(); ++c) {
     const CellSetup& s = setups[c];
     for (const Arc& arc : cellArcs(shippedCell(s))) {
-      std::vector<std::map<std::string, bool>> sides = {arc.side};
-      sides.insert(sides.end(), arc.other_sides.begin(), arc.other_sides.end());
-      for (size_t k = 0; k < sides.size(); ++k) {
-        ArcJob j{c, arc, k == 0, "", {}, {}, {}, Batch{"", Deck("", ""), {}, {}}};
-        j.arc.side = sides[k];
-        std::tie(j.slew, j.load) = shippedGrid(s, arc, &j.template_name);
-        if (s.grid == IndexGrid::fine) {
-          j.slew = refineGeometric(j.slew);
-          j.load = refineGeometric(j.load);
-          j.template_name = fineTemplateName(j.slew.size(), j.load.size());
-        }
-        for (double x : j.slew)
-          for (double y : j.load) j.pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
-        // Cell centres too: the table is fitted for its bilinear interpolation (fit/table_fit.hh).
-        for (size_t a = 0; a + 1 < j.slew.size(); ++a)
-          for (size_t e = 0; e + 1 < j.load.size(); ++e)
-            j.pts.push_back({0.5 * (j.slew[a] + j.slew[a + 1]), 0.5 * (j.load[e] + j.load[e + 1]), s.cond.temp_c,
-                             s.cond.vdd});
-        j.batch = arcBatch(s, j.arc, j.pts);
-        jobs.push_back(std::move(j));
+      ArcWork w{c, arc, {arc.side}, "", {}, {}, {}};
+      w.sides.insert(w.sides.end(), arc.other_sides.begin(), arc.other_sides.end());
+      std::tie(w.slew, w.load) = shippedGrid(s, arc, &w.template_name);
+      if (s.grid == IndexGrid::fine) {
+        w.slew = refineGeometric(w.slew);
+        w.load = refineGeometric(w.load);
       }
+      arcs.push_back(std::move(w));
     }
     leak.push_back(leakageBatch(s, &leak_whens[c]));
   }
-  std::vector<const Batch*> all;
-  for (auto& j : jobs) all.push_back(&j.batch);
-  for (auto& b : leak) all.push_back(&b);
-  auto res = runner.runAll(all);
+
+  // Each pass simulates, for every arc still refining and each side state, the points not yet
+  // measured; the first pass also runs the leakage batches.
+  std::vector<std::vector<PointResult>> leak_res;
+  std::vector<size_t> active(arcs.size());
+  for (size_t k = 0; k < arcs.size(); ++k) active[k] = k;
+  for (int pass = 0; !active.empty(); ++pass) {
+    struct Job {
+      size_t arc;
+      bool own_side;
+      Arc arc_side;
+      std::vector<ArcCondPoint> pts;
+      Batch batch;
+    };
+    std::vector<Job> jobs;
+    for (size_t a : active) {
+      const ArcWork& w = arcs[a];
+      const CellSetup& s = setups[w.cell];
+      std::vector<ArcCondPoint> pts;
+      for (auto [x, y] : w.gridPoints())
+        if (!w.samples.count({x, y})) pts.push_back({x, y, s.cond.temp_c, s.cond.vdd});
+      for (size_t k = 0; k < w.sides.size(); ++k) {
+        Arc arc = w.arc;
+        arc.side = w.sides[k];
+        Batch b = arcBatch(s, arc, pts);
+        jobs.push_back({a, k == 0, arc, pts, std::move(b)});
+      }
+    }
+    std::vector<const Batch*> all;
+    for (auto& j : jobs) all.push_back(&j.batch);
+    if (pass == 0)
+      for (auto& b : leak) all.push_back(&b);
+    auto res = runner.runAll(all);
+    if (pass == 0) leak_res.assign(res.begin() + jobs.size(), res.end());
+
+    for (size_t k = 0; k < jobs.size(); ++k) {
+      const Job& j = jobs[k];
+      ArcWork& w = arcs[j.arc];
+      auto meas = arcResults(setups[w.cell], j.arc_side, j.batch, res[k], j.pts);
+      for (size_t p = 0; p < meas.size(); ++p) {
+        auto [it, fresh] = w.samples.try_emplace({j.pts[p].slew, j.pts[p].load});
+        Sample& sm = it->second;
+        for (int q = 0; q < 4; ++q) sm.v[q] = fresh ? kindOf(meas[p], q) : std::max(sm.v[q], kindOf(meas[p], q));
+        if (j.own_side) sm.cr = meas[p].cap_rise, sm.cf = meas[p].cap_fall;
+      }
+    }
+    std::vector<size_t> next;
+    std::string why;
+    if (pass < kRefinePasses)
+      for (size_t a : active) {
+        std::string w;
+        if (setups[arcs[a].cell].grid != IndexGrid::fine || !arcs[a].refine(w)) continue;
+        next.push_back(a);
+        why += fmt::format("\n  {} {}: {} -> {}x{}", setups[arcs[a].cell].cell, arcs[a].arc.label(), w,
+                           arcs[a].slew.size(), arcs[a].load.size());
+      }
+    if (!next.empty() && runner.options().progress)
+      fmt::print(stderr, "fine grid, pass {}: {} of {} arcs miss a cell centre by more than {} %; splitting those cells:{}\n",
+                 pass + 1, next.size(), arcs.size(), 100 * kRefineTol, why);
+    active.swap(next);
+  }
 
   std::vector<CellTables> out(setups.size());
   for (size_t c = 0; c < setups.size(); ++c) {
     out[c].cell_full = setups[c].fullName();
     out[c].liberty_name = setups[c].libertyName();
-    const auto& lr = res[jobs.size() + c];
+    const auto& lr = leak_res.at(c);
     requireAllOk(lr);
     double sum = 0;
     for (size_t k = 0; k < lr.size(); ++k) {
@@ -382,48 +497,19 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
     }
     out[c].cell_leakage_w = lr.empty() ? 0 : sum / lr.size();
   }
-  // Per arc: measured values at nodes and centres, merged over side states (worst), then fitted.
-  using Grid = std::vector<std::vector<double>>;
-  struct Samples {
-    Grid node[4], centre[4];
-    std::vector<double> cr, cf;
-  };
-  auto kindOf = [](const ArcPoint& p, int k) {
-    return k == 0 ? p.cell_rise : k == 1 ? p.cell_fall : k == 2 ? p.rise_transition : p.fall_transition;
-  };
-  Samples cur;
-  size_t first_job = 0;
-  for (size_t k = 0; k < jobs.size(); ++k) {
-    const ArcJob& j = jobs[k];
-    if (j.first) first_job = k;
-    auto meas = arcResults(setups[j.cell], j.arc, j.batch, res[k], j.pts);
-    const size_t n1 = j.slew.size(), n2 = j.load.size();
-    if (j.first) {
-      cur = Samples{};
-      for (int q = 0; q < 4; ++q) {
-        cur.node[q].assign(n1, std::vector<double>(n2, -1e300));
-        cur.centre[q].assign(n1 - 1, std::vector<double>(n2 - 1, -1e300));
-      }
-      for (size_t i = 0; i < n1 * n2; ++i) cur.cr.push_back(meas[i].cap_rise), cur.cf.push_back(meas[i].cap_fall);
-    }
-    // Another side state of the arc keeps the worst (largest) of each entry.
-    for (int q = 0; q < 4; ++q) {
-      for (size_t i = 0; i < n1; ++i)
-        for (size_t l = 0; l < n2; ++l) cur.node[q][i][l] = std::max(cur.node[q][i][l], kindOf(meas[i * n2 + l], q));
-      for (size_t i = 0; i + 1 < n1; ++i)
-        for (size_t l = 0; l + 1 < n2; ++l)
-          cur.centre[q][i][l] = std::max(cur.centre[q][i][l], kindOf(meas[n1 * n2 + i * (n2 - 1) + l], q));
-    }
-    bool last = k + 1 == jobs.size() || jobs[k + 1].first;
-    if (!last) continue;
+  for (const ArcWork& w : arcs) {
     ArcTables at;
-    at.arc = jobs[first_job].arc;  // the arc's own side state (j's is the last one merged)
-    at.template_name = j.template_name;
+    at.arc = w.arc;
+    at.template_name = setups[w.cell].grid == IndexGrid::fine ? fineTemplateName(w.slew.size(), w.load.size())
+                                                              : w.template_name;
     Table2D* tabs[4] = {&at.cell_rise, &at.cell_fall, &at.rise_transition, &at.fall_transition};
-    for (int q = 0; q < 4; ++q) *tabs[q] = fitTableToSamples(j.slew, j.load, cur.node[q], cur.centre[q]);
-    at.cap_rise = median(cur.cr);
-    at.cap_fall = median(cur.cf);
-    out[j.cell].arcs.push_back(std::move(at));
+    for (int q = 0; q < 4; ++q) *tabs[q] = w.fit(q);
+    std::vector<double> cr, cf;
+    for (double x : w.slew)
+      for (double y : w.load) cr.push_back(w.samples.at({x, y}).cr), cf.push_back(w.samples.at({x, y}).cf);
+    at.cap_rise = median(cr);
+    at.cap_fall = median(cf);
+    out[w.cell].arcs.push_back(std::move(at));
   }
   return out;
 }

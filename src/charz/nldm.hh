@@ -27,9 +27,11 @@ std::string flavourName(Flavour f);
 void applyFlavour(Subckt& c, Flavour f);
 
 // Table indices: the shipped cell's own (slew, load) grid, or that grid with the geometric midpoint
-// of every interval added (13x13 for 7x7). The fine grid keeps every shipped index, so comparisons
-// with the kit's tables are still made at its nodes; it exists because bilinear interpolation over
-// the shipped 2.3x index steps misses curved delay surfaces by up to ~8 % (docs/heldout_report.md).
+// of every interval added (13x13 for 7x7), and split again (up to twice) wherever a fitted table
+// still misses a cell centre by more than 1 %. The fine grid keeps every shipped index, so
+// comparisons with the kit's tables are still made at its nodes; it exists because bilinear
+// interpolation over the shipped 2.3x index steps misses curved delay surfaces by up to ~8 %
+// (docs/heldout_report.md).
 enum class IndexGrid { shipped, fine };
 IndexGrid parseGrid(const std::string& s);
 std::string gridName(IndexGrid g);

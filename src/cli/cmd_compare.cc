@@ -59,7 +59,7 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
     Pdk pdk = Pdk::fromEnv();
     pdk.setModelSet(a->models);
     Runner runner(runnerOptions(g));
-    std::string cells = a->cells == "twins" ? "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1" : a->cells;
+    std::vector<std::string> cells = cellList(a->cells);
     auto procs = splitList(a->process);
     std::string csv = "lib,netlist,corner,cell,arc,kind,where,ours,shipped,rel\n";
     // (lib, netlist, corner, cell, kind) -> samples; and (lib, netlist, kind) over everything.
@@ -73,7 +73,7 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
           req.lib = lib;
           req.variant = parseVariant(nl);
           req.cond = Condition{corner.process, corner.temp_c, corner.vdd};
-          req.cells = splitList(cells);
+          req.cells = cells;
           // Header facts and each cell's grid from the corner compared against: the kit's grids
           // differ between corners (hd tt_100C_1v80 has 3.51 fF where tt_025C_1v80 has 3.47 fF).
           req.header_corner = corner.name;

@@ -41,13 +41,12 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
     Runner runner(runnerOptions(g));
-    if (a->cells == "twins") a->cells = "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1";
     LibraryRequest req;
     req.lib = parseCellLib(a->lib);
     req.variant = parseVariant(a->netlist);
     req.flavour = parseFlavour(a->flavour);
     req.cond = Condition{a->corner, a->temp, a->vdd};
-    req.cells = splitList(a->cells);
+    req.cells = cellList(a->cells);
     req.grid = parseGrid(a->grid);
     LibraryResult lib = buildLibrary(runner, pdk, req);
 

@@ -30,7 +30,7 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--netlist", a->netlist, "plain | lod | extracted")->capture_default_str();
   cmd->add_option("--flavour", a->flavour, "shipped | svt (pfet_01v8 for the hvt pfet) | lvt (nfet_01v8_lvt)")
       ->capture_default_str();
-  cmd->add_option("--grid", a->grid, "table indices: fine (the shipped grid + the geometric midpoint of each interval, 13x13) | shipped (the kit's 7x7)")
+  cmd->add_option("--grid", a->grid, "table indices: fine (the shipped grid + the geometric midpoint of each interval, 13x13, split again where a cell centre misses 1 %) | shipped (the kit's 7x7)")
       ->capture_default_str();
   cmd->add_option("--out", a->out, "Liberty file to write (default out/lib/<library>.lib)");
   cmd->add_option("--report", a->report, "comparison report (default out/reports/<library>.md)");
@@ -44,9 +44,8 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
     req.lib = parseCellLib(a->lib);
     req.variant = parseVariant(a->netlist);
     req.flavour = parseFlavour(a->flavour);
-    if (a->cells == "twins") a->cells = "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1";
     req.cond = Condition{a->corner, a->temp_c, a->vdd};
-    req.cells = splitList(a->cells);
+    req.cells = cellList(a->cells);
     req.grid = parseGrid(a->grid);
     // Header facts and each cell's grid from the file compared against: the kit's grids differ
     // between corners (ss files run to 10 ns and 0.6 pF).

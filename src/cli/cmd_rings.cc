@@ -63,7 +63,7 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
       fmt::print("{}", runLeakRings(runner, pdk, a->corner, a->leak_stages, a->held_out, a->out_dir).markdown);
       if (std::find(kinds.begin(), kinds.end(), "cells") == kinds.end()) return;
     }
-    std::string cells = a->cells == "twins" ? "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1" : a->cells;
+    std::vector<std::string> cells = cellList(a->cells);
     std::string md = fmt::format(
         "# Enable-NAND rings ({} stages after the enable gate, {} netlist, {} corner)\n\n"
         "Model: f = 1/(2 N d), d = K V (1/In + 1/Ip)/2 + d0, N = stages + 1, In and Ip the alpha-power fits of the "
@@ -79,7 +79,7 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
     // Every ring's points in one pool.
     std::vector<RingSpec> specs;
     std::vector<Batch> batches;
-    for (auto& cell : splitList(cells))
+    for (auto& cell : cells)
       for (auto& libname : splitList(a->libs)) {
         RingSpec r;
         r.lib = parseCellLib(libname);

@@ -39,7 +39,7 @@ void setupScaling(CLI::App& app, GlobalOptions& g) {
     temps.push_back(-55);
     for (int t = -40; t <= 125; t += 15) temps.push_back(t);
     temps.push_back(150);
-    std::string cells = a->cells == "twins" ? "nand2_1,inv_1,inv_8,nor3_2,a21oi_2,xor2_1,mux2i_1" : a->cells;
+    std::vector<std::string> cells = cellList(a->cells);
     std::string md = fmt::format("# Delay scaling with supply and temperature ({} corner, {} netlist)\n\n"
                                  "Reference point per arc: the middle of its own 7x7 grid. Temperatures outside "
                                  "{}..{} C are EXTRAPOLATED (marked *) and take no part in the inversion slope.\n\n"
@@ -54,7 +54,7 @@ void setupScaling(CLI::App& app, GlobalOptions& g) {
         req.variant = parseVariant(a->netlist);
         req.flavour = parseFlavour(fl);
         req.cond.corner = a->corner;
-        req.cells = splitList(cells);
+        req.cells = cells;
         for (auto& s : scalingTables(runner, pdk, req, vdd, temps)) {
           auto at = [&](const std::vector<std::vector<double>>& d, double v, double t) {
             size_t i = 0, j = 0;

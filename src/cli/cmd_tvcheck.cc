@@ -1,8 +1,10 @@
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cmath>
 #include <random>
 
+#include "charz/heldout.hh"
 #include "charz/library.hh"
 #include "cli/common.hh"
 #include "report/stats.hh"
@@ -13,7 +15,7 @@ namespace obtra::cli {
 namespace {
 
 struct TvArgs {
-  std::string lib = "hd", cell = "inv_1", netlist = "lod", corner = "tt", grid = "fine";
+  std::string lib = "hd", cells = "inv_1", netlist = "lod", corner = "tt", grid = "fine";
   int points = 12;
 };
 
@@ -33,7 +35,7 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
   auto* cmd = app.add_subcommand("tvcheck", "held-out (slew, load, T, V): tables at a T x V grid, interpolated, "
                                             "against direct ngspice runs");
   cmd->add_option("--lib", a->lib)->capture_default_str();
-  cmd->add_option("--cell", a->cell)->capture_default_str();
+  cmd->add_option("--cells", a->cells, "short names, or 'twins'")->capture_default_str();
   cmd->add_option("--netlist", a->netlist)->capture_default_str();
   cmd->add_option("--corner", a->corner)->capture_default_str();
   cmd->add_option("--points", a->points, "held-out points")->capture_default_str();
@@ -48,66 +50,78 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
     LibraryRequest req;
     req.lib = parseCellLib(a->lib);
     req.variant = parseVariant(a->netlist);
-    req.cells = {a->cell};
+    req.cells = cellList(a->cells);
     req.grid = parseGrid(a->grid);
     for (size_t i = 0; i < vs.size(); ++i)
       for (double t : ts) {
         req.cond = Condition{a->corner, t, vs[i]};
+        fmt::print(stderr, "tvcheck: library at {} C, {} V\n", t, vs[i]);
         libs[i].push_back(buildLibrary(runner, pdk, req));
       }
-    const CellTables& ref = libs[0][0].cells[0];
+    const LibraryResult& ref = libs[0][0];
+    // Held-out points: off every index of the reference tables, at least 2 C and 10 mV from
+    // every library's temperature and supply.
     std::mt19937 rng(4242);
-    std::string md = fmt::format("| arc | table | points | median | worst | worst at |\n|---|---|---|---|---|---|\n");
+    std::uniform_real_distribution<double> uv(vs.front(), vs.back()), ut(ts.front(), ts.back());
+    std::map<ArcKey, std::vector<ArcCondPoint>> points;
+    for (size_t c = 0; c < ref.cells.size(); ++c)
+      for (size_t ai = 0; ai < ref.cells[c].arcs.size(); ++ai)
+        for (auto [x, y] : drawOffGrid(ref.cells[c].arcs[ai].cell_rise, a->points, rng)) {
+          ArcCondPoint p{x, y, 0, 0};
+          do {
+            p.temp_c = std::round(ut(rng) * 10) / 10;
+            p.vdd = std::round(uv(rng) * 1000) / 1000;
+          } while (std::any_of(vs.begin(), vs.end(), [&](double v) { return std::fabs(p.vdd - v) < 0.01; }) ||
+                   std::any_of(ts.begin(), ts.end(), [&](double t) { return std::fabs(p.temp_c - t) < 2; }));
+          points[{c, ai}].push_back(p);
+        }
+    auto direct = directWorstOverSides(runner, pdk, req, ref, points);
+
+    const std::pair<const char*, std::pair<Table2D ArcTables::*, double ArcPoint::*>> kinds[] = {
+        {"cell_rise", {&ArcTables::cell_rise, &ArcPoint::cell_rise}},
+        {"cell_fall", {&ArcTables::cell_fall, &ArcPoint::cell_fall}},
+        {"rise_transition", {&ArcTables::rise_transition, &ArcPoint::rise_transition}},
+        {"fall_transition", {&ArcTables::fall_transition, &ArcPoint::fall_transition}}};
+    std::string rows, summary;
+    std::map<std::string, std::vector<ErrorSample>> by_kind;
     int failed = 0;
-    for (size_t ai = 0; ai < ref.arcs.size(); ++ai) {
-      const auto& grid = ref.arcs[ai].cell_rise;
-      std::uniform_real_distribution<double> us(std::log(grid.index_1.front()), std::log(grid.index_1.back()));
-      std::uniform_real_distribution<double> ul(std::log(grid.index_2.front()), std::log(grid.index_2.back()));
-      std::uniform_real_distribution<double> uv(vs.front(), vs.back()), ut(ts.front(), ts.back());
-      std::vector<ArcCondPoint> pts;
-      for (int k = 0; k < a->points; ++k) {
-        ArcCondPoint p{std::exp(us(rng)), std::exp(ul(rng)), std::round(ut(rng) * 10) / 10, std::round(uv(rng) * 1000) / 1000};
-        bool on_node = false;
-        for (double v : vs) on_node |= std::fabs(p.vdd - v) < 0.01;
-        for (double t : ts) on_node |= std::fabs(p.temp_c - t) < 2;
-        if (on_node) { --k; continue; }
-        pts.push_back(p);
-      }
-      CellSetup s = makeSetup(pdk, req, a->cell);
-      Batch b = arcBatch(s, ref.arcs[ai].arc, pts);
-      auto direct = arcResults(s, ref.arcs[ai].arc, b, runner.run(b), pts);
-      std::pair<const char*, double ArcPoint::*> kinds[] = {{"cell_rise", &ArcPoint::cell_rise},
-                                                            {"rise_transition", &ArcPoint::rise_transition},
-                                                            {"cell_fall", &ArcPoint::cell_fall},
-                                                            {"fall_transition", &ArcPoint::fall_transition}};
-      for (auto [kind, member] : kinds) {
+    for (auto& [kind, mem] : kinds)
+      for (auto& [key, pts] : points) {
+        auto [c, ai] = key;
         std::vector<ErrorSample> es;
         for (size_t k = 0; k < pts.size(); ++k) {
           auto wv = lagrange(vs, pts[k].vdd), wt = lagrange(ts, pts[k].temp_c);
           double v = 0;
           for (size_t i = 0; i < vs.size(); ++i)
-            for (size_t j = 0; j < ts.size(); ++j) {
-              const ArcTables& at = libs[i][j].cells[0].arcs[ai];
-              const Table2D& tab = std::string(kind) == "cell_rise"       ? at.cell_rise
-                                   : std::string(kind) == "cell_fall"     ? at.cell_fall
-                                   : std::string(kind) == "rise_transition" ? at.rise_transition
-                                                                           : at.fall_transition;
-              v += wv[i] * wt[j] * tab.lookup(pts[k].slew, pts[k].load);
-            }
-          es.push_back({v, direct[k].*member,
-                        fmt::format("slew {:.1f} ps, load {:.2f} fF, {:g} C, {:.3f} V", pts[k].slew * 1e12,
-                                    pts[k].load * 1e15, pts[k].temp_c, pts[k].vdd)});
+            for (size_t j = 0; j < ts.size(); ++j)
+              v += wv[i] * wt[j] * (libs[i][j].cells[c].arcs[ai].*mem.first).lookup(pts[k].slew, pts[k].load);
+          es.push_back({v, direct.at(key)[k].*mem.second,
+                        fmt::format("{} {} slew {:.1f} ps, load {:.2f} fF, {:g} C, {:.3f} V", ref.cells[c].liberty_name,
+                                    ref.cells[c].arcs[ai].arc.label(), pts[k].slew * 1e12, pts[k].load * 1e15,
+                                    pts[k].temp_c, pts[k].vdd)});
         }
         ErrorStats st = summarize(es);
         failed += st.worst_abs > 0.05;
-        md += fmt::format("| {} | {} | {} | {:.2f} % | {} | {} |\n", ref.arcs[ai].arc.label(), kind, st.n,
-                          st.median_abs * 100, pct(st.worst_signed), st.worst_where);
+        rows += fmt::format("| {} | {} | {} | {} | {:.2f} % | {} | {} |\n", ref.cells[c].liberty_name,
+                            ref.cells[c].arcs[ai].arc.label(), kind, st.n, st.median_abs * 100, pct(st.worst_signed),
+                            st.worst_where.substr(st.worst_where.find(" slew") + 1));
+        auto& all = by_kind[kind];
+        all.insert(all.end(), es.begin(), es.end());
       }
+    for (auto& [kind, es] : by_kind) {
+      ErrorStats st = summarize(es);
+      summary += fmt::format("| {} | {} | {:.2f} % | {} | {} |\n", kind, st.n, st.median_abs * 100, pct(st.worst_signed),
+                             st.worst_where);
     }
-    std::string out = fmt::format("out/reports/tvcheck_{}_{}_{}.md", a->lib, a->cell, a->grid);
-    writeFileAtomic(out, fmt::format("# Held-out (slew, load, T, V) for {} {} ({} netlist, {} grid)\n\nTables at V {} x T {} C; "
-                                     "cubic Lagrange in V and T between libraries, bilinear inside each.\n\n{}",
-                                     a->lib, a->cell, a->netlist, a->grid, fmt::join(vs, "/"), fmt::join(ts, "/"), md));
+    std::string md = "| table | points | median | worst | worst at |\n|---|---|---|---|---|\n" + summary +
+                     "\n| cell | arc | table | points | median | worst | worst at |\n|---|---|---|---|---|---|---|\n" + rows;
+    std::string tag = a->cells.find(',') == std::string::npos ? a->cells : "cells";
+    std::string out = fmt::format("out/reports/tvcheck_{}_{}_{}.md", a->lib, tag, a->grid);
+    writeFileAtomic(out, fmt::format("# Held-out (slew, load, T, V), {} {} ({} netlist, {} grid)\n\nTables at V {} x T {} C; "
+                                     "cubic Lagrange in V and T between libraries, bilinear inside each; {} points per arc, "
+                                     "worst over side states where the table keeps the worst.\n\n{}",
+                                     a->lib, a->cells, a->netlist, a->grid, fmt::join(vs, "/"), fmt::join(ts, "/"),
+                                     a->points, md));
     printRunnerStats(runner);
     fmt::print("{}report {}\n", md, out);
     if (failed) throw Error(fmt::format("{} table(s) beyond 5 % at held-out (slew, load, T, V) points", failed));

@@ -1,5 +1,7 @@
 #include "cli/common.hh"
 
+#include "kit/twins.hh"
+
 #include <fmt/format.h>
 
 #include <cstdio>
@@ -23,6 +25,8 @@ std::vector<std::string> splitList(const std::string& s) {
     if (!t.empty()) v.push_back(t);
   return v;
 }
+
+std::vector<std::string> cellList(const std::string& s) { return s == "twins" ? twinCells() : splitList(s); }
 
 RunnerOptions runnerOptions(const GlobalOptions& g) {
   RunnerOptions o;

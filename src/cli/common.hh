@@ -24,6 +24,8 @@ struct GlobalOptions {
 
 void addGlobalOptions(CLI::App& app, GlobalOptions& g);
 std::vector<std::string> splitList(const std::string& comma_separated);  // empty items dropped
+// Short cell names from a comma list, "twins" standing for the seven twin cells.
+std::vector<std::string> cellList(const std::string& comma_separated);
 RunnerOptions runnerOptions(const GlobalOptions& g);
 void printRunnerStats(const Runner& r);  // on stderr: runs, points, hits
 

@@ -13,6 +13,7 @@
 #include <thread>
 #include <unistd.h>
 #include <fcntl.h>
+#include <map>
 
 #include "spice/hash.hh"
 #include "spice/measure.hh"
@@ -210,6 +211,7 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
   std::atomic<size_t> next_chunk{0};
   std::atomic<int> points_done{0};
   std::mutex mu;
+  std::map<std::string, int> running;  // log of each running deck -> its point count
   const int total = static_cast<int>(total_miss);
   std::string label = batches.size() == 1 ? batches[0]->label : fmt::format("{} batches", batches.size());
 
@@ -231,7 +233,15 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       std::string log_path = opt_.work_dir + "/" + tag + ".log";
       writeFileAtomic(deck_path, text);
       double timeout = opt_.timeout_base_s + opt_.timeout_per_point_s * pts.size();
+      {
+        std::lock_guard<std::mutex> lock(mu);
+        running[log_path] = static_cast<int>(pts.size());
+      }
       ProcResult pr = runNgspice(opt_.ngspice, deck_path, log_path, timeout);
+      {
+        std::lock_guard<std::mutex> lock(mu);
+        running.erase(log_path);
+      }
       BatchLog log = parseBatchLog(fileExists(log_path) ? readFile(log_path) : "");
       bool any_failed = false;
       for (size_t k = 0; k < chunk.points.size(); ++k) {
@@ -298,7 +308,25 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
     auto now = Clock::now();
     double el = std::chrono::duration<double>(now - t_start).count();
     if (std::chrono::duration<double>(now - last).count() >= 5.0) {
+      // Points finished inside running decks: each point echoes its marker as it starts.
       int d = points_done;
+      std::map<std::string, int> now_running;
+      {
+        std::lock_guard<std::mutex> lock(mu);
+        now_running = running;
+      }
+      for (auto& [log, n] : now_running) {
+        std::string txt;
+        try {
+          txt = readFile(log);
+        } catch (const Error&) {
+          continue;
+        }
+        int started = 0;
+        for (size_t at = txt.find("OBTRA_POINT"); at != std::string::npos; at = txt.find("OBTRA_POINT", at + 1)) ++started;
+        d += std::clamp(started - 1, 0, n);
+      }
+      d = std::min(d, total);
       double rate = d / el;
       fmt::print(stderr, "[{}] {}/{} points simulated, {} decks, {:.1f} pt/s, ETA {}\n", label, d, total,
                  chunks.size(), rate, d > 0 ? fmt::format("{:.0f} s", (total - d) / rate) : std::string("?"));
