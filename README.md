@@ -69,15 +69,17 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
   median fall_transition error of hd inv_1 from 4.3 % to 2.4 %: a slow input ramp let the step grow
   past the fast output edge at small loads. With the 2 ps cap the tables agree with a ramp/200 run
   to the printed digits.
-- **Table grid** (`--grid`): `fine`, the default of `liberty`, `heldout` and `tvcheck`, is each
-  cell's shipped index grid with the geometric midpoint of every interval added (13x13 for 7x7,
-  template `del_1_13_13` written into the header); every shipped index stays a node, so comparisons
-  with the kit's tables read our values at its nodes. `shipped` writes the kit's 7x7 indices
+- **Table grid** (`--grid`): `fine`, the default of `liberty`, `heldout` and `tvcheck`, starts
+  from each cell's shipped index grid with the geometric midpoint of every interval added (13x13
+  for 7x7); every shipped index stays a node, so comparisons with the kit's tables read our values
+  at its nodes. Then, up to twice, every grid cell whose centre the fitted table still misses by
+  more than 2 % (or 0.05 ps, whichever is larger) has its curved interval split again (the axis
+  whose node curvature carries at least a third of the bilinear error) and only the new points are
+  simulated; the sizes go into the header as templates (`del_1_15_13` ...). At tt 25 C 1.8 V, 5 of
+  18 hd arcs are split, inv_8 cell_fall most (22x22). `shipped` writes the kit's 7x7 indices
   (`compare` uses it). Measured (`docs/heldout_report.md`, 10 off-grid points on every arc of the
-  twins, tt 25 C): on the shipped grid cell_fall misses by up to -6.7 % at slow inputs and small
-  loads (nor3_2; the slew index jumps from 650.7 to 1500 ps across a concave curve); on the fine
-  grid every table is within 1.5 % except where inv_8's fall delay itself is 2 ps (0.2 ps off).
-  Cost: 3.7x the points.
+  twins): shipped grid worst -6.7 % (nor3_2 cell_fall, slow input, small load); 13x13 worst -9.7 %
+  (hdll inv_8 cell_fall where the delay itself is 2 ps); adaptive (the default) worst -1.2 % in hd, -2.0 % in hdll.
 - **Tables for interpolation**: besides the nodes, every cell centre of the grid is simulated
   and the table values are a least-squares fit (relative error) of the bilinear surface to nodes
   and centres (`src/fit/table_fit.cc`). On the shipped grid, exact nodes left cell centres up to
