@@ -32,6 +32,7 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
   heldout         our Liberty at one (corner, T, V), every arc, looked up at off-grid (slew, load)
                   points against direct ngspice runs (worst and median per cell and table)
   tvcheck         held-out (slew, load, T, V): libraries on a 4x4 T x V grid interpolated, vs ngspice
+                  (--cells inv_1[,..]|twins; worst over side states as in heldout)
   paths           Yosys maps an adder onto each library; OpenSTA times it, writes and reads SDF; an
                   8-cell path timed by OpenSTA against ngspice; --routed: placed, routed and
                   extracted by OpenROAD, the SPEF read by OpenSTA and simulated by ngspice
@@ -181,13 +182,16 @@ Magic reading the layouts for the stress terms).
   Yosys maps a 4-bit adder with each library (the twins plus buf_1: ABC's `&nf` and `stime`
   segfault on a library without a buffer); OpenSTA reads every Liberty, SDF and SPEF with no warning.
 - Held-out (slew, load) on every arc of the twins (`docs/heldout_report.md`, 10 points per arc,
-  tt 25 C 1.8 V): fine grid medians 0.01-0.13 %, worst within 1.5 % for every table but inv_8
-  cell_fall, where the delay is 2 ps and the table 0.16-0.19 ps off (-6.8 % hd, -9.7 % hdll);
-  shipped grid worst -6.7 % (nor3_2 cell_fall at 1.1 ns, 3 fF) besides inv_8.
-- Held-out (slew, load, T, V) on hd inv_1 (`docs/tvcheck_report.md`): fine grid worst
-  -0.8/+0.7/-0.7/+0.7 %; the shipped grid gave -2.6/-2.2/-6.2/+2.7 %, the cell_fall miss being the
-  shipped slew grid's chord (650.7 -> 1500 ps) at 2.45 fF and high supply, not the T/V
-  interpolation (-0.12 % there).
+  tt 25 C 1.8 V): adaptive fine grid (the default) medians 0.01-0.11 %, worst -1.2 % in hd
+  (nor3_2 rise_transition) and -2.0 % in hdll (nor3_2 rise_transition); the 13x13 grid missed inv_8
+  cell_fall by -6.8/-9.7 % where the delay is 2 ps; the shipped grid worst -6.7 % (nor3_2 cell_fall
+  at 1.1 ns, 3 fF) besides inv_8.
+- Held-out (slew, load, T, V) on every hd twin arc (`docs/tvcheck_report.md`, 16 libraries on a
+  4x4 T x V grid, cubic Lagrange between them, 108 points per table kind): medians 0.10-0.13 %,
+  worst -1.6 % (inv_8 cell_fall) / -0.6 / +0.9 / -0.9 % (cell_rise, fall_transition,
+  rise_transition). On the shipped grid hd inv_1 alone gave -6.2 % (cell_fall: the shipped slew
+  grid's chord from 650.7 to 1500 ps at 2.45 fF and high supply, not the T/V interpolation, which
+  is -0.12 % there).
 - Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
