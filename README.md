@@ -151,8 +151,9 @@ keeps the CDL's own `sa/sb/sd` (a unit test checks they survive the conversion).
 See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
 median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_transition 3.9 %.
 A full twin-cell library (hd, seven cells, 18 arcs with their side states, leakage), tt 25 C 1.8 V,
-fine grid: cold 4 min 52 s, 29 ngspice runs, 6922 points; warm 6.4 s, 0 ngspice runs (the time is
-Magic reading the layouts for the stress terms).
+adaptive fine grid: cold 7 min 37 s, 50 ngspice runs, 9069 points (three passes: 13x13, then
+the split cells twice); warm 6.8 s, 0 ngspice runs (the time is Magic reading the layouts for the
+stress terms). The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
   `docs/compare_histograms.png`), medians per library/netlist/arc type: hd lod 8.5-9.3 %, hd
