@@ -197,9 +197,9 @@ stress terms). The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
 - Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
-- `obtra check` from an empty cache: 901 s on 8 cores; the whole `.ci/run` on a clean clone (deps,
-  build, 69 unit tests, check) 18 min 18 s; 51 pass rows, 13 information rows. It grew from 562 s
-  with the fine-grid held-out rows, the hdll extracted inverters and the hdll routed path.
+- `obtra check` from an empty cache: 720 s on 8 cores; the whole `.ci/run` on a clean clone (deps,
+  build, 70 unit tests, check) 14 min 34 s (session 5, adaptive grid); 51 pass rows, 13
+  information rows. Session 4 measured 901 s / 18 min 18 s on a busier machine.
 
 ## Dependencies
 
