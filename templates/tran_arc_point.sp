@@ -1,4 +1,7 @@
 * point {point_id}: input transition {slew_lib} (library units), load {load_lib}, {temp_c} C, {vdd} V
+* Each edge's window runs from its input ramp to the next edge (rise) or to t_stop (fall); the
+* supply charge over it (e_*) and the settled supply current at its end (iq_*, the leakage of the
+* new state) give the edge's internal energy.
 echo "OBTRA_POINT {point_id}"
 option temp={temp_c}
 alter vdd dc={vdd}
@@ -12,5 +15,9 @@ meas tran q_r integ i(vin) from={t_delay} to={t_r_end}
 meas tran dly_f trig v(in) val={v_in_f} td={t_f_start} fall=1 targ v(out) val={v_out_f} td={t_f_start} {edge_f}=1
 meas tran sl_f trig v(out) val={v_sl0_f} td={t_f_start} {edge_f}=1 targ v(out) val={v_sl1_f} td={t_f_start} {edge_f}=1
 meas tran q_f integ i(vin) from={t_f_start} to={t_stop}
+meas tran e_r integ i(vdd) from={t_delay} to={t_r_end}
+meas tran iq_r find i(vdd) at={t_r_end}
+meas tran e_f integ i(vdd) from={t_f_start} to={t_stop}
+meas tran iq_f find i(vdd) at={t_stop}
 * free this point's vectors so a worker's memory does not grow with its point count
 destroy all

@@ -5,6 +5,8 @@
 #include <algorithm>
 #include <cmath>
 
+#include "charz/internal_power.hh"
+
 namespace obtra {
 
 std::vector<std::pair<double, double>> drawOffGrid(const Table2D& t, int n, std::mt19937& rng) {
@@ -50,9 +52,11 @@ std::map<ArcKey, std::vector<ArcPoint>> directWorstOverSides(Runner& runner, con
   auto res = runner.runAll(all);
 
   std::map<ArcKey, std::vector<ArcPoint>> direct;
+  std::map<ArcKey, int> sides;
   for (size_t k = 0; k < jobs.size(); ++k) {
     const Job& j = jobs[k];
     auto m = arcResults(makeSetup(pdk, req, req.cells[j.key.first]), j.arc_side, j.batch, res[k], points.at(j.key));
+    int n = ++sides[j.key];
     auto [it, fresh] = direct.try_emplace(j.key, m);
     if (fresh) continue;
     for (size_t p = 0; p < m.size(); ++p) {
@@ -61,6 +65,9 @@ std::map<ArcKey, std::vector<ArcPoint>> directWorstOverSides(Runner& runner, con
       d.cell_fall = std::max(d.cell_fall, m[p].cell_fall);
       d.rise_transition = std::max(d.rise_transition, m[p].rise_transition);
       d.fall_transition = std::max(d.fall_transition, m[p].fall_transition);
+      // Power tables hold the mean over side states.
+      d.rise_power += (m[p].rise_power - d.rise_power) / n;
+      d.fall_power += (m[p].fall_power - d.fall_power) / n;
     }
   }
   return direct;
@@ -99,6 +106,23 @@ std::vector<HeldOutCell> heldOutErrors(Runner& runner, const Pdk& pdk, const Lib
                            pts[p].slew * 1e12, pts[p].load * 1e15, t * 1e12, dv * 1e12)});
         }
       }
+    // Internal power: the energy per output cycle, and each edge as a share of it (an edge's value
+    // crosses zero; see charz/internal_power.hh).
+    for (size_t ai = 0; ai < lib.cells[c].arcs.size(); ++ai) {
+      const ArcTables& at = lib.cells[c].arcs[ai];
+      const auto& d = direct.at({c, ai});
+      const auto& pts = points.at({c, ai});
+      for (size_t p = 0; p < pts.size(); ++p) {
+        double tr = at.rise_power.lookup(pts[p].slew, pts[p].load), tf = at.fall_power.lookup(pts[p].slew, pts[p].load);
+        double cyc = d[p].rise_power + d[p].fall_power;
+        std::string where = fmt::format("{} slew {:.1f} ps, load {:.2f} fF (table {:.3f}/{:.3f} fJ, direct {:.3f}/{:.3f} fJ)",
+                                        at.arc.label(), pts[p].slew * 1e12, pts[p].load * 1e15, tr * 1e15, tf * 1e15,
+                                        d[p].rise_power * 1e15, d[p].fall_power * 1e15);
+        hc.by_kind["internal energy/cycle"].push_back({tr + tf, cyc, where});
+        hc.by_kind["rise_power"].push_back(shareOfCycle(tr, d[p].rise_power, cyc, where));
+        hc.by_kind["fall_power"].push_back(shareOfCycle(tf, d[p].fall_power, cyc, where));
+      }
+    }
     out.push_back(std::move(hc));
   }
   return out;

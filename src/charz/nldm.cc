@@ -29,6 +29,24 @@ constexpr double kMaxStep_s = 2e-12;
 
 std::string num(double v) { return fmt::format("{:.6g}", v); }
 
+// The timing of one point's transient: input ramps (0-100 %), the settling window after each,
+// the falling input's start and the time by which every measure is complete.
+struct EdgeTimes {
+  double t_rise, t_fall, settle, t_f_start, t_stop;
+};
+EdgeTimes edgeTimes(const ShippedLibrary& L, const ArcCondPoint& p, double max_load) {
+  EdgeTimes e;
+  // The index is the threshold-to-threshold time divided by the derate; the ramp is linear 0-100 %.
+  e.t_rise = p.slew * L.slewDerate() / ((L.slewUpperPct(true) - L.slewLowerPct(true)) / 100);
+  e.t_fall = p.slew * L.slewDerate() / ((L.slewUpperPct(false) - L.slewLowerPct(false)) / 100);
+  // Low supplies slow the output: the settling window grows as 1/(V - 0.5 V) below 1.8 V.
+  double slow = std::max(1.0, 1.3 / std::max(p.vdd - 0.5, 0.1));
+  e.settle = (kSettleBase_s + kSettleAtMaxLoad_s * std::max(p.load, 0.0) / max_load) * slow;
+  e.t_f_start = kFirstEdge_s + e.t_rise + e.settle;
+  e.t_stop = e.t_f_start + e.t_fall + e.settle;
+  return e;
+}
+
 const LibGroup& shippedCell(const CellSetup& s) {
   const LibGroup* c = s.shipped->cell(s.fullName());
   if (!c) throw Error("unknown cell " + s.fullName() + " (not in " + s.shipped->path() + ")");
@@ -134,9 +152,7 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
   const LibGroup& cell = shippedCell(s);
   Subckt net = setupNetlist(s);
   const ShippedLibrary& L = *s.shipped;
-  const double derate = L.slewDerate();
-  auto [grid_slew, grid_load] = shippedGrid(s, arc);
-  const double max_load = grid_load.back();
+  const double max_load = shippedGrid(s, arc).second.back();
 
   Batch b{fmt::format("{} {}{} {}", shortName(s.lib), s.cell,
                       s.flavour == Flavour::shipped ? "" : " " + flavourName(s.flavour), arc.label()),
@@ -163,15 +179,9 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
       double lo = vdd * L.slewLowerPct(out_rises) / 100, hi = vdd * L.slewUpperPct(out_rises) / 100;
       return out_rises ? std::pair{lo, hi} : std::pair{hi, lo};
     };
-    // The index is the threshold-to-threshold time divided by the derate; the ramp is linear 0-100 %.
-    double t_rise = slew * derate / ((L.slewUpperPct(true) - L.slewLowerPct(true)) / 100);
-    double t_fall = slew * derate / ((L.slewUpperPct(false) - L.slewLowerPct(false)) / 100);
-    // Low supplies slow the output: the settling window grows as 1/(V - 0.5 V) below 1.8 V.
-    double slow = std::max(1.0, 1.3 / std::max(vdd - 0.5, 0.1));
-    double settle = (kSettleBase_s + kSettleAtMaxLoad_s * std::max(load, 0.0) / max_load) * slow;
-    double half_r = t_rise + settle, half_f = t_fall + settle;
-    double t_f_start = kFirstEdge_s + half_r;
-    double t_stop = t_f_start + half_f;
+    EdgeTimes et = edgeTimes(L, pts[k], max_load);
+    const double t_rise = et.t_rise, t_fall = et.t_fall, settle = et.settle, t_f_start = et.t_f_start,
+                 t_stop = et.t_stop;
     double t_max = std::min(std::min(t_rise, t_fall) / kStepsPerRamp, kMaxStep_s);
     bool out_r = out_rises_on_in_rise, out_f = !out_rises_on_in_rise;
     auto [sl0_r, sl1_r] = slewLevels(out_r);
@@ -204,7 +214,7 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
         {"v_sl0_f", num(sl0_f)},
         {"v_sl1_f", num(sl1_f)},
     };
-    PointSpec ps{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f"}, 0, t_stop, {}};
+    PointSpec ps{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f", "e_r", "iq_r", "e_f", "iq_f"}, 0, t_stop, {}};
     // Second attempt (runner): half the max step, which the README's step study shows changes no
     // printed digit where both run.
     pp["t_step"] = pp["t_max"] = num(t_max / 2);
@@ -218,6 +228,7 @@ std::vector<ArcPoint> arcResults(const CellSetup& s, const Arc& arc, const Batch
                                  const std::vector<ArcCondPoint>& pts) {
   requireAllOk(res);
   const double derate = s.shipped->slewDerate();
+  const double max_load = shippedGrid(s, arc).second.back();
   bool out_rises_on_in_rise = arc.sense == TimingSense::positive_unate;
   std::vector<ArcPoint> out;
   for (size_t k = 0; k < res.size(); ++k) {
@@ -229,10 +240,18 @@ std::vector<ArcPoint> arcResults(const CellSetup& s, const Arc& arc, const Batch
     // ngspice's source current is positive into the + node: charging the pin draws it negative.
     p.cap_rise = -v.at("q_r") / vdd;
     p.cap_fall = v.at("q_f") / vdd;
+    // Supply energy of each edge's window (the source current is negative while it delivers), less
+    // the settled state's leakage over the window and half the load's C*V^2.
+    EdgeTimes et = edgeTimes(*s.shipped, pts[k], max_load);
+    const double half_cv2 = 0.5 * pts[k].load * vdd * vdd;
+    double e_r = -vdd * (v.at("e_r") - v.at("iq_r") * (et.t_f_start - kFirstEdge_s)) - half_cv2;
+    double e_f = -vdd * (v.at("e_f") - v.at("iq_f") * (et.t_stop - et.t_f_start)) - half_cv2;
     if (out_rises_on_in_rise) {
       p.cell_rise = d_r, p.rise_transition = s_r, p.cell_fall = d_f, p.fall_transition = s_f;
+      p.rise_power = e_r, p.fall_power = e_f;
     } else {
       p.cell_fall = d_r, p.fall_transition = s_r, p.cell_rise = d_f, p.rise_transition = s_f;
+      p.fall_power = e_r, p.rise_power = e_f;
     }
     for (double x : {p.rise_transition, p.fall_transition, p.cap_rise, p.cap_fall})
       if (!(x > 0))
@@ -335,13 +354,25 @@ constexpr int kRefinePasses = 2;
 constexpr double kRefineAbs_s = 0.05e-12;
 
 using Key = std::pair<double, double>;
+// Table kinds 0-3 (cell_rise, cell_fall, rise_transition, fall_transition) keep the worst over side
+// states, as default_arc_mode worst_edges reads them; 4-5 (rise_power, fall_power) the mean, the
+// energy a toggle costs on average over the states.
+constexpr int kTimingKinds = 4, kKinds = 6;
 struct Sample {
-  double v[4];    // cell_rise, cell_fall, rise_transition, fall_transition: worst over side states
+  double v[kKinds];
   double cr, cf;  // input capacitance, the arc's own side state
+  int sides = 0;
 };
 
 double kindOf(const ArcPoint& p, int k) {
-  return k == 0 ? p.cell_rise : k == 1 ? p.cell_fall : k == 2 ? p.rise_transition : p.fall_transition;
+  switch (k) {
+    case 0: return p.cell_rise;
+    case 1: return p.cell_fall;
+    case 2: return p.rise_transition;
+    case 3: return p.fall_transition;
+    case 4: return p.rise_power;
+    default: return p.fall_power;
+  }
 }
 
 struct ArcWork {
@@ -379,7 +410,7 @@ struct ArcWork {
   bool refine(std::string& why) {
     std::set<size_t> split_s, split_l;
     static const char* kNames[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-    for (int q = 0; q < 4; ++q) {
+    for (int q = 0; q < kTimingKinds; ++q) {
       auto miss = cellsMissingCentre(fit(q), nodes(q), centres(q), kRefineTol, kRefineAbs_s);
       for (const CentreMiss& m : miss) {
         if (m.split_1) split_s.insert(m.i);
@@ -463,7 +494,13 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
       for (size_t p = 0; p < meas.size(); ++p) {
         auto [it, fresh] = w.samples.try_emplace({j.pts[p].slew, j.pts[p].load});
         Sample& sm = it->second;
-        for (int q = 0; q < 4; ++q) sm.v[q] = fresh ? kindOf(meas[p], q) : std::max(sm.v[q], kindOf(meas[p], q));
+        ++sm.sides;
+        for (int q = 0; q < kKinds; ++q) {
+          double x = kindOf(meas[p], q);
+          if (fresh) sm.v[q] = x;
+          else if (q < kTimingKinds) sm.v[q] = std::max(sm.v[q], x);
+          else sm.v[q] += (x - sm.v[q]) / sm.sides;
+        }
         if (j.own_side) sm.cr = meas[p].cap_rise, sm.cf = meas[p].cap_fall;
       }
     }
@@ -502,8 +539,9 @@ std::vector<CellTables> characteriseCells(Runner& runner, const std::vector<Cell
     at.arc = w.arc;
     at.template_name = setups[w.cell].grid == IndexGrid::fine ? fineTemplateName(w.slew.size(), w.load.size())
                                                               : w.template_name;
-    Table2D* tabs[4] = {&at.cell_rise, &at.cell_fall, &at.rise_transition, &at.fall_transition};
-    for (int q = 0; q < 4; ++q) *tabs[q] = w.fit(q);
+    Table2D* tabs[kKinds] = {&at.cell_rise,       &at.cell_fall,  &at.rise_transition,
+                             &at.fall_transition, &at.rise_power, &at.fall_power};
+    for (int q = 0; q < kKinds; ++q) *tabs[q] = w.fit(q);
     std::vector<double> cr, cf;
     for (double x : w.slew)
       for (double y : w.load) cr.push_back(w.samples.at({x, y}).cr), cf.push_back(w.samples.at({x, y}).cf);

@@ -60,12 +60,18 @@ struct CellSetup {
 struct ArcPoint {
   double cell_rise, cell_fall, rise_transition, fall_transition;
   double cap_rise, cap_fall;  // input pin capacitance from the input charge, F
+  // Internal energy of the edge on which the output rises / falls, J, as Liberty's rise_power /
+  // fall_power (and the kit's tables) hold it: the supply energy over the edge's window, less the
+  // leakage of the settled state over that window, less half the load's C*V^2. The two halves
+  // sum to the supply energy per output cycle that the load's switching does not account for.
+  double rise_power, fall_power;
 };
 
 struct ArcTables {
   Arc arc;
   std::string template_name;  // the shipped lu_table_template (del_1_7_7)
   Table2D cell_rise, cell_fall, rise_transition, fall_transition;
+  Table2D rise_power, fall_power;  // J; the mean over side states (not the worst)
   double cap_rise = 0, cap_fall = 0;  // median over the table's points, F
 };
 

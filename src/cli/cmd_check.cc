@@ -7,6 +7,7 @@
 #include <tuple>
 
 #include "charz/heldout.hh"
+#include "charz/internal_power.hh"
 #include "charz/library.hh"
 #include "liberty/verify.hh"
 #include "dev/analysis.hh"
@@ -23,6 +24,19 @@ struct CheckRow {
   std::string check, measured, bound;
   bool pass;
 };
+
+// Internal power against the shipped tables, for information: the issue sets no bound, and the
+// kit netlists carry no junction areas (ad/as/pd/ps), so lod cells miss the drains' own switched
+// capacitance that the extracted ones have (docs/power_report.md).
+void powerInfoRows(std::vector<CheckRow>& rows, const std::string& what, const CellTables& cell,
+                   const ShippedLibrary& ref) {
+  for (auto& tc : summarizeByTable(powerEntryErrors(cell, ref)))
+    if (tc.kind == "internal energy/cycle")
+      rows.push_back({fmt::format("{} {} {} vs shipped, median (information)", what, tc.arc, tc.kind),
+                      fmt::format("{:.1f} % (worst {} at {})", tc.stats.median_abs * 100, pct(tc.stats.worst_signed),
+                                  tc.stats.worst_where),
+                      "-", true});
+}
 
 }  // namespace
 
@@ -64,6 +78,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                         fmt::format("{:.1f} % (worst {} at {})", tc.stats.median_abs * 100, pct(tc.stats.worst_signed),
                                     tc.stats.worst_where),
                         fmt::format("<= {:.0f} %", kShippedMedianBound * 100), tc.stats.median_abs <= kShippedMedianBound});
+      powerInfoRows(rows, fmt::format("{} inv_1", shortName(lib)), r.cells[0], *ref);
 
       // For information: the geometric centre of one mid-grid cell of the shipped 7x7 grid, where
       // bilinear interpolation of a curved surface sags most.
@@ -122,6 +137,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
         rows.push_back({fmt::format("{} extracted vs shipped, median of {} entries", cell.liberty_name, st.n),
                         fmt::format("{:.1f} % (worst {} at {})", st.median_abs * 100, pct(st.worst_signed), st.worst_where),
                         fmt::format("<= {:.0f} %", kExtractedMedianBound * 100), st.median_abs <= kExtractedMedianBound});
+        powerInfoRows(rows, cell.liberty_name + " extracted", cell, *ref);
       }
     }
 

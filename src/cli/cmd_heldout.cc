@@ -67,7 +67,9 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
       // The largest absolute miss too: a relative error is large where the delay itself nears 0.
       double abs_worst = 0;
       for (auto& e : es) abs_worst = std::max(abs_worst, std::fabs(e.ours - e.ref));
-      summary += fmt::format("| {} | {} | {:.2f} % | {:.2f} ps | {} | {} |\n", kind, st.n, st.median_abs * 100, abs_worst * 1e12,
+      bool energy = kind.find("power") != std::string::npos || kind.find("energy") != std::string::npos;
+      std::string abs_text = energy ? fmt::format("{:.3f} fJ", abs_worst * 1e15) : fmt::format("{:.2f} ps", abs_worst * 1e12);
+      summary += fmt::format("| {} | {} | {:.2f} % | {} | {} | {} |\n", kind, st.n, st.median_abs * 100, abs_text,
                              pct(st.worst_signed),
                              st.worst_where);
     }
@@ -75,7 +77,9 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
         "# Held-out (slew, load): {} at {} {:g} C {:g} V, {} netlist, {} grid\n\n"
         "{} points per arc, log-uniform over each table's span and at least 5 % from every index (seed {}); "
         "tables looked up bilinearly as STA does, against direct ngspice runs (worst over side states "
-        "where the table keeps the worst).\n\n"
+        "where the table keeps the worst; the mean where it keeps the mean, as internal power does). "
+        "rise_power and fall_power errors are a share of the direct internal energy per output cycle "
+        "(their sum), since each crosses zero.\n\n"
         "| table | points | median | largest abs error | worst | worst at |\n|---|---|---|---|---|---|\n{}\n"
         "| cell | table | points | median | worst | worst at |\n|---|---|---|---|---|---|\n{}",
         lib.library_name, a->corner, a->temp, a->vdd, a->netlist, a->grid, a->points, a->seed, summary, rows);

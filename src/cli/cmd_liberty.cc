@@ -2,6 +2,7 @@
 
 #include <sstream>
 
+#include "charz/internal_power.hh"
 #include "charz/library.hh"
 #include "cli/common.hh"
 #include "liberty/compare.hh"
@@ -60,11 +61,15 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
     for (auto& c : r.cells) {
       auto t = compareWithShipped(c, *ref);
       auto cap = compareCapacitance(c, *ref);
+      auto pw = summarizeByTable(powerEntryErrors(c, *ref));
       rows.insert(rows.end(), t.begin(), t.end());
       rows.insert(rows.end(), cap.begin(), cap.end());
+      rows.insert(rows.end(), pw.begin(), pw.end());
     }
     std::string md = fmt::format("# {}\n\nOurs ({} netlist, {} {} C {} V) against the shipped {} ({}).\n"
-                                 "Relative error = (ours - shipped) / shipped over every table entry.\n\n",
+                                 "Relative error = (ours - shipped) / shipped over every table entry; rise_power "
+                                 "and fall_power as a share of the shipped internal energy per cycle (their sum) at "
+                                 "the entry, since each crosses zero.\n\n",
                                  r.library_name, a->netlist, a->corner, a->temp_c, a->vdd, a->reference, ref->path());
     for (auto& n : r.notes) md += "**" + n + "**\n\n";
     md += comparisonMarkdown(rows);

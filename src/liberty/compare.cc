@@ -2,6 +2,9 @@
 
 #include <fmt/format.h>
 
+#include <map>
+#include <tuple>
+
 #include "util/fs.hh"
 
 namespace obtra {
@@ -50,17 +53,21 @@ std::vector<EntryError> entryErrors(const CellTables& ours, const ShippedLibrary
   return out;
 }
 
-std::vector<TableComparison> compareWithShipped(const CellTables& ours, const ShippedLibrary& shipped) {
+std::vector<TableComparison> summarizeByTable(const std::vector<EntryError>& all) {
   std::vector<TableComparison> out;
-  std::vector<EntryError> all = entryErrors(ours, shipped);
-  for (size_t k = 0; k < all.size();) {
-    size_t e = k;
-    std::vector<ErrorSample> s;
-    while (e < all.size() && all[e].arc == all[k].arc && all[e].kind == all[k].kind) s.push_back(all[e++].sample);
-    out.push_back({all[k].cell, all[k].arc, all[k].kind, summarize(s)});
-    k = e;
+  std::vector<std::vector<ErrorSample>> samples;
+  std::map<std::tuple<std::string, std::string, std::string>, size_t> at;
+  for (auto& e : all) {
+    auto [it, fresh] = at.try_emplace({e.cell, e.arc, e.kind}, out.size());
+    if (fresh) out.push_back({e.cell, e.arc, e.kind, {}}), samples.emplace_back();
+    samples[it->second].push_back(e.sample);
   }
+  for (size_t k = 0; k < out.size(); ++k) out[k].stats = summarize(samples[k]);
   return out;
+}
+
+std::vector<TableComparison> compareWithShipped(const CellTables& ours, const ShippedLibrary& shipped) {
+  return summarizeByTable(entryErrors(ours, shipped));
 }
 
 std::vector<TableComparison> compareCapacitance(const CellTables& ours, const ShippedLibrary& shipped) {

@@ -20,6 +20,9 @@ struct EntryError {
 };
 std::vector<EntryError> entryErrors(const CellTables& ours, const ShippedLibrary& shipped);
 
+// Entries grouped per (cell, arc, kind), in the order each first appears.
+std::vector<TableComparison> summarizeByTable(const std::vector<EntryError>& entries);
+
 std::vector<TableComparison> compareWithShipped(const CellTables& ours, const ShippedLibrary& shipped);
 // Input capacitance (rise/fall) of each pin against the shipped pin.
 std::vector<TableComparison> compareCapacitance(const CellTables& ours, const ShippedLibrary& shipped);

@@ -29,6 +29,8 @@ std::shared_ptr<const ShippedLibrary> ShippedLibrary::load(const std::string& pa
   } else {
     throw Error("Liberty " + path + " has no capacitive_load_unit");
   }
+  if (std::string vu = lib->root_.attrUnquoted("voltage_unit"); !vu.empty())
+    lib->voltage_unit_ = spiceNumber(vu.substr(0, vu.size() - 1));  // "1V" -> "1"
   memo[path] = lib;
   return lib;
 }

@@ -22,6 +22,9 @@ class ShippedLibrary {
   // Units as SI multipliers (time_unit "1ns" -> 1e-9; capacitive_load_unit (1,pf) -> 1e-12).
   double timeUnit() const { return time_unit_; }
   double capUnit() const { return cap_unit_; }
+  double voltageUnit() const { return voltage_unit_; }
+  // Internal power tables hold energy per transition: voltage_unit^2 * capacitive_load_unit (pJ).
+  double energyUnit() const { return voltage_unit_ * voltage_unit_ * cap_unit_; }
   double slewDerate() const;           // slew_derate_from_library (1.0 when absent)
   double slewLowerPct(bool rise) const;
   double slewUpperPct(bool rise) const;
@@ -32,7 +35,7 @@ class ShippedLibrary {
   double pct(const char* attr) const;
   LibGroup root_;
   std::string path_;
-  double time_unit_ = 1e-9, cap_unit_ = 1e-12;
+  double time_unit_ = 1e-9, cap_unit_ = 1e-12, voltage_unit_ = 1;
 };
 
 // Corner name as the kit spells it: tt_025C_1v80, ss_n40C_1v60.

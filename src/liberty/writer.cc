@@ -5,6 +5,7 @@
 #include <map>
 #include <set>
 
+#include "charz/internal_power.hh"
 #include "kit/netlist.hh"
 #include "util/fs.hh"
 
@@ -15,6 +16,13 @@ namespace {
 std::string q(const std::string& s) { return "\"" + s + "\""; }
 std::string num(double v) { return fmt::format("{:.10f}", v); }
 
+// Template indices as the kit writes them ("1, 2, 3"): each table carries its own.
+std::string placeholders(size_t n) {
+  std::string s;
+  for (size_t k = 1; k <= n; ++k) s += (k > 1 ? ", " : "") + std::to_string(k);
+  return q(s);
+}
+
 std::string list(const std::vector<double>& v, double unit) {
   std::string s;
   for (size_t k = 0; k < v.size(); ++k) s += (k ? ", " : "") + num(v[k] / unit);
@@ -22,14 +30,14 @@ std::string list(const std::vector<double>& v, double unit) {
 }
 
 LibGroup tableGroup(const std::string& kind, const std::string& tmpl, const Table2D& t, double time_unit,
-                    double cap_unit) {
+                    double cap_unit, double value_unit) {
   LibGroup g;
   g.type = kind;
   g.args = {q(tmpl)};
   g.complex.push_back({"index_1", {list(t.index_1, time_unit)}});
   g.complex.push_back({"index_2", {list(t.index_2, cap_unit)}});
   std::vector<std::string> rows;
-  for (auto& r : t.values) rows.push_back(list(r, time_unit));
+  for (auto& r : t.values) rows.push_back(list(r, value_unit));
   g.complex.push_back({"values", rows});
   return g;
 }
@@ -91,15 +99,33 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
       t.type = "lu_table_template";
       t.args = {q(at.template_name)};
       t.simple = {{"variable_1", q("input_net_transition")}, {"variable_2", q("total_output_net_capacitance")}};
-      auto placeholders = [](size_t n) {
-        std::string s;
-        for (size_t k = 1; k <= n; ++k) s += (k > 1 ? ", " : "") + std::to_string(k);
-        return q(s);
-      };
       t.complex = {{"index_1", {placeholders(at.cell_rise.index_1.size())}},
                    {"index_2", {placeholders(at.cell_rise.index_2.size())}}};
       lib.groups.push_back(t);
     }
+
+  // Power templates: the header's two-variable one where its size fits, else one of ours.
+  std::map<std::pair<size_t, size_t>, std::string> power_tmpl;
+  for (auto& g : src.groups)
+    if (g.type == "power_lut_template" && !g.args.empty() && g.complexAttr("index_2"))
+      power_tmpl.try_emplace({parseNumberList(g.complexAttr("index_1")->at(0)).size(),
+                              parseNumberList(g.complexAttr("index_2")->at(0)).size()},
+                             unquote(g.args[0]));
+  auto power_template = [&](const Table2D& t) {
+    auto [it, fresh] = power_tmpl.try_emplace({t.index_1.size(), t.index_2.size()},
+                                              fmt::format("power_outputs_{}_{}", t.index_1.size(), t.index_2.size()));
+    if (fresh) {
+      LibGroup g;
+      g.type = "power_lut_template";
+      g.args = {q(it->second)};
+      g.simple = {{"variable_1", q("input_transition_time")}, {"variable_2", q("total_output_net_capacitance")}};
+      g.complex = {{"index_1", {placeholders(t.index_1.size())}}, {"index_2", {placeholders(t.index_2.size())}}};
+      lib.groups.push_back(g);
+    }
+    return it->second;
+  };
+  for (const CellTables& ct : cells)
+    for (const PinPower& pp : pinPowerTables(ct)) power_template(pp.rise_power);
 
   for (const CellTables& ct : cells) {
     const LibGroup* sc = L.cell(ct.cell_full);
@@ -160,13 +186,25 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
           t.simple.emplace_back("timing_type", q("combinational"));
           if (!at.arc.when.empty()) t.simple.emplace_back("when", q(at.arc.when));
           if (!at.arc.sdf_cond.empty()) t.simple.emplace_back("sdf_cond", q(at.arc.sdf_cond));
-          t.groups.push_back(tableGroup("cell_rise", at.template_name, at.cell_rise, tu, cu));
-          t.groups.push_back(tableGroup("rise_transition", at.template_name, at.rise_transition, tu, cu));
-          t.groups.push_back(tableGroup("cell_fall", at.template_name, at.cell_fall, tu, cu));
-          t.groups.push_back(tableGroup("fall_transition", at.template_name, at.fall_transition, tu, cu));
+          t.groups.push_back(tableGroup("cell_rise", at.template_name, at.cell_rise, tu, cu, tu));
+          t.groups.push_back(tableGroup("rise_transition", at.template_name, at.rise_transition, tu, cu, tu));
+          t.groups.push_back(tableGroup("cell_fall", at.template_name, at.cell_fall, tu, cu, tu));
+          t.groups.push_back(tableGroup("fall_transition", at.template_name, at.fall_transition, tu, cu, tu));
           pin.groups.push_back(t);
         }
       }
+      if (dir == "output")
+        for (const PinPower& pp : pinPowerTables(ct)) {
+          if (pp.output_pin != sp->name()) continue;
+          std::string tmpl = power_template(pp.rise_power);
+          LibGroup ip;
+          ip.type = "internal_power";
+          ip.simple.emplace_back("related_pin", q(pp.related_pin));
+          if (!pp.when.empty()) ip.simple.emplace_back("when", q(pp.when));
+          ip.groups.push_back(tableGroup("rise_power", tmpl, pp.rise_power, tu, cu, L.energyUnit()));
+          ip.groups.push_back(tableGroup("fall_power", tmpl, pp.fall_power, tu, cu, L.energyUnit()));
+          pin.groups.push_back(ip);
+        }
       cell.groups.push_back(pin);
     }
     lib.groups.push_back(cell);

@@ -1,6 +1,7 @@
 /* Obtra test case: a two-cell Liberty written by hand to exercise the reader. */
 library ("mini") {
     time_unit : "1ns";
+    voltage_unit : "1mV";
     capacitive_load_unit(1.0000000000, "pf");
     slew_derate_from_library : 0.7500000000;
     slew_lower_threshold_pct_rise : 20.000000000;
