@@ -1,6 +1,7 @@
 # OpenSTA: time the Obtra path design with one Obtra Liberty, both input edges; write the SDF and
 # read it back. OBTRA_LIB, OBTRA_NETLIST, OBTRA_TOP, OBTRA_SDF, OBTRA_SLEW (input transition,
-# library time units), OBTRA_LOAD (library capacitance units), OBTRA_SPEF.
+# library time units), OBTRA_LOAD (library capacitance units), OBTRA_SPEF, OBTRA_PERIOD (library time
+# units: the input makes one full cycle, a rise and a fall, per period; power is reported for it).
 read_liberty $::env(OBTRA_LIB)
 read_verilog $::env(OBTRA_NETLIST)
 link_design $::env(OBTRA_TOP)
@@ -18,4 +19,21 @@ report_checks -unconstrained -fall_from [all_inputs] -to [all_outputs] -digits 6
 write_sdf -digits 6 $::env(OBTRA_SDF)
 read_sdf $::env(OBTRA_SDF)
 puts "obtra: SDF written and read back"
+if {[info exists ::env(OBTRA_PERIOD)] && $::env(OBTRA_PERIOD) ne ""} {
+  # A clock only to give activity its time base: two transitions of the input per period.
+  create_clock -name obtra_cycle -period $::env(OBTRA_PERIOD)
+  set_power_activity -input_ports [all_inputs] -activity 2 -duty 0.5
+  # Every stage passes the edge on: each driven net toggles with the input. Activity is set on the
+  # pins of those nets, not propagated, because OpenSTA's propagation does not see the tied side
+  # inputs as constant (it halved the activity at each nand2/nor3 stage); the tie nets, which no
+  # cell drives, stay quiet.
+  foreach net [get_nets *] {
+    set pins [get_pins -of_objects $net]
+    set driven 0
+    foreach p $pins { if {[get_property $p direction] eq "output"} { set driven 1 } }
+    if {$driven} { set_power_activity -pins $pins -activity 2 -duty 0.5 }
+  }
+  puts "obtra: power report"
+  report_power -digits 6
+}
 exit 0

@@ -65,6 +65,12 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
 
   // OpenSTA with our Liberty.
   auto shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
+  // The ngspice transient: the input rises, the path settles, the input falls, the path settles.
+  double ramp = slew_s * shipped->slewDerate() / ((shipped->slewUpperPct(true) - shipped->slewLowerPct(true)) / 100);
+  double half = ramp + 5e-9;
+  // The energy window ends with both edges settled, 0.25 ns before the transient does (see
+  // PointSpec::t_complete on last-step aborts).
+  const double t_delay = 100e-12, t_win = t_delay + 2 * half + 0.25e-9, t_stop = t_win + 0.25e-9;
   int ec = 0;
   r.sta_log = runSta("sta_path.tcl",
                      {{"OBTRA_LIB", liberty_path},
@@ -73,7 +79,8 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                       {"OBTRA_SDF", r.sdf_path},
                       {"OBTRA_SLEW", num(slew_s / shipped->timeUnit())},
                       {"OBTRA_LOAD", num(load_f / shipped->capUnit())},
-                      {"OBTRA_SPEF", r.spef_path}},
+                      {"OBTRA_SPEF", r.spef_path},
+                      {"OBTRA_PERIOD", num((t_win - t_delay) / shipped->timeUnit())}},
                      &r.sta_warnings, &r.sta_errors, &ec);
   static const std::regex kArrival(R"(([-0-9.]+)\s+data arrival time)");
   std::vector<double> arr;
@@ -82,6 +89,13 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
   if (ec != 0 || arr.size() < 2)
     throw Error(fmt::format("OpenSTA could not time {} (exit {}): {}", r.netlist_path, ec, r.sta_log.substr(0, 300)));
   r.sta_rise_s = arr[0], r.sta_fall_s = arr[1];
+  static const std::regex kTotal(R"(\nTotal\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+))");
+  std::smatch pm;
+  if (!std::regex_search(r.sta_log, pm, kTotal))
+    throw Error(fmt::format("OpenSTA reported no power for {}: {}", r.netlist_path, r.sta_log.substr(0, 300)));
+  r.sta_internal_j = std::stod(pm[1]) * (t_win - t_delay);
+  r.sta_switching_j = std::stod(pm[2]) * (t_win - t_delay);
+  r.sta_energy_j = std::stod(pm[4]) * (t_win - t_delay);
 
   // ngspice on the kit netlists of the same cells, the same variant.
   std::set<std::string> cells;
@@ -111,8 +125,6 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
     instances += line + " " + inst.cell + "\n";
   }
   const double vdd = req.cond.vdd;
-  double ramp = slew_s * shipped->slewDerate() / ((shipped->slewUpperPct(true) - shipped->slewLowerPct(true)) / 100);
-  double half = ramp + 5e-9;
   Batch b{"path8 " + shortName(req.lib), Deck::fromTemplate("tran_path.sp"),
           {{"design", m.name},
            {"lib", libName(req.lib)},
@@ -130,28 +142,31 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                                  : "* no wires"},
            {"input", m.inputs[0]},
            {"output", m.outputs[0]},
-           {"t_delay", "100p"},
-           {"t_rise_end", num(100e-12 + ramp)},
-           {"t_fall_start", num(100e-12 + half)},
-           {"t_fall_end", num(100e-12 + half + ramp)}},
+           {"t_delay", num(t_delay)},
+           {"t_rise_end", num(t_delay + ramp)},
+           {"t_fall_start", num(t_delay + half)},
+           {"t_fall_end", num(t_delay + half + ramp)}},
           {}};
   Deck point = Deck::fromTemplate("tran_path_point.sp");
   b.points.push_back({"path",
                       point.expand({{"input", m.inputs[0]},
                                     {"output", m.outputs[0]},
                                     {"t_step", "2p"},
-                                    {"t_stop", num(100e-12 + 2 * half + 0.5e-9)},
+                                    {"t_delay", num(t_delay)},
+                                    {"t_stop", num(t_stop)},
+                                    {"t_win", num(t_win)},
                                     {"t_max", num(std::min(ramp / 20, 2e-12))},
                                     {"v_mid", num(vdd * shipped->inputThresholdPct(true) / 100)},
-                                    {"t_fall", num(100e-12 + half)}}),
-                      {"tpd_r", "tpd_f"},
+                                    {"t_fall", num(t_delay + half)}}),
+                      {"tpd_r", "tpd_f", "q_vdd"},
                       0,
-                      100e-12 + 2 * half, {}});
+                      t_win, {}});
   if (!routed) {
     auto res = runner.run(b);
     requireAllOk(res);
     r.spice_rise_s = res[0].values.at("tpd_r");
     r.spice_fall_s = res[0].values.at("tpd_f");
+    r.spice_energy_j = -vdd * res[0].values.at("q_vdd");
     return r;
   }
   // The same routed path with its coupling capacitors between the nets, for the crosstalk's size.
@@ -163,6 +178,7 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
   requireAllOk(res[1]);
   r.spice_rise_s = res[0][0].values.at("tpd_r");
   r.spice_fall_s = res[0][0].values.at("tpd_f");
+  r.spice_energy_j = -vdd * res[0][0].values.at("q_vdd");
   r.coupled_rise_s = res[1][0].values.at("tpd_r");
   r.coupled_fall_s = res[1][0].values.at("tpd_f");
   return r;

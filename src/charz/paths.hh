@@ -11,6 +11,9 @@ struct PathTiming {
   double sta_rise_s = 0, sta_fall_s = 0;      // input rising / falling, path arrival at the output
   double spice_rise_s = 0, spice_fall_s = 0;
   double coupled_rise_s = 0, coupled_fall_s = 0;  // routed: ngspice with coupling C between nets
+  // Energy per input cycle (a rise and a fall through the path), J: OpenSTA's report_power with our
+  // internal_power, pin capacitances and leakage times the cycle, against ngspice's supply energy.
+  double sta_energy_j = 0, sta_internal_j = 0, sta_switching_j = 0, spice_energy_j = 0;
   int sta_warnings = 0, sta_errors = 0;
   std::string netlist_path, sdf_path, spef_path, sta_log;
 };

@@ -197,10 +197,12 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       auto [wc, wcw] = verify(r.liberty_text, "clean", req);
       rows.push_back({"hd inv_1 Liberty read back vs direct runs (3 points)", fmt::format("worst {:.1f} % ({})", wc * 100, wcw),
                       "<= 5 %", wc <= kDirectTolerance});
-      for (auto [name, text] : {std::pair{"rise/fall swapped", plantSwapRiseFall(r.liberty_text, cell)},
-                                std::pair{"time_unit 1ps (x1000)", plantTimeUnit(r.liberty_text)},
-                                std::pair{"wrong timing_sense", plantWrongSense(r.liberty_text, cell)}}) {
-        auto [w, where] = verify(text, std::string(name).substr(0, 4), req);
+      for (auto [name, tag, text] :
+           {std::tuple{"rise/fall swapped", "swap", plantSwapRiseFall(r.liberty_text, cell)},
+            std::tuple{"time_unit 1ps (x1000)", "unit", plantTimeUnit(r.liberty_text)},
+            std::tuple{"wrong timing_sense", "sense", plantWrongSense(r.liberty_text, cell)},
+            std::tuple{"rise_power/fall_power swapped", "power", plantSwapPower(r.liberty_text, cell)}}) {
+        auto [w, where] = verify(text, tag, req);
         rows.push_back({fmt::format("planted: hd inv_1 {} caught", name), fmt::format("worst {:.0f} % ({})", w * 100, where),
                         "> 5 %", w > kDirectTolerance});
       }

@@ -103,6 +103,15 @@ std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::
                                   sp * 1e12),
                       pct(rel), "<= 10 %", std::fabs(rel) <= kPathBound});
     }
+    // Energy per input cycle: OpenSTA's report_power (our internal_power, pin capacitances and
+    // leakage; two input transitions per cycle) against the supply energy of the same ngspice run.
+    // Held to the path-delay bound.
+    double erel = (p.sta_energy_j - p.spice_energy_j) / p.spice_energy_j;
+    rows.push_back({fmt::format("{} {} energy per input cycle: OpenSTA {:.2f} fJ (internal {:.2f}, switching {:.2f}) vs "
+                                "ngspice {:.2f} fJ",
+                                libname, path8, p.sta_energy_j * 1e15, p.sta_internal_j * 1e15, p.sta_switching_j * 1e15,
+                                p.spice_energy_j * 1e15),
+                    pct(erel), "<= 10 %", std::fabs(erel) <= kPathBound});
     if (routed)
       rows.push_back({fmt::format("{} path8 routed, coupling C between nets in ngspice (information: crosstalk, "
                                   "which OpenSTA grounds)", libname),

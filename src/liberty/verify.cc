@@ -7,6 +7,7 @@
 #include <functional>
 #include <random>
 
+#include "charz/internal_power.hh"
 #include "kit/netlist.hh"
 #include "liberty/compare.hh"
 #include "util/fs.hh"
@@ -41,6 +42,21 @@ std::string plantSwapRiseFall(const std::string& text, const std::string& cell) 
   return header(text) + writeGroup(lib);
 }
 
+std::string plantSwapPower(const std::string& text, const std::string& cell) {
+  LibGroup lib = parseLiberty(text, "planted");
+  for (auto& c : lib.groups)
+    if (c.type == "cell" && c.name() == cell)
+      for (auto& p : c.groups)
+        for (auto& ip : p.groups)
+          if (ip.type == "internal_power") {
+            for (auto& g : ip.groups)
+              if (g.type == "rise_power") g.type = "fall_power";
+              else if (g.type == "fall_power") g.type = "rise_power";
+            return header(text) + writeGroup(lib);
+          }
+  throw Error("planted fault: no internal_power group in cell " + cell);
+}
+
 std::string plantTimeUnit(const std::string& text) {
   LibGroup lib = parseLiberty(text, "planted");
   for (auto& [k, v] : lib.simple)
@@ -65,6 +81,9 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
   auto* cl = lib.complexAttr("capacitive_load_unit");
   if (!cl || cl->size() != 2) throw Error(liberty_path + ": no capacitive_load_unit");
   double cap_unit = std::stod((*cl)[0]) * spiceNumber("1" + unquote((*cl)[1]).substr(0, 1));
+  std::string vu = lib.attrUnquoted("voltage_unit");
+  double volt_unit = vu.empty() ? 1.0 : spiceNumber(vu.substr(0, vu.size() - 1));
+  double energy_unit = volt_unit * volt_unit * cap_unit;  // internal_power tables
 
   std::mt19937 rng(seed);
   std::vector<VerifyRow> rows;
@@ -81,6 +100,9 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
     std::map<std::string, int> seen;  // (related_pin|when) -> how many of ours matched so far
     for (auto& pin : cg.groups) {
       if (pin.type != "pin" || pin.attrUnquoted("direction") != "output") continue;
+      std::map<std::string, int> groups_of_key;
+      for (auto& t : pin.groups)
+        if (t.type == "timing") ++groups_of_key[t.attrUnquoted("related_pin") + "|" + t.attrUnquoted("when")];
       for (auto& t : pin.groups) {
         if (t.type != "timing") continue;
         std::string key = t.attrUnquoted("related_pin") + "|" + t.attrUnquoted("when");
@@ -90,8 +112,8 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
           if (a.related_pin + "|" + a.when == key && nth-- == 0) arc = &a;
         if (!arc) throw Error(fmt::format("{}: {} has a timing group for {} the cell does not have", liberty_path, name, key));
         bool says_positive = t.attrUnquoted("timing_sense") == "positive_unate";
-        auto table = [&](const char* kind) {
-          const LibGroup* g = t.group(kind);
+        auto table = [&](const LibGroup& parent, const char* kind, double value_unit) {
+          const LibGroup* g = parent.group(kind);
           if (!g) throw Error(fmt::format("{}: {} {} has no {}", liberty_path, name, arc->label(), kind));
           Table2D tab;
           tab.index_1 = parseNumberList(g->complexAttr("index_1")->at(0));
@@ -100,7 +122,7 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
           for (auto& v : tab.index_2) v *= cap_unit;
           for (auto& row : *g->complexAttr("values")) {
             auto r = parseNumberList(row);
-            for (auto& v : r) v *= time_unit;
+            for (auto& v : r) v *= value_unit;
             tab.values.push_back(r);
           }
           return tab;
@@ -125,13 +147,37 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
              [&](const ArcPoint& p) { return true_positive ? p.cell_fall : p.cell_rise; }},
             {says_positive ? "fall_transition" : "rise_transition",
              [&](const ArcPoint& p) { return true_positive ? p.fall_transition : p.rise_transition; }}};
+        auto where = [&](size_t k) {
+          return fmt::format("slew {:.1f} ps, load {:.2f} fF", pts[k].first * 1e12, pts[k].second * 1e15);
+        };
         for (auto& [kind, measured] : claims) {
-          Table2D tab = table(kind);
+          Table2D tab = table(t, kind, time_unit);
           std::vector<ErrorSample> es;
           for (size_t k = 0; k < pts.size(); ++k)
-            es.push_back({tab.lookup(pts[k].first, pts[k].second), measured(direct[k]),
-                          fmt::format("slew {:.1f} ps, load {:.2f} fF", pts[k].first * 1e12, pts[k].second * 1e15)});
+            es.push_back({tab.lookup(pts[k].first, pts[k].second), measured(direct[k]), where(k)});
           rows.push_back({name, arc->label(), kind, summarize(es)});
+        }
+        // The internal_power group of the same pin and `when`, where this arc alone stands behind
+        // it (one side state, one timing group of that key): the energy per output cycle, and each
+        // edge as a share of it. The edges follow the output, so the file's sense does not enter.
+        const LibGroup* ip = nullptr;
+        for (auto& g : pin.groups)
+          if (g.type == "internal_power" && g.attrUnquoted("related_pin") == arc->related_pin &&
+              g.attrUnquoted("when") == arc->when)
+            ip = &g;
+        if (ip && arc->other_sides.empty() && groups_of_key[key] == 1) {
+          Table2D tr = table(*ip, "rise_power", energy_unit), tf = table(*ip, "fall_power", energy_unit);
+          std::vector<ErrorSample> cyc, er, ef;
+          for (size_t k = 0; k < pts.size(); ++k) {
+            double r = tr.lookup(pts[k].first, pts[k].second), f = tf.lookup(pts[k].first, pts[k].second);
+            double dc = direct[k].rise_power + direct[k].fall_power;
+            cyc.push_back({r + f, dc, where(k)});
+            er.push_back(shareOfCycle(r, direct[k].rise_power, dc, where(k)));
+            ef.push_back(shareOfCycle(f, direct[k].fall_power, dc, where(k)));
+          }
+          rows.push_back({name, arc->label(), "internal energy/cycle", summarize(cyc)});
+          rows.push_back({name, arc->label(), "rise_power", summarize(er)});
+          rows.push_back({name, arc->label(), "fall_power", summarize(ef)});
         }
       }
     }

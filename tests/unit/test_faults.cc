@@ -86,6 +86,12 @@ TEST_F(PlantedFaults, CleanLibraryPassesAndEachFaultIsCaught) {
   // A wrong timing_sense: the tables it selects for each input edge are the other edge's.
   auto sense = check(plantWrongSense(r.liberty_text, cell), "sense", req);
   EXPECT_GT(worst(sense, "cell_fall"), kDirectTolerance);
+
+  // rise_power and fall_power swapped: +C*V^2/2 where -C*V^2/2 belongs, and the timing untouched.
+  auto power = check(plantSwapPower(r.liberty_text, cell), "power", req);
+  EXPECT_GT(worst(power, "rise_power"), kDirectTolerance);
+  EXPECT_LE(worst(power, "cell_rise"), kDirectTolerance);
+  EXPECT_LE(worst(clean, "internal energy/cycle"), kDirectTolerance);
 }
 
 TEST_F(PlantedFaults, DoubledNfetLengthInHdllInverterIsCaught) {
