@@ -29,7 +29,7 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
                                             "(slew, load) points against direct ngspice runs, every arc");
   cmd->add_option("--lib", a->lib, "hd or hdll")->capture_default_str();
   cmd->add_option("--cells", a->cells, "short names, or 'twins'")->capture_default_str();
-  cmd->add_option("--netlist", a->netlist, "plain, lod or extracted")->capture_default_str();
+  cmd->add_option("--netlist", a->netlist, "plain, lod, junction or extracted")->capture_default_str();
   cmd->add_option("--flavour", a->flavour, "shipped, svt or lvt")->capture_default_str();
   cmd->add_option("--corner", a->corner)->capture_default_str();
   cmd->add_option("--temp", a->temp, "C")->capture_default_str();

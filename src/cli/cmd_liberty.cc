@@ -28,7 +28,7 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
   cmd->add_option("--temp", a->temp_c, "temperature, C")->capture_default_str();
   cmd->add_option("--vdd", a->vdd, "supply, V")->capture_default_str();
   cmd->add_option("--cells", a->cells, "comma-separated short names (inv_1,nand2_1), or 'twins' for the seven twin cells")->capture_default_str();
-  cmd->add_option("--netlist", a->netlist, "plain | lod | extracted")->capture_default_str();
+  cmd->add_option("--netlist", a->netlist, "plain | lod | junction (lod + drain/source areas from the layout) | extracted")->capture_default_str();
   cmd->add_option("--flavour", a->flavour, "shipped | svt (pfet_01v8 for the hvt pfet) | lvt (nfet_01v8_lvt)")
       ->capture_default_str();
   cmd->add_option("--grid", a->grid, "table indices: fine (the shipped grid + the geometric midpoint of each interval, 13x13, split again where a cell centre misses 1 %) | shipped (the kit's 7x7)")

@@ -43,7 +43,10 @@ std::vector<ExtDevice> readExtDevices(const std::string& text, const std::string
       for (size_t i = 13; i + 2 < w.size(); i += 3) {
         ExtDevice::Term t;
         t.net = unquote(w[i]);
-        t.area = std::stod(w[i + 2].substr(0, w[i + 2].find(',')));
+        size_t comma = w[i + 2].find(',');
+        if (comma == std::string::npos) throw bad();
+        t.area = std::stod(w[i + 2].substr(0, comma));
+        t.perim = std::stod(w[i + 2].substr(comma + 1));
         d.terms.push_back(t);
       }
     } catch (const Error&) {
@@ -127,10 +130,11 @@ struct LodMatcher {
   std::set<std::string> pins;
   std::map<std::string, std::string> rev;  // layout net -> netlist net (internal only)
   std::vector<int> match;                  // per FET: layout device
+  std::vector<int> drain_term;             // per FET: the layout terminal its drain is
   std::vector<bool> used;
 
   LodMatcher(const Subckt& c, const std::vector<ExtDevice>& d)
-      : c(c), devs(d), pins(c.pins.begin(), c.pins.end()), match(c.fets.size(), -1), used(d.size(), false) {}
+      : c(c), devs(d), pins(c.pins.begin(), c.pins.end()), match(c.fets.size(), -1), drain_term(c.fets.size(), 0), used(d.size(), false) {}
 
   // Map layout net b to netlist net a; record new entries in `added` for undo.
   bool bind(const std::string& a, const std::string& b, std::vector<std::string>& added) {
@@ -164,7 +168,7 @@ struct LodMatcher {
         const std::string& td = d.terms[orient].net;
         const std::string& ts = d.terms[1 - orient].net;
         if (bind(f.g, d.gate, added) && bind(f.b, d.bulk, added) && bind(f.d, td, added) && bind(f.s, ts, added)) {
-          used[e] = true, match[k] = static_cast<int>(e);
+          used[e] = true, match[k] = static_cast<int>(e), drain_term[k] = orient;
           if (solve(k + 1)) return true;
           used[e] = false, match[k] = -1;
         }
@@ -177,7 +181,7 @@ struct LodMatcher {
 
 }  // namespace
 
-void applyExtLod(Subckt& c, const std::vector<ExtDevice>& devs, const std::string& origin) {
+void applyExtLod(Subckt& c, const std::vector<ExtDevice>& devs, const std::string& origin, bool junctions) {
   if (devs.size() != c.fets.size())
     throw Error(fmt::format("extraction {} lists {} devices, its netlist {}", origin, devs.size(),
                             c.fets.size()));
@@ -192,11 +196,22 @@ void applyExtLod(Subckt& c, const std::vector<ExtDevice>& devs, const std::strin
     // Lengths in the netlist (um) against the .ext's units, from this device's own l.
     double um = f.l_um / static_cast<double>(d->l);
     f.extra.erase(std::remove_if(f.extra.begin(), f.extra.end(),
-                                 [](auto& kv) { return kv.first == "sa" || kv.first == "sb" || kv.first == "sd"; }),
+                                 [&](auto& kv) {
+                                   bool junction = kv.first == "ad" || kv.first == "as" || kv.first == "pd" || kv.first == "ps";
+                                   return kv.first == "sa" || kv.first == "sb" || kv.first == "sd" || (junctions && junction);
+                                 }),
                   f.extra.end());
     f.extra.emplace_back("sa", fmt::format("{:.4g}", d->sa * um));
     f.extra.emplace_back("sb", fmt::format("{:.4g}", d->sb * um));
     f.extra.emplace_back("sd", "0.28");  // as the hdll CDL writes it; BSIM4 reads sd only when nf > 1
+    if (junctions) {
+      const auto& dt = d->terms[m.drain_term[k]];
+      const auto& st = d->terms[1 - m.drain_term[k]];
+      f.extra.emplace_back("ad", fmt::format("{:.4g}", dt.area * um * um));
+      f.extra.emplace_back("as", fmt::format("{:.4g}", st.area * um * um));
+      f.extra.emplace_back("pd", fmt::format("{:.4g}", dt.perim * um));
+      f.extra.emplace_back("ps", fmt::format("{:.4g}", st.perim * um));
+    }
   }
 }
 

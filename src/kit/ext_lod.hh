@@ -10,7 +10,7 @@ namespace obtra {
 struct ExtDevice {
   std::string model, gate, bulk;
   long x = 0, y = 0, l = 0, w = 0;
-  struct Term { std::string net; double area = 0; };
+  struct Term { std::string net; double area = 0, perim = 0; };
   std::vector<Term> terms;  // source/drain, in the file's order
   double sa = 0, sb = 0;    // length of diffusion to each side (lambda units), from ext LOD
 };
@@ -27,6 +27,8 @@ void computeLod(std::vector<ExtDevice>& devs);
 // Give each FET of an extracted subckt the sa/sb of its layout finger (sd = the shared diffusion
 // between fingers). Fingers with the same model, size and nets are parallel, so which of them takes
 // which layout position does not change the circuit. The .ext's unit comes from each FET's l.
-void applyExtLod(Subckt& c, const std::vector<ExtDevice>& devs, const std::string& origin);
+// junctions: also the finger's drain and source area and perimeter (ad/as/pd/ps), as Magic's
+// ext2spice writes them for the same terminals.
+void applyExtLod(Subckt& c, const std::vector<ExtDevice>& devs, const std::string& origin, bool junctions = false);
 
 }  // namespace obtra

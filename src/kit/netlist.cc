@@ -52,14 +52,16 @@ std::string Subckt::toSpice() const {
 NetlistVariant parseVariant(const std::string& s) {
   if (s == "plain") return NetlistVariant::plain;
   if (s == "lod") return NetlistVariant::lod;
+  if (s == "junction") return NetlistVariant::junction;
   if (s == "extracted") return NetlistVariant::extracted;
-  throw Error("unknown netlist variant '" + s + "' (expected plain, lod or extracted)");
+  throw Error("unknown netlist variant '" + s + "' (expected plain, lod, junction or extracted)");
 }
 
 std::string variantName(NetlistVariant v) {
   switch (v) {
     case NetlistVariant::plain: return "plain";
     case NetlistVariant::lod: return "lod";
+    case NetlistVariant::junction: return "junction";
     case NetlistVariant::extracted: return "extracted";
   }
   return "?";
@@ -195,7 +197,7 @@ Subckt readCell(const Pdk& pdk, CellLib lib, const std::string& cell, NetlistVar
   // Each finger takes its own sa/sb from the cell's layout (inner fingers of a shared strip sit far
   // from its edges): hd's .mag, hdll's GDS. The hdll CDL writes one device with m=8 and sa=sb=0.265
   // for all eight fingers, so its multi-finger devices are split into fingers first.
-  if (v == NetlistVariant::lod) {
+  if (v == NetlistVariant::lod || v == NetlistVariant::junction) {
     std::vector<Fet> fingers;
     for (auto& f : c.fets) {
       long n = std::lround(f.m);
@@ -209,7 +211,7 @@ Subckt readCell(const Pdk& pdk, CellLib lib, const std::string& cell, NetlistVar
     }
     c.fets = fingers;
     const CellLayout& lay = cellLayout(pdk, lib, cell);
-    applyExtLod(c, lay.devices, lay.spice_origin);
+    applyExtLod(c, lay.devices, lay.spice_origin, v == NetlistVariant::junction);
   }
   return c;
 }

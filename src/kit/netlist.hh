@@ -28,7 +28,9 @@ struct Subckt {
 };
 
 // Netlist variants, named in every output header and part of every deck (so of every cache key).
-enum class NetlistVariant { plain, lod, extracted };
+// junction: lod plus each finger's drain/source area and perimeter (ad/as/pd/ps) from the layout;
+// the kit netlists carry none, so BSIM4 leaves out the junction capacitance the extracted cells have.
+enum class NetlistVariant { plain, lod, junction, extracted };
 NetlistVariant parseVariant(const std::string& s);
 std::string variantName(NetlistVariant v);
 

@@ -74,6 +74,59 @@ TEST(ExtLod, ParallelFingersTakeTheLayoutPositionsInUm) {
   EXPECT_THROW(applyExtLod(c, devs, "strip3.ext"), Error);
 }
 
+TEST(ExtLod, JunctionAreasFollowEachFingersOwnTerminals) {
+  auto devs = readExtDevices(readFile(cases() + "strip3.ext"), "strip3.ext");
+  computeLod(devs);
+  Subckt c;
+  c.name = "strip3";
+  // The end finger at x=32: drain Y is its outer (unshared) side, source VGND the shared one.
+  Fet f;
+  f.name = "0", f.model = "sky130_fd_pr__nfet_01v8", f.d = "Y", f.g = "A", f.s = "VGND", f.b = "VNB";
+  f.w_um = 0.65, f.l_um = 0.15;
+  Fet g = f, h = f;
+  g.name = "1", g.d = "VGND", g.s = "Y";
+  h.name = "2";
+  Fet p;
+  p.name = "3", p.model = "sky130_fd_pr__pfet_01v8_hvt", p.d = "Y", p.g = "A", p.s = "VPWR", p.b = "VPB";
+  p.w_um = 1, p.l_um = 0.15;
+  c.fets = {f, g, h, p};
+  Subckt plain = c;
+  applyExtLod(plain, devs, "strip3.ext");
+  EXPECT_EQ(param(plain.fets[0], "ad"), "");  // lod alone adds no junctions
+  applyExtLod(c, devs, "strip3.ext", true);
+  // 6760 and 3510 units^2 of 5 nm: 0.169 and 0.08775 um^2; 364 and 184 units: 1.82 and 0.92 um.
+  // Each end finger has one outer and one shared side, the middle finger two shared sides; the
+  // drain is whichever side the finger's drain net is on.
+  std::multiset<std::string> sides;
+  for (int i = 0; i < 3; ++i) {
+    sides.insert(param(c.fets[i], "ad"));
+    sides.insert(param(c.fets[i], "as"));
+  }
+  EXPECT_EQ(sides, (std::multiset<std::string>{"0.169", "0.169", "0.08775", "0.08775", "0.08775", "0.08775"}));
+  // Parallel fingers (same nets) may take either end; each keeps its own drain/source pairing.
+  for (int i = 0; i < 3; ++i)
+    EXPECT_EQ(param(c.fets[i], "pd"), param(c.fets[i], "ad") == "0.169" ? "1.82" : "0.92") << i;
+  EXPECT_EQ(param(c.fets[3], "pd"), "2.52");
+  EXPECT_EQ(param(c.fets[3], "as"), "0.26");
+}
+
+TEST(ExtLod, JunctionTermsAreMagicsOwnForEveryHdTwin) {
+  REQUIRE_LAYOUT();
+  // Sums over the cell (finger order and orientation aside): the same areas and perimeters that
+  // Magic's ext2spice writes into the extracted netlist.
+  for (auto& cell : twinCells()) {
+    Subckt j = readCell(pdk, CellLib::hd, cell, NetlistVariant::junction);
+    Subckt x = readCell(pdk, CellLib::hd, cell, NetlistVariant::extracted);
+    for (const char* k : {"ad", "pd"}) {
+      double sj = 0, sx = 0;
+      for (auto& f : j.fets) sj += spiceNumber(param(f, k)) + spiceNumber(param(f, k[0] == 'a' ? "as" : "ps"));
+      for (auto& f : x.fets) sx += spiceNumber(param(f, k)) + spiceNumber(param(f, k[0] == 'a' ? "as" : "ps"));
+      EXPECT_GT(sx, 0) << cell;
+      EXPECT_NEAR(sj, sx, 1e-3 * sx) << cell << " " << k;
+    }
+  }
+}
+
 TEST(ExtLod, MalformedDeviceLineIsAnError) {
   EXPECT_THROW(readExtDevices("device msubckt nfet 1 2 3\n", "bad.ext"), Error);
 }
