@@ -46,7 +46,7 @@ def hist(csv_path, png_path):
         for row in csv.DictReader(f):
             groups[(row["lib"], row["netlist"])].append((row["kind"], 100 * float(row["rel"])))
     keys = sorted(groups)
-    kinds = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    kinds = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "internal energy/cycle"]
     fig, axes = plt.subplots(len(keys), 1, figsize=(9, 2.6 * len(keys)), squeeze=False)
     for ax, key in zip(axes[:, 0], keys):
         for kind in kinds:

@@ -5,6 +5,7 @@
 #include <regex>
 #include <sstream>
 
+#include "charz/internal_power.hh"
 #include "charz/library.hh"
 #include "cli/common.hh"
 #include "liberty/compare.hh"
@@ -81,8 +82,12 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
           LibraryResult r = buildLibrary(runner, pdk, req);
           writeFileAtomic(a->out_dir + "/" + r.library_name + "_" + a->models + ".lib", r.liberty_text);
           auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, corner.name));
-          for (auto& ct : r.cells)
-            for (auto& e : entryErrors(ct, *ref)) {
+          for (auto& ct : r.cells) {
+            // Timing entries, and the internal energy per output cycle (rise_power + fall_power).
+            std::vector<EntryError> entries = entryErrors(ct, *ref);
+            for (auto& e : powerEntryErrors(ct, *ref))
+              if (e.kind == "internal energy/cycle") entries.push_back(e);
+            for (auto& e : entries) {
               csv += fmt::format("{},{},{},{},\"{}\",{},\"{}\",{:.6e},{:.6e},{:.6f}\n", libname, nl, corner.name, e.cell,
                                  e.arc, e.kind, e.sample.where, e.sample.ours, e.sample.ref, e.sample.rel());
               EntryError ee = e;
@@ -90,6 +95,7 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
               per_cell[{libname, nl, corner.name, e.cell, e.kind}].push_back(ee.sample);
               per_lib[{libname, nl, e.kind}].push_back(ee.sample);
             }
+          }
         }
       }
     }

@@ -34,7 +34,8 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
   tvcheck         held-out (slew, load, T, V): libraries on a 4x4 T x V grid interpolated, vs ngspice
                   (--cells inv_1[,..]|twins; worst over side states as in heldout)
   paths           Yosys maps an adder onto each library; OpenSTA times it, writes and reads SDF; an
-                  8-cell path timed by OpenSTA against ngspice; --routed: placed, routed and
+                  8-cell path timed by OpenSTA against ngspice, and its energy per input cycle
+                  (OpenSTA report_power) against ngspice's supply energy; --routed: placed, routed and
                   extracted by OpenROAD, the SPEF read by OpenSTA and simulated by ngspice
   devices         sweeps of the five sky130_fd_pr FETs at the twin-cell sizes; subthreshold and
                   alpha-power fits, look-up tables, Taylor check, current floor, held-out replay
@@ -92,6 +93,15 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
   output follow the pin with that sense. For groups without `when` every sensitising state is
   simulated and the worst entry kept (the library's `default_arc_mode` is `worst_edges`;
   a21oi_2 B1 has three). timing_sense comes from the function at that state, never copied.
+- **Internal power**: the same transient gives each edge's energy: the supply's charge over the
+  edge's window (input ramp to the next edge) times VDD, less the settled state's leakage over the
+  window and less half the load's C·V², which is the convention of the kit's tables (their
+  fall_power is about −C·V²/2 at large loads) and makes rise_power + fall_power + the load's C·V²
+  the supply energy of one output cycle. Tables hold the mean over side states (timing keeps the
+  worst); `internal_power` groups per related pin, or per `when` where the shipped cell states one
+  (hdll), with `power_lut_template`s of the header or our own size. Input-pin (hidden) power is not
+  characterised. Reports compare the energy per output cycle (rise_power + fall_power) and state
+  each edge's error as a share of it, since each edge crosses zero.
 - **Leakage**: `leakage_power` per input state the shipped cell lists (DC operating point, current
   from VPWR, abstol 1e-20) and `cell_leakage_power` as their mean.
 - **Flavours**: `svt` puts pfet_01v8 in place of pfet_01v8_hvt, `lvt` nfet_01v8_lvt in place of
@@ -134,6 +144,11 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
   model, w/l and nets, pins by name and internal nets by a search (the CDL's `sndA1` is Magic's
   `a_123_47#`, and the CDL merges a21oi_2's two series stacks into one node that the layout keeps
   as two). A device with no match stops the run.
+- `junction`: `lod` plus each finger's drain and source area and perimeter (`ad as pd ps`) from
+  the same `.ext` (the terminal areas Magic gives each finger, shared strips split as Magic splits
+  them; a unit test checks the sums against Magic's own `ext2spice` terms for every hd twin). The
+  kit netlists carry none, so `plain` and `lod` simulate the FETs without junction capacitance;
+  `junction` is `extracted` less the wiring capacitance, to tell the two apart.
 - `extracted`: Magic extraction of the cell's layout (`.mag` for hd, the GDS for hdll; parasitic
   capacitance, ports connected by name) with the same per-finger stress terms. The hdll GDS labels
   some pins as text rather than pin shapes (nand2_1's A, nor3_2's Y); such a pin of the kit netlist
