@@ -1,7 +1,8 @@
 * point {point_id}: input transition {slew_lib} (library units), load {load_lib}, {temp_c} C, {vdd} V
 * Each edge's window runs from its input ramp to the next edge (rise) or to t_stop (fall); the
-* supply charge over it (e_*) and the settled supply current at its end (iq_*, the leakage of the
-* new state) give the edge's internal energy.
+* supply charge over it (e_*) and the settled supply current over its last quarter (iq_*, the
+* leakage of the new state) give the edge's internal energy. An average, not the current at one
+* time: a single sample carried +-0.6 uA of step-to-step ringing (hd xor2_1 at 0.5 fF).
 echo "OBTRA_POINT {point_id}"
 option temp={temp_c}
 alter vdd dc={vdd}
@@ -16,8 +17,8 @@ meas tran dly_f trig v(in) val={v_in_f} td={t_f_start} fall=1 targ v(out) val={v
 meas tran sl_f trig v(out) val={v_sl0_f} td={t_f_start} {edge_f}=1 targ v(out) val={v_sl1_f} td={t_f_start} {edge_f}=1
 meas tran q_f integ i(vin) from={t_f_start} to={t_stop}
 meas tran e_r integ i(vdd) from={t_delay} to={t_r_end}
-meas tran iq_r find i(vdd) at={t_r_end}
+meas tran iq_r avg i(vdd) from={t_rq} to={t_r_end}
 meas tran e_f integ i(vdd) from={t_f_start} to={t_stop}
-meas tran iq_f find i(vdd) at={t_stop}
+meas tran iq_f avg i(vdd) from={t_fq} to={t_stop}
 * free this point's vectors so a worker's memory does not grow with its point count
 destroy all

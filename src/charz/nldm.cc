@@ -26,6 +26,9 @@ constexpr double kFirstEdge_s = 50e-12;
 // output edge after a slow input ramp is still resolved.
 constexpr double kStepsPerRamp = 20;
 constexpr double kMaxStep_s = 2e-12;
+// The settled state's supply current, for the leakage part of an edge's energy: averaged over this
+// last share of the settling window.
+constexpr double kLeakShare = 0.25;
 
 std::string num(double v) { return fmt::format("{:.6g}", v); }
 
@@ -207,6 +210,8 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
         {"v_sl0_r", num(sl0_r)},
         {"v_sl1_r", num(sl1_r)},
         {"t_r_end", num(t_f_start)},
+        {"t_rq", num(t_f_start - kLeakShare * settle)},
+        {"t_fq", num(t_stop - kLeakShare * settle)},
         {"t_f_start", num(t_f_start)},
         {"v_in_f", num(vdd * L.inputThresholdPct(false) / 100)},
         {"v_out_f", num(vdd * L.outputThresholdPct(out_f) / 100)},
