@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <random>
 
 #include "charz/heldout.hh"
@@ -77,15 +78,29 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
         }
     auto direct = directWorstOverSides(runner, pdk, req, ref, points);
 
-    const std::pair<const char*, std::pair<Table2D ArcTables::*, double ArcPoint::*>> kinds[] = {
-        {"cell_rise", {&ArcTables::cell_rise, &ArcPoint::cell_rise}},
-        {"cell_fall", {&ArcTables::cell_fall, &ArcPoint::cell_fall}},
-        {"rise_transition", {&ArcTables::rise_transition, &ArcPoint::rise_transition}},
-        {"fall_transition", {&ArcTables::fall_transition, &ArcPoint::fall_transition}}};
+    // Each kind: the table value at (slew, load) and the direct one. Internal power is checked as
+    // the energy per output cycle (its edges cross zero).
+    struct Kind {
+      const char* name;
+      std::function<double(const ArcTables&, double, double)> table;
+      std::function<double(const ArcPoint&)> direct;
+    };
+    auto timing = [](const char* name, Table2D ArcTables::*t, double ArcPoint::*d) {
+      return Kind{name, [t](const ArcTables& a, double x, double y) { return (a.*t).lookup(x, y); },
+                  [d](const ArcPoint& p) { return p.*d; }};
+    };
+    const Kind kinds[] = {
+        timing("cell_rise", &ArcTables::cell_rise, &ArcPoint::cell_rise),
+        timing("cell_fall", &ArcTables::cell_fall, &ArcPoint::cell_fall),
+        timing("rise_transition", &ArcTables::rise_transition, &ArcPoint::rise_transition),
+        timing("fall_transition", &ArcTables::fall_transition, &ArcPoint::fall_transition),
+        {"internal energy/cycle",
+         [](const ArcTables& a, double x, double y) { return a.rise_power.lookup(x, y) + a.fall_power.lookup(x, y); },
+         [](const ArcPoint& p) { return p.rise_power + p.fall_power; }}};
     std::string rows, summary;
     std::map<std::string, std::vector<ErrorSample>> by_kind;
     int failed = 0;
-    for (auto& [kind, mem] : kinds)
+    for (auto& [kind, table, direct_value] : kinds)
       for (auto& [key, pts] : points) {
         auto [c, ai] = key;
         std::vector<ErrorSample> es;
@@ -94,8 +109,8 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
           double v = 0;
           for (size_t i = 0; i < vs.size(); ++i)
             for (size_t j = 0; j < ts.size(); ++j)
-              v += wv[i] * wt[j] * (libs[i][j].cells[c].arcs[ai].*mem.first).lookup(pts[k].slew, pts[k].load);
-          es.push_back({v, direct.at(key)[k].*mem.second,
+              v += wv[i] * wt[j] * table(libs[i][j].cells[c].arcs[ai], pts[k].slew, pts[k].load);
+          es.push_back({v, direct_value(direct.at(key)[k]),
                         fmt::format("{} {} slew {:.1f} ps, load {:.2f} fF, {:g} C, {:.3f} V", ref.cells[c].liberty_name,
                                     ref.cells[c].arcs[ai].arc.label(), pts[k].slew * 1e12, pts[k].load * 1e15,
                                     pts[k].temp_c, pts[k].vdd)});
