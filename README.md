@@ -159,7 +159,10 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
 15-20 % weak and the nfet a few % strong; the hdll CDL carries one uniform set of terms, so a fair
 hd-vs-hdll comparison takes both from their layouts. For hdll this moved the tt medians against the
 shipped tables from 18.6/18.0 % (cell_rise/rise_transition, CDL terms) to 8.6/10.7 %; `plain`
-keeps the CDL's own `sa/sb/sd` (a unit test checks they survive the conversion).
+keeps the CDL's own `sa/sb/sd` (a unit test checks they survive the conversion). `junction`
+(session 6) agrees better still with the kit's tables (timing medians 4.5-6.0 %, energy per cycle
+11-15 %, against lod's 8.5-10.7 % and 26-29 %); the default stays `lod` for now because every
+committed report from sessions 3-5 (scaling, held-out, T/V, rings) was made with it.
 
 ## Measured (this machine, 8 cores, ngspice-45)
 
@@ -172,8 +175,10 @@ stress terms). The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
   `docs/compare_histograms.png`), medians per library/netlist/arc type: hd lod 8.5-9.3 %, hd
-  plain 8.9-10.3 %, hd extracted 4.5-6.2 %; hdll lod 8.5-10.7 %, hdll plain 8.8-18.6 %, hdll
-  extracted 3.1-6.7 %. Per cell and arc type all within 25 % for `plain` (largest: hdll inv_8
+  plain 8.9-10.3 %, hd junction 5.0-6.0 %, hd extracted 4.5-6.2 %; hdll lod 8.5-10.7 %, hdll
+  plain 8.8-18.6 %, hdll junction 4.5-5.4 %, hdll extracted 3.1-6.7 %. `junction` (the layout's
+  drain/source areas added to `lod`) removes most of lod's -7 to -10 % bias (signed medians -1 to
+  -4 %); extracted cells add wiring capacitance and come out +2 to +6 %. Per cell and arc type all within 25 % for `plain` (largest: hdll inv_8
   cell_rise 24.1 %). Per-finger stress terms from the layout moved hd lod cell_rise from 19.3 to
   9.3 % and hdll lod cell_rise from 18.6 to 8.6 %. Worst entries are at 1.5 ns input and 0.5 fF,
   where the delay itself is a few ps (see `docs/inv_1_report.md` for why).
@@ -212,9 +217,18 @@ stress terms). The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
 - Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
-- `obtra check` from an empty cache: 720 s on 8 cores; the whole `.ci/run` on a clean clone (deps,
-  build, 70 unit tests, check) 14 min 34 s (session 5, adaptive grid); 51 pass rows, 13
-  information rows. Session 4 measured 901 s / 18 min 18 s on a busier machine.
+- Internal power (`docs/power_report.md`): held-out (slew, load) on every twin arc, fine grid,
+  energy per output cycle median 0.06 %, worst +0.7 % (hd inv_1) / -0.5 % (hdll a21oi_2); each
+  edge within 0.5 % of the cycle energy. OpenSTA's `report_power` on the 8-cell path with our
+  Liberty against ngspice's supply energy for one input cycle: hd -3.3 %, hdll -3.6 % (47 C
+  1.71 V), routed extracted cells -2.6 / -2.9 %. Against the shipped tables the energy per cycle
+  (rise_power + fall_power) has medians of 26-29 % for plain and lod, which carry no junction
+  areas (signed -21 to -25 %), 11.0 % (hd) and 15.0 % (hdll) for `junction`, 11.0 / 18.3 % for
+  extracted (signed +10 / +18 %).
+- `obtra check` from an empty cache: 1206 s on 8 cores shared with other characterisation runs;
+  the whole `.ci/run` on a clean clone (deps, build, 76 unit tests, check) 23 min 13 s under the
+  same load (session 6); 62 pass rows, 19 information rows. Session 5 measured 720 s / 14 min
+  34 s on a quiet machine before the power rows.
 
 ## Dependencies
 
