@@ -13,8 +13,8 @@ settle after each. Four more `.measure`s per point (`templates/tran_arc_point.sp
 - `iq_r`, `iq_f`: the supply current averaged over the last quarter of each window, the settled
   state's leakage. A single sample at the window's end was tried first: on hd xor2_1 at 0.5 fF it
   carried +-0.6 uA of step-to-step ringing (the sign changed from point to point) and moved
-  fall_power by up to 1.3 fJ of a 17 fJ cycle; the average is within 25 nA of the slow tail there
-  (0.05 fJ).
+  fall_power by up to 1.3 fJ of a 17 fJ cycle. The average there still holds 23 nA of a slow
+  internal-node tail (the DC leakage is 2 pA), which takes 0.05 fJ off rise_power.
 
 Edge energy = VDD * charge - VDD * iq * window - C_load * VDD^2 / 2. The last term is the kit's own
 convention, read off its tables: hd inv_1 fall_power is -0.294 pJ at 0.181 pF (C*V^2/2 = 0.293 pJ)
@@ -52,7 +52,7 @@ looked up bilinearly as STA does.
 | hdll | rise_power | 132 | 0.03 % | -0.2 % | 0.064 fJ | inv_8 A->Y (-) slew 55.9 ps, load 4.43 fF (table 47.641/-27.665 fJ, direct 47.687/-27.757 fJ) |
 | hdll | rise_transition | 132 | 0.01 % | -0.9 % | 5.13 ps | a21oi_2 B1->Y when (!A1&A2) slew 158.5 ps, load 0.72 fF (table 59.50 ps, direct 60.06 ps) |
 
-Measured in 485 s (hd, 9163 points) and 740 s (hdll, 8579 points) of ngspice on 5 workers beside other runs. Timing rows are the same runs' and agree with `docs/heldout_report.md`; rise_power and fall_power are shares of the direct energy per cycle.
+Measured in 485 s (hd, 9163 points) and 740 s (hdll, 8579 points) of ngspice on 5 workers beside other runs. Timing rows are the same runs' (a second draw beside `docs/heldout_report.md`); rise_power and fall_power are shares of the direct energy per cycle. On the kit's 7x7 grid the cycle energy interpolates less well, since it is the small difference of two edges of +-C*V^2/2: `obtra check` reads hd inv_1's shipped-grid Liberty back at 3 points and finds +3.6 % (1.23 ns, 45.8 fF), within its 5 % bound; a planted swap of rise_power and fall_power is caught there at 12304 %.
 
 ## OpenSTA's report_power against ngspice
 
