@@ -213,6 +213,14 @@ stress terms). The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
   rise_transition). On the shipped grid hd inv_1 alone gave -6.2 % (cell_fall: the shipped slew
   grid's chord from 650.7 to 1500 ps at 2.45 fF and high supply, not the T/V interpolation, which
   is -0.12 % there).
+  hdll inv_1, nand2_1, xor2_1 with internal power (session 6, 42 points per table kind): medians
+  0.07-0.17 %, worst +0.9 % (xor2_1 fall_transition), energy per cycle +0.3 %.
+- ss/ff with `plain` netlists (session 6): `obtra compare --process ss,ff --netlists plain` stopped
+  at hd ss_n40C_1v35 with an error naming the deck: plain inv_1 at 10 ps and 331 fF (the ss
+  grid's largest load), -40 C 1.35 V, takes 10.8 ns to its output's 50 % after the falling input,
+  and the rising output does not reach 80 % inside the settling window, so `sl_f` failed. The window (`edgeTimes` in
+  `src/charz/nldm.cc`) scales with load and supply, not with process and temperature; it needs
+  a second attempt with a longer window before plain ss tables can be compared.
 - Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
 - Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).

@@ -1,5 +1,20 @@
 # Held-out (slew, load, T, V)
 
+## hdll inv_1, nand2_1, xor2_1 with internal power (session 6)
+
+`obtra tvcheck --lib hdll --cells inv_1,nand2_1,xor2_1 --points 6` (lod, tt): the same 4x4 T x V
+libraries and cubic Lagrange weights as below, on the adaptive fine grid; the energy per output
+cycle (rise_power + fall_power) interpolated the same way. 30 min on 6 workers beside other runs,
+232 ngspice runs, 37283 points (one on a finer step after a timestep abort, see the README).
+
+| table | points | median | worst | worst at |
+|---|---|---|---|---|
+| cell_fall | 42 | 0.08 % | -0.5 % | sky130_fd_sc_hdll__nand2_1 A->Y when (B) slew 530.8 ps, load 1.69 fF, 67.5 C, 1.756 V |
+| cell_rise | 42 | 0.13 % | -0.4 % | sky130_fd_sc_hdll__inv_1 A->Y (-) slew 101.0 ps, load 1.77 fF, 89.4 C, 1.781 V |
+| fall_transition | 42 | 0.17 % | +0.9 % | sky130_fd_sc_hdll__xor2_1 A->X when (!B) slew 245.9 ps, load 0.64 fF, 96.5 C, 1.724 V |
+| internal energy/cycle | 42 | 0.07 % | +0.3 % | sky130_fd_sc_hdll__xor2_1 B->X when (A) slew 535.5 ps, load 5.38 fF, 115.5 C, 1.876 V |
+| rise_transition | 42 | 0.16 % | +0.7 % | sky130_fd_sc_hdll__nand2_1 A->Y when (B) slew 69.1 ps, load 0.98 fF, 101.9 C, 1.588 V |
+
 ## Every hd twin arc, adaptive fine grid (session 5)
 
 `obtra tvcheck --lib hd --cells twins --points 6` (lod netlists, tt): 16 libraries at
