@@ -169,9 +169,10 @@ committed report from sessions 3-5 (scaling, held-out, T/V, rings) was made with
 See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
 median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_transition 3.9 %.
 A full twin-cell library (hd, seven cells, 18 arcs with their side states, leakage), tt 25 C 1.8 V,
-adaptive fine grid: cold 7 min 37 s, 50 ngspice runs, 9069 points (three passes: 13x13, then
-the split cells twice); warm 6.8 s, 0 ngspice runs (the time is Magic reading the layouts for the
-stress terms). The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
+adaptive fine grid, with internal power (session 6, quiet machine): cold 6 min 2 s, 50 ngspice
+runs, 9069 points (three passes: 13x13, then the split cells twice); warm 7.3 s, 0 ngspice runs
+(the time is Magic reading the layouts for the stress terms). Session 5 measured 7 min 37 s cold
+without the power measures on a busier machine. The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
   `docs/compare_histograms.png`), medians per library/netlist/arc type: hd lod 8.5-9.3 %, hd
