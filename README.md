@@ -23,7 +23,7 @@ reports compare against.
 obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
   cells --twins   the seven twin cells in hd and hdll: presence, pins, device sizes
   liberty         --lib hd|hdll --corner tt --temp 25 --vdd 1.8 --cells inv_1[,..]|twins
-                  --netlist plain|lod|extracted --flavour shipped|svt|lvt --grid fine|shipped
+                  --netlist plain|lod|junction|extracted --flavour shipped|svt|lvt --grid fine|shipped
                   --out F.lib --report F.md
   compare         our Liberty at every shipped corner of a process (--process tt), every table entry
                   against the kit's: per cell/arc type/library medians and worsts, errors.csv, histograms
