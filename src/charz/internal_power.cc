@@ -42,28 +42,6 @@ std::vector<PinPower> pinPowerTables(const CellTables& ct) {
   return out;
 }
 
-namespace {
-
-Table2D shippedPowerTable(const LibGroup& g, const ShippedLibrary& lib) {
-  Table2D t;
-  auto* i1 = g.complexAttr("index_1");
-  auto* i2 = g.complexAttr("index_2");
-  auto* vals = g.complexAttr("values");
-  if (!i1 || !i2 || !vals) throw Error("shipped " + lib.path() + ": a " + g.type + " table without index_2");
-  t.index_1 = parseNumberList(i1->at(0));
-  t.index_2 = parseNumberList(i2->at(0));
-  for (auto& v : t.index_1) v *= lib.timeUnit();
-  for (auto& v : t.index_2) v *= lib.capUnit();
-  for (auto& row : *vals) {
-    auto r = parseNumberList(row);
-    for (auto& v : r) v *= lib.energyUnit();
-    t.values.push_back(r);
-  }
-  return t;
-}
-
-}  // namespace
-
 std::vector<EntryError> powerEntryErrors(const CellTables& ours, const ShippedLibrary& shipped) {
   std::vector<EntryError> out;
   const LibGroup* cell = shipped.cell(ours.cell_full);
@@ -77,8 +55,9 @@ std::vector<EntryError> powerEntryErrors(const CellTables& ours, const ShippedLi
     if (!ref || !ref->group("rise_power") || !ref->group("fall_power"))
       throw Error(fmt::format("shipped {} has no internal_power of {} {}->{}{}", shipped.path(), ours.cell_full,
                               pp.related_pin, pp.output_pin, pp.when.empty() ? "" : " when " + pp.when));
-    Table2D rr = shippedPowerTable(*ref->group("rise_power"), shipped);
-    Table2D rf = shippedPowerTable(*ref->group("fall_power"), shipped);
+    const double tu = shipped.timeUnit(), cu = shipped.capUnit(), eu = shipped.energyUnit();
+    Table2D rr = readTable(*ref->group("rise_power"), tu, cu, eu, shipped.path());
+    Table2D rf = readTable(*ref->group("fall_power"), tu, cu, eu, shipped.path());
     std::string arc = pp.related_pin + "->" + pp.output_pin + (pp.when.empty() ? "" : " when " + pp.when);
     for (size_t i = 0; i < rr.index_1.size(); ++i)
       for (size_t j = 0; j < rr.index_2.size(); ++j) {

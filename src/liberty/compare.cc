@@ -18,17 +18,7 @@ Table2D shippedTable(const ShippedLibrary& lib, const std::string& cell_full, co
       if (!arc.matches(*t)) continue;
       const LibGroup* g = t->group(kind);
       if (!g) break;
-      Table2D tab;
-      tab.index_1 = parseNumberList(g->complexAttr("index_1")->at(0));
-      tab.index_2 = parseNumberList(g->complexAttr("index_2")->at(0));
-      for (auto& v : tab.index_1) v *= lib.timeUnit();
-      for (auto& v : tab.index_2) v *= lib.capUnit();
-      for (auto& row : *g->complexAttr("values")) {
-        auto r = parseNumberList(row);
-        for (auto& v : r) v *= lib.timeUnit();
-        tab.values.push_back(r);
-      }
-      return tab;
+      return readTable(*g, lib.timeUnit(), lib.capUnit(), lib.timeUnit(), lib.path());
     }
   throw Error("shipped " + lib.path() + " has no " + kind + " for " + cell_full + " " + arc.label());
 }

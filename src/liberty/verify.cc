@@ -115,17 +115,7 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
         auto table = [&](const LibGroup& parent, const char* kind, double value_unit) {
           const LibGroup* g = parent.group(kind);
           if (!g) throw Error(fmt::format("{}: {} {} has no {}", liberty_path, name, arc->label(), kind));
-          Table2D tab;
-          tab.index_1 = parseNumberList(g->complexAttr("index_1")->at(0));
-          tab.index_2 = parseNumberList(g->complexAttr("index_2")->at(0));
-          for (auto& v : tab.index_1) v *= time_unit;
-          for (auto& v : tab.index_2) v *= cap_unit;
-          for (auto& row : *g->complexAttr("values")) {
-            auto r = parseNumberList(row);
-            for (auto& v : r) v *= value_unit;
-            tab.values.push_back(r);
-          }
-          return tab;
+          return readTable(*g, time_unit, cap_unit, value_unit, liberty_path);
         };
         // The grid the check draws from is the shipped grid of the arc (units of the kit), so a
         // wrong unit in the file under test cannot hide by moving the points with it.
