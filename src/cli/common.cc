@@ -15,6 +15,13 @@ void addGlobalOptions(CLI::App& app, GlobalOptions& g) {
   app.add_option("--cache-dir", g.cache_dir, "cache folder (default $OBTRA_CACHE or ~/.cache/obtra)");
   app.add_flag("-q,--quiet", g.quiet, "no progress lines");
   app.add_flag("--keep-decks", g.keep_decks, "keep every ngspice deck and log under out/decks");
+  app.add_flag("--whole-models", g.whole_models,
+               "load the kit's whole sky130.lib.spice in every deck, not its one section (about 15x slower to "
+               "load, same results; for comparison)");
+  app.add_option("--job-list", g.job_list,
+                 "simulate nothing: write the ngspice batches missing from the cache to this file, one "
+                 "`obtra run-batch` line each (GNU parallel, a Slurm array), and stop with exit status 3; "
+                 "run the command again once they have run");
 }
 
 std::vector<std::string> splitList(const std::string& s) {
@@ -35,6 +42,8 @@ RunnerOptions runnerOptions(const GlobalOptions& g) {
   o.cache_dir = g.cache_dir;
   o.progress = !g.quiet;
   o.keep_decks = g.keep_decks;
+  o.job_list = g.job_list;
+  o.model_sections = !g.whole_models;
   return o;
 }
 

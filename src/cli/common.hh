@@ -20,6 +20,8 @@ struct GlobalOptions {
   std::string cache_dir;
   bool quiet = false;
   bool keep_decks = false;
+  std::string job_list;
+  bool whole_models = false;  // load the kit's whole model library in every deck (reference runs)  // write missing batches here instead of running them
 };
 
 void addGlobalOptions(CLI::App& app, GlobalOptions& g);
@@ -78,5 +80,6 @@ void setupPaths(CLI::App& app, GlobalOptions& g);
 void setupScaling(CLI::App& app, GlobalOptions& g);
 void setupTvCheck(CLI::App& app, GlobalOptions& g);
 void setupHeldOut(CLI::App& app, GlobalOptions& g);
+void setupRunBatch(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

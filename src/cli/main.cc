@@ -21,10 +21,15 @@ int main(int argc, char** argv) {
   obtra::cli::setupHeldOut(app, g);
   obtra::cli::setupRings(app, g);
   obtra::cli::setupTsense(app, g);
+  obtra::cli::setupRunBatch(app, g);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {
     return app.exit(e);
+  } catch (const obtra::JobListWritten& e) {
+    // Not a failure: the work is written out for other machines; the same command runs on later.
+    fmt::print(stderr, "obtra: {}\n", e.what());
+    return 3;
   } catch (const obtra::Error& e) {
     fmt::print(stderr, "obtra: error: {}\n", e.what());
     return 1;

@@ -14,12 +14,17 @@
 #include <unistd.h>
 #include <fcntl.h>
 #include <map>
+#include <filesystem>
+
+#include <nlohmann/json.hpp>
 
 #include "spice/hash.hh"
 #include "spice/measure.hh"
+#include "spice/model_section.hh"
 #include "util/fs.hh"
 
 namespace obtra {
+using nlohmann::json;
 
 // Bump when parseBatchLog judges a log differently.
 constexpr const char* kLogReading = "log-2";
@@ -97,11 +102,6 @@ ProcResult runNgspice(const std::string& ngspice, const std::string& deck, const
   }
 }
 
-std::string joinPoints(const std::vector<const PointSpec*>& pts) {
-  std::string s;
-  for (auto* p : pts) s += p->text;
-  return s;
-}
 
 }  // namespace
 
@@ -150,18 +150,65 @@ std::vector<std::vector<PointResult>> Runner::runAll(const std::vector<const Bat
   return results;
 }
 
+JobListWritten::JobListWritten(const std::string& file, int b, int p)
+    : Error(fmt::format("{} ngspice batches ({} points) written to {}; run them (e.g. `parallel < {}`), then "
+                        "run this command again",
+                        b, p, file, file)),
+      batches(b),
+      points(p) {}
+
+namespace {
+
+// One model section per (library, corner) per process: read and hashed once.
+const ModelSection& sectionFor(const std::string& library, const std::string& corner) {
+  static std::mutex mu;
+  static std::map<std::pair<std::string, std::string>, ModelSection> memo;
+  std::lock_guard<std::mutex> lock(mu);
+  auto key = std::pair{library, corner};
+  if (auto it = memo.find(key); it != memo.end()) return it->second;
+  return memo.emplace(key, readModelSection(library, corner)).first->second;
+}
+
+const std::string& wholeHashFor(const std::string& library) {
+  static std::mutex mu;
+  static std::map<std::string, std::string> memo;
+  std::lock_guard<std::mutex> lock(mu);
+  if (auto it = memo.find(library); it != memo.end()) return it->second;
+  return memo.emplace(library, wholeLibraryHash(library)).first->second;
+}
+
+}  // namespace
+
+void Runner::resolveModels(const Deck::Params& p, Deck::Params* run, Deck::Params* key) {
+  *run = p;
+  *key = p;
+  auto lib = p.find("model_lib");
+  auto corner = p.find("corner");
+  if (lib == p.end() || corner == p.end()) return;
+  if (!opt_.model_sections) {
+    (*key)["model_lib"] = "whole library " + wholeHashFor(lib->second);
+    return;
+  }
+  const ModelSection& sec = sectionFor(lib->second, corner->second);
+  std::string dir = (cache_ ? cache_->dir() : opt_.work_dir) + "/models";
+  (*run)["model_lib"] = writeModelSection(sec, dir);
+  section_paths_[{lib->second, corner->second}] = (*run)["model_lib"];
+  (*key)["model_lib"] = "section " + sec.content_hash;
+}
+
 std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Batch*>& batches) {
   auto t_start = Clock::now();
   const std::string version = ngspiceVersion(opt_.ngspice);
   std::vector<std::vector<PointResult>> results(batches.size());
   std::vector<std::vector<std::string>> keys(batches.size());
+  std::vector<Deck::Params> run_params(batches.size());
   // A deck to run: some points of one batch.
   struct Chunk {
     size_t batch;
     std::vector<size_t> points;
   };
   std::vector<Chunk> chunks;
-  // A point's transient costs ~0.04 s against ~5 s of model loading: a deck gets at least
+  // A point's transient costs ~0.05 s, the model section ~0.2-0.4 s to load: a deck gets at least
   // kMinPointsPerDeck points before another worker (and another model load) is started.
   constexpr size_t kMinPointsPerDeck = 16;
   size_t total_miss = 0;
@@ -170,10 +217,12 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
     const Batch& batch = *batches[bi];
     results[bi].resize(batch.points.size());
     keys[bi].resize(batch.points.size());
+    Deck::Params key_params;
+    resolveModels(batch.params, &run_params[bi], &key_params);
     for (size_t i = 0; i < batch.points.size(); ++i) {
       // The key is the hash of the deck that would run this point alone, plus the simulator version
       // and the version of how logs are judged (a cached failure must not outlive a fixed reading).
-      Deck::Params p = batch.params;
+      Deck::Params p = key_params;
       p["points"] = batch.points[i].text;
       keys[bi][i] = hash128Hex(version + "\n" + kLogReading + "\n" + batch.deck.expand(p));
       if (cache_) {
@@ -206,6 +255,25 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
     for (size_t k = 0; k < n; ++k) mine[k % n_decks].points.push_back(misses[bi][k]);
     chunks.insert(chunks.end(), mine.begin(), mine.end());
   }
+  std::vector<BatchJob> jobs;
+  for (const Chunk& c : chunks) {
+    const Batch& batch = *batches[c.batch];
+    BatchJob j{batch.label, "", {}, {}};
+    std::string text;
+    for (size_t i : c.points) {
+      j.points.push_back(batch.points[i]);
+      j.keys.push_back(keys[c.batch][i]);
+      text += batch.points[i].text;
+    }
+    Deck::Params p = run_params[c.batch];
+    p["points"] = text;
+    j.deck_text = batch.deck.expand(p);
+    jobs.push_back(std::move(j));
+  }
+  if (!opt_.job_list.empty()) {
+    writeJobList(jobs, static_cast<int>(total_miss));
+    throw JobListWritten(opt_.job_list, static_cast<int>(jobs.size()), static_cast<int>(total_miss));
+  }
 
   makeDirs(opt_.work_dir);
   std::atomic<size_t> next_chunk{0};
@@ -220,80 +288,29 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       size_t ci = next_chunk++;
       if (ci >= chunks.size()) return;
       const Chunk& chunk = chunks[ci];
-      const Batch& batch = *batches[chunk.batch];
-      std::vector<const PointSpec*> pts;
-      for (size_t i : chunk.points) pts.push_back(&batch.points[i]);
-      Deck::Params p = batch.params;
-      p["points"] = joinPoints(pts);
-      std::string text = batch.deck.expand(p);
+      const BatchJob& job = jobs[ci];
       // Process id and chunk number keep identical decks (the same points asked twice, or by two
       // obtra runs at once) from sharing a deck or log file.
-      std::string tag = fmt::format("{}_{}_{}", hash128Hex(text).substr(0, 16), ::getpid(), ci);
-      std::string deck_path = opt_.work_dir + "/" + tag + ".sp";
-      std::string log_path = opt_.work_dir + "/" + tag + ".log";
-      writeFileAtomic(deck_path, text);
-      double timeout = opt_.timeout_base_s + opt_.timeout_per_point_s * pts.size();
-      {
+      std::string tag = fmt::format("{}_{}_{}", hash128Hex(job.deck_text).substr(0, 16), ::getpid(), ci);
+      double timeout = opt_.timeout_base_s + opt_.timeout_per_point_s * job.points.size();
+      bool failed = false;
+      int not_cached = 0;
+      long rss = 0;
+      std::string log_path;
+      auto res = runJob(job, tag, timeout, &failed, &not_cached, &rss, [&](const std::string& log, int n) {
         std::lock_guard<std::mutex> lock(mu);
-        running[log_path] = static_cast<int>(pts.size());
-      }
-      ProcResult pr = runNgspice(opt_.ngspice, deck_path, log_path, timeout);
+        log_path = log;
+        running[log] = n;
+      });
       {
         std::lock_guard<std::mutex> lock(mu);
         running.erase(log_path);
       }
-      BatchLog log = parseBatchLog(fileExists(log_path) ? readFile(log_path) : "");
-      bool any_failed = false;
-      for (size_t k = 0; k < chunk.points.size(); ++k) {
-        const PointSpec& ps = *pts[k];
-        PointResult& r = results[chunk.batch][chunk.points[k]];
-        auto it = log.points.find(ps.id);
-        bool definite = true;  // a failure that the same deck would give again (cacheable)
-        bool seen = it != log.points.end() && it->second.seen;
-        if (!log.reached_end && (!seen || pr.timed_out || pr.status != 0)) {
-          // The process died or hung: not a property of the deck, so never cached.
-          definite = false;
-          std::string when = seen ? "during" : "before";
-          r.error = pr.timed_out ? fmt::format("timed out after {:.0f} s {} this point", timeout, when)
-                                 : fmt::format("ngspice exited with status {} {} this point", pr.status, when);
-        } else if (!seen) {
-          definite = false;
-          r.error = "point missing from the ngspice log";
-        } else {
-          const PointOutcome& o = it->second;
-          std::vector<std::string> missing;
-          for (auto& m : ps.measures)
-            if (!o.values.count(m)) missing.push_back(m);
-          bool late_abort = ps.t_complete > 0 && o.abort_time >= ps.t_complete;
-          if (!o.sim_errors.empty() && !late_abort) {
-            r.error = "analysis failed: " + o.sim_errors.front();
-          } else if (!missing.empty()) {
-            r.error = "measure " + missing.front() + " failed";
-            if (missing.size() > 1) r.error += fmt::format(" (and {} more)", missing.size() - 1);
-          } else if (o.rows.size() != ps.rows) {
-            r.error = fmt::format("expected {} rows of sweep data, got {}", ps.rows, o.rows.size());
-          } else {
-            r.ok = true;
-            for (auto& m : ps.measures) r.values[m] = o.values.at(m);
-            r.rows = o.rows;
-          }
-        }
-        if (!r.ok) {
-          any_failed = true;
-          r.error = fmt::format("{}: point {}: {} (deck {}, log {})", batch.label, ps.id, r.error,
-                                deck_path, log_path);
-        }
-        if (cache_ && (r.ok || definite))
-          cache_->put(keys[chunk.batch][chunk.points[k]], CachedPoint{r.ok, r.values, r.error, r.rows});
-      }
-      if (!any_failed && !opt_.keep_decks) {
-        std::remove(deck_path.c_str());
-        std::remove(log_path.c_str());
-      }
+      for (size_t k = 0; k < chunk.points.size(); ++k) results[chunk.batch][chunk.points[k]] = std::move(res[k]);
       points_done += static_cast<int>(chunk.points.size());
       std::lock_guard<std::mutex> lock(mu);
       stats_.ngspice_runs++;
-      stats_.peak_worker_rss_kb = std::max(stats_.peak_worker_rss_kb, pr.max_rss_kb);
+      stats_.peak_worker_rss_kb = std::max(stats_.peak_worker_rss_kb, rss);
       stats_.points_simulated += static_cast<int>(chunk.points.size());
     }
   };
@@ -336,6 +353,160 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
   for (auto& t : threads) t.join();
   stats_.wall_s += std::chrono::duration<double>(Clock::now() - t_start).count();
   return results;
+}
+
+std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& tag, double timeout, bool* failed,
+                                        int* not_cached, long* rss_kb, const std::function<void(const std::string&, int)>& on_start) {
+  makeDirs(opt_.work_dir);
+  std::string deck_path = opt_.work_dir + "/" + tag + ".sp";
+  std::string log_path = opt_.work_dir + "/" + tag + ".log";
+  writeFileAtomic(deck_path, job.deck_text);
+  if (on_start) on_start(log_path, static_cast<int>(job.points.size()));
+  ProcResult pr = runNgspice(opt_.ngspice, deck_path, log_path, timeout);
+  *rss_kb = pr.max_rss_kb;
+  BatchLog log = parseBatchLog(fileExists(log_path) ? readFile(log_path) : "");
+  std::vector<PointResult> results(job.points.size());
+  bool any_failed = false;
+  for (size_t k = 0; k < job.points.size(); ++k) {
+    const PointSpec& ps = job.points[k];
+    PointResult& r = results[k];
+    auto it = log.points.find(ps.id);
+    bool definite = true;  // a failure that the same deck would give again (cacheable)
+    bool seen = it != log.points.end() && it->second.seen;
+    if (!log.reached_end && (!seen || pr.timed_out || pr.status != 0)) {
+      // The process died or hung: not a property of the deck, so never cached.
+      definite = false;
+      std::string when = seen ? "during" : "before";
+      r.error = pr.timed_out ? fmt::format("timed out after {:.0f} s {} this point", timeout, when)
+                             : fmt::format("ngspice exited with status {} {} this point", pr.status, when);
+    } else if (!seen) {
+      definite = false;
+      r.error = "point missing from the ngspice log";
+    } else {
+      const PointOutcome& o = it->second;
+      std::vector<std::string> missing;
+      for (auto& m : ps.measures)
+        if (!o.values.count(m)) missing.push_back(m);
+      bool late_abort = ps.t_complete > 0 && o.abort_time >= ps.t_complete;
+      if (!o.sim_errors.empty() && !late_abort) {
+        r.error = "analysis failed: " + o.sim_errors.front();
+      } else if (!missing.empty()) {
+        r.error = "measure " + missing.front() + " failed";
+        if (missing.size() > 1) r.error += fmt::format(" (and {} more)", missing.size() - 1);
+      } else if (o.rows.size() != ps.rows) {
+        r.error = fmt::format("expected {} rows of sweep data, got {}", ps.rows, o.rows.size());
+      } else {
+        r.ok = true;
+        for (auto& m : ps.measures) r.values[m] = o.values.at(m);
+        r.rows = o.rows;
+      }
+    }
+    if (!r.ok) {
+      any_failed = true;
+      r.error = fmt::format("{}: point {}: {} (deck {}, log {})", job.label, ps.id, r.error, deck_path, log_path);
+    }
+    if (!r.ok && !definite) ++*not_cached;
+    if (cache_ && (r.ok || definite)) cache_->put(job.keys[k], CachedPoint{r.ok, r.values, r.error, r.rows});
+  }
+  if (!any_failed && !opt_.keep_decks) {
+    std::remove(deck_path.c_str());
+    std::remove(log_path.c_str());
+  }
+  *failed = any_failed;
+  return results;
+}
+
+void Runner::writeJobList(const std::vector<BatchJob>& jobs, int points) {
+  if (!cache_) throw Error("a job list needs the cache: its batches store their points there");
+  namespace fs = std::filesystem;
+  const std::string list = fs::absolute(opt_.job_list).lexically_normal().string();
+  const std::string dir = list + ".d";
+  makeDirs(dir);
+  for (auto& e : fs::directory_iterator(dir))
+    if (e.path().extension() == ".json") fs::remove(e.path());
+  std::string exe = opt_.self_exe;
+  if (exe.empty()) exe = fs::read_symlink("/proc/self/exe").string();
+  const std::string cache_dir = fs::absolute(cache_->dir()).lexically_normal().string();
+  std::string lines;
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    const BatchJob& j = jobs[k];
+    json pts = json::array();
+    for (size_t i = 0; i < j.points.size(); ++i)
+      pts.push_back({{"id", j.points[i].id},
+                     {"key", j.keys[i]},
+                     {"measures", j.points[i].measures},
+                     {"rows", j.points[i].rows},
+                     {"t_complete", j.points[i].t_complete}});
+    // The model sections the deck loads, so that a machine without them writes them again.
+    json models = json::array();
+    for (auto& [lib_corner, path] : section_paths_)
+      if (j.deck_text.find(path) != std::string::npos)
+        models.push_back({{"library", lib_corner.first}, {"corner", lib_corner.second}, {"path", path}});
+    json b = {{"format", "obtra-batch-1"},
+              {"ngspice_version", ngspiceVersion(opt_.ngspice)},
+              {"cache_dir", cache_dir},
+              {"label", j.label},
+              {"models", models},
+              {"deck", j.deck_text},
+              {"points", pts}};
+    std::string path = fmt::format("{}/{:04d}_{}.json", dir, k, hash128Hex(j.deck_text).substr(0, 12));
+    writeFileAtomic(path, b.dump(1) + "\n");
+    lines += fmt::format("{} -q run-batch {}\n", exe, path);
+  }
+  writeFileAtomic(list, lines);
+  if (opt_.progress)
+    fmt::print(stderr, "job list: {} ngspice batches, {} points -> {}\n", jobs.size(), points, list);
+}
+
+int Runner::runBatchFile(const std::string& path) {
+  json b;
+  try {
+    b = json::parse(readFile(path));
+  } catch (const json::exception& e) {
+    throw Error("batch file " + path + " is not a batch: " + e.what());
+  }
+  if (b.value("format", "") != "obtra-batch-1") throw Error("batch file " + path + ": unknown format");
+  const std::string version = ngspiceVersion(opt_.ngspice);
+  if (b.at("ngspice_version").get<std::string>() != version)
+    throw Error(fmt::format("batch file {} was planned for {}, this machine runs {}", path,
+                            b.at("ngspice_version").get<std::string>(), version));
+  if (opt_.cache_dir.empty()) cache_ = std::make_unique<Cache>(b.at("cache_dir").get<std::string>());
+  if (!cache_) throw Error("run-batch stores its points in the cache; --no-cache leaves it nothing to do");
+  for (auto& m : b.at("models")) {
+    std::string p = m.at("path");
+    if (fileExists(p)) continue;
+    ModelSection sec = readModelSection(m.at("library"), m.at("corner"));
+    std::string written = writeModelSection(sec, dirName(p));
+    if (written != p) throw Error("batch file " + path + ": this machine's " + m.at("library").get<std::string>() +
+                                  " differs from the planning machine's (" + written + " for " + p + ")");
+  }
+  BatchJob job{b.at("label"), b.at("deck"), {}, {}};
+  for (auto& p : b.at("points")) {
+    PointSpec ps;
+    ps.id = p.at("id");
+    ps.measures = p.at("measures").get<std::vector<std::string>>();
+    ps.rows = p.at("rows");
+    ps.t_complete = p.at("t_complete");
+    job.points.push_back(ps);
+    job.keys.push_back(p.at("key"));
+  }
+  std::string stem = std::filesystem::path(path).stem().string();
+  bool failed = false;
+  int not_cached = 0;
+  long rss = 0;
+  auto res = runJob(job, fmt::format("{}_{}", stem, ::getpid()), opt_.timeout_base_s + opt_.timeout_per_point_s * job.points.size(),
+                    &failed, &not_cached, &rss, nullptr);
+  stats_.ngspice_runs = 1;
+  stats_.points_simulated = static_cast<int>(res.size());
+  stats_.peak_worker_rss_kb = rss;
+  // Failures the deck gives every time are cached and reported by the command that planned them;
+  // a crash or a hang is not cached, so the batch itself fails (and is planned again).
+  int bad = 0;
+  for (auto& r : res) bad += !r.ok;
+  if (not_cached)
+    for (auto& r : res)
+      if (!r.ok) throw Error(r.error);
+  return bad;
 }
 
 void requireAllOk(const std::vector<PointResult>& r) {

@@ -1,4 +1,5 @@
 #pragma once
+#include <functional>
 #include <map>
 #include <memory>
 #include <string>
@@ -6,6 +7,7 @@
 
 #include "spice/cache.hh"
 #include "spice/deck.hh"
+#include "util/fs.hh"
 
 namespace obtra {
 
@@ -50,11 +52,35 @@ struct RunnerOptions {
   int jobs = 0;              // 0: hardware threads
   bool use_cache = true;
   std::string cache_dir;     // empty: Cache::defaultDir()
+  // Decks whose params hold "model_lib" and "corner" load the model library's one section, written
+  // by the runner under the cache folder's models/ (the work folder's without a cache), and their
+  // cache key holds that section's content hash in place of any path (spice/model_section.hh).
+  // false: the whole library, as the kit ships it (the sameness test's reference).
+  bool model_sections = true;
+  // Non-empty: points missing from the cache are not simulated; their decks are written as a job
+  // list, one line per ngspice batch (`obtra run-batch F`), and the run stops with JobListWritten.
+  std::string job_list;
+  std::string self_exe;      // the obtra binary named on each job line (empty: /proc/self/exe)
   std::string work_dir = "out/decks";  // failed decks are kept here for the user to rerun
   double timeout_base_s = 120, timeout_per_point_s = 60;
   bool progress = true;
   bool keep_decks = false;   // keep every deck and log in work_dir, not only failed ones
   std::string ngspice = "ngspice";
+};
+
+// One deck of one batch's points, as a worker runs it or as `obtra run-batch` runs it from a job list.
+struct BatchJob {
+  std::string label;
+  std::string deck_text;
+  std::vector<PointSpec> points;  // id, measures, rows and t_complete are used; the text is in the deck
+  std::vector<std::string> keys;  // each point's cache key
+};
+
+// Thrown by a runner with a job list once the list is written: the command stops there, and runs
+// on from the cache when called again after the list has run.
+struct JobListWritten : Error {
+  int batches, points;
+  JobListWritten(const std::string& file, int b, int p);
 };
 
 struct RunnerStats {
@@ -77,12 +103,22 @@ class Runner {
   const RunnerOptions& options() const { return opt_; }
   // "ngspice-45 ..." first banner line; part of every cache key.
   static std::string ngspiceVersion(const std::string& ngspice = "ngspice");
+  // Runs one batch file of a job list and stores its points in the cache (the file names the
+  // cache folder unless the options do). Returns the number of points that failed; a crash or a
+  // hang is an Error, as nothing of it is cached.
+  int runBatchFile(const std::string& path);
 
  private:
   std::vector<std::vector<PointResult>> runOnce(const std::vector<const Batch*>& batches);
+  // Deck and params as run, and as hashed for the cache key (model section resolved).
+  void resolveModels(const Deck::Params& p, Deck::Params* run, Deck::Params* key);
+  void writeJobList(const std::vector<BatchJob>& jobs, int points);
+  std::vector<PointResult> runJob(const BatchJob& job, const std::string& tag, double timeout, bool* failed,
+                                  int* not_cached, long* rss_kb, const std::function<void(const std::string&, int)>& on_start);
   RunnerOptions opt_;
   std::unique_ptr<Cache> cache_;
   RunnerStats stats_;
+  std::map<std::pair<std::string, std::string>, std::string> section_paths_;  // (library, corner) -> file
 };
 
 // Throw an Error for the first failed point (the message names deck and point).
