@@ -282,8 +282,8 @@ static double median(std::vector<double> v) {
 }
 
 namespace {
-
 constexpr size_t kLeakInputs = 4;  // vin0..vin3 in dc_leak.sp
+}  // namespace
 
 Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens) {
   const LibGroup& cell = shippedCell(s);
@@ -336,7 +336,6 @@ Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens) {
   return b;
 }
 
-}  // namespace
 
 std::vector<LeakageState> measureLeakage(Runner& runner, const CellSetup& s) {
   std::vector<std::string> whens;

@@ -91,6 +91,8 @@ struct CellTables {
 
 // Leakage power per input state (DC, every input vector the shipped library lists).
 std::vector<LeakageState> measureLeakage(Runner& runner, const CellSetup& s);
+// The operating points behind it: one per state the shipped cell lists (`whens` gets their when).
+Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens);
 
 // Measure an arc at arbitrary (slew, load) points, SI units. Every failure is an Error naming deck
 // and point.

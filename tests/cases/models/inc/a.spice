@@ -1,0 +1,3 @@
+* a: includes b relative to its own folder
+.param pa=1
+.include "b.spice"

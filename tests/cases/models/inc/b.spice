@@ -1,0 +1,1 @@
+.param pb=2

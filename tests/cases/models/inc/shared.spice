@@ -1,0 +1,1 @@
+.param ps=3
