@@ -50,6 +50,19 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     Runner runner(runnerOptions(g));
     std::vector<CheckRow> rows;
     std::vector<std::string> libs;
+    // Each part's wall time, simulated points and CPU time of its child processes, for the summary.
+    std::vector<std::string> parts;
+    auto part_t0 = std::chrono::steady_clock::now();
+    int part_points = 0;
+    double part_cpu = childCpuSeconds();
+    auto part = [&](const std::string& name) {
+      auto now = std::chrono::steady_clock::now();
+      double cpu = childCpuSeconds();
+      parts.push_back(fmt::format("| {} | {:.0f} s | {:.0f} s | {} |", name,
+                                  std::chrono::duration<double>(now - part_t0).count(), cpu - part_cpu,
+                                  runner.stats().points_simulated - part_points));
+      part_t0 = now, part_cpu = cpu, part_points = runner.stats().points_simulated;
+    };
     // Median error bound against the shipped tables for plain/lod netlists (issue 2).
     constexpr double kShippedMedianBound = 0.25;
     // Direct ngspice runs against the interpolated table, worst case.
@@ -119,6 +132,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
         }
       }
     }
+    part("inv_1 shipped-grid medians, inv_1+nand2_1 fine-grid held-out");
     // Magic-extracted inverters (parasitic C, each finger's sa/sb from the layout) against every
     // entry of the shipped tt 25 C tables; the issue's bound is a 10 % median for hd. hdll (from the
     // library GDS) is held to the same bound.
@@ -141,6 +155,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       }
     }
 
+    part("extracted inverters");
     // A device played back: LUT and laws against direct runs at held-out points, and the LUT with
     // its currents scaled by 1000 (a planted fault) caught by the same replay.
     {
@@ -178,6 +193,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       }
     }
 
+    part("nfet_01v8 LUT replay");
     // Planted faults in the Liberty we wrote, each caught by a value out of tolerance on that arc
     // when the file is checked against direct runs of the kit netlist.
     {
@@ -218,6 +234,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                       "> 5 %", wl > kDirectTolerance});
     }
 
+    part("planted Liberty faults");
     // The N_leak ring: model calibrated at 20 and 80 C (1.8 V), replayed at temperatures it never
     // saw; the two-point temperature estimate from the same sweep; Celsius for kelvin planted.
     {
@@ -256,10 +273,12 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                       fmt::format("> {:g} C", kTsenseBoundC), std::fabs(bad.lin_worst) > kTsenseBoundC});
     }
 
+    part("N_leak ring, tsense");
     // Mapping, timing and SDF with every library, and an 8-cell path against ngspice.
     // At an off-grid point: no shipped corner and no characterised T/V of any other check.
     for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "lod", Condition{"tt", 47, 1.71}, 0.1, 0.005, *out_dir + "/paths"))
       rows.push_back({pr.check, pr.measured, pr.bound, pr.pass});
+    part("paths (lod twin libraries, Yosys, OpenSTA)");
     // The same path on Magic-extracted cells (hd from .mag, hdll from GDS; parasitic C, per-finger
     // stress) on both sides,
     // placed, routed and extracted by OpenROAD: its SPEF read by OpenSTA, simulated by ngspice.
@@ -267,6 +286,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                                *out_dir + "/paths_extracted", true))
       rows.push_back({pr.check + " (extracted cells)", pr.measured, pr.bound, pr.pass});
 
+    part("routed paths (extracted twin libraries, OpenROAD)");
     StaReadResult sta = staReadLiberty(libs);
     rows.push_back({"OpenSTA reads every Liberty written",
                     fmt::format("exit {}, {} warnings, {} errors", sta.exit_code, sta.warnings, sta.errors),
@@ -281,6 +301,10 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       failed += !r.pass;
       info += r.bound == "-";
     }
+    part("OpenSTA read-back");
+    fmt::print("\n| part of the check | wall | CPU of ngspice and tools | points simulated |\n|---|---|---|---|\n");
+    for (auto& p : parts) fmt::print("{}\n", p);
+    fmt::print("\n");
     printRunnerStats(runner);
     fmt::print("{} information rows; wall time {:.0f} s\n", info, wall);
     fmt::print("check: {} passed, {} failed\n", rows.size() - failed - info, failed);

@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include <cstdio>
+#include <sys/resource.h>
 #include <sstream>
 
 namespace obtra::cli {
@@ -55,6 +56,16 @@ void printRunnerStats(const Runner& r) {
              s.corrupt_entries ? fmt::format(" ({} corrupt entries re-run)", s.corrupt_entries) : "",
              s.retried ? fmt::format(", {} points on a finer step after a timestep abort", s.retried) : "", s.wall_s,
              s.peak_worker_rss_kb / 1024);
+}
+
+}  // namespace obtra::cli
+
+namespace obtra::cli {
+
+double childCpuSeconds() {
+  struct rusage ru {};
+  getrusage(RUSAGE_CHILDREN, &ru);
+  return ru.ru_utime.tv_sec + ru.ru_stime.tv_sec + 1e-6 * (ru.ru_utime.tv_usec + ru.ru_stime.tv_usec);
 }
 
 }  // namespace obtra::cli

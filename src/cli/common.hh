@@ -30,6 +30,7 @@ std::vector<std::string> splitList(const std::string& comma_separated);  // empt
 std::vector<std::string> cellList(const std::string& comma_separated);
 RunnerOptions runnerOptions(const GlobalOptions& g);
 void printRunnerStats(const Runner& r);  // on stderr: runs, points, hits
+double childCpuSeconds();  // user + system CPU of every finished child process so far
 
 // A row of an acceptance table: what was checked, the measured figure, its bound, pass or not.
 struct PathCheckRow {
