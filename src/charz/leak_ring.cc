@@ -12,7 +12,6 @@
 namespace obtra {
 
 namespace {
-std::string num(double v) { return fmt::format("{:.6g}", v); }
 
 // A first guess of the period, only to size the coarse window. N_leak: measured at tt, 1.8 V, 5
 // stages, nfet 5.04 um (ln f interpolated in T); below 10 C it flattens (the pull-down's subthreshold current is
@@ -50,13 +49,13 @@ Batch leakRingBatch(const Pdk& pdk, const LeakRingSpec& r, const std::vector<std
            {"probe_stage", std::to_string((r.stages + 1) / 2)},
            {"corner", r.corner},
            {"model_lib", pdk.modelLib()},
-           {"gmin", num(r.gmin)},
+           {"gmin", spiceNum(r.gmin)},
            {"abstol", nl ? "1e-18" : "1e-12"},
            {"chgtol", nl ? "1e-18" : "1e-14"},
-           {"w_n", num(r.w_n_um)},
-           {"l_n", num(r.l_n_um * r.l_n_scale)},
-           {"w_p", num(r.w_p_um)},
-           {"l_p", num(r.l_p_um)},
+           {"w_n", spiceNum(r.w_n_um)},
+           {"l_n", spiceNum(r.l_n_um * r.l_n_scale)},
+           {"w_p", spiceNum(r.w_p_um)},
+           {"l_p", spiceNum(r.l_p_um)},
            {"stage_lines", lines}},
           {}};
   Deck point = Deck::fromTemplate("nleak_point.sp");
@@ -67,16 +66,16 @@ Batch leakRingBatch(const Pdk& pdk, const LeakRingSpec& r, const std::vector<std
     std::string id = fmt::format("p{}", k);
     b.points.push_back({id,
                         point.expand({{"point_id", id},
-                                      {"temp_c", num(t)},
-                                      {"vdd", num(v)},
-                                      {"t_coarse", num(25 * p)},
-                                      {"t_max_coarse", num(p / 60)},
+                                      {"temp_c", spiceNum(t)},
+                                      {"vdd", spiceNum(v)},
+                                      {"t_coarse", spiceNum(25 * p)},
+                                      {"t_max_coarse", spiceNum(p / 60)},
                                       {"steps_per_period", std::to_string(r.steps_per_period)},
                                       {"chgtol", nl ? "1e-18" : "1e-14"},
                                       {"cycles", std::to_string(cycles)},
                                       {"rise_mid", std::to_string(3 + cycles / 2)},
                                       {"rise_last", std::to_string(3 + cycles)},
-                                      {"v_mid", num(v / 2)}}),
+                                      {"v_mid", spiceNum(v / 2)}}),
                         {"i_leak", "c_a", "c_b", "t_a", "t_m", "t_b", "v_hi", "v_lo", "i_osc"}});
   }
   return b;

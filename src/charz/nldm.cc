@@ -30,7 +30,6 @@ constexpr double kMaxStep_s = 2e-12;
 // last share of the settling window.
 constexpr double kLeakShare = 0.25;
 
-std::string num(double v) { return fmt::format("{:.6g}", v); }
 
 // The timing of one point's transient: input ramps (0-100 %), the settling window after each,
 // the falling input's start and the time by which every measure is complete.
@@ -165,7 +164,7 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
               {"arc", arc.label() + " (" + senseName(arc.sense) + ")"},
               {"corner", s.cond.corner},
               {"model_lib", s.pdk->modelLib()},
-              {"gmin", num(s.gmin)},
+              {"gmin", spiceNum(s.gmin)},
               {"subckt", net.toSpice()},
               {"dut_ports", dutPorts(net, cell, arc)}};
   Deck point = Deck::fromTemplate("tran_arc_point.sp");
@@ -192,37 +191,37 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
     std::string id = fmt::format("p{}", k);
     Deck::Params pp = {
         {"point_id", id},
-        {"slew_lib", num(slew / L.timeUnit())},
-        {"load_lib", num(load / L.capUnit())},
-        {"temp_c", num(temp_c)},
-        {"load", num(load)},
-        {"vdd", num(vdd)},
-        {"t_delay", num(kFirstEdge_s)},
-        {"t_rise_end", num(kFirstEdge_s + t_rise)},
-        {"t_fall_end", num(t_f_start + t_fall)},
-        {"t_step", num(t_max)},
-        {"t_stop", num(t_stop)},
-        {"t_end", num(t_stop + 0.05 * settle)},
-        {"t_max", num(t_max)},
-        {"v_in_r", num(vdd * L.inputThresholdPct(true) / 100)},
-        {"v_out_r", num(vdd * L.outputThresholdPct(out_r) / 100)},
+        {"slew_lib", spiceNum(slew / L.timeUnit())},
+        {"load_lib", spiceNum(load / L.capUnit())},
+        {"temp_c", spiceNum(temp_c)},
+        {"load", spiceNum(load)},
+        {"vdd", spiceNum(vdd)},
+        {"t_delay", spiceNum(kFirstEdge_s)},
+        {"t_rise_end", spiceNum(kFirstEdge_s + t_rise)},
+        {"t_fall_end", spiceNum(t_f_start + t_fall)},
+        {"t_step", spiceNum(t_max)},
+        {"t_stop", spiceNum(t_stop)},
+        {"t_end", spiceNum(t_stop + 0.05 * settle)},
+        {"t_max", spiceNum(t_max)},
+        {"v_in_r", spiceNum(vdd * L.inputThresholdPct(true) / 100)},
+        {"v_out_r", spiceNum(vdd * L.outputThresholdPct(out_r) / 100)},
         {"edge_r", outEdge(out_r)},
-        {"v_sl0_r", num(sl0_r)},
-        {"v_sl1_r", num(sl1_r)},
-        {"t_r_end", num(t_f_start)},
-        {"t_rq", num(t_f_start - kLeakShare * settle)},
-        {"t_fq", num(t_stop - kLeakShare * settle)},
-        {"t_f_start", num(t_f_start)},
-        {"v_in_f", num(vdd * L.inputThresholdPct(false) / 100)},
-        {"v_out_f", num(vdd * L.outputThresholdPct(out_f) / 100)},
+        {"v_sl0_r", spiceNum(sl0_r)},
+        {"v_sl1_r", spiceNum(sl1_r)},
+        {"t_r_end", spiceNum(t_f_start)},
+        {"t_rq", spiceNum(t_f_start - kLeakShare * settle)},
+        {"t_fq", spiceNum(t_stop - kLeakShare * settle)},
+        {"t_f_start", spiceNum(t_f_start)},
+        {"v_in_f", spiceNum(vdd * L.inputThresholdPct(false) / 100)},
+        {"v_out_f", spiceNum(vdd * L.outputThresholdPct(out_f) / 100)},
         {"edge_f", outEdge(out_f)},
-        {"v_sl0_f", num(sl0_f)},
-        {"v_sl1_f", num(sl1_f)},
+        {"v_sl0_f", spiceNum(sl0_f)},
+        {"v_sl1_f", spiceNum(sl1_f)},
     };
     PointSpec ps{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f", "e_r", "iq_r", "e_f", "iq_f"}, 0, t_stop, {}};
     // Second attempt (runner): half the max step, which the README's step study shows changes no
     // printed digit where both run.
-    pp["t_step"] = pp["t_max"] = num(t_max / 2);
+    pp["t_step"] = pp["t_max"] = spiceNum(t_max / 2);
     ps.retry_text = point.expand(pp);
     b.points.push_back(std::move(ps));
   }
@@ -309,7 +308,7 @@ Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens) {
            {"netlist", variantName(s.variant) + ", " + flavourName(s.flavour) + " devices"},
            {"corner", s.cond.corner},
            {"model_lib", s.pdk->modelLib()},
-           {"gmin", num(s.gmin)},
+           {"gmin", spiceNum(s.gmin)},
            {"subckt", net.toSpice()},
            {"dut_ports", ports}},
           {}};
@@ -327,9 +326,9 @@ Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens) {
     }
     if (!found) throw Error(s.fullName() + ": leakage state '" + when + "' is never true");
     std::string id = fmt::format("s{}", b.points.size());
-    Deck::Params pp = {{"point_id", id}, {"state", when}, {"temp_c", num(s.cond.temp_c)}, {"vdd", num(s.cond.vdd)}};
+    Deck::Params pp = {{"point_id", id}, {"state", when}, {"temp_c", spiceNum(s.cond.temp_c)}, {"vdd", spiceNum(s.cond.vdd)}};
     for (size_t k = 0; k < kLeakInputs; ++k)
-      pp[fmt::format("v{}", k)] = num(k < ins.size() && state[ins[k]] ? s.cond.vdd : 0.0);
+      pp[fmt::format("v{}", k)] = spiceNum(k < ins.size() && state[ins[k]] ? s.cond.vdd : 0.0);
     b.points.push_back({id, point.expand(pp), {"i_leak"}, 0, 0, {}});
     whens->push_back(when);
   }

@@ -17,9 +17,6 @@
 
 namespace obtra {
 
-namespace {
-std::string num(double v) { return fmt::format("{:.6g}", v); }
-}  // namespace
 
 std::string rcxRules() {
   const char* flow = std::getenv("FLOW_HOME");
@@ -51,7 +48,7 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                                    {"OBTRA_LIB", liberty_path},
                                    {"OBTRA_NETLIST", r.netlist_path},
                                    {"OBTRA_TOP", m.name},
-                                   {"OBTRA_PITCH", num(kRoutedPitchUm)},
+                                   {"OBTRA_PITCH", spiceNum(kRoutedPitchUm)},
                                    {"OBTRA_RCX_RULES", rcxRules()},
                                    {"OBTRA_SPEF", tmp}},
                                   &w, &e, &ec);
@@ -77,10 +74,10 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                       {"OBTRA_NETLIST", r.netlist_path},
                       {"OBTRA_TOP", m.name},
                       {"OBTRA_SDF", r.sdf_path},
-                      {"OBTRA_SLEW", num(slew_s / shipped->timeUnit())},
-                      {"OBTRA_LOAD", num(load_f / shipped->capUnit())},
+                      {"OBTRA_SLEW", spiceNum(slew_s / shipped->timeUnit())},
+                      {"OBTRA_LOAD", spiceNum(load_f / shipped->capUnit())},
                       {"OBTRA_SPEF", r.spef_path},
-                      {"OBTRA_PERIOD", num((t_win - t_delay) / shipped->timeUnit())}},
+                      {"OBTRA_PERIOD", spiceNum((t_win - t_delay) / shipped->timeUnit())}},
                      &r.sta_warnings, &r.sta_errors, &ec);
   static const std::regex kArrival(R"(([-0-9.]+)\s+data arrival time)");
   std::vector<double> arr;
@@ -130,10 +127,10 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
            {"lib", libName(req.lib)},
            {"netlist", variantName(req.variant)},
            {"corner", req.cond.corner},
-           {"temp_c", num(req.cond.temp_c)},
-           {"vdd", num(vdd)},
-           {"slew_lib", num(slew_s / shipped->timeUnit())},
-           {"load", num(load_f)},
+           {"temp_c", spiceNum(req.cond.temp_c)},
+           {"vdd", spiceNum(vdd)},
+           {"slew_lib", spiceNum(slew_s / shipped->timeUnit())},
+           {"load", spiceNum(load_f)},
            {"model_lib", pdk.modelLib()},
            {"gmin", "1e-15"},
            {"subckts", subckts},
@@ -142,22 +139,22 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                                  : "* no wires"},
            {"input", m.inputs[0]},
            {"output", m.outputs[0]},
-           {"t_delay", num(t_delay)},
-           {"t_rise_end", num(t_delay + ramp)},
-           {"t_fall_start", num(t_delay + half)},
-           {"t_fall_end", num(t_delay + half + ramp)}},
+           {"t_delay", spiceNum(t_delay)},
+           {"t_rise_end", spiceNum(t_delay + ramp)},
+           {"t_fall_start", spiceNum(t_delay + half)},
+           {"t_fall_end", spiceNum(t_delay + half + ramp)}},
           {}};
   Deck point = Deck::fromTemplate("tran_path_point.sp");
   b.points.push_back({"path",
                       point.expand({{"input", m.inputs[0]},
                                     {"output", m.outputs[0]},
                                     {"t_step", "2p"},
-                                    {"t_delay", num(t_delay)},
-                                    {"t_stop", num(t_stop)},
-                                    {"t_win", num(t_win)},
-                                    {"t_max", num(std::min(ramp / 20, 2e-12))},
-                                    {"v_mid", num(vdd * shipped->inputThresholdPct(true) / 100)},
-                                    {"t_fall", num(t_delay + half)}}),
+                                    {"t_delay", spiceNum(t_delay)},
+                                    {"t_stop", spiceNum(t_stop)},
+                                    {"t_win", spiceNum(t_win)},
+                                    {"t_max", spiceNum(std::min(ramp / 20, 2e-12))},
+                                    {"v_mid", spiceNum(vdd * shipped->inputThresholdPct(true) / 100)},
+                                    {"t_fall", spiceNum(t_delay + half)}}),
                       {"tpd_r", "tpd_f", "q_vdd"},
                       0,
                       t_win, {}});

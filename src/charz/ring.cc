@@ -12,7 +12,6 @@ namespace obtra {
 
 namespace {
 
-std::string num(double v) { return fmt::format("{:.6g}", v); }
 
 // Pins of a cell mapped to ring nodes: the arc's input from `in`, its output to `out`.
 std::string portsFor(const Subckt& net, const Arc& arc, const std::string& in, const std::string& out,
@@ -93,13 +92,13 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
     std::string id = fmt::format("p{}", k);
     b.points.push_back({id,
                         point.expand({{"point_id", id},
-                                      {"temp_c", num(t)},
-                                      {"vdd", num(v)},
-                                      {"t_step", num(d_est / 10)},
-                                      {"t_stop", num(20 * period)},
-                                      {"t_max", num(d_est / 10)},
+                                      {"temp_c", spiceNum(t)},
+                                      {"vdd", spiceNum(v)},
+                                      {"t_step", spiceNum(d_est / 10)},
+                                      {"t_stop", spiceNum(20 * period)},
+                                      {"t_max", spiceNum(d_est / 10)},
                                       {"probe", fmt::format("n{}", r.stages / 2)},
-                                      {"v_mid", num(v / 2)}}),
+                                      {"v_mid", spiceNum(v / 2)}}),
                         {"i_leak", "t_a", "t_b", "i_osc"}, 0, 0, {}});
   }
   return b;

@@ -20,18 +20,17 @@ std::vector<double> range(double a, double b, double step) {
   return v;
 }
 
-std::string num(double v) { return fmt::format("{:.6g}", v); }
 
 Batch deviceBatch(const Pdk& pdk, const DeviceSpec& d, const std::string& corner, const std::string& label) {
   if (!isModelCorner(corner)) throw Error("unknown corner '" + corner + "' (tt ss ff sf fs)");
   return Batch{label, Deck::fromTemplate("dc_fet.sp"),
                {{"model", d.model},
-                {"w_um", num(d.w_um)},
-                {"l_um", num(d.l_um)},
+                {"w_um", spiceNum(d.w_um)},
+                {"l_um", spiceNum(d.l_um)},
                 {"corner", corner},
                 {"polarity", d.pmos() ? "pmos" : "nmos"},
                 {"model_lib", pdk.modelLib()},
-                {"gmin", num(kDeviceGmin)}},
+                {"gmin", spiceNum(kDeviceGmin)}},
                {}};
 }
 
@@ -60,18 +59,18 @@ Batch sweepBatch(const Pdk& pdk, const DeviceSpec& d, const std::string& corner,
   Deck point = Deck::fromTemplate("dc_fet_sweep_point.sp");
   for (double t : grid.temps_c)
     for (double vsb : grid.vsb) {
-      std::string id = fmt::format("t{}_vsb{}", num(t), num(vsb));
+      std::string id = fmt::format("t{}_vsb{}", spiceNum(t), spiceNum(vsb));
       b.points.push_back({id,
                           point.expand({{"point_id", id},
-                                        {"temp_c", num(t)},
-                                        {"vsb", num(vsb)},
-                                        {"vb", num(-pol * vsb)},
-                                        {"vg_start", num(pol * grid.vgs.front())},
-                                        {"vg_stop", num(pol * grid.vgs.back())},
-                                        {"vg_step", num(pol * sg)},
-                                        {"vd_start", num(pol * grid.vds.front())},
-                                        {"vd_stop", num(pol * grid.vds.back())},
-                                        {"vd_step", num(pol * sd)}}),
+                                        {"temp_c", spiceNum(t)},
+                                        {"vsb", spiceNum(vsb)},
+                                        {"vb", spiceNum(-pol * vsb)},
+                                        {"vg_start", spiceNum(pol * grid.vgs.front())},
+                                        {"vg_stop", spiceNum(pol * grid.vgs.back())},
+                                        {"vg_step", spiceNum(pol * sg)},
+                                        {"vd_start", spiceNum(pol * grid.vds.front())},
+                                        {"vd_stop", spiceNum(pol * grid.vds.back())},
+                                        {"vd_step", spiceNum(pol * sd)}}),
                           {},
                           grid.vgs.size() * grid.vds.size()});
     }
@@ -121,13 +120,13 @@ Batch biasBatch(const Pdk& pdk, const DeviceSpec& d, const std::string& corner, 
     std::string id = fmt::format("b{}", k);
     b.points.push_back({id,
                         point.expand({{"point_id", id},
-                                      {"temp_c", num(x.temp_c)},
-                                      {"vgs", num(x.vgs)},
-                                      {"vds", num(x.vds)},
-                                      {"vsb", num(x.vsb)},
-                                      {"vg", num(pol * x.vgs)},
-                                      {"vd", num(pol * x.vds)},
-                                      {"vb", num(-pol * x.vsb)}}),
+                                      {"temp_c", spiceNum(x.temp_c)},
+                                      {"vgs", spiceNum(x.vgs)},
+                                      {"vds", spiceNum(x.vds)},
+                                      {"vsb", spiceNum(x.vsb)},
+                                      {"vg", spiceNum(pol * x.vgs)},
+                                      {"vd", spiceNum(pol * x.vds)},
+                                      {"vb", spiceNum(-pol * x.vsb)}}),
                         {"i_s", "i_d", "i_b"}});
   }
   return b;

@@ -4,6 +4,8 @@
 #include <cstdlib>
 #include <set>
 
+#include <fmt/format.h>
+
 #include "util/fs.hh"
 
 namespace obtra {
@@ -18,6 +20,8 @@ Deck Deck::fromTemplate(const std::string& file_name) {
   if (!fileExists(path)) throw Error("deck template not found: " + path);
   return Deck(file_name, readFile(path));
 }
+
+std::string spiceNum(double v) { return fmt::format("{:.6g}", v); }
 
 Deck::Deck(std::string name, std::string text) : name_(std::move(name)), text_(std::move(text)) {}
 

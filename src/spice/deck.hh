@@ -23,4 +23,7 @@ class Deck {
   std::string text_;
 };
 
+// A value as decks write it: 6 significant digits (every deck parameter and point value).
+std::string spiceNum(double v);
+
 }  // namespace obtra

@@ -16,7 +16,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string lower(std::string s) {
+std::string lowerCase(std::string s) {
   std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
   return s;
 }
@@ -28,7 +28,7 @@ std::vector<std::string> words(const std::string& line) {
   return w;
 }
 
-std::string unquote(std::string s) {
+std::string stripQuotes(std::string s) {
   if (s.size() >= 2 && (s.front() == '"' || s.front() == '\'') && s.back() == s.front()) s = s.substr(1, s.size() - 2);
   return s;
 }
@@ -38,9 +38,9 @@ std::string unquote(std::string s) {
 std::string includedFile(const std::string& line) {
   auto w = words(line);
   if (w.empty()) return "";
-  std::string d = lower(w[0]);
-  if ((d == ".include" || d == ".inc") && w.size() >= 2) return unquote(w[1]);
-  if (d == ".lib" && w.size() >= 3) return unquote(w[1]);
+  std::string d = lowerCase(w[0]);
+  if ((d == ".include" || d == ".inc") && w.size() >= 2) return stripQuotes(w[1]);
+  if (d == ".lib" && w.size() >= 3) return stripQuotes(w[1]);
   return "";
 }
 
@@ -52,7 +52,7 @@ std::string resolve(const std::string& file, const std::string& from_dir) {
 
 // Content of `path` and of everything it includes, depth first, each file once; `root` names
 // files relative to the library's folder so that the hash does not hold where the kit lies.
-void collect(const std::string& path, const std::string& root, std::set<std::string>& seen,
+void collectFiles(const std::string& path, const std::string& root, std::set<std::string>& seen,
              std::vector<std::string>& files, std::string& blob) {
   if (!seen.insert(path).second) return;
   if (!fileExists(path)) throw Error("model file not found: " + path);
@@ -62,7 +62,7 @@ void collect(const std::string& path, const std::string& root, std::set<std::str
   std::istringstream in(text);
   for (std::string line; std::getline(in, line);) {
     std::string f = includedFile(line);
-    if (!f.empty()) collect(resolve(f, dirName(path)), root, seen, files, blob);
+    if (!f.empty()) collectFiles(resolve(f, dirName(path)), root, seen, files, blob);
   }
 }
 
@@ -77,7 +77,7 @@ ModelSection readModelSection(const std::string& library, const std::string& cor
   bool inside = false, closed = false;
   for (std::string line; std::getline(in, line);) {
     auto w = words(line);
-    std::string d = w.empty() ? "" : lower(w[0]);
+    std::string d = w.empty() ? "" : lowerCase(w[0]);
     if (!inside) {
       if (d == ".lib" && w.size() == 2 && w[1] == corner) inside = true;
       else continue;
@@ -98,7 +98,7 @@ ModelSection readModelSection(const std::string& library, const std::string& cor
   std::istringstream sec(original);
   for (std::string line; std::getline(sec, line);) {
     std::string f = includedFile(line);
-    if (!f.empty()) collect(resolve(f, dir), dir, seen, s.files, blob);
+    if (!f.empty()) collectFiles(resolve(f, dir), dir, seen, s.files, blob);
   }
   s.content_hash = hash128Hex(blob);
   return s;
@@ -108,7 +108,7 @@ std::string wholeLibraryHash(const std::string& library) {
   std::set<std::string> seen;
   std::vector<std::string> files;
   std::string blob = "whole\n";
-  collect(fs::path(library).lexically_normal().string(), dirName(library), seen, files, blob);
+  collectFiles(fs::path(library).lexically_normal().string(), dirName(library), seen, files, blob);
   return hash128Hex(blob);
 }
 

@@ -1,15 +1,15 @@
 #!/bin/bash
-# A twin-cell Liberty (hd inv_1 and nand2_1, default fine grid) made twice on empty caches: once by
-# a plain run, once through job lists that GNU parallel runs (`--job-list`, then `parallel`, then the
-# command again, until it finishes). The two files must be byte-identical, and a third run on the
+# A twin-cell Liberty (hd inv_1 on the default adaptive grid: its cell_fall splits, so two rounds)
+# made twice on empty caches: once by a plain run, once through job lists that GNU parallel runs
+# (`--job-list`, then `parallel`, then the command again, until it finishes). The two files must be byte-identical, and a third run on the
 # job-list cache must finish with 0 ngspice runs.
 set -euo pipefail
-obtra=${1:?usage: joblist_parallel.sh OBTRA_BINARY}
+obtra=$(readlink -f "${1:?usage: joblist_parallel.sh OBTRA_BINARY}")
 command -v parallel >/dev/null || { echo "GNU parallel is not installed (scripts/deps.sh installs it)" >&2; exit 1; }
 work=$(mktemp -d "${TMPDIR:-/tmp}/obtra-joblist.XXXXXX")
 trap 'rm -rf "$work"' EXIT
 cd "$work"
-args=(liberty --lib hd --cells inv_1,nand2_1)
+args=(liberty --lib hd --cells inv_1)
 
 "$obtra" -q -j 4 --cache-dir "$work/plain" "${args[@]}" --out plain.lib --report plain.md > /dev/null
 

@@ -10,7 +10,7 @@
 
 using namespace obtra;
 
-static std::string cases() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/"; }
+#include "cases.hh"
 
 // The kit and Magic, or why a layout test cannot run here ("" when both are present).
 static std::string layoutSkipReason() {

@@ -9,7 +9,7 @@
 
 using namespace obtra;
 
-static std::string cases() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/"; }
+#include "cases.hh"
 
 TEST(Liberty, ReadsGroupsAttributesAndTables) {
   auto lib = ShippedLibrary::load(cases() + "mini.lib");

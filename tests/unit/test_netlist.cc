@@ -15,7 +15,7 @@ using namespace obtra;
   if (!pdk_root) GTEST_SKIP() << "PDK_ROOT not set";               \
   Pdk pdk(pdk_root)
 
-static std::string cases() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/"; }
+#include "cases.hh"
 
 TEST(Netlist, SpiceNumbers) {
   EXPECT_DOUBLE_EQ(spiceNumber("650000u"), 0.65);

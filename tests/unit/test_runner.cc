@@ -10,7 +10,7 @@
 using namespace obtra;
 namespace fs = std::filesystem;
 
-static std::string cases() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/"; }
+#include "cases.hh"
 
 static RunnerOptions testOptions(const std::string& name) {
   RunnerOptions o;

@@ -8,7 +8,7 @@
 
 using namespace obtra;
 
-static std::string cases() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/"; }
+#include "cases.hh"
 
 // Capacitance to ground per node, summed from the deck lines.
 static std::map<std::string, double> groundCaps(const std::string& spice, double* between) {

@@ -59,8 +59,21 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
   by `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`, the cell subckt, supply,
   input source, load) and `tran_arc_point.sp` (one (slew, load) point: `alter` the ramp and the load,
   `tran`, six `meas`). An unfilled placeholder is an error naming the template.
+- **Models: one section per corner.** Every deck loads the kit's models with
+  `.lib FILE <corner>`, but FILE is not `sky130.lib.spice` itself: ngspice parses the includes of
+  every section of a library file, not only the one named, so the whole combined library took
+  4.3-6.2 s per process here and its tt section alone 0.17-0.43 s (libs.tech/ngspice: 21.9 s and
+  4.7 s). At run time Obtra writes exactly the named `.lib tt` ... `.endl tt` section of the kit's
+  file, its include paths made absolute (nested includes stay relative to their own files), as
+  `<cache>/models/<model set>_<corner>_<hash>.spice` (the work folder's `models/` under
+  `--no-cache`; never into the repo or the kit) and loads that (`src/spice/model_section.cc`).
+  The cache key holds the XXH3-128 of the section's text and of every file it reads, recursively,
+  instead of any path: a kit update changes the key, a moved cache or PDK does not. A unit test runs
+  each kind of deck (transient arc, DC device sweep, leakage operating point, cell ring, N_leak
+  ring) at tt and ss with the whole library and with the section and asserts the same measures to
+  every printed digit; `--whole-models` loads the whole library, for comparison.
 - **Batching**: one ngspice process per worker runs many points in its `.control` block, so the
-  model library (about 5-7 s to parse here) is loaded once per worker, not once per point.
+  model section is loaded once per worker, not once per point.
   `set num_threads=1` in every deck; `-j` workers (default: all cores).
 - **One transient per point** gives both edges: the input rises, the output settles, the input
   falls. Measured: 50 % delay on each edge, the output's 20-80 % time (divided by
@@ -123,10 +136,26 @@ Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr
   input's last PWL corner moved by 0.1 ps; only the exact corner time failed. If the second attempt
   fails too, both errors are reported. The run's summary line counts such points.
 - **Cache**: one entry per point, keyed by the XXH3-128 hash of the deck that would run that point
-  alone (model path, corner, netlist, every value) plus the ngspice version; so the cache does not
-  depend on `-j`. Entries carry an XXH64 checksum; a truncated or altered entry is re-run. Failed
-  points are cached as failures, crashes and timeouts are not. Location `$OBTRA_CACHE` or
-  `~/.cache/obtra`; `--no-cache` bypasses it.
+  alone (the model section's content hash, corner, netlist, every value) plus the ngspice version;
+  so the cache does not depend on `-j`. Entries carry an XXH64 checksum; a truncated or altered
+  entry is re-run. Failed points are cached as failures, crashes and timeouts are not. Location
+  `$OBTRA_CACHE` or `~/.cache/obtra`; `--no-cache` bypasses it.
+- **Beyond one machine: job lists.** `obtra --job-list jobs.txt <subcommand> ...` simulates
+  nothing: it writes every ngspice batch the command would run now and the cache lacks, one line
+  per batch (`obtra -q run-batch jobs.txt.d/0000_<hash>.json`; the file holds the deck, each
+  point's cache key and measures, the cache folder and the model section), and stops with exit
+  status 3. Run the lines anywhere that sees the same `$PDK_ROOT`, obtra binary and cache folder
+  (GNU parallel: `parallel < jobs.txt`, or `parallel --sshlogin ... < jobs.txt`; Slurm:
+  `sbatch --wait --array=1-$(wc -l < jobs.txt) scripts/slurm_jobs.sh jobs.txt`), then call the
+  same command again: it finishes from the cache, or writes the next stage's list when a stage
+  depends on results (the adaptive grid's splits, the second attempt of an aborted point), until it
+  exits 0. `run-batch` stores failures the deck gives every time as the plain run would (the
+  command reports them); a crash or hang fails the batch and nothing of it is cached. Tests: a
+  twin-cell Liberty (hd inv_1 and nand2_1, adaptive grid, 2 rounds) through GNU parallel is
+  byte-identical to the plain run's and a warm re-run makes 0 ngspice runs
+  (`tests/scripts/joblist_parallel.sh`); Debian's slurm-wlm installs and runs single-node here, and
+  `tests/scripts/joblist_slurm.sh` starts munge, slurmctld and slurmd, runs hd inv_1's list as a
+  Slurm array and gets the same bytes.
 
 ## Netlist variants (`--netlist`, default `lod`)
 
@@ -242,7 +271,8 @@ without the power measures on a busier machine. The 13x13 grid alone took 4 min 
 ## Dependencies
 
 Debian packages installed by `scripts/deps.sh`: cmake, g++, libeigen3-dev, libgtest-dev,
-libcli11-dev, nlohmann-json3-dev, libfmt-dev, libxxhash-dev, zlib1g-dev, python3-matplotlib. ngspice 45, OpenSTA
+libcli11-dev, nlohmann-json3-dev, libfmt-dev, libxxhash-dev, zlib1g-dev, python3-matplotlib, parallel
+(GNU parallel) and slurm-wlm (the job-list tests). ngspice 45, OpenSTA
 (`sta`), Yosys, Magic and OpenROAD (with OpenROAD-flow-scripts' sky130hd OpenRCX rules in
 `$FLOW_HOME`, default /opt/orfs/flow) come with the chip machine image (Debian's ngspice 44 is the fallback).
 
