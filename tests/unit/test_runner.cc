@@ -183,3 +183,55 @@ TEST(Runner, TimestepAbortTakesTheFinerStepAttempt) {
     }
   }
 }
+
+// A job list holds every missing batch; its batch files, run one by one, fill the cache so that the
+// same run then finishes with 0 ngspice runs and the plain run's values.
+TEST(Runner, JobListBatchesFillTheCacheForThePlainRun) {
+  RunnerOptions plain_o = testOptions("jl-plain");
+  std::vector<PointResult> plain = Runner(plain_o).run(rcBatch());
+  RunnerOptions o = testOptions("jl");
+  o.job_list = o.cache_dir + "/jobs.txt";
+  o.self_exe = "obtra";
+  try {
+    Runner(o).run(rcBatch());
+    FAIL() << "no job list written";
+  } catch (const JobListWritten& e) {
+    EXPECT_EQ(e.batches, 1);
+    EXPECT_EQ(e.points, 3);
+  }
+  std::string list = readFile(o.job_list);
+  ASSERT_EQ(std::count(list.begin(), list.end(), '\n'), 1) << list;
+  ASSERT_EQ(list.rfind("obtra -q run-batch ", 0), 0u) << list;
+  std::string batch = list.substr(std::string("obtra -q run-batch ").size());
+  batch.pop_back();
+  RunnerOptions worker_o = o;
+  worker_o.job_list.clear();
+  worker_o.cache_dir.clear();  // the batch file names the cache
+  EXPECT_EQ(Runner(worker_o).runBatchFile(batch), 0);
+  RunnerOptions again = o;
+  again.job_list.clear();
+  Runner warm(again);
+  auto res = warm.run(rcBatch());
+  EXPECT_EQ(warm.stats().ngspice_runs, 0);
+  ASSERT_EQ(res.size(), plain.size());
+  for (size_t k = 0; k < res.size(); ++k) EXPECT_EQ(res[k].values, plain[k].values);
+  // Nothing missing: the list run finishes, as a plain one would.
+  Runner done(o);
+  EXPECT_EQ(done.run(rcBatch()).size(), 3u);
+}
+
+TEST(Runner, BatchFileFromAnotherSimulatorOrNotABatchIsAnError) {
+  RunnerOptions o = testOptions("jl-bad");
+  fs::create_directories(o.cache_dir);
+  std::string path = o.cache_dir + "/b.json";
+  writeFileAtomic(path, "{\"format\": \"obtra-batch-1\", \"ngspice_version\": \"ngspice-0\", \"cache_dir\": \"x\"}");
+  Runner r(o);
+  try {
+    r.runBatchFile(path);
+    FAIL() << "no error";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("planned for ngspice-0"), std::string::npos) << e.what();
+  }
+  writeFileAtomic(path, "not json");
+  EXPECT_THROW(r.runBatchFile(path), Error);
+}
