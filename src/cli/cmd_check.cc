@@ -42,9 +42,16 @@ void powerInfoRows(std::vector<CheckRow>& rows, const std::string& what, const C
 
 void setupCheck(CLI::App& app, GlobalOptions& g) {
   auto out_dir = std::make_shared<std::string>("out/check");
+  auto full = std::make_shared<bool>(false);
   auto* cmd = app.add_subcommand("check", "acceptance run: characterise, read back, compare, replay");
   cmd->add_option("--out", *out_dir, "folder for what the check writes")->capture_default_str();
-  cmd->callback([out_dir, &g]() {
+  // CI runs the check without --full, to stay within 15 minutes on 2 cores (README, "CI time"):
+  // on 2 cores the hdll path's twin library took about 250 s and the routed paths' extracted twin
+  // libraries with OpenROAD 502 s of the full check's 1310 s.
+  cmd->add_flag("--full", *full,
+                "also the hdll 8-cell path with its twin library and the routed paths (Magic-extracted twin "
+                "libraries of hd and hdll, OpenROAD): about 2x the CI check's time");
+  cmd->callback([out_dir, full, &g]() {
     auto t0 = std::chrono::steady_clock::now();
     Pdk pdk = Pdk::fromEnv();
     Runner runner(runnerOptions(g));
@@ -276,17 +283,19 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     part("N_leak ring, tsense");
     // Mapping, timing and SDF with every library, and an 8-cell path against ngspice.
     // At an off-grid point: no shipped corner and no characterised T/V of any other check.
-    for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "lod", Condition{"tt", 47, 1.71}, 0.1, 0.005, *out_dir + "/paths"))
+    const std::vector<std::string> path_libs = *full ? std::vector<std::string>{"hd", "hdll"} : std::vector<std::string>{"hd"};
+    for (auto& pr : pathChecks(runner, pdk, path_libs, "lod", Condition{"tt", 47, 1.71}, 0.1, 0.005, *out_dir + "/paths"))
       rows.push_back({pr.check, pr.measured, pr.bound, pr.pass});
-    part("paths (lod twin libraries, Yosys, OpenSTA)");
-    // The same path on Magic-extracted cells (hd from .mag, hdll from GDS; parasitic C, per-finger
-    // stress) on both sides,
-    // placed, routed and extracted by OpenROAD: its SPEF read by OpenSTA, simulated by ngspice.
-    for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "extracted", Condition{"tt", 47, 1.71}, 0.1, 0.005,
-                               *out_dir + "/paths_extracted", true))
-      rows.push_back({pr.check + " (extracted cells)", pr.measured, pr.bound, pr.pass});
-
-    part("routed paths (extracted twin libraries, OpenROAD)");
+    part(*full ? "paths (lod twin libraries, Yosys, OpenSTA)" : "hd path (lod twin library, Yosys, OpenSTA)");
+    if (*full) {
+      // The same path on Magic-extracted cells (hd from .mag, hdll from GDS; parasitic C, per-finger
+      // stress) on both sides,
+      // placed, routed and extracted by OpenROAD: its SPEF read by OpenSTA, simulated by ngspice.
+      for (auto& pr : pathChecks(runner, pdk, {"hd", "hdll"}, "extracted", Condition{"tt", 47, 1.71}, 0.1, 0.005,
+                                 *out_dir + "/paths_extracted", true))
+        rows.push_back({pr.check + " (extracted cells)", pr.measured, pr.bound, pr.pass});
+      part("routed paths (extracted twin libraries, OpenROAD)");
+    }
     StaReadResult sta = staReadLiberty(libs);
     rows.push_back({"OpenSTA reads every Liberty written",
                     fmt::format("exit {}, {} warnings, {} errors", sta.exit_code, sta.warnings, sta.errors),
@@ -307,6 +316,8 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     fmt::print("\n");
     printRunnerStats(runner);
     fmt::print("{} information rows; wall time {:.0f} s\n", info, wall);
+    if (!*full)
+      fmt::print("not run here (obtra check --full): the hdll 8-cell path and the routed paths of both libraries\n");
     fmt::print("check: {} passed, {} failed\n", rows.size() - failed - info, failed);
     if (failed) throw obtra::Error(fmt::format("{} check(s) failed", failed));
   });

@@ -1,8 +1,8 @@
 # Obtra — Oscillator-Based Temperature and Rail Analysis
 
 ```sh
-scripts/deps.sh && cmake -S . -B build && cmake --build build -j && build/obtra liberty --lib hd --cells inv_1
-scripts/deps.sh && cmake -S . -B build && cmake --build build -j && ctest --test-dir build --output-on-failure && build/obtra check
+scripts/deps.sh && cmake -S . -B build && cmake --build build -j "$(nproc)" && build/obtra liberty --lib hd --cells inv_1
+scripts/deps.sh && cmake -S . -B build && cmake --build build -j "$(nproc)" && ctest --test-dir build -j "$(nproc)" --output-on-failure && build/obtra check
 ```
 
 The first command builds Obtra and characterises the default sample, sky130_fd_sc_hd inv_1 at tt,
