@@ -13,7 +13,7 @@ OBTRA=$(realpath "${OBTRA:-build/obtra}")
 with_check=0
 [ "${1:-}" = "--check" ] && with_check=1
 work=$(mktemp -d "${TMPDIR:-/tmp}/obtra-bench.XXXXXX")
-trap 'rm -rf "$work"' EXIT
+trap '[ -n "${KEEP:-}" ] || rm -rf "$work"' EXIT
 cores=$(nproc)
 lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -38,7 +38,7 @@ inv1() {  # inv1 NAME GRID [extra obtra options]
 (cd "$work" && inv1 fine_cold fine)
 (cd "$work" && inv1 shipped_warm shipped)
 (cd "$work" && inv1 fine_warm fine)
-deck=$(ls "$work"/out/decks/*.sp | head -1)
+deck=$(grep -l "^meas tran dly_r" "$work"/out/decks/*.sp | head -1)
 # The deck's first point alone, loading the kit's whole library as one-process-per-point tools do.
 awk -v lib="$lib" 'BEGIN{n=0}
   /^\.lib / { print ".lib \"" lib "\" " $3; next }

@@ -208,9 +208,11 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
     std::vector<size_t> points;
   };
   std::vector<Chunk> chunks;
-  // A point's transient costs ~0.05 s, the model section ~0.2-0.4 s to load: a deck gets at least
-  // kMinPointsPerDeck points before another worker (and another model load) is started.
-  constexpr size_t kMinPointsPerDeck = 16;
+  // Points per deck. With the kit's whole library (4-6 s to load) a deck took at least 16 points and
+  // the decks in all stayed near the worker count. A model section loads in 0.2 s, less than a few
+  // points' transients, so decks of at most 16 points keep every worker busy to the end of a stage
+  // (one deck per batch left 8 cores 37 % idle over a 31-batch stage of the check).
+  constexpr size_t kPointsPerDeck = 16;
   size_t total_miss = 0;
   std::vector<std::vector<size_t>> misses(batches.size());
   for (size_t bi = 0; bi < batches.size(); ++bi) {
@@ -243,13 +245,15 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
   }
   if (cache_) stats_.corrupt_entries = cache_->corruptSeen();
   if (total_miss == 0) return results;
-  // Split each batch's misses into decks (interleaved, so slow and fast points mix); the number of
-  // decks in all stays near the worker count.
+  // Split each batch's misses into decks (interleaved, so slow and fast points mix).
   for (size_t bi = 0; bi < batches.size(); ++bi) {
     size_t n = misses[bi].size();
     if (n == 0) continue;
-    size_t share = std::max<size_t>(1, (static_cast<size_t>(opt_.jobs) * n + total_miss - 1) / total_miss);
-    size_t n_decks = std::min(share, (n + kMinPointsPerDeck - 1) / kMinPointsPerDeck);
+    size_t n_decks = (n + kPointsPerDeck - 1) / kPointsPerDeck;
+    if (!opt_.model_sections) {
+      size_t share = std::max<size_t>(1, (static_cast<size_t>(opt_.jobs) * n + total_miss - 1) / total_miss);
+      n_decks = std::min(share, n_decks);
+    }
     n_decks = std::max<size_t>(1, n_decks);
     std::vector<Chunk> mine(n_decks, Chunk{bi, {}});
     for (size_t k = 0; k < n; ++k) mine[k % n_decks].points.push_back(misses[bi][k]);
