@@ -4,7 +4,8 @@
 #                             warm, against one single-point deck loading the kit's whole library;
 #                             the model load per process (whole library vs section, per corner);
 #                             the hd twin library at tt 25 C 1.8 V, cold and warm
-#   bench/speed.sh --check    also `obtra check` on all cores and on 2 (taskset -c 0,1, -j 2)
+#   bench/speed.sh --check    also `obtra check` (the CI set) on all cores and on 2 (taskset -c 0,1,
+#                             -j 2), and `obtra check --full` on all cores
 # Every obtra run starts on an empty cache of its own; times are wall seconds of this run.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -98,4 +99,6 @@ if [ $with_check = 1 ]; then
   printf '| %d cores | %.0f s | %s |\n' "$cores" "$(secs check_all)" "$(stats check_all | sed 's/^ngspice: //')"
   (cd "$work" && time_of check_2 env OBTRA_CACHE="$work/cache_check_2" taskset -c 0,1 "$OBTRA" -q -j 2 check --out "$work/check_2")
   printf '| 2 cores (taskset -c 0,1, -j 2) | %.0f s | %s |\n' "$(secs check_2)" "$(stats check_2 | sed 's/^ngspice: //')"
+  (cd "$work" && time_of check_full env OBTRA_CACHE="$work/cache_check_full" "$OBTRA" -q check --full --out "$work/check_full")
+  printf '| --full, %d cores | %.0f s | %s |\n' "$cores" "$(secs check_full)" "$(stats check_full | sed 's/^ngspice: //')"
 fi
