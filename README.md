@@ -20,7 +20,7 @@ reports compare against.
 ## Commands
 
 ```
-obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
+obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [--job-list F] <subcommand>
   cells --twins   the seven twin cells in hd and hdll: presence, pins, device sizes
   liberty         --lib hd|hdll --corner tt --temp 25 --vdd 1.8 --cells inv_1[,..]|twins
                   --netlist plain|lod|junction|extracted --flavour shipped|svt|lvt --grid fine|shipped
@@ -45,7 +45,9 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] <subcommand>
                   20 and 80 C, the tt-shape correction, estimate errors and a plot
   predict device  --device nfet_01v8 [--w --l] --vgs --vds [--vsb] --temp [--lut]   -> A
   predict ring    --lib hd --cell inv_1 --vdd --temp [--stages] [--leak]            -> Hz
-  check           the acceptance run CI calls (summary table, non-zero exit on any failure)
+  check           the acceptance run CI calls (summary table, non-zero exit on any failure);
+                  --full adds the hdll 8-cell path and the routed paths of both libraries
+  run-batch F     one line of a --job-list: run that ngspice batch, store its points in the cache
 ```
 Progress lines go to stderr; `obtra <subcommand> --help` lists every option. Errors are one line
 (`obtra: error: ...`) and exit 1; files are written to a temporary name and renamed, so a failed
@@ -198,10 +200,10 @@ committed report from sessions 3-5 (scaling, held-out, T/V, rings) was made with
 See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
 median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_transition 3.9 %.
 A full twin-cell library (hd, seven cells, 18 arcs with their side states, leakage), tt 25 C 1.8 V,
-adaptive fine grid, with internal power (session 6, quiet machine): cold 6 min 2 s, 50 ngspice
-runs, 9069 points (three passes: 13x13, then the split cells twice); warm 7.3 s, 0 ngspice runs
-(the time is Magic reading the layouts for the stress terms). Session 5 measured 7 min 37 s cold
-without the power measures on a busier machine. The 13x13 grid alone took 4 min 52 s, 29 runs, 6922 points.
+adaptive fine grid, with internal power: cold 229 s, 587 ngspice runs, 9069 points (three passes:
+13x13, then the split cells twice); warm 3.8 s, 0 ngspice runs (the time is Magic reading the
+layouts for the stress terms). Session 6 measured 6 min 2 s cold with the whole model library in
+every deck. Speed and CI time: see "Speed" below.
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
   `docs/compare_histograms.png`), medians per library/netlist/arc type: hd lod 8.5-9.3 %, hd
@@ -263,10 +265,55 @@ without the power measures on a busier machine. The 13x13 grid alone took 4 min 
   (rise_power + fall_power) has medians of 26-29 % for plain and lod, which carry no junction
   areas (signed -21 to -25 %), 11.0 % (hd) and 15.0 % (hdll) for `junction`, 11.0 / 18.3 % for
   extracted (signed +10 / +18 %).
-- `obtra check` from an empty cache: 1206 s on 8 cores shared with other characterisation runs;
-  the whole `.ci/run` on a clean clone (deps, build, 76 unit tests, check) 23 min 13 s under the
-  same load (session 6); 62 pass rows, 19 information rows. Session 5 measured 720 s / 14 min
-  34 s on a quiet machine before the power rows.
+
+## Speed (`bench/speed.sh --check`, this machine, 8 cores, ngspice-45, session 7)
+
+Every run from an empty cache of its own; ratios are to one single-point deck of hd inv_1 (both
+edges) that loads the kit's whole `sky130.lib.spice`, as a one-process-per-point characteriser
+pays per point, measured in the same run: 3.70 s, 77 MB.
+
+| run | wall | ratio to the single-point deck | obtra RSS | ngspice |
+|---|---|---|---|---|
+| hd inv_1, shipped 7x7 grid, cold | 2.02 s | 0.55 | 66 MB | 7 runs, 87 points, peak worker 33 MB |
+| the same, warm | 0.54 s | 0.15 | 67 MB | 0 runs |
+| hd inv_1, default adaptive grid, cold | 4.25 s | 1.15 | 67 MB | 24 runs, 352 points, peak worker 36 MB |
+| the same, warm | 0.59 s | 0.16 | 66 MB | 0 runs |
+| hd twin library (7 cells), tt 25 C 1.8 V, cold | 229 s | 62 | 118 MB | 587 runs, 9069 points, peak worker 114 MB |
+| the same, warm | 3.8 s | 1.0 | 87 MB | 0 runs |
+
+Model load per ngspice process (one nfet operating point; the measures are identical):
+
+| model set | corner | whole sky130.lib.spice | section file | speed-up |
+|---|---|---|---|---|
+| combined | tt | 3.06 s, 77 MB | 0.14 s, 20 MB | 21.9x |
+| combined | ss | 3.02 s, 77 MB | 0.13 s, 20 MB | 23.2x |
+| combined | ff | 3.02 s, 77 MB | 0.14 s, 20 MB | 21.6x |
+| combined | sf | 3.08 s, 77 MB | 0.14 s, 20 MB | 22.0x |
+| combined | fs | 3.14 s, 77 MB | 0.14 s, 20 MB | 22.4x |
+| ngspice | tt | 11.38 s, 157 MB | 2.21 s, 41 MB | 5.1x |
+
+(The issue that asked for this measured 6.2 s and 0.43 s for tt on a busier day; a busy machine
+slows both alike.) Decks now hold at most 16 points: with a 0.14 s model load, smaller decks keep
+every worker busy to the end of a stage (hd twins on the shipped grid, 6 cores: 80.6 s with one
+deck per batch, 68.5 s so; the same Liberty bytes, as the cache is per point).
+
+| `obtra check` from an empty cache | wall | ngspice |
+|---|---|---|
+| CI set, 8 cores | 177 s | 355 runs, 4877 points |
+| CI set, 2 cores (`taskset -c 0,1 obtra -j 2 check`) | 435 s | 355 runs, 4877 points |
+| `--full`, 8 cores | 413 s | 798 runs, 10861 points |
+| `--full`, 2 cores (before the 16-point decks) | 1310 s | 10861 points |
+
+Session 6 measured the full check at 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
+ngspice processes that spent about 23 CPU-minutes parsing models.
+
+**CI time.** `.ci/run` on a clean clone with an empty HOME: CI2 on 2 cores (`taskset -c 0,1`:
+deps already installed, build 88 s with the unity build, ctest -j 2 130 s, check 439 s), CI8 on 8
+cores. To stay within 15 minutes on 2 cores the check that CI runs leaves out what `obtra check
+--full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V, Yosys, OpenSTA, SDF,
+power; about 215 s on 2 cores) and the routed paths of both libraries (Magic-extracted twin
+libraries, OpenROAD place, route and extract, SPEF; 502 s on 2 cores). Everything else of the check
+stays in CI, and hd's path keeps Yosys, OpenSTA, SDF and report_power covered there.
 
 ## Dependencies
 
