@@ -208,11 +208,13 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
     std::vector<size_t> points;
   };
   std::vector<Chunk> chunks;
-  // Points per deck. With the kit's whole library (4-6 s to load) a deck took at least 16 points and
-  // the decks in all stayed near the worker count. A model section loads in 0.2 s, less than a few
-  // points' transients, so decks of at most 16 points keep every worker busy to the end of a stage
-  // (one deck per batch left 8 cores 37 % idle over a 31-batch stage of the check).
+  // Decks per stage. With the kit's whole library (4-6 s to load) a deck took at least 16 points and
+  // the decks in all stayed near the worker count. A model section loads in 0.14 s, so a stage is
+  // cut into about 4 decks per worker (still 16 points or more each): the slow decks no longer leave
+  // workers idle at the end of a stage. hd twins on the shipped grid, 6 cores: 80.6 s with one deck
+  // per worker, 68.5 s with 16-point decks (139 model loads), 64.5 s so (51), the same bytes.
   constexpr size_t kPointsPerDeck = 16;
+  const size_t kDecksPerWorker = opt_.model_sections ? 4 : 1;
   size_t total_miss = 0;
   std::vector<std::vector<size_t>> misses(batches.size());
   for (size_t bi = 0; bi < batches.size(); ++bi) {
@@ -249,12 +251,9 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
   for (size_t bi = 0; bi < batches.size(); ++bi) {
     size_t n = misses[bi].size();
     if (n == 0) continue;
-    size_t n_decks = (n + kPointsPerDeck - 1) / kPointsPerDeck;
-    if (!opt_.model_sections) {
-      size_t share = std::max<size_t>(1, (static_cast<size_t>(opt_.jobs) * n + total_miss - 1) / total_miss);
-      n_decks = std::min(share, n_decks);
-    }
-    n_decks = std::max<size_t>(1, n_decks);
+    // About kDecksPerWorker decks per worker over the stage, none under kPointsPerDeck points.
+    size_t share = (kDecksPerWorker * static_cast<size_t>(opt_.jobs) * n + total_miss - 1) / total_miss;
+    size_t n_decks = std::max<size_t>(1, std::min(share, (n + kPointsPerDeck - 1) / kPointsPerDeck));
     std::vector<Chunk> mine(n_decks, Chunk{bi, {}});
     for (size_t k = 0; k < n; ++k) mine[k % n_decks].points.push_back(misses[bi][k]);
     chunks.insert(chunks.end(), mine.begin(), mine.end());

@@ -293,9 +293,10 @@ Model load per ngspice process (one nfet operating point; the measures are ident
 | ngspice | tt | 11.38 s, 157 MB | 2.21 s, 41 MB | 5.1x |
 
 (The issue that asked for this measured 6.2 s and 0.43 s for tt on a busier day; a busy machine
-slows both alike.) Decks now hold at most 16 points: with a 0.14 s model load, smaller decks keep
-every worker busy to the end of a stage (hd twins on the shipped grid, 6 cores: 80.6 s with one
-deck per batch, 68.5 s so; the same Liberty bytes, as the cache is per point).
+slows both alike.) A stage's points are now cut into about 4 decks per worker (16 points or more each): with a 0.14 s
+model load, smaller decks keep every worker busy to the end of a stage (hd twins on the shipped
+grid, 6 cores: 80.6 s with about one deck per worker, 64.5 s so; the same Liberty bytes, as the
+cache and the results are per point).
 
 | `obtra check` from an empty cache | wall | ngspice |
 |---|---|---|
