@@ -200,8 +200,8 @@ committed report from sessions 3-5 (scaling, held-out, T/V, rings) was made with
 See `docs/inv_1_report.md` for the full tables. hd inv_1 (lod) against the shipped tt_025C_1v80:
 median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_transition 3.9 %.
 A full twin-cell library (hd, seven cells, 18 arcs with their side states, leakage), tt 25 C 1.8 V,
-adaptive fine grid, with internal power: cold 229 s, 587 ngspice runs, 9069 points (three passes:
-13x13, then the split cells twice); warm 3.8 s, 0 ngspice runs (the time is Magic reading the
+adaptive fine grid, with internal power: cold 208 s, 121 ngspice runs, 9069 points (three passes:
+13x13, then the split cells twice); warm 4.1 s, 0 ngspice runs (the time is Magic reading the
 layouts for the stress terms). Session 6 measured 6 min 2 s cold with the whole model library in
 every deck. Speed and CI time: see "Speed" below.
 
@@ -270,40 +270,40 @@ every deck. Speed and CI time: see "Speed" below.
 
 Every run from an empty cache of its own; ratios are to one single-point deck of hd inv_1 (both
 edges) that loads the kit's whole `sky130.lib.spice`, as a one-process-per-point characteriser
-pays per point, measured in the same run: 3.70 s, 77 MB.
+pays per point, measured in the same run: 2.97 s, 77 MB.
 
 | run | wall | ratio to the single-point deck | obtra RSS | ngspice |
 |---|---|---|---|---|
-| hd inv_1, shipped 7x7 grid, cold | 2.02 s | 0.55 | 66 MB | 7 runs, 87 points, peak worker 33 MB |
-| the same, warm | 0.54 s | 0.15 | 67 MB | 0 runs |
-| hd inv_1, default adaptive grid, cold | 4.25 s | 1.15 | 67 MB | 24 runs, 352 points, peak worker 36 MB |
-| the same, warm | 0.59 s | 0.16 | 66 MB | 0 runs |
-| hd twin library (7 cells), tt 25 C 1.8 V, cold | 229 s | 62 | 118 MB | 587 runs, 9069 points, peak worker 114 MB |
-| the same, warm | 3.8 s | 1.0 | 87 MB | 0 runs |
+| hd inv_1, shipped 7x7 grid, cold | 1.72 s | 0.58 | 67 MB | 7 runs, 87 points, peak worker 34 MB |
+| the same, warm | 0.44 s | 0.15 | 66 MB | 0 runs |
+| hd inv_1, default adaptive grid, cold | 3.42 s | 1.15 | 66 MB | 24 runs, 352 points, peak worker 36 MB |
+| the same, warm | 0.53 s | 0.18 | 67 MB | 0 runs |
+| hd twin library (7 cells), tt 25 C 1.8 V, cold | 208 s | 70 | 122 MB | 121 runs, 9069 points, peak worker 118 MB |
+| the same, warm | 4.1 s | 1.4 | 87 MB | 0 runs |
 
 Model load per ngspice process (one nfet operating point; the measures are identical):
 
 | model set | corner | whole sky130.lib.spice | section file | speed-up |
 |---|---|---|---|---|
-| combined | tt | 3.06 s, 77 MB | 0.14 s, 20 MB | 21.9x |
-| combined | ss | 3.02 s, 77 MB | 0.13 s, 20 MB | 23.2x |
-| combined | ff | 3.02 s, 77 MB | 0.14 s, 20 MB | 21.6x |
-| combined | sf | 3.08 s, 77 MB | 0.14 s, 20 MB | 22.0x |
-| combined | fs | 3.14 s, 77 MB | 0.14 s, 20 MB | 22.4x |
-| ngspice | tt | 11.38 s, 157 MB | 2.21 s, 41 MB | 5.1x |
+| combined | tt | 3.14 s, 77 MB | 0.15 s, 20 MB | 20.9x |
+| combined | ss | 3.23 s, 77 MB | 0.16 s, 20 MB | 20.2x |
+| combined | ff | 3.18 s, 77 MB | 0.14 s, 20 MB | 22.7x |
+| combined | sf | 3.06 s, 77 MB | 0.14 s, 20 MB | 21.9x |
+| combined | fs | 3.02 s, 77 MB | 0.15 s, 20 MB | 20.1x |
+| ngspice | tt | 11.06 s, 157 MB | 2.05 s, 40 MB | 5.4x |
 
 (The issue that asked for this measured 6.2 s and 0.43 s for tt on a busier day; a busy machine
-slows both alike.) A stage's points are now cut into about 4 decks per worker (16 points or more each): with a 0.14 s
-model load, smaller decks keep every worker busy to the end of a stage (hd twins on the shipped
-grid, 6 cores: 80.6 s with about one deck per worker, 64.5 s so; the same Liberty bytes, as the
-cache and the results are per point).
+slows both alike.) A stage's points are now cut into about 4 decks per worker (16 points or more
+each): with a 0.14 s model load, smaller decks keep every worker busy to the end of a stage (hd
+twins on the shipped grid, 6 cores: 80.6 s with about one deck per worker, 64.5 s so; the same
+Liberty bytes, as the cache and the results are per point).
 
 | `obtra check` from an empty cache | wall | ngspice |
 |---|---|---|
-| CI set, 8 cores | 177 s | 355 runs, 4877 points |
-| CI set, 2 cores (`taskset -c 0,1 obtra -j 2 check`) | 435 s | 355 runs, 4877 points |
-| `--full`, 8 cores | 413 s | 798 runs, 10861 points |
-| `--full`, 2 cores (before the 16-point decks) | 1310 s | 10861 points |
+| CI set, 8 cores | 165 s | 209 runs, 4877 points |
+| CI set, 2 cores (`taskset -c 0,1 obtra -j 2 check`) | 392 s | 130 runs, 4877 points |
+| `--full`, 8 cores | 398 s | 376 runs, 10861 points |
+| `--full`, 2 cores (earlier this session, before the smaller decks) | 1310 s | 228 runs, 10861 points |
 
 Session 6 measured the full check at 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
