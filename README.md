@@ -308,13 +308,14 @@ Liberty bytes, as the cache and the results are per point).
 Session 6 measured the full check at 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
-**CI time.** `.ci/run` on a clean clone with an empty HOME: CI2 on 2 cores (`taskset -c 0,1`:
-deps already installed, build 88 s with the unity build, ctest -j 2 130 s, check 439 s), CI8 on 8
-cores. To stay within 15 minutes on 2 cores the check that CI runs leaves out what `obtra check
---full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V, Yosys, OpenSTA, SDF,
-power; about 215 s on 2 cores) and the routed paths of both libraries (Magic-extracted twin
-libraries, OpenROAD place, route and extract, SPEF; 502 s on 2 cores). Everything else of the check
-stays in CI, and hd's path keeps Yosys, OpenSTA, SDF and report_power covered there.
+**CI time.** `.ci/run` on a clean clone with an empty HOME: 621 s (10.4 min) on 2 cores
+(`taskset -c 0,1`; deps already installed, build about 75 s with the unity build, ctest -j 2 160 s,
+check 385 s), CI8 on 8 cores. To stay within 15 minutes on 2 cores the check that CI runs leaves out
+what `obtra check --full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V,
+Yosys, OpenSTA, SDF, power; about 170-215 s on 2 cores) and the routed paths of both libraries
+(Magic-extracted twin libraries, OpenROAD place, route and extract, SPEF; 502 s on 2 cores).
+Everything else of the check stays in CI, and hd's path keeps Yosys, OpenSTA, SDF and report_power
+covered there.
 
 ## Dependencies
 
