@@ -309,8 +309,9 @@ Session 6 measured the full check at 720 s on a quiet 8-core machine and 1206 s 
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
 **CI time.** `.ci/run` on a clean clone with an empty HOME: 621 s (10.4 min) on 2 cores
-(`taskset -c 0,1`; deps already installed, build about 75 s with the unity build, ctest -j 2 160 s,
-check 385 s), CI8 on 8 cores. To stay within 15 minutes on 2 cores the check that CI runs leaves out
+(`taskset -c 0,1`; deps already installed: deps check, configure and unity build 76 s, ctest -j 2 160 s,
+check 385 s), and 334 s (5.6 min) on 8 cores (ctest 87 s, check 205 s). To stay within 15 minutes
+on 2 cores the check that CI runs leaves out
 what `obtra check --full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V,
 Yosys, OpenSTA, SDF, power; about 170-215 s on 2 cores) and the routed paths of both libraries
 (Magic-extracted twin libraries, OpenROAD place, route and extract, SPEF; 502 s on 2 cores).
