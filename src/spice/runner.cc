@@ -102,7 +102,6 @@ ProcResult runNgspice(const std::string& ngspice, const std::string& deck, const
   }
 }
 
-
 }  // namespace
 
 std::vector<PointResult> Runner::run(const Batch& batch) { return runAll({&batch}).at(0); }
@@ -190,9 +189,9 @@ void Runner::resolveModels(const Deck::Params& p, Deck::Params* run, Deck::Param
     return;
   }
   const ModelSection& sec = sectionFor(lib->second, corner->second);
-  std::string dir = (cache_ ? cache_->dir() : opt_.work_dir) + "/models";
-  (*run)["model_lib"] = writeModelSection(sec, dir);
-  section_paths_[{lib->second, corner->second}] = (*run)["model_lib"];
+  std::string& path = section_paths_[{lib->second, corner->second}];  // written once per runner
+  if (path.empty()) path = writeModelSection(sec, (cache_ ? cache_->dir() : opt_.work_dir) + "/models");
+  (*run)["model_lib"] = path;
   (*key)["model_lib"] = "section " + sec.content_hash;
 }
 
@@ -295,12 +294,10 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       // Process id and chunk number keep identical decks (the same points asked twice, or by two
       // obtra runs at once) from sharing a deck or log file.
       std::string tag = fmt::format("{}_{}_{}", hash128Hex(job.deck_text).substr(0, 16), ::getpid(), ci);
-      double timeout = opt_.timeout_base_s + opt_.timeout_per_point_s * job.points.size();
-      bool failed = false;
       int not_cached = 0;
       long rss = 0;
       std::string log_path;
-      auto res = runJob(job, tag, timeout, &failed, &not_cached, &rss, [&](const std::string& log, int n) {
+      auto res = runJob(job, tag, &not_cached, &rss, [&](const std::string& log, int n) {
         std::lock_guard<std::mutex> lock(mu);
         log_path = log;
         running[log] = n;
@@ -358,8 +355,9 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
   return results;
 }
 
-std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& tag, double timeout, bool* failed,
-                                        int* not_cached, long* rss_kb, const std::function<void(const std::string&, int)>& on_start) {
+std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb,
+                                        const std::function<void(const std::string&, int)>& on_start) {
+  const double timeout = opt_.timeout_base_s + opt_.timeout_per_point_s * job.points.size();
   makeDirs(opt_.work_dir);
   std::string deck_path = opt_.work_dir + "/" + tag + ".sp";
   std::string log_path = opt_.work_dir + "/" + tag + ".log";
@@ -415,7 +413,6 @@ std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& 
     std::remove(deck_path.c_str());
     std::remove(log_path.c_str());
   }
-  *failed = any_failed;
   return results;
 }
 
@@ -494,11 +491,9 @@ int Runner::runBatchFile(const std::string& path) {
     job.keys.push_back(p.at("key"));
   }
   std::string stem = std::filesystem::path(path).stem().string();
-  bool failed = false;
   int not_cached = 0;
   long rss = 0;
-  auto res = runJob(job, fmt::format("{}_{}", stem, ::getpid()), opt_.timeout_base_s + opt_.timeout_per_point_s * job.points.size(),
-                    &failed, &not_cached, &rss, nullptr);
+  auto res = runJob(job, fmt::format("{}_{}", stem, ::getpid()), &not_cached, &rss, nullptr);
   stats_.ngspice_runs = 1;
   stats_.points_simulated = static_cast<int>(res.size());
   stats_.peak_worker_rss_kb = rss;

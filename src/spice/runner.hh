@@ -113,8 +113,10 @@ class Runner {
   // Deck and params as run, and as hashed for the cache key (model section resolved).
   void resolveModels(const Deck::Params& p, Deck::Params* run, Deck::Params* key);
   void writeJobList(const std::vector<BatchJob>& jobs, int points);
-  std::vector<PointResult> runJob(const BatchJob& job, const std::string& tag, double timeout, bool* failed,
-                                  int* not_cached, long* rss_kb, const std::function<void(const std::string&, int)>& on_start);
+  // Runs one deck and judges its log; failures that are not the deck's own (crash, hang) are counted
+  // in not_cached and kept out of the cache.
+  std::vector<PointResult> runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb,
+                                  const std::function<void(const std::string&, int)>& on_start);
   RunnerOptions opt_;
   std::unique_ptr<Cache> cache_;
   RunnerStats stats_;
