@@ -78,6 +78,7 @@ Batch leakRingBatch(const Pdk& pdk, const LeakRingSpec& r, const std::vector<std
                                       {"v_mid", spiceNum(v / 2)}}),
                         {"i_leak", "c_a", "c_b", "t_a", "t_m", "t_b", "v_hi", "v_lo", "i_osc"}});
   }
+  b.min_points_per_deck = 1;  // seconds per point: one ring transient per deck is enough
   return b;
 }
 

@@ -4,6 +4,7 @@
 #include <nlohmann/json.hpp>
 
 #include <cmath>
+#include <random>
 
 #include "util/fs.hh"
 #include "util/json_model.hh"
@@ -101,6 +102,7 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
                                       {"v_mid", spiceNum(v / 2)}}),
                         {"i_leak", "t_a", "t_b", "i_osc"}, 0, 0, {}});
   }
+  b.min_points_per_deck = 1;  // seconds per point: one ring transient per deck is enough
   return b;
 }
 
@@ -204,6 +206,58 @@ std::pair<DeviceFit, DeviceFit> cellDeviceFits(Runner& runner, const Pdk& pdk, c
   std::string v = Runner::ngspiceVersion(runner.options().ngspice);
   return {fitDevice(sweepResults(pdk, dn, r.corner, g, bn, res[0], v)),
           fitDevice(sweepResults(pdk, dp, r.corner, g, bp, res[1], v))};
+}
+
+const std::pair<double, double> kRingCal1 = {25, 1.8}, kRingCal2 = {110, 1.4};
+
+std::vector<std::pair<double, double>> ringHeldOut(int n, unsigned seed) {
+  std::mt19937 rng(seed);
+  std::uniform_real_distribution<double> ut(-40, 125), uv(1.4, 1.95);
+  std::vector<std::pair<double, double>> pts;
+  while (static_cast<int>(pts.size()) < n) {
+    double t = std::round(ut(rng) * 10) / 10, v = std::round(uv(rng) * 1000) / 1000;
+    if (std::fabs(t - kRingCal1.first) < 3 && std::fabs(v - kRingCal1.second) < 0.03) continue;
+    if (std::fabs(t - kRingCal2.first) < 3 && std::fabs(v - kRingCal2.second) < 0.03) continue;
+    pts.push_back({t, v});
+  }
+  return pts;
+}
+
+std::vector<std::pair<double, double>> ringHeldOutCorners(const std::vector<std::pair<double, double>>& held) {
+  if (held.empty()) throw Error("ringHeldOutCorners: no held-out points");
+  // Distance in the plane normalised to its span: T over 165 C, V over 0.55 V.
+  auto nearest = [&](double t, double v) {
+    const std::pair<double, double>* best = &held[0];
+    auto d = [&](const std::pair<double, double>& p) { return std::hypot((p.first - t) / 165, (p.second - v) / 0.55); };
+    for (auto& p : held)
+      if (d(p) < d(*best)) best = &p;
+    return *best;
+  };
+  return {nearest(-40, 1.4), nearest(125, 1.95)};
+}
+
+std::vector<RingRun> runRings(Runner& runner, const Pdk& pdk, const std::vector<RingSpec>& specs,
+                              const std::vector<std::pair<double, double>>& held_out) {
+  std::vector<std::pair<double, double>> tv = {kRingCal1, kRingCal2};
+  tv.insert(tv.end(), held_out.begin(), held_out.end());
+  std::vector<Batch> batches;
+  for (auto& r : specs) batches.push_back(ringBatch(pdk, r, tv));
+  std::vector<const Batch*> ptrs;
+  for (auto& b : batches) ptrs.push_back(&b);
+  auto all = runner.runAll(ptrs);
+  std::vector<RingRun> out;
+  for (size_t q = 0; q < specs.size(); ++q) {
+    RingRun run;
+    run.spec = specs[q];
+    auto [fn, fp] = cellDeviceFits(runner, pdk, specs[q]);
+    run.sim = ringResults(all[q], tv);
+    run.model = calibrateRing(specs[q], fn, fp, run.sim[0], run.sim[1]);
+    for (size_t k = 2; k < run.sim.size(); ++k)
+      run.held.push_back({run.model.frequency(run.sim[k].vdd, run.sim[k].temp_c), run.sim[k].freq_hz,
+                          fmt::format("{:g} C, {:.3f} V", run.sim[k].temp_c, run.sim[k].vdd)});
+    out.push_back(std::move(run));
+  }
+  return out;
 }
 
 }  // namespace obtra

@@ -56,4 +56,24 @@ RingModel calibrateRing(const RingSpec& spec, const DeviceFit& nfet, const Devic
 // The FETs a cell's netlist uses (first nfet and first pfet: model and L), fitted from sweeps.
 std::pair<DeviceFit, DeviceFit> cellDeviceFits(Runner& runner, const Pdk& pdk, const RingSpec& r);
 
+// Calibration points (T, V) of every cell ring and its held-out plane: V in 1.4..1.95, T in
+// -40..125, drawn with a fixed seed and kept off both calibration points.
+extern const std::pair<double, double> kRingCal1, kRingCal2;  // (temp_c, vdd)
+std::vector<std::pair<double, double>> ringHeldOut(int n, unsigned seed);
+// The acceptance check's subset of a held-out set: the point nearest the plane's cold, low-supply
+// corner and the one nearest its hot, high-supply corner (chosen from the points alone, where the
+// delay's supply and temperature slopes are furthest from the calibration points).
+std::vector<std::pair<double, double>> ringHeldOutCorners(const std::vector<std::pair<double, double>>& held);
+
+// Rings simulated in one pool at the calibration points then the held-out ones, calibrated, and
+// the model against every held-out run.
+struct RingRun {
+  RingSpec spec;
+  RingModel model;
+  std::vector<RingPoint> sim;      // calibration points first, then the held-out ones
+  std::vector<ErrorSample> held;   // model against the held-out runs
+};
+std::vector<RingRun> runRings(Runner& runner, const Pdk& pdk, const std::vector<RingSpec>& specs,
+                              const std::vector<std::pair<double, double>>& held_out);
+
 }  // namespace obtra

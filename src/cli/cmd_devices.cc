@@ -6,6 +6,7 @@
 
 #include "cli/common.hh"
 #include "dev/analysis.hh"
+#include "report/gate.hh"
 #include "report/plot.hh"
 #include "util/fs.hh"
 
@@ -116,39 +117,24 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
     if (a->vds_step > 0) grid.vds = axis(a->vds_step, 1.8, a->vds_step);
     Runner runner(runnerOptions(g));
     std::string version = Runner::ngspiceVersion();
-
-    std::vector<Batch> sweeps;
-    for (auto& d : specs) sweeps.push_back(sweepBatch(pdk, d, a->corner, grid));
-    std::vector<const Batch*> ptrs;
-    for (auto& b : sweeps) ptrs.push_back(&b);
-    auto res = runner.runAll(ptrs);
-    double t_sweep = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    DeviceRun run = runDevices(runner, pdk, specs, a->corner, grid, a->held_out);
     auto sweep_stats = runner.stats();
-
-    std::vector<DeviceData> data;
-    std::vector<DeviceFit> fits;
-    std::vector<std::vector<Bias>> biases;
-    std::vector<Batch> direct;
+    double t_sweep = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    const auto& data = run.data;
+    const auto& fits = run.fits;
     for (size_t k = 0; k < specs.size(); ++k) {
-      data.push_back(sweepResults(pdk, specs[k], a->corner, grid, sweeps[k], res[k], version));
-      fits.push_back(fitDevice(data.back()));
       std::string base = a->out_dir + "/" + specs[k].key() + "_" + a->corner;
-      writeFileAtomic(base + ".lut", DeviceLut::fromData(data.back()).text());
-      writeFileAtomic(base + ".fit.json", fits.back().toJson());
-      writeFileAtomic(base + "_floor.csv", floorCsv(data.back()));
+      writeFileAtomic(base + ".lut", run.luts[k].text());
+      writeFileAtomic(base + ".fit.json", fits[k].toJson());
+      writeFileAtomic(base + "_floor.csv", floorCsv(data[k]));
       runPlot({"floor", base + "_floor.csv", base + "_floor.png"});
-      biases.push_back(heldOutBiases(grid, a->held_out, 1000 + static_cast<unsigned>(k)));
-      direct.push_back(biasBatch(pdk, specs[k], a->corner, biases.back()));
     }
-    ptrs.clear();
-    for (auto& b : direct) ptrs.push_back(&b);
-    auto dres = runner.runAll(ptrs);
 
     std::string body, summary =
         "| device | W/L (um) | subthreshold law worst | alpha-power law worst | LUT worst (all regions) |\n|---|---|---|---|---|\n";
     int over = 0;
     for (size_t k = 0; k < specs.size(); ++k) {
-      ReplayResult rp = replay(fits[k], DeviceLut::fromData(data[k]), biases[k], biasResults(specs[k], dres[k]));
+      const ReplayResult& rp = run.replays[k];
       std::string sub = "-", strong = "-";
       double lut_worst = 0;
       std::string lut_where;
@@ -157,7 +143,7 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
         if (r.what == "subthreshold law") sub = cell;
         if (r.what == "alpha-power law") strong = cell;
         if (r.what == "LUT" && r.stats.worst_abs > std::fabs(lut_worst)) lut_worst = r.stats.worst_signed;
-        if (r.what != "LUT" && r.stats.worst_abs > kReplayTolerance) ++over;
+        if (r.what != "LUT" && !(r.stats.worst_abs <= gate("device_law").bound)) ++over;
       }
       summary += fmt::format("| {} | {:g}/{:g} | {} | {} | {} |\n", specs[k].model, specs[k].w_um, specs[k].l_um, sub,
                              strong, pct(lut_worst));
@@ -171,15 +157,15 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
         "Regions: strong inversion = Vgs >= Vth(T) - lambda*Vds + gamma*Vsb + {:.2f} V (subthreshold fit's threshold); "
         "subthreshold = channel current between {:g} x the floor and {:g} x I0(T) (I0 = {:g} A x W/L x (T/300.15 K)^2); "
         "between them moderate inversion, where only the LUT is claimed.\n\n"
-        "Time: sweep {:.1f} s ({} ngspice runs, {} points simulated, {} cache hits), whole job {:.1f} s.\n\n{}\n{}",
+        "Time: sweeps and held-out runs {:.1f} s ({} ngspice runs, {} points simulated, {} cache hits), whole job {:.1f} s.\n\n{}\n{}",
         a->corner, pdk.modelLib(), version, kDeviceGmin, fmt::join(grid.temps_c, ", "), grid.vsb.front(), grid.vsb.back(),
         grid.vds.front(), grid.vds.back(), grid.vds.size(), grid.vgs.front(), grid.vgs.back(), grid.vgs.size(),
-        a->held_out, kReplayTolerance * 100, kStrongOverdrive_v, kFloorFactor, kSubthresholdTop, kI0PerSquare_a, t_sweep,
+        a->held_out, gate("device_law").bound * 100, kStrongOverdrive_v, kFloorFactor, kSubthresholdTop, kI0PerSquare_a, t_sweep,
         sweep_stats.ngspice_runs, sweep_stats.points_simulated, sweep_stats.cache_hits, wall, summary, body);
     writeFileAtomic(a->report, md);
     printRunnerStats(runner);
     fmt::print("{}\nreport {}; LUTs and fits in {}\n", summary, a->report, a->out_dir);
-    if (over) fmt::print("{} law/region rows exceed {:.0f} %: see the report\n", over, kReplayTolerance * 100);
+    if (over) fmt::print("{} law/region rows exceed {:.0f} %: see the report\n", over, gate("device_law").bound * 100);
   });
 }
 

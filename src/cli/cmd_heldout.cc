@@ -7,6 +7,7 @@
 
 #include "charz/heldout.hh"
 #include "cli/common.hh"
+#include "report/gate.hh"
 #include "report/stats.hh"
 #include "util/fs.hh"
 
@@ -63,7 +64,7 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
     int over = 0;
     for (auto& [kind, es] : by_kind) {
       ErrorStats st = summarize(es);
-      over += st.worst_abs > 0.05;
+      over += !(st.worst_abs <= gate("direct_worst").bound);
       // The largest absolute miss too: a relative error is large where the delay itself nears 0.
       double abs_worst = 0;
       for (auto& e : es) abs_worst = std::max(abs_worst, std::fabs(e.ours - e.ref));

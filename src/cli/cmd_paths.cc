@@ -8,6 +8,7 @@
 
 #include "charz/paths.hh"
 #include "cli/common.hh"
+#include "report/gate.hh"
 #include "report/sta.hh"
 #include "report/stats.hh"
 #include "util/fs.hh"
@@ -48,11 +49,11 @@ ToolRun runYosys(const std::vector<std::pair<std::string, std::string>>& env) {
 
 }  // namespace
 
-std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vector<std::string>& libs,
-                                     const std::string& netlist, const Condition& cond, double slew_ns, double load_pf,
-                                     const std::string& out_dir, bool routed) {
-  constexpr double kPathBound = 0.10;
-  std::vector<PathCheckRow> rows;
+std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vector<std::string>& libs,
+                                 const std::string& netlist, const Condition& cond, double slew_ns, double load_pf,
+                                 const std::string& out_dir, bool routed) {
+  std::vector<CheckRow> rows;
+  const Gate &exit_gate = gate("tool_exit"), &messages = gate("tool_messages");
   for (auto& libname : libs) {
     LibraryRequest req;
     req.lib = parseCellLib(libname);
@@ -63,6 +64,8 @@ std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::
     LibraryResult lib = buildLibrary(runner, pdk, req);
     std::string lib_path = out_dir + "/" + lib.library_name + ".lib";
     writeFileAtomic(lib_path, lib.liberty_text);
+    const std::string id = fmt::format("{}/{}/{}{}_{:g}C_{:g}V", libname, netlist, routed ? "routed/" : "", cond.corner,
+                                     cond.temp_c, cond.vdd);
 
     // Yosys maps the adder onto our cells; OpenSTA times the mapped netlist.
     std::string mapped = out_dir + "/adder4_" + libname + ".v";
@@ -70,11 +73,15 @@ std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::
                           {"OBTRA_TOP", "adder4"},
                           {"OBTRA_LIB", lib_path},
                           {"OBTRA_MAPPED", mapped}});
-    bool ok = y.exit_code == 0 && fileExists(mapped);
-    rows.push_back({libname + " Yosys maps adder4 (abc -liberty)", fmt::format("exit {}, {} warnings", y.exit_code, y.warnings),
-                    "exit 0", ok});
-    if (!ok) {
+    rows.push_back(gatedRow(evaluateOne(exit_gate, "tool_exit/yosys/adder4/" + id,
+                                        libname + " Yosys maps adder4 (abc -liberty), exit code", y.exit_code)));
+    rows.push_back(gatedRow(evaluateOne(messages, "tool_messages/yosys/adder4/" + id + "/warnings",
+                                        libname + " Yosys maps adder4, warnings", y.warnings)));
+    if (y.exit_code != 0 || !fileExists(mapped)) {
       writeFileAtomic(out_dir + "/adder4_" + libname + "_yosys.log", y.log);
+      if (y.exit_code == 0)  // exit 0 with no netlist is a failure all the same
+        rows.push_back(gatedRow(evaluateOne(exit_gate, "tool_exit/yosys/adder4/" + id + "/netlist",
+                                            libname + " Yosys wrote the mapped netlist", 1, mapped + " missing")));
       continue;
     }
     int w = 0, e = 0, ec = 0;
@@ -87,38 +94,42 @@ std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::
                               {"OBTRA_LOAD_PF", fmt::format("{}", load_pf)}},
                              &w, &e, &ec);
     writeFileAtomic(out_dir + "/adder4_" + libname + "_sta.log", log);
-    rows.push_back({libname + " OpenSTA times mapped adder4, writes and reads SDF",
-                    fmt::format("exit {}, {} warnings, {} errors", ec, w, e), "0 warnings", ec == 0 && w == 0 && e == 0});
+    const std::string sta_adder = libname + " OpenSTA times mapped adder4, writes and reads SDF";
+    rows.push_back(gatedRow(evaluateOne(exit_gate, "tool_exit/sta/adder4/" + id, sta_adder + ", exit code", ec)));
+    rows.push_back(gatedRow(evaluateOne(messages, "tool_messages/sta/adder4/" + id + "/warnings", sta_adder + ", warnings", w)));
+    rows.push_back(gatedRow(evaluateOne(messages, "tool_messages/sta/adder4/" + id + "/errors", sta_adder + ", errors", e)));
 
     PathTiming p = timePath(runner, pdk, req, lib_path, slew_ns * 1e-9, load_pf * 1e-12, out_dir, routed);
     writeFileAtomic(out_dir + "/path8_" + libname + "_sta.log", p.sta_log);
     std::string path8 = routed ? "path8 routed" : "path8";
-    rows.push_back({libname + (routed ? " OpenSTA path8 routed, SPEF read, SDF written and read"
-                                      : " OpenSTA path8, SDF written and read"), fmt::format("{} warnings, {} errors", p.sta_warnings, p.sta_errors),
-                    "0 warnings", p.sta_warnings == 0 && p.sta_errors == 0});
+    const std::string sta_path =
+        libname + (routed ? " OpenSTA path8 routed, SPEF read, SDF written and read" : " OpenSTA path8, SDF written and read");
+    rows.push_back(gatedRow(evaluateOne(messages, "tool_messages/sta/path8/" + id + "/warnings", sta_path + ", warnings",
+                                        p.sta_warnings)));
+    rows.push_back(gatedRow(evaluateOne(messages, "tool_messages/sta/path8/" + id + "/errors", sta_path + ", errors",
+                                        p.sta_errors)));
     for (auto [edge, sta, sp] : {std::tuple{"input rise", p.sta_rise_s, p.spice_rise_s},
-                                 std::tuple{"input fall", p.sta_fall_s, p.spice_fall_s}}) {
-      double rel = (sta - sp) / sp;
-      rows.push_back({fmt::format("{} {} (8 cells) {}: OpenSTA {:.1f} ps vs ngspice {:.1f} ps", libname, path8, edge, sta * 1e12,
-                                  sp * 1e12),
-                      pct(rel), "<= 10 %", std::fabs(rel) <= kPathBound});
-    }
+                                 std::tuple{"input fall", p.sta_fall_s, p.spice_fall_s}})
+      rows.push_back(gatedRow(evaluate(gate("path_delay"), "path_delay/path8/" + id + "/" + edge,
+                                       fmt::format("{} {} (8 cells) {}: OpenSTA {:.1f} ps vs ngspice {:.1f} ps", libname,
+                                                   path8, edge, sta * 1e12, sp * 1e12),
+                                       std::vector<ErrorSample>{{sta, sp, edge}})));
     // Energy per input cycle: OpenSTA's report_power (our internal_power, pin capacitances and
     // leakage; two input transitions per cycle) against the supply energy of the same ngspice run.
-    // Held to the path-delay bound.
-    double erel = (p.sta_energy_j - p.spice_energy_j) / p.spice_energy_j;
-    rows.push_back({fmt::format("{} {} energy per input cycle: OpenSTA {:.2f} fJ (internal {:.2f}, switching {:.2f}) vs "
-                                "ngspice {:.2f} fJ",
-                                libname, path8, p.sta_energy_j * 1e15, p.sta_internal_j * 1e15, p.sta_switching_j * 1e15,
-                                p.spice_energy_j * 1e15),
-                    pct(erel), "<= 10 %", std::fabs(erel) <= kPathBound});
+    rows.push_back(gatedRow(evaluate(
+        gate("path_energy"), "path_energy/path8/" + id + "/energy per cycle",
+        fmt::format("{} {} energy per input cycle: OpenSTA {:.2f} fJ (internal {:.2f}, switching {:.2f}) vs ngspice {:.2f} fJ",
+                    libname, path8, p.sta_energy_j * 1e15, p.sta_internal_j * 1e15, p.sta_switching_j * 1e15,
+                    p.spice_energy_j * 1e15),
+        std::vector<ErrorSample>{{p.sta_energy_j, p.spice_energy_j, "one input cycle"}})));
     if (routed)
-      rows.push_back({fmt::format("{} path8 routed, coupling C between nets in ngspice (information: crosstalk, "
-                                  "which OpenSTA grounds)", libname),
-                      fmt::format("rise {:.1f} ps ({}), fall {:.1f} ps ({}) vs OpenSTA", p.coupled_rise_s * 1e12,
-                                  pct((p.sta_rise_s - p.coupled_rise_s) / p.coupled_rise_s), p.coupled_fall_s * 1e12,
-                                  pct((p.sta_fall_s - p.coupled_fall_s) / p.coupled_fall_s)),
-                      "-", true});
+      rows.push_back(infoRow(
+          fmt::format("{} path8 routed, coupling C between nets in ngspice", libname),
+          fmt::format("rise {:.1f} ps ({}), fall {:.1f} ps ({}) vs OpenSTA", p.coupled_rise_s * 1e12,
+                      pct((p.sta_rise_s - p.coupled_rise_s) / p.coupled_rise_s), p.coupled_fall_s * 1e12,
+                      pct((p.sta_fall_s - p.coupled_fall_s) / p.coupled_fall_s)),
+          "crosstalk: OpenSTA grounds coupling capacitance without signal-integrity analysis, so this is what "
+          "such an analysis would add, not an error of our tables"));
   }
   return rows;
 }
@@ -146,16 +157,15 @@ void setupPaths(CLI::App& app, GlobalOptions& g) {
     Runner runner(runnerOptions(g));
     auto rows = pathChecks(runner, pdk, splitList(a->libs), a->netlist, Condition{a->corner, a->temp_c, a->vdd}, a->slew_ns,
                            a->load_pf, a->out_dir, a->routed);
-    std::string md = "| check | measured | bound | result |\n|---|---|---|---|\n";
-    int failed = 0;
-    for (auto& r : rows) {
-      md += fmt::format("| {} | {} | {} | {} |\n", r.check, r.measured, r.bound, r.bound == "-" ? "info" : r.pass ? "pass" : "FAIL");
-      failed += !r.pass;
-    }
+    // The same verdicts as `obtra check`: a listed figure does not fail, a listed one that passes does.
+    std::vector<GateResult> results = gateResults(rows);
+    Reconciled rc = reconcile(results, loadNotYetMet(notYetMetPath()));
+    rc.unmeasured.clear();  // this command measures only its own figures
+    std::string md = checkTable(rows, rc);
     writeFileAtomic(a->out_dir + "/paths.md", md);
     printRunnerStats(runner);
     fmt::print("{}", md);
-    if (failed) throw Error(fmt::format("{} path check(s) failed (see {}/paths.md)", failed, a->out_dir));
+    if (int failed = rc.failures()) throw Error(fmt::format("{} path check(s) failed (see {}/paths.md)", failed, a->out_dir));
   });
 }
 

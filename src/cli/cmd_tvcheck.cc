@@ -8,6 +8,7 @@
 #include "charz/heldout.hh"
 #include "charz/library.hh"
 #include "cli/common.hh"
+#include "report/gate.hh"
 #include "report/stats.hh"
 #include "util/fs.hh"
 
@@ -116,7 +117,7 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
                                     pts[k].temp_c, pts[k].vdd)});
         }
         ErrorStats st = summarize(es);
-        failed += st.worst_abs > 0.05;
+        failed += !(st.worst_abs <= gate("direct_worst").bound);
         rows += fmt::format("| {} | {} | {} | {} | {:.2f} % | {} | {} |\n", ref.cells[c].liberty_name,
                             ref.cells[c].arcs[ai].arc.label(), kind, st.n, st.median_abs * 100, pct(st.worst_signed),
                             st.worst_where.substr(st.worst_where.find(" slew") + 1));

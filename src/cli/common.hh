@@ -7,6 +7,7 @@
 #include "charz/leak_ring.hh"
 #include "charz/ring.hh"
 #include "fit/tsense.hh"
+#include "report/gate.hh"
 #include "report/stats.hh"
 #include "kit/pdk.hh"
 #include "spice/runner.hh"
@@ -32,17 +33,12 @@ RunnerOptions runnerOptions(const GlobalOptions& g);
 void printRunnerStats(const Runner& r);  // on stderr: runs, points, hits
 double childCpuSeconds();  // user + system CPU of every finished child process so far
 
-// A row of an acceptance table: what was checked, the measured figure, its bound, pass or not.
-struct PathCheckRow {
-  std::string check, measured, bound;
-  bool pass;
-};
 // Yosys maps tests/cases/adder4.v onto each library (twins + buf_1), OpenSTA times it and writes
 // and reads SDF, and the 8-cell path is timed by OpenSTA and by ngspice (routed: placed, routed and
 // extracted by OpenROAD, its SPEF read by OpenSTA and simulated by ngspice).
-std::vector<PathCheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vector<std::string>& libs,
-                                     const std::string& netlist, const Condition& cond, double slew_ns, double load_pf,
-                                     const std::string& out_dir, bool routed = false);
+std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vector<std::string>& libs,
+                                 const std::string& netlist, const Condition& cond, double slew_ns, double load_pf,
+                                 const std::string& out_dir, bool routed = false);
 
 std::string ringModelPath(const std::string& dir, const RingSpec& r);
 // The N_leak ring swept, calibrated and held out; the Standard ring's supply sensitivity beside it.
@@ -56,6 +52,8 @@ struct LeakRingRun {
 LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corner, int stages, int held_out,
                          const std::string& out_dir);
 std::string leakModelPath(const std::string& dir, const LeakRingSpec& r);
+// Held-out (T, V) of the N_leak ring: T in 10..100 C, V in v_lo..v_hi, off the calibration points.
+std::vector<std::pair<double, double>> leakHeldOut(int n, double v_lo, double v_hi, unsigned seed);
 // Temperature estimates over a 10..100 C sweep of one ring (corner, supply): the line and, when a
 // reference shape is given, the corrected estimate. `kelvin` false is the planted Celsius fault.
 struct TsenseRow {

@@ -2,12 +2,24 @@
 #include <fmt/format.h>
 
 #include "cli/common.hh"
+#include "report/gate.hh"
 #include "util/fs.hh"
 
 int main(int argc, char** argv) {
   CLI::App app{"obtra: sky130 device, ring and cell characterisation with ngspice"};
   app.require_subcommand(1);
   obtra::cli::GlobalOptions g;
+  // No release while a figure is not yet met: the version says which this build is.
+  app.set_version_flag("--version", [] {
+    try {
+      size_t n = obtra::loadNotYetMet(obtra::notYetMetPath()).size();
+      if (n == 0) return std::string("obtra " OBTRA_VERSION " release");
+      return fmt::format("obtra " OBTRA_VERSION " development: {} figures not yet met ({}); no release while the "
+                         "list holds a row", n, obtra::notYetMetPath());
+    } catch (const obtra::Error& e) {
+      return fmt::format("obtra " OBTRA_VERSION " development: {}", e.what());
+    }
+  });
   obtra::cli::addGlobalOptions(app, g);
   obtra::cli::setupCells(app, g);
   obtra::cli::setupLiberty(app, g);

@@ -182,7 +182,35 @@ ReplayResult replay(const DeviceFit& fit, const DeviceLut& lut, const std::vecto
   }
   ReplayResult out;
   out.points = static_cast<int>(biases.size());
-  for (auto& [key, s] : groups) out.rows.push_back({key.first, key.second, summarize(s)});
+  for (auto& [key, s] : groups) out.rows.push_back({key.first, key.second, summarize(s), s});
+  return out;
+}
+
+DeviceRun runDevices(Runner& runner, const Pdk& pdk, const std::vector<DeviceSpec>& specs, const std::string& corner,
+                     const SweepGrid& grid, int held_out_per_temp) {
+  DeviceRun out;
+  out.grid = grid, out.specs = specs;
+  std::string version = Runner::ngspiceVersion();
+  std::vector<Batch> sweeps;
+  for (auto& d : specs) sweeps.push_back(sweepBatch(pdk, d, corner, grid));
+  std::vector<const Batch*> ptrs;
+  for (auto& b : sweeps) ptrs.push_back(&b);
+  auto res = runner.runAll(ptrs);
+  std::vector<Batch> direct;
+  for (size_t k = 0; k < specs.size(); ++k) {
+    out.data.push_back(sweepResults(pdk, specs[k], corner, grid, sweeps[k], res[k], version));
+    out.fits.push_back(fitDevice(out.data.back()));
+    out.luts.push_back(DeviceLut::fromData(out.data.back()));
+    out.biases.push_back(heldOutBiases(grid, held_out_per_temp, 1000 + static_cast<unsigned>(k)));
+    direct.push_back(biasBatch(pdk, specs[k], corner, out.biases.back()));
+  }
+  ptrs.clear();
+  for (auto& b : direct) ptrs.push_back(&b);
+  auto dres = runner.runAll(ptrs);
+  for (size_t k = 0; k < specs.size(); ++k) {
+    out.direct.push_back(biasResults(specs[k], dres[k]));
+    out.replays.push_back(replay(out.fits[k], out.luts[k], out.biases[k], out.direct[k]));
+  }
   return out;
 }
 

@@ -3,6 +3,8 @@
 #include <vector>
 
 #include "dev/lut.hh"
+#include "dev/sweep.hh"
+#include "spice/runner.hh"
 #include "fit/alpha_power.hh"
 #include "fit/subthreshold.hh"
 #include "report/stats.hh"
@@ -52,6 +54,7 @@ struct ReplayRow {
   std::string what;  // "subthreshold law", "alpha-power law", "LUT"
   std::string region;
   ErrorStats stats;
+  std::vector<ErrorSample> samples;
 };
 struct ReplayResult {
   std::vector<ReplayRow> rows;
@@ -60,6 +63,19 @@ struct ReplayResult {
 ReplayResult replay(const DeviceFit& fit, const DeviceLut& lut, const std::vector<Bias>& biases,
                     const std::vector<BiasCurrents>& direct);
 
-constexpr double kReplayTolerance = 0.05;
+// Every device at one corner swept, fitted and replayed at held-out biases (seed 1000 + index),
+// as `obtra devices` and `obtra check` both run it.
+struct DeviceRun {
+  SweepGrid grid;
+  std::vector<DeviceSpec> specs;
+  std::vector<DeviceData> data;
+  std::vector<DeviceFit> fits;
+  std::vector<DeviceLut> luts;
+  std::vector<std::vector<Bias>> biases;
+  std::vector<std::vector<BiasCurrents>> direct;
+  std::vector<ReplayResult> replays;
+};
+DeviceRun runDevices(Runner& runner, const Pdk& pdk, const std::vector<DeviceSpec>& specs, const std::string& corner,
+                     const SweepGrid& grid, int held_out_per_temp);
 
 }  // namespace obtra

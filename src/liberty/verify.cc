@@ -145,7 +145,7 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
           std::vector<ErrorSample> es;
           for (size_t k = 0; k < pts.size(); ++k)
             es.push_back({tab.lookup(pts[k].first, pts[k].second), measured(direct[k]), where(k)});
-          rows.push_back({name, arc->label(), kind, summarize(es)});
+          rows.push_back({name, arc->label(), kind, summarize(es), es});
         }
         // The internal_power group of the same pin and `when`, where this arc alone stands behind
         // it (one side state, one timing group of that key): the energy per output cycle, and each
@@ -165,9 +165,9 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
             er.push_back(shareOfCycle(r, direct[k].rise_power, dc, where(k)));
             ef.push_back(shareOfCycle(f, direct[k].fall_power, dc, where(k)));
           }
-          rows.push_back({name, arc->label(), "internal energy/cycle", summarize(cyc)});
-          rows.push_back({name, arc->label(), "rise_power", summarize(er)});
-          rows.push_back({name, arc->label(), "fall_power", summarize(ef)});
+          rows.push_back({name, arc->label(), "internal energy/cycle", summarize(cyc), cyc});
+          rows.push_back({name, arc->label(), "rise_power", summarize(er), er});
+          rows.push_back({name, arc->label(), "fall_power", summarize(ef), ef});
         }
       }
     }

@@ -16,12 +16,11 @@ namespace obtra {
 struct VerifyRow {
   std::string cell, arc, kind;
   ErrorStats stats;
+  std::vector<ErrorSample> samples;
 };
 
 std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const std::string& liberty_path,
                                            const LibraryRequest& req, int points, unsigned seed);
-
-constexpr double kDirectTolerance = 0.05;
 
 // Planted faults, applied to Liberty text (cell: the Liberty cell name, first timing group of its
 // first output pin).

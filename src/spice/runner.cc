@@ -252,7 +252,8 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
     if (n == 0) continue;
     // About kDecksPerWorker decks per worker over the stage, none under kPointsPerDeck points.
     size_t share = (kDecksPerWorker * static_cast<size_t>(opt_.jobs) * n + total_miss - 1) / total_miss;
-    size_t n_decks = std::max<size_t>(1, std::min(share, (n + kPointsPerDeck - 1) / kPointsPerDeck));
+    size_t per_deck = batches[bi]->min_points_per_deck ? batches[bi]->min_points_per_deck : kPointsPerDeck;
+    size_t n_decks = std::max<size_t>(1, std::min(share, (n + per_deck - 1) / per_deck));
     std::vector<Chunk> mine(n_decks, Chunk{bi, {}});
     for (size_t k = 0; k < n; ++k) mine[k % n_decks].points.push_back(misses[bi][k]);
     chunks.insert(chunks.end(), mine.begin(), mine.end());

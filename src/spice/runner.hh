@@ -37,6 +37,9 @@ struct Batch {
   Deck deck;
   Deck::Params params;
   std::vector<PointSpec> points;
+  // Fewest points per deck when a stage is cut into decks; 0: the runner's 16. Points that each
+  // take seconds (ring transients) ask for 1, so that no worker idles while another runs a long deck.
+  size_t min_points_per_deck = 0;
 };
 
 struct PointResult {

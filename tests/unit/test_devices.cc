@@ -3,6 +3,7 @@
 #include <cmath>
 
 #include "dev/analysis.hh"
+#include "gates.hh"
 #include "util/fs.hh"
 
 using namespace obtra;
@@ -130,17 +131,17 @@ TEST(DeviceLut, PlantedScaleFaultIsCaughtByReplay) {
     double i = sub.current(b.temp_c, b.vgs, b.vds, b.vsb);
     direct.push_back({i, i, 0});
   }
-  auto worstLut = [&](const DeviceLut& lut) {
-    double w = 0;
+  auto lutSamples = [&](const DeviceLut& lut) {
+    std::vector<ErrorSample> s;
     for (auto& r : replay(fit, lut, biases, direct).rows)
-      if (r.what == "LUT") w = std::max(w, r.stats.worst_abs);
-    return w;
+      if (r.what == "LUT") s.insert(s.end(), r.samples.begin(), r.samples.end());
+    return s;
   };
   DeviceLut good = DeviceLut::fromData(d);
   DeviceLut bad = good;
   for (auto& x : bad.i_channel) x *= 1000;
-  EXPECT_LT(worstLut(good), kReplayTolerance);
-  EXPECT_GT(worstLut(bad), kReplayTolerance);
+  EXPECT_TRUE(gateHolds(evaluate(gate("lut_replay"), "lut_replay/test/synthetic", "LUT replay", lutSamples(good))));
+  EXPECT_TRUE(gateHolds(evaluate(gate("planted_caught"), "planted_caught/test/lut x1000", "LUT x1000", lutSamples(bad))));
 }
 
 TEST(Taylor, OnePercentPoint) {

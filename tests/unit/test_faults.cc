@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 
+#include "gates.hh"
 #include "liberty/verify.hh"
 #include "util/fs.hh"
 
@@ -41,12 +42,12 @@ LibraryRequest inv1(CellLib lib) {
   return r;
 }
 
-// Worst |error| over the rows of one table kind (or all kinds when kind is empty).
-double worst(const std::vector<VerifyRow>& rows, const std::string& kind = "") {
-  double w = 0;
+// Every compared value of one table kind (or of all kinds when kind is empty).
+std::vector<ErrorSample> samples(const std::vector<VerifyRow>& rows, const std::string& kind = "") {
+  std::vector<ErrorSample> s;
   for (auto& r : rows)
-    if (kind.empty() || r.kind == kind) w = std::max(w, r.stats.worst_abs);
-  return w;
+    if (kind.empty() || r.kind == kind) s.insert(s.end(), r.samples.begin(), r.samples.end());
+  return s;
 }
 
 std::vector<VerifyRow> check(const std::string& text, const std::string& name, const LibraryRequest& req) {
@@ -71,27 +72,29 @@ TEST_F(PlantedFaults, CleanLibraryPassesAndEachFaultIsCaught) {
   LibraryResult r = buildLibrary(*f.runner, *f.pdk, req);
   const std::string cell = "sky130_fd_sc_hd__inv_1";
 
+  const Gate &direct = gate("direct_worst"), &caught = gate("planted_caught");
   auto clean = check(r.liberty_text, "clean", req);
-  EXPECT_LE(worst(clean), kDirectTolerance);
+  EXPECT_TRUE(gateHolds(evaluate(direct, "direct_worst/test/hd inv_1 clean", "clean read-back", samples(clean))));
 
   // Rise and fall swapped on the arc: inv_1's cell_rise and cell_fall differ by far more than 5 %.
   auto swapped = check(plantSwapRiseFall(r.liberty_text, cell), "swapped", req);
-  EXPECT_GT(worst(swapped, "cell_rise"), kDirectTolerance);
-  EXPECT_GT(worst(swapped, "cell_fall"), kDirectTolerance);
+  EXPECT_TRUE(gateHolds(evaluate(caught, "planted_caught/test/swap/cell_rise", "swap", samples(swapped, "cell_rise"))));
+  EXPECT_TRUE(gateHolds(evaluate(caught, "planted_caught/test/swap/cell_fall", "swap", samples(swapped, "cell_fall"))));
 
   // A unit off by 1000.
   auto unit = check(plantTimeUnit(r.liberty_text), "unit", req);
-  EXPECT_GT(worst(unit, "cell_rise"), kDirectTolerance);
+  EXPECT_TRUE(gateHolds(evaluate(caught, "planted_caught/test/unit/cell_rise", "unit", samples(unit, "cell_rise"))));
 
   // A wrong timing_sense: the tables it selects for each input edge are the other edge's.
   auto sense = check(plantWrongSense(r.liberty_text, cell), "sense", req);
-  EXPECT_GT(worst(sense, "cell_fall"), kDirectTolerance);
+  EXPECT_TRUE(gateHolds(evaluate(caught, "planted_caught/test/sense/cell_fall", "sense", samples(sense, "cell_fall"))));
 
   // rise_power and fall_power swapped: +C*V^2/2 where -C*V^2/2 belongs, and the timing untouched.
   auto power = check(plantSwapPower(r.liberty_text, cell), "power", req);
-  EXPECT_GT(worst(power, "rise_power"), kDirectTolerance);
-  EXPECT_LE(worst(power, "cell_rise"), kDirectTolerance);
-  EXPECT_LE(worst(clean, "internal energy/cycle"), kDirectTolerance);
+  EXPECT_TRUE(gateHolds(evaluate(caught, "planted_caught/test/power/rise_power", "power", samples(power, "rise_power"))));
+  EXPECT_TRUE(gateHolds(evaluate(direct, "direct_worst/test/power/cell_rise", "power", samples(power, "cell_rise"))));
+  EXPECT_TRUE(gateHolds(
+      evaluate(direct, "direct_worst/test/clean/energy", "clean", samples(clean, "internal energy/cycle"))));
 }
 
 TEST_F(PlantedFaults, DoubledNfetLengthInHdllInverterIsCaught) {
@@ -104,5 +107,6 @@ TEST_F(PlantedFaults, DoubledNfetLengthInHdllInverterIsCaught) {
   LibraryResult r = buildLibrary(*f.runner, *f.pdk, req);
   auto rows = check(r.liberty_text, "hdll_long_nfet", req);  // against the kit's own netlist
   // The nfet pulls the output down: the falling output is where the fault shows.
-  EXPECT_GT(worst(rows, "cell_fall"), kDirectTolerance);
+  EXPECT_TRUE(gateHolds(evaluate(gate("planted_caught"), "planted_caught/test/hdll nfet 2l/cell_fall", "hdll nfet length x2",
+                                 samples(rows, "cell_fall"))));
 }

@@ -6,6 +6,7 @@
 #include <cstdlib>
 
 #include "charz/ring.hh"
+#include "gates.hh"
 #include "util/fs.hh"
 
 using namespace obtra;
@@ -33,13 +34,15 @@ TEST(RingFault, DoubledNfetLengthIsCaughtOnTheRing) {
   auto faulty = simulateRing(runner, pdk, bad, tv);
 
   double worst_kit = 0, worst_bad = 0;
+  std::vector<ErrorSample> bad_samples;
   for (size_t k = 2; k < tv.size(); ++k) {
     double fm = m.frequency(tv[k].second, tv[k].first);
     worst_kit = std::max(worst_kit, std::fabs(fm / kit[k].freq_hz - 1));
     worst_bad = std::max(worst_bad, std::fabs(fm / faulty[k].freq_hz - 1));
+    bad_samples.push_back({fm, faulty[k].freq_hz, std::to_string(tv[k].first) + " C"});
   }
-  // Held-out tolerance 5 % is met on the kit ring at these points only if the model holds there;
-  // the fault must exceed it by far.
-  EXPECT_GT(worst_bad, 0.05);
+  // The fault must move the ring past the ring gate, and by far more than the model misses the
+  // kit's own ring.
+  EXPECT_TRUE(gateHolds(evaluate(gate("planted_caught"), "planted_caught/test/hdll inv_1 ring nfet 2l", "ring", bad_samples)));
   EXPECT_GT(worst_bad, 3 * worst_kit);
 }

@@ -1,0 +1,333 @@
+#include "report/gate.hh"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "util/fs.hh"
+
+namespace obtra {
+
+namespace {
+
+std::vector<std::string> splitTabs(const std::string& line) {
+  std::vector<std::string> f;
+  std::string cur;
+  for (char c : line) {
+    if (c == '\t') f.push_back(cur), cur.clear();
+    else cur += c;
+  }
+  f.push_back(cur);
+  return f;
+}
+
+// Data rows of a TSV whose first line names the columns; '#' lines and blank lines are comments.
+std::vector<std::vector<std::string>> tsvRows(const std::string& text, const std::string& origin,
+                                              const std::vector<std::string>& columns) {
+  std::istringstream in(text);
+  std::string line;
+  std::vector<std::vector<std::string>> rows;
+  bool header = false;
+  int lineno = 0;
+  while (std::getline(in, line)) {
+    ++lineno;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (line.empty() || line[0] == '#') continue;
+    auto f = splitTabs(line);
+    if (!header) {
+      if (f != columns) throw Error(fmt::format("{}:{}: expected the columns {}", origin, lineno, fmt::join(columns, ", ")));
+      header = true;
+      continue;
+    }
+    if (f.size() != columns.size())
+      throw Error(fmt::format("{}:{}: {} fields, expected {}", origin, lineno, f.size(), columns.size()));
+    rows.push_back(f);
+  }
+  if (!header) throw Error(origin + ": no header line");
+  return rows;
+}
+
+double medianOf(std::vector<double> v) {
+  std::sort(v.begin(), v.end());
+  size_t n = v.size();
+  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
+}
+
+std::string sourcePath(const char* env, const std::string& rel) {
+  const char* e = std::getenv(env);
+  return e && *e ? e : std::string(OBTRA_SOURCE_DIR) + "/" + rel;
+}
+
+}  // namespace
+
+double Gate::resolution() const {
+  if (unit == "relative") return 0.001;
+  if (unit == "C") return 0.01;
+  return 1;
+}
+
+std::string Gate::formatValue(double v) const {
+  if (unit == "relative") return fmt::format("{:+.1f} %", v * 100);
+  if (unit == "C") return fmt::format("{:+.2f} C", v);
+  return fmt::format("{:g}", v);
+}
+
+std::string Gate::boundText() const {
+  std::string b = unit == "relative" ? fmt::format("{:g} %", bound * 100) : unit == "C" ? fmt::format("{:g} C", bound)
+                                                                                         : fmt::format("{:g}", bound);
+  std::string what = stat == GateStat::median ? "median " : "";
+  switch (side) {
+    case GateSide::both: return what + "|x| <= " + b;
+    case GateSide::upper: return what + "x <= " + b;
+    case GateSide::lower: return what + "|x| > " + b;
+  }
+  return b;
+}
+
+std::vector<Gate> parseGates(const std::string& text, const std::string& origin) {
+  std::vector<Gate> gates;
+  std::set<std::string> ids;
+  for (auto& f : tsvRows(text, origin, {"id", "measures", "unit", "statistic", "side", "bound", "kinds", "source"})) {
+    Gate g;
+    g.id = f[0], g.measures = f[1], g.unit = f[2], g.source = f[7];
+    if (g.id.empty() || !ids.insert(g.id).second) throw Error(origin + ": empty or repeated gate id '" + g.id + "'");
+    if (g.unit != "relative" && g.unit != "C" && g.unit != "count")
+      throw Error(origin + ": gate " + g.id + ": unit '" + g.unit + "' (relative, C, count)");
+    if (f[3] == "worst") g.stat = GateStat::worst;
+    else if (f[3] == "median") g.stat = GateStat::median;
+    else throw Error(origin + ": gate " + g.id + ": statistic '" + f[3] + "' (worst, median)");
+    if (f[4] == "both") g.side = GateSide::both;
+    else if (f[4] == "upper") g.side = GateSide::upper;
+    else if (f[4] == "lower") g.side = GateSide::lower;
+    else throw Error(origin + ": gate " + g.id + ": side '" + f[4] + "' (both, upper, lower)");
+    char* end = nullptr;
+    g.bound = std::strtod(f[5].c_str(), &end);
+    if (f[5].empty() || *end || !std::isfinite(g.bound) || g.bound < 0)
+      throw Error(origin + ": gate " + g.id + ": bound '" + f[5] + "' is not a number >= 0");
+    std::istringstream ks(f[6]);
+    std::string k;
+    while (std::getline(ks, k, ','))
+      if (!k.empty()) g.kinds.push_back(k);
+    if (g.kinds.empty()) throw Error(origin + ": gate " + g.id + " names no kind of value");
+    gates.push_back(g);
+  }
+  return gates;
+}
+
+const std::vector<Gate>& declaredGates() {
+  static const std::vector<Gate> gates = [] {
+    std::string path = sourcePath("OBTRA_GATES", "tests/gates.tsv");
+    if (!fileExists(path)) throw Error("gate declarations not found: " + path);
+    return parseGates(readFile(path), path);
+  }();
+  return gates;
+}
+
+const Gate& gate(const std::string& id) {
+  for (auto& g : declaredGates())
+    if (g.id == id) return g;
+  throw Error("no gate '" + id + "' is declared in tests/gates.tsv");
+}
+
+std::string GateResult::measured() const {
+  if (!message.empty()) return message;
+  if (!gate) return "-";
+  std::string s = gate->stat == GateStat::median
+                      ? fmt::format("median {}", gate->unit == "relative" ? fmt::format("{:.1f} %", value * 100)
+                                                                          : gate->formatValue(value))
+                      : fmt::format("worst {}", gate->formatValue(value));
+  if (n > 1) {
+    if (gate->stat == GateStat::median) s += fmt::format(" (worst at {})", where);
+    else if (!where.empty()) s += " at " + where;
+    if (gate->stat == GateStat::worst && gate->unit != "count")
+      s += fmt::format(", median {}", gate->unit == "relative" ? fmt::format("{:.2f} %", median_abs * 100)
+                                                               : fmt::format("{:.2f} {}", median_abs, gate->unit));
+    s += fmt::format(", n {}", n);
+  } else if (!where.empty()) {
+    s += " (" + where + ")";
+  }
+  return s;
+}
+
+GateResult evaluate(const Gate& g, const std::string& instance, const std::string& label,
+                    const std::vector<GateValue>& values) {
+  GateResult r;
+  r.instance = instance, r.label = label, r.gate = &g;
+  r.n = static_cast<int>(values.size());
+  if (values.empty()) {
+    r.message = fmt::format("gate {} ({}): empty sample, nothing measured", g.id, instance);
+    return r;
+  }
+  for (auto& x : values)
+    if (!std::isfinite(x.v)) {
+      r.message = fmt::format("gate {} ({}): {} at {}", g.id, instance, x.v, x.where.empty() ? "a point" : x.where);
+      return r;
+    }
+  bool magnitude = g.side != GateSide::upper;
+  std::vector<double> m;
+  const GateValue* worst = &values[0];
+  for (auto& x : values) {
+    double a = magnitude ? std::fabs(x.v) : x.v;
+    m.push_back(std::fabs(x.v));
+    if (a > (magnitude ? std::fabs(worst->v) : worst->v)) worst = &x;
+  }
+  r.where = worst->where;
+  r.median_abs = medianOf(m);
+  if (g.stat == GateStat::worst) {
+    r.value = worst->v;
+  } else {
+    std::vector<double> s;
+    for (auto& x : values) s.push_back(magnitude ? std::fabs(x.v) : x.v);
+    r.value = medianOf(s);
+  }
+  switch (g.side) {
+    case GateSide::both: r.pass = std::fabs(r.value) <= g.bound; break;
+    case GateSide::upper: r.pass = r.value <= g.bound; break;
+    case GateSide::lower: r.pass = std::fabs(r.value) > g.bound; break;
+  }
+  return r;
+}
+
+GateResult evaluate(const Gate& g, const std::string& instance, const std::string& label,
+                    const std::vector<ErrorSample>& samples) {
+  std::vector<GateValue> v;
+  for (auto& s : samples) v.push_back({s.rel(), s.where});
+  return evaluate(g, instance, label, v);
+}
+
+GateResult evaluateOne(const Gate& g, const std::string& instance, const std::string& label, double value,
+                       const std::string& where) {
+  return evaluate(g, instance, label, std::vector<GateValue>{{value, where}});
+}
+
+std::vector<GateResult> evaluatePerKind(const Gate& g, const std::string& prefix, const std::string& label,
+                                        const std::map<std::string, std::vector<GateValue>>& by_kind,
+                                        const std::vector<std::string>& kinds) {
+  std::vector<GateResult> out;
+  for (auto& k : kinds.empty() ? g.kinds : kinds) {
+    if (std::find(g.kinds.begin(), g.kinds.end(), k) == g.kinds.end())
+      throw Error("gate " + g.id + " is not declared for the kind '" + k + "' (tests/gates.tsv)");
+    std::string l = label;
+    for (size_t at; (at = l.find("{kind}")) != std::string::npos;) l.replace(at, 6, k);
+    auto it = by_kind.find(k);
+    out.push_back(evaluate(g, prefix + "/" + k, l, it == by_kind.end() ? std::vector<GateValue>{} : it->second));
+  }
+  return out;
+}
+
+std::map<std::string, std::vector<GateValue>> relativeByKind(const std::map<std::string, std::vector<ErrorSample>>& by_kind) {
+  std::map<std::string, std::vector<GateValue>> out;
+  for (auto& [k, es] : by_kind) {
+    auto& v = out[k];
+    for (auto& e : es) v.push_back({e.rel(), e.where});
+  }
+  return out;
+}
+
+CheckRow gatedRow(const GateResult& r) {
+  if (!r.gate) throw Error("gatedRow: no gate for " + r.instance);
+  return {r, "", ""};
+}
+
+CheckRow infoRow(const std::string& label, const std::string& measured, const std::string& why_no_bound) {
+  CheckRow row;
+  row.result.label = label;
+  row.info_measured = measured, row.info_why = why_no_bound;
+  return row;
+}
+
+std::vector<GateResult> gateResults(const std::vector<CheckRow>& rows) {
+  std::vector<GateResult> out;
+  for (auto& r : rows)
+    if (!r.info()) out.push_back(r.result);
+  return out;
+}
+
+std::string checkTable(const std::vector<CheckRow>& rows, const Reconciled& rc) {
+  std::string md = "| id | check | measured | bound | result |\n|---|---|---|---|---|\n";
+  size_t k = 0;
+  for (auto& r : rows) {
+    if (r.info()) {
+      md += fmt::format("| - | {} | {} | no bound: {} | info |\n", r.result.label, r.info_measured, r.info_why);
+      continue;
+    }
+    md += fmt::format("| {} | {} | {} | {} | {} |\n", r.result.instance, r.result.label, r.result.measured(),
+                      r.result.gate->boundText(), verdictName(rc.verdicts.at(k++)));
+  }
+  for (auto* n : rc.unmeasured)
+    md += fmt::format("| {} | {} | - | {} | {} |\n", n->id, n->figure, n->bound, verdictName(Verdict::listed_not_measured));
+  return md;
+}
+
+std::vector<NotYetMet> parseNotYetMet(const std::string& text, const std::string& origin) {
+  std::vector<NotYetMet> list;
+  std::set<std::string> ids;
+  for (auto& f : tsvRows(text, origin, {"id", "figure", "bound", "measured", "reason"})) {
+    if (f[0].empty() || !ids.insert(f[0]).second) throw Error(origin + ": empty or repeated id '" + f[0] + "'");
+    if (f[4].empty()) throw Error(origin + ": " + f[0] + " gives no reason");
+    list.push_back({f[0], f[1], f[2], f[3], f[4]});
+  }
+  return list;
+}
+
+std::string notYetMetPath() { return sourcePath("OBTRA_NOT_YET_MET", "tests/not_yet_met.tsv"); }
+
+std::vector<NotYetMet> loadNotYetMet(const std::string& path) {
+  if (!fileExists(path)) throw Error("the not-yet-met list is missing: " + path);
+  return parseNotYetMet(readFile(path), path);
+}
+
+Reconciled reconcile(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list) {
+  Reconciled rc;
+  std::map<std::string, const NotYetMet*> listed;
+  for (auto& n : list) listed[n.id] = &n;
+  std::set<std::string> seen;
+  for (auto& r : results) {
+    seen.insert(r.instance);
+    bool on = listed.count(r.instance) > 0;
+    rc.verdicts.push_back(r.pass ? (on ? Verdict::listed_but_passes : Verdict::pass)
+                                 : (on ? Verdict::not_yet_met : Verdict::fail));
+  }
+  for (auto& n : list)
+    if (!seen.count(n.id)) rc.unmeasured.push_back(&n);
+  return rc;
+}
+
+int Reconciled::failures() const {
+  int f = static_cast<int>(unmeasured.size());
+  for (auto v : verdicts) f += v == Verdict::fail || v == Verdict::listed_but_passes;
+  return f;
+}
+
+std::string verdictName(Verdict v) {
+  switch (v) {
+    case Verdict::pass: return "pass";
+    case Verdict::fail: return "FAIL";
+    case Verdict::not_yet_met: return "not yet met (listed)";
+    case Verdict::listed_but_passes: return "FAIL: passes now, remove it from tests/not_yet_met.tsv";
+    case Verdict::listed_not_measured: return "FAIL: listed but not measured by this run";
+  }
+  return "?";
+}
+
+std::string notYetMetTable(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list) {
+  std::map<std::string, const GateResult*> by_id;
+  for (auto& r : results) by_id[r.instance] = &r;
+  std::string md = fmt::format("Figures not yet met (tests/not_yet_met.tsv, {} rows; no release while it holds one):\n\n",
+                               list.size());
+  md += "| id | figure | bound | measured in this run | at the last recorded run | reason |\n|---|---|---|---|---|---|\n";
+  for (auto& n : list) {
+    auto it = by_id.find(n.id);
+    std::string now = it == by_id.end() ? "not measured by this run"
+                                        : it->second->measured() + (it->second->pass ? " (passes: remove the row)" : "");
+    md += fmt::format("| {} | {} | {} | {} | {} | {} |\n", n.id, n.figure, n.bound, now, n.measured, n.reason);
+  }
+  return md;
+}
+
+}  // namespace obtra
