@@ -87,16 +87,23 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
   Deck point = Deck::fromTemplate("ring_point.sp");
   for (size_t k = 0; k < temp_vdd.size(); ++k) {
     auto [t, v] = temp_vdd[k];
-    // A generous stage-delay guess sets the window: 8 periods of a ring 2.5x slower than expected.
+    // A stage-delay guess sets the step and the window. Against the measured delay at 25 C 1.8 V
+    // (docs/rings_report.md) the guess is 1.7-2.3x for nand2_1, inv_1, inv_8 and mux2i_1 and
+    // 0.6-1.2x for nor3_2, a21oi_2 and xor2_1; the measures need the sixth rise of the probe.
+    // The first four run 10 guessed periods (17 real ones or more), the others 20; a longer window
+    // only costs time (20 periods gave the same digits for the first four) and one too short fails
+    // the measure, never a number (10 periods were measured too short for hdll nor3_2 at 110 C 1.4 V).
     double d_est = 60e-12 * std::pow(1.35 / std::max(v - 0.45, 0.2), 1.6) * (r.cell == "xor2_1" || r.cell == "mux2i_1" ? 2 : 1);
     double period = 2.0 * r.loopStages() * d_est;
+    bool generous = r.cell == "nand2_1" || r.cell == "inv_1" || r.cell == "inv_8" || r.cell == "mux2i_1";
+    double window_periods = generous ? 10 : 20;
     std::string id = fmt::format("p{}", k);
     b.points.push_back({id,
                         point.expand({{"point_id", id},
                                       {"temp_c", spiceNum(t)},
                                       {"vdd", spiceNum(v)},
                                       {"t_step", spiceNum(d_est / 10)},
-                                      {"t_stop", spiceNum(20 * period)},
+                                      {"t_stop", spiceNum(window_periods * period)},
                                       {"t_max", spiceNum(d_est / 10)},
                                       {"probe", fmt::format("n{}", r.stages / 2)},
                                       {"v_mid", spiceNum(v / 2)}}),

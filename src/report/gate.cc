@@ -81,10 +81,11 @@ std::string Gate::boundText() const {
   std::string b = unit == "relative" ? fmt::format("{:g} %", bound * 100) : unit == "C" ? fmt::format("{:g} C", bound)
                                                                                          : fmt::format("{:g}", bound);
   std::string what = stat == GateStat::median ? "median " : "";
+  // No '|' here: the text stands in markdown tables.
   switch (side) {
-    case GateSide::both: return what + "|x| <= " + b;
-    case GateSide::upper: return what + "x <= " + b;
-    case GateSide::lower: return what + "|x| > " + b;
+    case GateSide::both: return what + "within ±" + b;
+    case GateSide::upper: return what + "<= " + b;
+    case GateSide::lower: return what + "beyond ±" + b + " (caught)";
   }
   return b;
 }
@@ -215,7 +216,7 @@ std::vector<GateResult> evaluatePerKind(const Gate& g, const std::string& prefix
     std::string l = label;
     for (size_t at; (at = l.find("{kind}")) != std::string::npos;) l.replace(at, 6, k);
     auto it = by_kind.find(k);
-    out.push_back(evaluate(g, prefix + "/" + k, l, it == by_kind.end() ? std::vector<GateValue>{} : it->second));
+    out.push_back(evaluate(g, g.id + "/" + prefix + "/" + k, l, it == by_kind.end() ? std::vector<GateValue>{} : it->second));
   }
   return out;
 }

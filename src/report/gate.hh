@@ -34,7 +34,7 @@ struct Gate {
   // relative errors, 0.01 C, one count.
   double resolution() const;
   std::string formatValue(double v) const;  // "+5.1 %", "+1.01 C", "3"
-  std::string boundText() const;            // "<= 5 %", "> 5 %", "<= 0"
+  std::string boundText() const;            // "within ±5 %", "median within ±25 %", "<= 0"
 };
 
 // The declared gates, read once from tests/gates.tsv ($OBTRA_GATES, else the source tree's).
@@ -71,7 +71,8 @@ GateResult evaluateOne(const Gate& g, const std::string& instance, const std::st
                        const std::string& where = "");
 
 // Evaluate g on each kind it is applied to here (kinds; the gate's own list when empty), one
-// instance each: prefix + "/" + kind, label with "{kind}" replaced. A kind with no values fails.
+// instance each: g.id + "/" + prefix + "/" + kind, label with "{kind}" replaced. A kind with no
+// values fails.
 std::vector<GateResult> evaluatePerKind(const Gate& g, const std::string& prefix, const std::string& label,
                                         const std::map<std::string, std::vector<GateValue>>& by_kind,
                                         const std::vector<std::string>& kinds = {});

@@ -5,6 +5,8 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <sys/wait.h>
 #include <limits>
 #include <set>
 
@@ -111,7 +113,7 @@ TEST(Gates, JustPastEveryBoundFailsAndJustInsidePasses) {
       auto results = evaluatePerKind(g, "test/" + g.id, "{kind}", by_kind);
       ASSERT_EQ(results.size(), g.kinds.size());
       for (auto& r : results) {
-        if (r.instance == "test/" + g.id + "/" + c.kind)
+        if (r.instance == g.id + "/test/" + g.id + "/" + c.kind)
           EXPECT_EQ(r.pass, c.must_pass) << g.id << " " << c.kind << " " << c.what << ": x = " << c.x << ", "
                                          << r.measured();
         else
@@ -256,4 +258,13 @@ TEST(Gates, VersionSaysDevelopmentWhileTheListHoldsRows) {
   else
     EXPECT_NE(out.find("release"), std::string::npos) << out;
   EXPECT_NE(out.find(std::to_string(rows)), std::string::npos) << out;
+}
+
+// The release script refuses while the list holds a row.
+TEST(Gates, ReleaseIsRefusedWhileTheListHoldsRows) {
+  size_t rows = loadNotYetMet(notYetMetPath()).size();
+  std::string cmd = "sh '" + std::string(OBTRA_SOURCE_DIR) + "/scripts/release.sh' --dry-run >/dev/null 2>&1";
+  int st = std::system(cmd.c_str());
+  ASSERT_TRUE(WIFEXITED(st));
+  EXPECT_EQ(WEXITSTATUS(st), rows ? 1 : 0);
 }
