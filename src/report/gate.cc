@@ -138,21 +138,16 @@ const Gate& gate(const std::string& id) {
 std::string GateResult::measured() const {
   if (!message.empty()) return message;
   if (!gate) return "-";
-  std::string s = gate->stat == GateStat::median
-                      ? fmt::format("median {}", gate->unit == "relative" ? fmt::format("{:.1f} %", value * 100)
-                                                                          : gate->formatValue(value))
-                      : fmt::format("worst {}", gate->formatValue(value));
-  if (n > 1) {
-    if (gate->stat == GateStat::median) s += fmt::format(" (worst at {})", where);
-    else if (!where.empty()) s += " at " + where;
-    if (gate->stat == GateStat::worst && gate->unit != "count")
-      s += fmt::format(", median {}", gate->unit == "relative" ? fmt::format("{:.2f} %", median_abs * 100)
-                                                               : fmt::format("{:.2f} {}", median_abs, gate->unit));
-    s += fmt::format(", n {}", n);
-  } else if (!where.empty()) {
-    s += " (" + where + ")";
-  }
-  return s;
+  // Worst and median both, and the point of the worst, whichever of them the gate bounds.
+  auto med = [&] {
+    return gate->unit == "relative" ? fmt::format("{:.2f} %", median_abs * 100)
+                                    : fmt::format("{:.2f}{}", median_abs, gate->unit == "C" ? " C" : "");
+  };
+  std::string at = where.empty() ? "" : " at " + where;
+  if (n <= 1) return gate->formatValue(worst) + (where.empty() ? "" : " (" + where + ")");
+  if (gate->stat == GateStat::median)
+    return fmt::format("median {}, worst {}{}, n {}", med(), gate->formatValue(worst), at, n);
+  return fmt::format("worst {}{}, median {}, n {}", gate->formatValue(worst), at, med(), n);
 }
 
 GateResult evaluate(const Gate& g, const std::string& instance, const std::string& label,
@@ -178,6 +173,7 @@ GateResult evaluate(const Gate& g, const std::string& instance, const std::strin
     if (a > (magnitude ? std::fabs(worst->v) : worst->v)) worst = &x;
   }
   r.where = worst->where;
+  r.worst = worst->v;
   r.median_abs = medianOf(m);
   if (g.stat == GateStat::worst) {
     r.value = worst->v;

@@ -55,6 +55,7 @@ struct GateResult {
   int n = 0;
   double value = 0;       // the gated statistic (signed for `worst` of both/lower)
   double median_abs = 0;  // median |value| of the sample, for the report
+  double worst = 0;       // the value of largest |x| (upper: the largest), signed
   std::string where;      // the point of the worst value
   bool pass = false;
   std::string message;    // why it failed when the sample could not be judged (empty, NaN)

@@ -45,8 +45,9 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [
                   20 and 80 C, the tt-shape correction, estimate errors and a plot
   predict device  --device nfet_01v8 [--w --l] --vgs --vds [--vsb] --temp [--lut]   -> A
   predict ring    --lib hd --cell inv_1 --vdd --temp [--stages] [--leak]            -> Hz
-  check           the acceptance run CI calls (summary table, non-zero exit on any failure);
-                  --full adds the hdll 8-cell path and the routed paths of both libraries
+  check           the acceptance run CI calls: every gate of tests/gates.tsv it measures, then the
+                  not-yet-met list with this run's values; non-zero exit on any failure
+                  (--not-yet-met F); --full adds the hdll 8-cell path and the routed paths
   run-batch F     one line of a --job-list: run that ngspice batch, store its points in the cache
 ```
 Progress lines go to stderr; `obtra <subcommand> --help` lists every option. Errors are one line
@@ -54,6 +55,42 @@ Progress lines go to stderr; `obtra <subcommand> --help` lists every option. Err
 run leaves earlier results intact. `bench/speed.sh` times obtra against a single-point deck.
 Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr/bin/python3 or
 `$OBTRA_PYTHON`); obtra calls it itself and goes on without pictures if it is missing.
+
+## Gates and the figures not yet met
+
+Every bound on a measured figure is a **gate**, declared once in `tests/gates.tsv` (id, what it
+measures, unit, statistic worst or median, side, bound, the kinds of value it applies to, where
+the bound comes from) and evaluated by one function (`src/report/gate.cc`) that `obtra check`,
+`obtra paths` and the unit tests share. Sides: `both` bounds a signed error on + and − (|x| ≤
+bound), `upper` a count (warnings ≤ 0), `lower` a planted fault, which must move some value past
+the bound. An empty sample, a NaN or an infinity fails the gate with a message naming it.
+Each evaluation is an instance with an id (`ring_model/tt/hd/lod/inv_1/x20/frequency`).
+
+**`tests/not_yet_met.tsv`** lists the instances that fail today: the figure, its bound, the value at
+the last run and why, with a pointer to the report. A failing gate fails the run unless its id is
+listed; a listed gate that passes fails the run too (remove its row in the same commit), and so
+does a listed id the run did not measure, so the list stays true. `.ci/run` prints the list last,
+with this run's values beside the recorded ones. **No release while the list holds a row**:
+`obtra --version` says "development: N figures not yet met", and `scripts/release.sh` (which tags
+`v<version>`) refuses; `--dry-run` says which. Today the list holds 34 rows (session 8, all
+measured by `obtra check`): the subthreshold and alpha-power laws of all nine twin-cell FETs
+(worst +13.5 to +139 %; issue 16), 13 of the 14 cell rings at the held-out corners -38.6 C
+1.508 V / 118 C 1.938 V (worst -14.4 to +5.6 %; hd nor3_2 passes at +4.8 %; issue 17), the N_leak
+ring over supply (-20.0 % at 64.5 C 1.229 V; issue 17) and the Magic-extracted inv_1
+rise_transition median against the shipped table (hd 12.5 %, hdll 11.1 %).
+
+What `obtra check` gates (CI set; 75 gates pass, 34 listed): shipped-table medians per table kind
+(hd and hdll inv_1, ≤ 25 %); the default fine grid against direct runs at off-grid points, per
+kind including rise_power, fall_power and energy per cycle (≤ 5 %); Magic-extracted inv_1 and
+inv_8 per table kind (≤ 10 %); the LUT and both laws of the nine FETs at held-out biases, as
+`obtra devices` runs them (≤ 5 %); a Liberty read back against direct runs (≤ 5 %) and five planted
+faults caught (> 5 %); the N_leak model at held-out temperatures and supplies (≤ 5 %) and the
+temperature estimate (≤ 1 C), Celsius-for-kelvin caught; the 14 enable-NAND rings (≤ 5 %);
+Yosys and OpenSTA exit codes and warnings (0), the 8-cell path's delay and energy (≤ 10 %).
+Rows without a bound are information and say why there is none. `tests/unit/test_gates.cc` feeds
+every declared gate a case just past its bound on each side it bounds, for each kind of value,
+and one just inside (14 gates, 27 sides, 36 kinds, 140 cases), plus NaN, infinity and empty
+samples; changing `<=` to a 3 % wider bound, or a median to a maximum, makes it fail.
 
 ## How a characterisation runs
 
