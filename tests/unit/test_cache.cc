@@ -10,11 +10,10 @@
 using namespace obtra;
 namespace fs = std::filesystem;
 
-static std::string freshDir(const std::string& name) {
-  auto d = fs::temp_directory_path() / ("obtra-test-" + name + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  return d.string();
-}
+#include "cases.hh"
+
+// A fresh, empty folder of the test's own.
+static std::string freshDir(const std::string& name) { return tempDir("cache-" + name); }
 
 TEST(Cache, RoundTripKeepsFullPrecision) {
   Cache c(freshDir("rt"));

@@ -12,15 +12,11 @@ using namespace obtra;
 
 #include "cases.hh"
 
-// The kit and Magic, or why a layout test cannot run here ("" when both are present).
-static std::string layoutSkipReason() {
-  if (!std::getenv("PDK_ROOT")) return "PDK_ROOT not set";
-  if (std::system("command -v magic >/dev/null 2>&1") != 0) return "no magic";
-  return "";
-}
-#define REQUIRE_LAYOUT()                                              \
-  if (auto why = layoutSkipReason(); !why.empty()) GTEST_SKIP() << why; \
-  Pdk pdk(std::getenv("PDK_ROOT"))
+// The kit at $PDK_ROOT as `pdk`, and Magic; either missing fails the test with its reason.
+#define REQUIRE_LAYOUT()      \
+  REQUIRE_PDK_ROOT(pdk_root); \
+  REQUIRE_MAGIC();            \
+  Pdk pdk(pdk_root)
 
 static std::string param(const Fet& f, const std::string& k) {
   for (auto& [key, v] : f.extra)

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 
+#include "cases.hh"
 #include "gates.hh"
 #include "liberty/verify.hh"
 #include "util/fs.hh"
@@ -25,11 +26,11 @@ Fixture& fixture() {
   static Fixture f = [] {
     Fixture x;
     x.pdk = std::make_unique<Pdk>(Pdk::fromEnv());
+    x.dir = tempDir("faults");
     RunnerOptions o;
     o.progress = false;
+    o.work_dir = x.dir + "/decks";  // failed decks; the cache is $OBTRA_CACHE
     x.runner = std::make_unique<Runner>(o);
-    x.dir = (fs::temp_directory_path() / ("obtra-faults-" + std::to_string(::getpid()))).string();
-    makeDirs(x.dir);
     return x;
   }();
   return f;
@@ -61,9 +62,7 @@ std::vector<VerifyRow> check(const std::string& text, const std::string& name, c
 
 class PlantedFaults : public ::testing::Test {
  protected:
-  void SetUp() override {
-    if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT not set";
-  }
+  void SetUp() override { REQUIRE_PDK_ROOT(root); }
 };
 
 TEST_F(PlantedFaults, CleanLibraryPassesAndEachFaultIsCaught) {

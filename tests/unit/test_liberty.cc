@@ -60,8 +60,7 @@ TEST(Liberty, CornerNames) {
 }
 
 TEST(Liberty, ShippedHeadersOfBothLibraries) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) GTEST_SKIP();
+  REQUIRE_PDK_ROOT(root);
   Pdk pdk(root);
   auto hd = ShippedLibrary::load(pdk.shippedLiberty(CellLib::hd, "tt_025C_1v80"));
   auto hdll = ShippedLibrary::load(pdk.shippedLiberty(CellLib::hdll, "tt_025C_1v80"));  // .lib.gz

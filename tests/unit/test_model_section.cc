@@ -14,19 +14,14 @@
 #include "spice/model_section.hh"
 #include "util/fs.hh"
 
+#include "cases.hh"
+
 using namespace obtra;
 namespace fs = std::filesystem;
 
 namespace {
 
 std::string casesModels() { return std::string(OBTRA_SOURCE_DIR) + "/tests/cases/models"; }
-
-// A fresh folder of the test's own (never a fixed /tmp name).
-std::string tempDir() {
-  std::string t = (fs::temp_directory_path() / "obtra-models-XXXXXX").string();
-  if (!mkdtemp(t.data())) throw Error("mkdtemp failed");
-  return t;
-}
 
 }  // namespace
 
@@ -44,7 +39,7 @@ TEST(ModelSection, HoldsTheNamedSectionWithAbsoluteIncludes) {
 }
 
 TEST(ModelSection, KeyFollowsContentNotPlace) {
-  std::string a = tempDir(), b = tempDir();
+  std::string a = tempDir("models"), b = tempDir("models");
   fs::copy(casesModels(), a, fs::copy_options::recursive);
   fs::copy(casesModels(), b, fs::copy_options::recursive);
   const std::string h0 = readModelSection(casesModels() + "/lib.spice", "tt").content_hash;
@@ -74,7 +69,7 @@ TEST(ModelSection, UnknownSectionAndMissingIncludeAreErrorsNamingTheFile) {
     EXPECT_NE(std::string(e.what()).find("no section 'nokit'"), std::string::npos) << e.what();
     EXPECT_NE(std::string(e.what()).find("lib.spice"), std::string::npos) << e.what();
   }
-  std::string d = tempDir();
+  std::string d = tempDir("models");
   fs::copy(casesModels(), d, fs::copy_options::recursive);
   fs::remove(d + "/inc/b.spice");
   try {
@@ -89,8 +84,9 @@ TEST(ModelSection, UnknownSectionAndMissingIncludeAreErrorsNamingTheFile) {
 // Every deck kind at tt and ss, once with the kit's whole sky130.lib.spice and once with the
 // section file: identical measures, to every digit ngspice prints.
 TEST(ModelSection, EveryDeckKindMeasuresTheSameAsTheWholeLibrary) {
-  Pdk pdk = Pdk::fromEnv();
-  std::string dir = tempDir();
+  REQUIRE_PDK_ROOT(root);
+  Pdk pdk(root);
+  std::string dir = tempDir("models");
   auto options = [&](bool sections) {
     RunnerOptions o;
     o.progress = false;

@@ -10,12 +10,12 @@
 
 using namespace obtra;
 
-#define REQUIRE_PDK()                                              \
-  const char* pdk_root = std::getenv("PDK_ROOT");                  \
-  if (!pdk_root) GTEST_SKIP() << "PDK_ROOT not set";               \
-  Pdk pdk(pdk_root)
-
 #include "cases.hh"
+
+// The kit at $PDK_ROOT as `pdk`; a missing PDK_ROOT fails the test.
+#define REQUIRE_PDK()         \
+  REQUIRE_PDK_ROOT(pdk_root); \
+  Pdk pdk(pdk_root)
 
 TEST(Netlist, SpiceNumbers) {
   EXPECT_DOUBLE_EQ(spiceNumber("650000u"), 0.65);
@@ -75,7 +75,7 @@ TEST(Netlist, UnknownCellIsAnError) {
 
 TEST(Pdk, MissingKitIsAnError) {
   EXPECT_THROW(Pdk("/nonexistent/pdk"), Error);
-  EXPECT_THROW(parseCellLib("hs"), Error);
+  EXPECT_THROW(parseCellLib("nokit"), Error);
   EXPECT_THROW(parseVariant("typo"), Error);
 }
 

@@ -8,6 +8,8 @@
 #include "charz/library.hh"
 #include "util/fs.hh"
 
+#include "cases.hh"
+
 using namespace obtra;
 
 namespace {
@@ -48,7 +50,7 @@ TEST(InternalPower, ArcsWithoutWhenShareTheirPinsGroupAndAverage) {
 }
 
 TEST(InternalPower, EnergyUnitIsVoltageSquaredTimesCapacitance) {
-  auto lib = ShippedLibrary::load(std::string(OBTRA_SOURCE_DIR) + "/tests/cases/mini.lib");
+  auto lib = ShippedLibrary::load(cases() + "mini.lib");
   EXPECT_DOUBLE_EQ(lib->voltageUnit(), 1e-3);
   EXPECT_DOUBLE_EQ(lib->energyUnit(), 1e-6 * 1e-12);
 }
@@ -62,10 +64,11 @@ TEST(InternalPower, EdgeErrorIsAShareOfTheCycleEnergy) {
 // by the same (the rest is the cell's own), and the energy per cycle is positive and well below what
 // the 50 fF load itself takes per cycle (inv_1's own switched capacitance is ~1-2 fF).
 TEST(InternalPower, MeasuredEdgesCarryHalfTheLoadsCV2) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT not set";
-  Pdk pdk = Pdk::fromEnv();
+  REQUIRE_PDK_ROOT(root);
+  Pdk pdk(root);
   RunnerOptions o;
   o.progress = false;
+  o.work_dir = tempDir("power") + "/decks";  // failed decks; the cache is $OBTRA_CACHE
   Runner runner(o);
   LibraryRequest req;
   req.cells = {"inv_1"};

@@ -6,16 +6,18 @@
 #include <cstdlib>
 
 #include "charz/ring.hh"
+#include "cases.hh"
 #include "gates.hh"
 #include "util/fs.hh"
 
 using namespace obtra;
 
 TEST(RingFault, DoubledNfetLengthIsCaughtOnTheRing) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP() << "PDK_ROOT not set";
-  Pdk pdk = Pdk::fromEnv();
+  REQUIRE_PDK_ROOT(root);
+  Pdk pdk(root);
   RunnerOptions o;
   o.progress = false;
+  o.work_dir = tempDir("ring-fault") + "/decks";  // failed decks; the cache is $OBTRA_CACHE
   Runner runner(o);
   RingSpec r;
   r.lib = CellLib::hdll;

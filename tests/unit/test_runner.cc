@@ -16,8 +16,7 @@ static RunnerOptions testOptions(const std::string& name) {
   RunnerOptions o;
   o.jobs = 2;
   o.progress = false;
-  o.cache_dir = (fs::temp_directory_path() / ("obtra-runner-" + name + "-" + std::to_string(::getpid()))).string();
-  fs::remove_all(o.cache_dir);
+  o.cache_dir = tempDir("runner-" + name);  // fresh and empty: the test's own cache
   o.work_dir = o.cache_dir + "/decks";
   return o;
 }
@@ -109,17 +108,20 @@ TEST(Runner, CrashIsAnErrorAndIsNotCached) {
   EXPECT_EQ(again.stats().cache_hits, 0);
 }
 
-// The CLI: bad input gives one line on stderr and leaves existing results as they were.
-static int runCli(const std::string& args, std::string* err) {
-  std::string errf = (fs::temp_directory_path() / ("obtra-cli-err-" + std::to_string(::getpid()))).string();
-  int rc = std::system((std::string(OBTRA_BINARY) + " " + args + " >/dev/null 2>" + errf).c_str());
+// The CLI: bad input gives one line on stderr and leaves existing results as they were. It runs in
+// a folder of its own (anything it writes under out/ lands there), with `env` set before it.
+static int runCli(const std::string& args, std::string* err, const std::string& env = "") {
+  std::string dir = tempDir("cli");
+  std::string errf = dir + "/stderr";
+  int rc = std::system(
+      ("cd '" + dir + "' && " + env + " " + OBTRA_BINARY + " " + args + " >/dev/null 2>'" + errf + "'").c_str());
   *err = readFile(errf);
   return WEXITSTATUS(rc);
 }
 
 TEST(Cli, UnknownCellLeavesExistingLibertyIntact) {
-  if (!std::getenv("PDK_ROOT")) GTEST_SKIP();
-  std::string out = (fs::temp_directory_path() / ("obtra-keep-" + std::to_string(::getpid()) + ".lib")).string();
+  REQUIRE_PDK_ROOT(root);
+  std::string out = tempDir("cli-keep") + "/keep.lib";
   writeFileAtomic(out, "library (keep) { }\n");
   std::string err;
   EXPECT_EQ(runCli("-q liberty --cells no_such_cell --out " + out, &err), 1);
@@ -129,13 +131,12 @@ TEST(Cli, UnknownCellLeavesExistingLibertyIntact) {
 }
 
 TEST(Cli, MissingPdkIsOneLine) {
+  REQUIRE_PDK_ROOT(root);
   std::string err;
-  EXPECT_EQ(runCli("cells --twins", &err), 0 + (std::getenv("PDK_ROOT") ? 0 : 1));
-  EXPECT_EQ(runCli("", &err), 106);  // CLI11: a subcommand is required
+  EXPECT_EQ(runCli("cells --twins", &err), 0) << err;  // the kit at $PDK_ROOT
+  EXPECT_EQ(runCli("", &err), 106);                      // CLI11: a subcommand is required
   std::string e2;
-  int rc = std::system((std::string("PDK_ROOT=/nonexistent ") + OBTRA_BINARY + " cells --twins >/dev/null 2>/tmp/obtra-pdk-err").c_str());
-  EXPECT_EQ(WEXITSTATUS(rc), 1);
-  e2 = readFile("/tmp/obtra-pdk-err");
+  EXPECT_EQ(runCli("cells --twins", &e2, "PDK_ROOT=/nonexistent"), 1);
   EXPECT_NE(e2.find("sky130 models not found"), std::string::npos) << e2;
   EXPECT_EQ(std::count(e2.begin(), e2.end(), '\n'), 1);
 }
@@ -222,7 +223,6 @@ TEST(Runner, JobListBatchesFillTheCacheForThePlainRun) {
 
 TEST(Runner, BatchFileFromAnotherSimulatorOrNotABatchIsAnError) {
   RunnerOptions o = testOptions("jl-bad");
-  fs::create_directories(o.cache_dir);
   std::string path = o.cache_dir + "/b.json";
   writeFileAtomic(path, "{\"format\": \"obtra-batch-1\", \"ngspice_version\": \"ngspice-0\", \"cache_dir\": \"x\"}");
   Runner r(o);
