@@ -9,6 +9,7 @@
 #include <sstream>
 #include <tuple>
 #include <algorithm>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include "spice/deck.hh"
@@ -42,12 +43,26 @@ const CellLayout& cellLayout(const Pdk& pdk, CellLib lib, const std::string& cel
       Deck::fromTemplate("magic_extract.tcl").expand({{"load", load}, {"work_dir", work}, {"out_spice", out}});
   makeDirs(work);
   writeFileAtomic(work + "/extract.tcl", script);
+  // Hang guard, not a result gate: coreutils `timeout` stops Magic (TERM, then KILL 30 s later)
+  // only after an hour, while a cell's extraction takes seconds (the hdll GDS is read in under a
+  // minute). It exists so that a Magic that hangs cannot stall a run for ever; a Magic it stops is
+  // an Error naming Magic and its log, never a layout.
+  constexpr int kMagicHangGuardS = 3600;
   std::string cmd = fmt::format(
-      "cd '{}' && magic -dnull -noconsole -rcfile '{}' extract.tcl > magic.log 2>&1", work, pdk.magicrc());
+      "cd '{}' && timeout --verbose --kill-after=30 {} magic -dnull -noconsole -rcfile '{}' extract.tcl </dev/null > magic.log 2>&1",
+      work, kMagicHangGuardS, pdk.magicrc());
   int rc = std::system(cmd.c_str());
+  int code = rc != -1 && WIFEXITED(rc) ? WEXITSTATUS(rc) : -1;
   std::string ext = work + "/" + full + ".ext";
+  // timeout exits 124 when its TERM ended Magic; 137 when it had to send KILL, which --verbose
+  // says (137 without that line is a KILL from elsewhere, an ordinary failure).
+  if (code == 124 || (code == 137 && fileExists(work + "/magic.log") &&
+                      readFile(work + "/magic.log").find("timeout: sending signal KILL") != std::string::npos))
+    throw Error(fmt::format("Magic extraction of {} was stopped by its hang guard after {} s (a guard against a hung "
+                            "tool, not a result limit), log in {}/magic.log",
+                            full, kMagicHangGuardS, work));
   if (rc != 0 || !fileExists(out) || !fileExists(ext))
-    throw Error(fmt::format("Magic extraction of {} failed (exit {}), log in {}/magic.log", full, rc, work));
+    throw Error(fmt::format("Magic extraction of {} failed (exit {}), log in {}/magic.log", full, code, work));
   CellLayout lay;
   lay.spice_text = readFile(out);
   lay.spice_origin = "Magic extraction of " + source;

@@ -2,7 +2,11 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
+#include <cctype>
 #include <map>
+#include <mutex>
+#include <set>
 
 #include "util/fs.hh"
 
@@ -14,18 +18,44 @@ const std::vector<std::string>& twinCells() {
   return kCells;
 }
 
+// The subckt names of a kit netlist, lower case, read once per file per process. A file that
+// cannot be read is an Error naming it: only a file read fine can say that a cell is absent.
+static const std::set<std::string>& twinNetlistCells(const std::string& path, const std::string& lib_name) {
+  static std::mutex mu;
+  static std::map<std::string, std::set<std::string>> memo;
+  std::lock_guard<std::mutex> lock(mu);
+  if (auto it = memo.find(path); it != memo.end()) return it->second;
+  std::string text;
+  try {
+    text = readFile(path);
+  } catch (const Error& e) {
+    throw Error(fmt::format("cannot read the {} netlist {}: {}", lib_name, path, e.what()));
+  }
+  std::set<std::string> names;
+  for (auto n : subcktNames(text)) {
+    std::transform(n.begin(), n.end(), n.begin(), [](unsigned char c) { return std::tolower(c); });
+    names.insert(n);
+  }
+  return memo.emplace(path, std::move(names)).first->second;
+}
+
 TwinInfo lookupTwin(const Pdk& pdk, const std::string& cell) {
   TwinInfo t;
   t.cell = cell;
-  try {
-    t.hd = readCell(pdk, CellLib::hd, cell, NetlistVariant::plain);
-    t.in_hd = true;
-  } catch (const Error&) {
-  }
-  try {
-    t.hdll = readCell(pdk, CellLib::hdll, cell, NetlistVariant::plain);
-    t.in_hdll = true;
-  } catch (const Error&) {
+  for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
+    std::string full = libName(lib) + "__" + cell;
+    std::transform(full.begin(), full.end(), full.begin(), [](unsigned char c) { return std::tolower(c); });
+    // Absent: the netlist was read and has no such subckt. Any other failure (the file cannot be
+    // read, the cell's subckt is malformed) is an Error naming the file, never "absent".
+    if (!twinNetlistCells(pdk.cellNetlist(lib), libName(lib)).count(full)) continue;
+    Subckt c = readCell(pdk, lib, cell, NetlistVariant::plain);
+    if (lib == CellLib::hd) {
+      t.hd = std::move(c);
+      t.in_hd = true;
+    } else {
+      t.hdll = std::move(c);
+      t.in_hdll = true;
+    }
   }
   return t;
 }

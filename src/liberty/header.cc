@@ -2,6 +2,7 @@
 
 #include <fmt/format.h>
 
+#include <cctype>
 #include <cmath>
 #include <map>
 #include <mutex>
@@ -20,19 +21,69 @@ std::shared_ptr<const ShippedLibrary> ShippedLibrary::load(const std::string& pa
   lib->path_ = path;
   lib->root_ = parseLiberty(readFile(path), path);
   if (lib->root_.type != "library") throw Error("not a Liberty library: " + path);
-  std::string tu = lib->root_.attrUnquoted("time_unit");
-  if (tu.empty()) throw Error("Liberty " + path + " has no time_unit");
-  lib->time_unit_ = spiceNumber(tu.substr(0, tu.size() - 1));  // "1ns" -> "1n"
-  if (auto* cl = lib->root_.complexAttr("capacitive_load_unit"); cl && cl->size() == 2) {
-    std::string u = unquote((*cl)[1]);
-    lib->cap_unit_ = std::stod((*cl)[0]) * spiceNumber("1" + u.substr(0, 1));
-  } else {
-    throw Error("Liberty " + path + " has no capacitive_load_unit");
-  }
-  if (std::string vu = lib->root_.attrUnquoted("voltage_unit"); !vu.empty())
-    lib->voltage_unit_ = spiceNumber(vu.substr(0, vu.size() - 1));  // "1V" -> "1"
+  lib->time_unit_ = libertyUnit(lib->root_, "time_unit", "s", path);
+  lib->cap_unit_ = libertyCapUnit(lib->root_, path);
+  lib->voltage_unit_ = libertyUnit(lib->root_, "voltage_unit", "V", path);
   memo[path] = lib;
   return lib;
+}
+
+namespace {
+
+// SI prefix of a Liberty unit -> multiplier; the values spiceNumber uses, so that the same text
+// gives the same bits.
+bool libertyPrefix(const std::string& p, double* mult) {
+  static const std::map<std::string, double> kPrefix = {{"", 1.0},     {"k", 1e3},   {"m", 1e-3}, {"u", 1e-6},
+                                                        {"n", 1e-9},   {"p", 1e-12}, {"f", 1e-15}};
+  auto it = kPrefix.find(p);
+  if (it == kPrefix.end()) return false;
+  *mult = it->second;
+  return true;
+}
+
+std::string lowerText(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+}  // namespace
+
+double libertyUnit(const LibGroup& lib, const std::string& attr, const std::string& base, const std::string& path) {
+  std::string v = lib.attrUnquoted(attr);
+  if (v.empty()) throw Error(fmt::format("Liberty {} has no {} (a unit has no default)", path, attr));
+  auto bad = [&]() {
+    return Error(fmt::format("Liberty {}: {} \"{}\" is not a unit of {} (number, SI prefix, {})", path, attr, v, base,
+                             base));
+  };
+  size_t pos = 0;
+  double n = 0;
+  try {
+    n = std::stod(v, &pos);
+  } catch (...) {
+    throw bad();
+  }
+  std::string rest = v.substr(pos);
+  if (!(n > 0) || rest.size() < base.size() || lowerText(rest.substr(rest.size() - base.size())) != lowerText(base))
+    throw bad();
+  double mult = 0;
+  if (!libertyPrefix(lowerText(rest.substr(0, rest.size() - base.size())), &mult)) throw bad();
+  return n * mult;
+}
+
+double libertyCapUnit(const LibGroup& lib, const std::string& path) {
+  auto* cl = lib.complexAttr("capacitive_load_unit");
+  if (!cl) throw Error(fmt::format("Liberty {} has no capacitive_load_unit (a unit has no default)", path));
+  std::string u = cl->size() == 2 ? lowerText(unquote((*cl)[1])) : "";
+  double n = 0, mult = 0;
+  size_t pos = 0;
+  try {
+    if (cl->size() == 2) n = std::stod((*cl)[0], &pos);
+  } catch (...) {
+    pos = 0;
+  }
+  if (cl->size() != 2 || pos == 0 || !(n > 0) || u.size() != 2 || u[1] != 'f' || !libertyPrefix(u.substr(0, 1), &mult))
+    throw Error(fmt::format("Liberty {}: capacitive_load_unit is not (number, \"<prefix>f\")", path));
+  return n * (1.0 * mult);
 }
 
 const LibGroup* ShippedLibrary::cell(const std::string& full) const { return root_.group("cell", full); }

@@ -38,6 +38,14 @@ class ShippedLibrary {
   double time_unit_ = 1e-9, cap_unit_ = 1e-12, voltage_unit_ = 1;
 };
 
+// A unit attribute of a Liberty library group as an SI multiplier: time_unit "1ns" (base "s") ->
+// 1e-9, voltage_unit "1V" ("V") -> 1, leakage_power_unit "1nW" ("W") -> 1e-9, current_unit "1mA"
+// ("A") -> 1e-3. No unit has a default: a missing attribute, or one that is not a number, an SI
+// prefix (f p n u m k or none) and the base, is an Error naming the file and the attribute.
+double libertyUnit(const LibGroup& lib, const std::string& attr, const std::string& base, const std::string& path);
+// capacitive_load_unit (1, "pf") -> 1e-12, on the same terms.
+double libertyCapUnit(const LibGroup& lib, const std::string& path);
+
 // Corner name as the kit spells it: tt_025C_1v80, ss_n40C_1v60.
 std::string cornerName(const std::string& process, double temp_c, double vdd);
 

@@ -76,13 +76,10 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
                                            const LibraryRequest& req, int points, unsigned seed) {
   // Read the file fresh (not memoised: a planted copy may reuse a path).
   LibGroup lib = parseLiberty(readFile(liberty_path), liberty_path);
-  std::string tu = lib.attrUnquoted("time_unit");
-  double time_unit = spiceNumber(tu.substr(0, tu.size() - 1));
-  auto* cl = lib.complexAttr("capacitive_load_unit");
-  if (!cl || cl->size() != 2) throw Error(liberty_path + ": no capacitive_load_unit");
-  double cap_unit = std::stod((*cl)[0]) * spiceNumber("1" + unquote((*cl)[1]).substr(0, 1));
-  std::string vu = lib.attrUnquoted("voltage_unit");
-  double volt_unit = vu.empty() ? 1.0 : spiceNumber(vu.substr(0, vu.size() - 1));
+  // The file's own units; a missing one is an Error naming the file and attribute, never a default.
+  double time_unit = libertyUnit(lib, "time_unit", "s", liberty_path);
+  double cap_unit = libertyCapUnit(lib, liberty_path);
+  double volt_unit = libertyUnit(lib, "voltage_unit", "V", liberty_path);
   double energy_unit = volt_unit * volt_unit * cap_unit;  // internal_power tables
 
   std::mt19937 rng(seed);

@@ -7,6 +7,7 @@
 
 #include "charz/internal_power.hh"
 #include "kit/netlist.hh"
+#include "liberty/header.hh"
 #include "util/fs.hh"
 
 namespace obtra {
@@ -56,8 +57,7 @@ std::string writeLiberty(const LibertyInfo& info, const std::vector<CellTables>&
   const LibGroup& src = L.root();
   const Condition& c = info.setup.cond;
   const double tu = L.timeUnit(), cu = L.capUnit();
-  std::string lu = src.attrUnquoted("leakage_power_unit");  // "1nW"
-  const double leak_unit = lu.size() > 1 ? spiceNumber(lu.substr(0, lu.size() - 1)) : 1e-9;
+  const double leak_unit = libertyUnit(src, "leakage_power_unit", "W", L.path());  // "1nW": no default
   std::string opc = cornerName(c.corner, c.temp_c, c.vdd);
 
   LibGroup lib;

@@ -3,6 +3,7 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cctype>
 #include <atomic>
 #include <chrono>
 #include <cstdio>
@@ -26,8 +27,10 @@
 namespace obtra {
 using nlohmann::json;
 
-// Bump when parseBatchLog judges a log differently.
-constexpr const char* kLogReading = "log-2";
+// Bump when parseBatchLog or runJob judges a log differently. log-3: a late timestep abort no
+// longer forgives the point's earlier simulator errors, an analysis ended by the step limit is an
+// error, and ngspice runs with -n (an entry made with a user's .spiceinit must not be reused).
+constexpr const char* kLogReading = "log-3";
 using Clock = std::chrono::steady_clock;
 
 std::string Runner::ngspiceVersion(const std::string& ngspice) {
@@ -35,7 +38,8 @@ std::string Runner::ngspiceVersion(const std::string& ngspice) {
   static std::map<std::string, std::string> memo;
   std::lock_guard<std::mutex> lock(mu);
   if (auto it = memo.find(ngspice); it != memo.end()) return it->second;
-  std::string cmd = ngspice + " -v 2>&1";
+  // -v first (it prints the banner and exits); -n as in every ngspice start: no .spiceinit.
+  std::string cmd = ngspice + " -v -n 2>&1";
   FILE* p = popen(cmd.c_str(), "r");
   if (!p) throw Error("cannot run " + ngspice);
   std::string out;
@@ -58,13 +62,14 @@ namespace {
 
 struct ProcResult {
   int status = -1;  // exit code, or -signal
-  bool timed_out = false;
+  bool hang_guard = false;  // killed by the hang guard (RunnerOptions::hang_guard_base_s)
   long max_rss_kb = 0;
 };
 
-// ngspice -b deck > log; killed after timeout_s.
+// ngspice -b -n deck > log. guard_s is the hang guard, not a limit on any result: it is hours past
+// what a deck that finishes takes, and only stops a simulator that hangs (see RunnerOptions).
 ProcResult runNgspice(const std::string& ngspice, const std::string& deck, const std::string& log,
-                      double timeout_s) {
+                      double guard_s) {
   pid_t pid = fork();
   if (pid < 0) throw Error("fork failed");
   if (pid == 0) {
@@ -77,7 +82,9 @@ ProcResult runNgspice(const std::string& ngspice, const std::string& deck, const
     int devnull = ::open("/dev/null", O_RDONLY);
     if (devnull >= 0) dup2(devnull, 0);
     setpgid(0, 0);
-    execlp(ngspice.c_str(), ngspice.c_str(), "-b", deck.c_str(), (char*)nullptr);
+    // -b batch, -n no .spiceinit (a user's init file must not change options or results). One
+    // argument "-bn", so that the deck stays the second argument (the tests' fake ngspice reads $2).
+    execlp(ngspice.c_str(), ngspice.c_str(), "-bn", deck.c_str(), (char*)nullptr);
     _exit(127);
   }
   ProcResult r;
@@ -91,15 +98,96 @@ ProcResult runNgspice(const std::string& ngspice, const std::string& deck, const
       r.max_rss_kb = ru.ru_maxrss;
       return r;
     }
-    if (std::chrono::duration<double>(Clock::now() - t0).count() > timeout_s) {
+    if (std::chrono::duration<double>(Clock::now() - t0).count() > guard_s) {
       kill(-pid, SIGKILL);
       kill(pid, SIGKILL);
       waitpid(pid, &st, 0);
-      r.timed_out = true;
+      r.hang_guard = true;
       return r;
     }
     std::this_thread::sleep_for(std::chrono::milliseconds(20));
   }
+}
+
+// The step limit goes into every deck, right after its `.control` line: `stop after N` ends an
+// analysis after N accepted points (ngspice-45 counts per analysis, and the breakpoint holds for
+// every later analysis of the deck). A deck without a .control block is left as it is.
+std::string withStepLimit(const std::string& deck, long max_steps) {
+  if (max_steps <= 0) return deck;
+  size_t at = 0;
+  while (at < deck.size()) {
+    size_t end = deck.find('\n', at);
+    if (end == std::string::npos) end = deck.size();
+    std::string line = deck.substr(at, end - at);
+    size_t b = line.find_first_not_of(" \t"), e = line.find_last_not_of(" \t\r");
+    std::string w = b == std::string::npos ? "" : line.substr(b, e - b + 1);
+    std::transform(w.begin(), w.end(), w.begin(), [](unsigned char c) { return std::tolower(c); });
+    if (w == ".control") {
+      if (end == deck.size()) break;
+      return deck.substr(0, end + 1) +
+             fmt::format("* Obtra step limit (RunnerOptions::max_steps): an analysis ends after {} accepted points\n"
+                         "stop after {}\n",
+                         max_steps, max_steps) +
+             deck.substr(end + 1);
+    }
+    at = end + 1;
+  }
+  return deck;
+}
+
+// What runJob needs from a log besides parseBatchLog's reading: the order in which points started
+// (a point is finished once the next one started, or the deck reached its end) and, per point,
+// the first line saying that an analysis was stopped ("condition met: stop after N") or
+// interrupted, which parseBatchLog does not count as an error: measures printed after it come
+// from a partial analysis.
+struct LogOrder {
+  std::vector<std::string> started;
+  std::map<std::string, std::string> stopped;
+};
+
+LogOrder readLogOrder(const std::string& text) {
+  LogOrder o;
+  std::string cur;
+  size_t at = 0;
+  while (at < text.size()) {
+    size_t end = text.find('\n', at);
+    if (end == std::string::npos) end = text.size();
+    std::string line = text.substr(at, end - at);
+    at = end + 1;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (line.rfind("OBTRA_POINT ", 0) == 0) {
+      cur = line.substr(12);
+      o.started.push_back(cur);
+      continue;
+    }
+    if (line.rfind("OBTRA_END", 0) == 0) {
+      cur.clear();
+      continue;
+    }
+    if (cur.empty()) continue;
+    std::string low = line;
+    std::transform(low.begin(), low.end(), low.begin(), [](unsigned char c) { return std::tolower(c); });
+    if (low.find("condition met: stop") != std::string::npos || low.find("simulation interrupted") != std::string::npos)
+      o.stopped.try_emplace(cur, line);
+  }
+  return o;
+}
+
+// The simulator errors of a point without its late abort: the last "Timestep too small; time = X"
+// line (X at or after the point's t_complete) and the "simulation(s) aborted" line that follows
+// it. Every other error of the point, before or after, stays an error.
+std::vector<std::string> withoutLateAbort(std::vector<std::string> errors) {
+  for (size_t i = errors.size(); i-- > 0;) {
+    if (errors[i].find("Timestep too small; time =") == std::string::npos) continue;
+    for (size_t j = i + 1; j < errors.size(); ++j)
+      if (errors[j].find("simulation(s) aborted") != std::string::npos) {
+        errors.erase(errors.begin() + static_cast<long>(j));
+        break;
+      }
+    errors.erase(errors.begin() + static_cast<long>(i));
+    break;
+  }
+  return errors;
 }
 
 }  // namespace
@@ -227,7 +315,7 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       // and the version of how logs are judged (a cached failure must not outlive a fixed reading).
       Deck::Params p = key_params;
       p["points"] = batch.points[i].text;
-      keys[bi][i] = hash128Hex(version + "\n" + kLogReading + "\n" + batch.deck.expand(p));
+      keys[bi][i] = hash128Hex(version + "\n" + kLogReading + "\n" + withStepLimit(batch.deck.expand(p), opt_.max_steps));
       if (cache_) {
         if (auto hit = cache_->get(keys[bi][i])) {
           PointResult& r = results[bi][i];
@@ -270,7 +358,7 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
     }
     Deck::Params p = run_params[c.batch];
     p["points"] = text;
-    j.deck_text = batch.deck.expand(p);
+    j.deck_text = withStepLimit(batch.deck.expand(p), opt_.max_steps);
     jobs.push_back(std::move(j));
   }
   if (!opt_.job_list.empty()) {
@@ -358,15 +446,17 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
 
 std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb,
                                         const std::function<void(const std::string&, int)>& on_start) {
-  const double timeout = opt_.timeout_base_s + opt_.timeout_per_point_s * job.points.size();
+  const double guard_s = opt_.hang_guard_base_s + opt_.hang_guard_per_point_s * job.points.size();
   makeDirs(opt_.work_dir);
   std::string deck_path = opt_.work_dir + "/" + tag + ".sp";
   std::string log_path = opt_.work_dir + "/" + tag + ".log";
   writeFileAtomic(deck_path, job.deck_text);
   if (on_start) on_start(log_path, static_cast<int>(job.points.size()));
-  ProcResult pr = runNgspice(opt_.ngspice, deck_path, log_path, timeout);
+  ProcResult pr = runNgspice(opt_.ngspice, deck_path, log_path, guard_s);
   *rss_kb = pr.max_rss_kb;
-  BatchLog log = parseBatchLog(fileExists(log_path) ? readFile(log_path) : "");
+  const std::string text = fileExists(log_path) ? readFile(log_path) : "";
+  BatchLog log = parseBatchLog(text);
+  LogOrder order = readLogOrder(text);
   std::vector<PointResult> results(job.points.size());
   bool any_failed = false;
   for (size_t k = 0; k < job.points.size(); ++k) {
@@ -375,12 +465,18 @@ std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& 
     auto it = log.points.find(ps.id);
     bool definite = true;  // a failure that the same deck would give again (cacheable)
     bool seen = it != log.points.end() && it->second.seen;
-    if (!log.reached_end && (!seen || pr.timed_out || pr.status != 0)) {
-      // The process died or hung: not a property of the deck, so never cached.
+    bool finished = seen && (log.reached_end || (!order.started.empty() && order.started.back() != ps.id));
+    if (!log.reached_end && !finished && (!seen || pr.hang_guard || pr.status != 0)) {
+      // The process died or the hang guard stopped it before the deck's end. The points the log
+      // shows finished (a later point started) are judged below as in any other run; the one that
+      // was running and those that never started are errors, never cached (not the deck's own).
       definite = false;
       std::string when = seen ? "during" : "before";
-      r.error = pr.timed_out ? fmt::format("timed out after {:.0f} s {} this point", timeout, when)
-                             : fmt::format("ngspice exited with status {} {} this point", pr.status, when);
+      r.error = pr.hang_guard
+                    ? fmt::format("not finished: ngspice was stopped by the hang guard after {:.0f} s {} this point "
+                                  "(a guard against a hung simulator, not a result limit)",
+                                  guard_s, when)
+                    : fmt::format("ngspice exited with status {} {} this point", pr.status, when);
     } else if (!seen) {
       definite = false;
       r.error = "point missing from the ngspice log";
@@ -389,9 +485,18 @@ std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& 
       std::vector<std::string> missing;
       for (auto& m : ps.measures)
         if (!o.values.count(m)) missing.push_back(m);
+      // A late abort (at or after t_complete) is forgiven, and only the abort itself: any other
+      // simulator error of the point stays an error.
       bool late_abort = ps.t_complete > 0 && o.abort_time >= ps.t_complete;
-      if (!o.sim_errors.empty() && !late_abort) {
-        r.error = "analysis failed: " + o.sim_errors.front();
+      std::vector<std::string> errors = late_abort ? withoutLateAbort(o.sim_errors) : o.sim_errors;
+      if (auto st = order.stopped.find(ps.id); st != order.stopped.end()) {
+        r.error = st->second.find("condition met: stop") != std::string::npos
+                      ? fmt::format("analysis ended by the step limit ({} accepted time points, "
+                                    "RunnerOptions::max_steps): {}",
+                                    opt_.max_steps, st->second)
+                      : "analysis interrupted: " + st->second;
+      } else if (!errors.empty()) {
+        r.error = "analysis failed: " + errors.front();
       } else if (!missing.empty()) {
         r.error = "measure " + missing.front() + " failed";
         if (missing.size() > 1) r.error += fmt::format(" (and {} more)", missing.size() - 1);

@@ -65,7 +65,24 @@ struct RunnerOptions {
   std::string job_list;
   std::string self_exe;      // the obtra binary named on each job line (empty: /proc/self/exe)
   std::string work_dir = "out/decks";  // failed decks are kept here for the user to rerun
-  double timeout_base_s = 120, timeout_per_point_s = 60;
+  // Limits that count, so that no result depends on how busy the machine is. ngspice's own
+  // iteration limits bound each operating point and time point (itl1/itl2/itl4 as the deck sets
+  // them, else ngspice's 100/50/10; ngspice runs with -n, so no .spiceinit changes them); a
+  // transient that stops taking steps aborts with "Timestep too small". What they do not bound is
+  // the number of accepted time points, which ngspice-45 leaves open (it accepts itl5 and ignores
+  // it): every deck's .control block starts with `stop after max_steps`, which ends an analysis
+  // after that many accepted points, and such a point is an error naming the limit, never a value.
+  // The longest transient measured took 60273 points (hdll nor3_2 at ss -40 C 1.28 V, 10 ps, 60 fF; a
+  // finer-step second attempt takes about twice that), so the bound is some 40 times what a deck
+  // needs. It is in the deck, so in every cache key. 0: no step limit.
+  long max_steps = 5000000;
+  // Hang guard, not a result gate: ngspice is killed only after hang_guard_base_s +
+  // hang_guard_per_point_s per point of wall time, hours past anything a deck that finishes takes.
+  // It exists so that a simulator that hangs (stops printing, neither steps nor exits) cannot stall
+  // a run for ever. When it fires, the points that the log shows finished keep their results; only
+  // the unfinished ones become errors naming the deck, and none of them is cached. Tests set it
+  // small to exercise that path.
+  double hang_guard_base_s = 4 * 3600, hang_guard_per_point_s = 600;
   bool progress = true;
   bool keep_decks = false;   // keep every deck and log in work_dir, not only failed ones
   std::string ngspice = "ngspice";
@@ -104,7 +121,8 @@ class Runner {
   std::vector<std::vector<PointResult>> runAll(const std::vector<const Batch*>& batches);
   const RunnerStats& stats() const { return stats_; }
   const RunnerOptions& options() const { return opt_; }
-  // "ngspice-45 ..." first banner line; part of every cache key.
+  // "ngspice-45 ..." first banner line; part of every cache key. ngspice is always started with -n
+  // (no .spiceinit): a user's init file must not change a deck's options or results.
   static std::string ngspiceVersion(const std::string& ngspice = "ngspice");
   // Runs one batch file of a job list and stores its points in the cache (the file names the
   // cache folder unless the options do). Returns the number of points that failed; a crash or a
@@ -117,7 +135,8 @@ class Runner {
   void resolveModels(const Deck::Params& p, Deck::Params* run, Deck::Params* key);
   void writeJobList(const std::vector<BatchJob>& jobs, int points);
   // Runs one deck and judges its log; failures that are not the deck's own (crash, hang) are counted
-  // in not_cached and kept out of the cache.
+  // in not_cached and kept out of the cache. Points the log shows finished before a crash or the
+  // hang guard are judged as in any other run.
   std::vector<PointResult> runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb,
                                   const std::function<void(const std::string&, int)>& on_start);
   RunnerOptions opt_;
