@@ -1,7 +1,8 @@
 # OpenROAD: place the Obtra path design in one row with its cells OBTRA_PITCH um apart, route it
 # and extract the signal nets' parasitics (OpenRCX, coupling grounded so that OpenSTA and ngspice
 # see the same network) into OBTRA_SPEF. OBTRA_TLEF, OBTRA_LEF, OBTRA_LIB, OBTRA_NETLIST,
-# OBTRA_TOP, OBTRA_RCX_RULES.
+# OBTRA_TOP, OBTRA_RCX_RULES (the kit's OpenRCX rules of the RC corner obtra pairs with the
+# process corner: rules.openrcx.sky130A.{min,nom,max}.calibre, see cornerRcPairs in src/charz/paths.cc).
 read_lef $::env(OBTRA_TLEF)
 read_lef $::env(OBTRA_LEF)
 read_liberty $::env(OBTRA_LIB)

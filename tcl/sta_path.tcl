@@ -1,7 +1,8 @@
 # OpenSTA: time the Obtra path design with one Obtra Liberty, both input edges; write the SDF and
-# read it back. OBTRA_LIB, OBTRA_NETLIST, OBTRA_TOP, OBTRA_SDF, OBTRA_SLEW (input transition,
-# library time units), OBTRA_LOAD (library capacitance units), OBTRA_SPEF, OBTRA_PERIOD (library time
-# units: the input makes one full cycle, a rise and a fall, per period; power is reported for it).
+# read it back. OBTRA_LIB, OBTRA_NETLIST, OBTRA_TOP, OBTRA_SDF, OBTRA_SPEF, OBTRA_SDC (written by
+# obtra from tcl/path8_check.sdc: input transition, output load, and the clock obtra_cycle, whose
+# period is one full input cycle, a rise and a fall; power is reported for it). This script states
+# no value of its own.
 read_liberty $::env(OBTRA_LIB)
 read_verilog $::env(OBTRA_NETLIST)
 link_design $::env(OBTRA_TOP)
@@ -10,8 +11,7 @@ if {[info exists ::env(OBTRA_SPEF)] && $::env(OBTRA_SPEF) ne ""} {
   read_spef $::env(OBTRA_SPEF)
   puts "obtra: SPEF read"
 }
-set_input_transition $::env(OBTRA_SLEW) [all_inputs]
-set_load $::env(OBTRA_LOAD) [all_outputs]
+read_sdc $::env(OBTRA_SDC)
 puts "obtra: rise report"
 report_checks -unconstrained -rise_from [all_inputs] -to [all_outputs] -digits 6
 puts "obtra: fall report"
@@ -19,9 +19,8 @@ report_checks -unconstrained -fall_from [all_inputs] -to [all_outputs] -digits 6
 write_sdf -digits 6 $::env(OBTRA_SDF)
 read_sdf $::env(OBTRA_SDF)
 puts "obtra: SDF written and read back"
-if {[info exists ::env(OBTRA_PERIOD)] && $::env(OBTRA_PERIOD) ne ""} {
-  # A clock only to give activity its time base: two transitions of the input per period.
-  create_clock -name obtra_cycle -period $::env(OBTRA_PERIOD)
+if {[llength [all_clocks]] > 0} {
+  # The SDC's clock gives activity its time base: two transitions of the input per period.
   set_power_activity -input_ports [all_inputs] -activity 2 -duty 0.5
   # Every stage passes the edge on: each driven net toggles with the input. Activity is set on the
   # pins of those nets, not propagated, because OpenSTA's propagation does not see the tied side

@@ -1,13 +1,10 @@
 # OpenSTA: time a mapped netlist with one Obtra Liberty; write SDF and read it back.
-# OBTRA_LIB, OBTRA_NETLIST, OBTRA_TOP, OBTRA_SDF, OBTRA_SLEW_NS (input transition), OBTRA_LOAD_PF.
+# OBTRA_LIB, OBTRA_NETLIST, OBTRA_TOP, OBTRA_SDF, OBTRA_SDC (the check's clock, input transition and
+# output load: written by obtra from tcl/adder4_check.sdc; this script states no value of its own).
 read_liberty $::env(OBTRA_LIB)
 read_verilog $::env(OBTRA_NETLIST)
 link_design $::env(OBTRA_TOP)
-create_clock -name vclk -period 100
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
-set_input_transition $::env(OBTRA_SLEW_NS) [all_inputs]
-set_load $::env(OBTRA_LOAD_PF) [all_outputs]
+read_sdc $::env(OBTRA_SDC)
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4
 report_checks -path_delay min -fields {slew cap input_pins} -digits 4
 write_sdf -digits 4 $::env(OBTRA_SDF)

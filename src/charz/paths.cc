@@ -17,12 +17,67 @@
 
 namespace obtra {
 
+// Process corner -> RC corner. The kit's min, nom and max rules grow together in resistance and
+// capacitance per length (met1 over the substrate at 0.17 um spacing: coupling C 6.9 / 8.0 / 9.1e-5,
+// R 0.026 / 0.034 / 0.045 in the rules' units; tests/unit/test_spec.cc checks the order), so max is
+// the slow interconnect and min the fast. The classic pairing puts the slow devices with the slow
+// interconnect and the fast with the fast, so that ss and ff bound the path. sf and fs skew n against
+// p: in every stage one edge speeds up and the other slows down, so neither RC extreme is the worse
+// one for a path of both edges; they keep the nominal rules, as tt.
+const std::vector<CornerRc>& cornerRcPairs() {
+  static const std::vector<CornerRc> pairs = {
+      {"tt", "nom", "typical devices, typical interconnect"},
+      {"ss", "max", "slow devices with the slow interconnect: the slow bound"},
+      {"ff", "min", "fast devices with the fast interconnect: the fast bound"},
+      {"sf", "nom", "skewed devices (slow n, fast p): neither RC extreme is the worse for both edges"},
+      {"fs", "nom", "skewed devices (fast n, slow p): neither RC extreme is the worse for both edges"},
+  };
+  return pairs;
+}
 
-std::string rcxRules() {
-  const char* flow = std::getenv("FLOW_HOME");
-  std::string path = std::string(flow && *flow ? flow : "/opt/orfs/flow") + "/platforms/sky130hd/rcx_patterns.rules";
-  if (!fileExists(path)) throw Error("no OpenRCX rules for sky130 at " + path + " (set FLOW_HOME to OpenROAD-flow-scripts' flow/)");
+std::string rcCorner(const std::string& process_corner) {
+  for (auto& p : cornerRcPairs())
+    if (process_corner == p.corner) return p.rc;
+  throw Error("no RC corner paired with process corner '" + process_corner + "' (tt, ss, ff, sf, fs)");
+}
+
+std::string rcxRules(const Pdk& pdk, const std::string& process_corner) {
+  std::string path = pdk.openrcxRules(rcCorner(process_corner));
+  if (!fileExists(path))
+    throw Error("no OpenRCX rules for process corner " + process_corner + ": " + path + " is missing");
   return path;
+}
+
+PathWindow pathWindow(const ShippedLibrary& shipped, double slew_s) {
+  PathWindow w;
+  w.ramp = slew_s * shipped.slewDerate() / ((shipped.slewUpperPct(true) - shipped.slewLowerPct(true)) / 100);
+  w.half = w.ramp + 5e-9;
+  // The energy window ends with both edges settled, 0.25 ns before the transient does (see
+  // PointSpec::t_complete on last-step aborts).
+  w.t_delay = 100e-12;
+  w.t_win = w.t_delay + 2 * w.half + 0.25e-9;
+  w.t_stop = w.t_win + 0.25e-9;
+  return w;
+}
+
+std::string checkSdc(const std::string& sdc_template, const CheckConstraints& c) {
+  std::string path = tclDir() + "/" + sdc_template;
+  if (!fileExists(path)) throw Error("SDC template not found: " + path);
+  // ns and pF, as set_units in the template states; 10 digits keep the period the energy's time base.
+  auto num = [](double v) { return fmt::format("{:.10g}", v); };
+  return Deck(sdc_template, readFile(path))
+      .expand({{"clock", c.clock},
+               {"period_ns", num(c.period_s / 1e-9)},
+               {"slew_ns", num(c.slew_s / 1e-9)},
+               {"load_pf", num(c.load_f / 1e-12)}});
+}
+
+CheckConstraints adderConstraints(double slew_s, double load_f) {
+  return {"vclk", kAdderClockPeriodS, slew_s, load_f};
+}
+
+CheckConstraints pathConstraints(const ShippedLibrary& shipped, double slew_s, double load_f) {
+  return {"obtra_cycle", pathWindow(shipped, slew_s).period(), slew_s, load_f};
 }
 
 PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, const std::string& liberty_path,
@@ -40,6 +95,7 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
   std::vector<SpefNet> spef;
   if (routed) {
     r.spef_path = out_dir + "/path8_" + shortName(req.lib) + ".spef";
+    r.rcx_rules = rcxRules(pdk, req.cond.corner);
     int w = 0, e = 0, ec = 0;
     std::string tmp = r.spef_path + ".tmp";
     std::string log = runOpenroad("openroad_spef.tcl",
@@ -49,7 +105,7 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
                                    {"OBTRA_NETLIST", r.netlist_path},
                                    {"OBTRA_TOP", m.name},
                                    {"OBTRA_PITCH", spiceNum(kRoutedPitchUm)},
-                                   {"OBTRA_RCX_RULES", rcxRules()},
+                                   {"OBTRA_RCX_RULES", r.rcx_rules},
                                    {"OBTRA_SPEF", tmp}},
                                   &w, &e, &ec);
     writeFileAtomic(out_dir + "/path8_" + shortName(req.lib) + "_openroad.log", log);
@@ -63,21 +119,19 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
   // OpenSTA with our Liberty.
   auto shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
   // The ngspice transient: the input rises, the path settles, the input falls, the path settles.
-  double ramp = slew_s * shipped->slewDerate() / ((shipped->slewUpperPct(true) - shipped->slewLowerPct(true)) / 100);
-  double half = ramp + 5e-9;
-  // The energy window ends with both edges settled, 0.25 ns before the transient does (see
-  // PointSpec::t_complete on last-step aborts).
-  const double t_delay = 100e-12, t_win = t_delay + 2 * half + 0.25e-9, t_stop = t_win + 0.25e-9;
+  const PathWindow win = pathWindow(*shipped, slew_s);
+  const double ramp = win.ramp, half = win.half, t_delay = win.t_delay, t_win = win.t_win, t_stop = win.t_stop;
+  // The check's constraints: input transition, output load and the cycle's clock, one SDC file.
+  r.sdc_path = out_dir + "/path8_" + shortName(req.lib) + ".sdc";
+  writeFileAtomic(r.sdc_path, checkSdc("path8_check.sdc", pathConstraints(*shipped, slew_s, load_f)));
   int ec = 0;
   r.sta_log = runSta("sta_path.tcl",
                      {{"OBTRA_LIB", liberty_path},
                       {"OBTRA_NETLIST", r.netlist_path},
                       {"OBTRA_TOP", m.name},
                       {"OBTRA_SDF", r.sdf_path},
-                      {"OBTRA_SLEW", spiceNum(slew_s / shipped->timeUnit())},
-                      {"OBTRA_LOAD", spiceNum(load_f / shipped->capUnit())},
-                      {"OBTRA_SPEF", r.spef_path},
-                      {"OBTRA_PERIOD", spiceNum((t_win - t_delay) / shipped->timeUnit())}},
+                      {"OBTRA_SDC", r.sdc_path},
+                      {"OBTRA_SPEF", r.spef_path}},
                      &r.sta_warnings, &r.sta_errors, &ec);
   static const std::regex kArrival(R"(([-0-9.]+)\s+data arrival time)");
   std::vector<double> arr;
@@ -90,9 +144,9 @@ PathTiming timePath(Runner& runner, const Pdk& pdk, const LibraryRequest& req, c
   std::smatch pm;
   if (!std::regex_search(r.sta_log, pm, kTotal))
     throw Error(fmt::format("OpenSTA reported no power for {}: {}", r.netlist_path, r.sta_log.substr(0, 300)));
-  r.sta_internal_j = std::stod(pm[1]) * (t_win - t_delay);
-  r.sta_switching_j = std::stod(pm[2]) * (t_win - t_delay);
-  r.sta_energy_j = std::stod(pm[4]) * (t_win - t_delay);
+  r.sta_internal_j = std::stod(pm[1]) * win.period();
+  r.sta_switching_j = std::stod(pm[2]) * win.period();
+  r.sta_energy_j = std::stod(pm[4]) * win.period();
 
   // ngspice on the kit netlists of the same cells, the same variant.
   std::set<std::string> cells;

@@ -30,9 +30,15 @@ struct ToolRun {
 };
 
 ToolRun runYosys(const std::vector<std::pair<std::string, std::string>>& env) {
+  // Hang guard, not a result gate: coreutils `timeout` stops Yosys (TERM, then KILL 30 s later)
+  // only after an hour, while mapping the adder takes seconds. It exists so that a Yosys (or its
+  // ABC) that hangs cannot stall a run for ever; a Yosys it stops is an Error naming Yosys and its
+  // log, never an exit code for the gates.
+  constexpr int kYosysHangGuardS = 3600;
   std::string cmd = "TMPDIR=/tmp ";
   for (auto& [k, v] : env) cmd += k + "='" + v + "' ";
-  cmd += "yosys -q -l /dev/stdout -c " + tclDir() + "/yosys_map.tcl 2>&1";
+  cmd += fmt::format("timeout --verbose --kill-after=30 {} yosys -q -l /dev/stdout -c {}/yosys_map.tcl </dev/null 2>&1",
+                     kYosysHangGuardS, tclDir());
   ToolRun r;
   FILE* p = popen(cmd.c_str(), "r");
   if (!p) throw Error("cannot run yosys");
@@ -40,6 +46,21 @@ ToolRun runYosys(const std::vector<std::pair<std::string, std::string>>& env) {
   while (fgets(buf, sizeof buf, p)) r.log += buf;
   int st = pclose(p);
   r.exit_code = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  // timeout exits 124 when its TERM ended Yosys; 137 when it had to send KILL, which --verbose
+  // says (137 without that line is a KILL from elsewhere, an ordinary failure).
+  if (r.exit_code == 124 || (r.exit_code == 137 && r.log.find("timeout: sending signal KILL") != std::string::npos)) {
+    // The log goes where the caller keeps a failed Yosys's log: beside the mapped netlist
+    // (out/paths/adder4_hd.v -> out/paths/adder4_hd_yosys.log).
+    std::string log_path = "(not kept: no OBTRA_MAPPED)";
+    for (auto& [k, v] : env)
+      if (k == "OBTRA_MAPPED") {
+        log_path = (v.size() > 2 && v.compare(v.size() - 2, 2, ".v") == 0 ? v.substr(0, v.size() - 2) : v) + "_yosys.log";
+        writeFileAtomic(log_path, r.log);
+      }
+    throw Error(fmt::format("yosys was stopped by its hang guard after {} s running {}/yosys_map.tcl (a guard "
+                            "against a hung tool, not a result limit); log in {}",
+                            kYosysHangGuardS, tclDir(), log_path));
+  }
   std::istringstream in(r.log);
   std::string line;
   while (std::getline(in, line))
@@ -85,13 +106,15 @@ std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vect
       continue;
     }
     int w = 0, e = 0, ec = 0;
+    // The check's clock, input transition and load: one SDC file beside its results.
+    std::string sdc = out_dir + "/adder4_" + libname + ".sdc";
+    writeFileAtomic(sdc, checkSdc("adder4_check.sdc", adderConstraints(slew_ns * 1e-9, load_pf * 1e-12)));
     std::string log = runSta("sta_time.tcl",
                              {{"OBTRA_LIB", lib_path},
                               {"OBTRA_NETLIST", mapped},
                               {"OBTRA_TOP", "adder4"},
                               {"OBTRA_SDF", out_dir + "/adder4_" + libname + ".sdf"},
-                              {"OBTRA_SLEW_NS", fmt::format("{}", slew_ns)},
-                              {"OBTRA_LOAD_PF", fmt::format("{}", load_pf)}},
+                              {"OBTRA_SDC", sdc}},
                              &w, &e, &ec);
     writeFileAtomic(out_dir + "/adder4_" + libname + "_sta.log", log);
     const std::string sta_adder = libname + " OpenSTA times mapped adder4, writes and reads SDF";
@@ -123,6 +146,10 @@ std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vect
                     p.spice_energy_j * 1e15),
         std::vector<ErrorSample>{{p.sta_energy_j, p.spice_energy_j, "one input cycle"}})));
     if (routed)
+      rows.push_back(infoRow(fmt::format("{} path8 routed, OpenRCX rules", libname),
+                             fmt::format("{} ({} RC for process {})", p.rcx_rules, rcCorner(cond.corner), cond.corner),
+                             "the corner-RC pair of the path's process corner (README, Paths); information"));
+    if (routed)
       rows.push_back(infoRow(
           fmt::format("{} path8 routed, coupling C between nets in ngspice", libname),
           fmt::format("rise {:.1f} ps ({}), fall {:.1f} ps ({}) vs OpenSTA", p.coupled_rise_s * 1e12,
@@ -150,10 +177,12 @@ void setupPaths(CLI::App& app, GlobalOptions& g) {
                 "place (cells 25 um apart), route and extract the path with OpenROAD; SPEF to OpenSTA and ngspice");
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
-    if (a->routed)  // every LEF present before any run
+    if (a->routed) {  // every LEF and the corner's OpenRCX rules present before any run
       for (auto& l : splitList(a->libs))
         for (auto& f : {pdk.techLef(parseCellLib(l)), pdk.cellLef(parseCellLib(l))})
           if (!fileExists(f)) throw Error("--routed needs " + f);
+      rcxRules(pdk, a->corner);
+    }
     Runner runner(runnerOptions(g));
     auto rows = pathChecks(runner, pdk, splitList(a->libs), a->netlist, Condition{a->corner, a->temp_c, a->vdd}, a->slew_ns,
                            a->load_pf, a->out_dir, a->routed);

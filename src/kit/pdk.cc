@@ -70,6 +70,11 @@ std::string Pdk::libraryGds(CellLib lib) const {
                             : root_ + "/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds";
 }
 
+std::string Pdk::openrcxRules(const std::string& rc) const {
+  if (rc != "min" && rc != "nom" && rc != "max") throw Error("unknown RC corner '" + rc + "' (min, nom or max)");
+  return root_ + "/sky130A/libs.tech/openlane/rules.openrcx.sky130A." + rc + ".calibre";
+}
+
 bool isModelCorner(const std::string& c) {
   return c == "tt" || c == "ss" || c == "ff" || c == "sf" || c == "fs";
 }

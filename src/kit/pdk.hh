@@ -28,6 +28,9 @@ class Pdk {
   std::string cellLef(CellLib lib) const;
   std::string cellMag(CellLib lib, const std::string& cell) const;  // hd: the kit's .mag per cell
   std::string libraryGds(CellLib lib) const;  // hdll: the library's GDS (it ships no .mag)
+  // OpenRCX extraction rules of the kit for an RC corner (min, nom, max; else Error): the Calibre-
+  // derived set, libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre (not the spef_extractor ones).
+  std::string openrcxRules(const std::string& rc_corner) const;
 
  private:
   std::string root_;

@@ -262,15 +262,31 @@ every deck. Speed and CI time: see "Speed" below.
 - Paths: an 8-cell chain (inv, nand2, nor3, a21oi, xor2, mux2i, inv_8, inv) timed by OpenSTA with
   our Liberty against ngspice on the same kit netlists: hd +1.9/+1.9 %, hdll +1.6/-1.1 % (rise/fall,
   47 C 1.71 V). The same chain of Magic-extracted hd cells placed 25 um apart, routed and extracted
-  by OpenROAD (`obtra paths --routed`, `tcl/openroad_spef.tcl`, OpenRCX rules of
-  OpenROAD-flow-scripts' sky130hd platform): OpenSTA reads the SPEF, ngspice simulates the same R
-  and C: -0.6/+1.9 % at 25 C 1.8 V, -0.9/+1.9 % at 47 C 1.71 V (in `obtra check`). hdll cells
+  by OpenROAD (`obtra paths --routed`, `tcl/openroad_spef.tcl`, the kit's OpenRCX rules of the RC
+  corner paired with the process corner, table below): OpenSTA reads the SPEF, ngspice simulates the
+  same R and C: -0.6/+1.9 % at 25 C 1.8 V with the nom rules (OpenSTA 921.7/1277.7 ps, ngspice
+  927.2/1254.4 ps; OpenROAD-flow-scripts' sky130hd rules, used before, gave -0.6/+1.9 % too),
+  -0.9/+1.9 % at 47 C 1.71 V (in `obtra check`). hdll cells
   (extracted from the GDS, placed with hd's tech LEF: same `unithd` site and metal stack, and hdll's
-  merged cell LEF): -0.1/-1.1 % at 47 C 1.71 V. Coupling
+  merged cell LEF): -0.1/-1.1 % at 47 C 1.71 V (both 47 C figures measured with the
+  OpenROAD-flow-scripts rules). Coupling
   capacitors are grounded on both sides (as OpenSTA does without crosstalk analysis); kept between
-  the nets in ngspice they slow the path by 1.0/1.3 % at both points, reported as information.
+  the nets in ngspice they slow the path by 1.0/1.3 % at both points (0.8/1.1 % at 25 C with the nom
+  rules), reported as information.
   Yosys maps a 4-bit adder with each library (the twins plus buf_1: ABC's `&nf` and `stime`
   segfault on a library without a buffer); OpenSTA reads every Liberty, SDF and SPEF with no warning.
+  Each check's input transition, load and clock are one `.sdc` file in its out folder, written from
+  `tcl/adder4_check.sdc` / `tcl/path8_check.sdc`. Corner-RC pairs of the routed path
+  (`cornerRcPairs` in `src/charz/paths.cc`, checked by `tests/unit/test_spec.cc`; rules
+  `$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`, not the
+  `spef_extractor` sets):
+
+  | process | RC rules | why |
+  |---|---|---|
+  | tt | nom | typical devices, typical interconnect |
+  | ss | max | slow devices, slow interconnect (max has the most R and C per length) |
+  | ff | min | fast devices, fast interconnect (least R and C) |
+  | sf, fs | nom | n and p skewed: one edge of each stage speeds up, the other slows, so neither RC extreme is the worse for a path of both edges |
 - Held-out (slew, load) on every arc of the twins (`docs/heldout_report.md`, 10 points per arc,
   tt 25 C 1.8 V): adaptive fine grid (the default) medians 0.01-0.11 %, worst -1.2 % in hd
   (nor3_2 rise_transition) and -2.0 % in hdll (nor3_2 rise_transition); the 13x13 grid missed inv_8
@@ -360,8 +376,8 @@ covered there.
 Debian packages installed by `scripts/deps.sh`: cmake, g++, libeigen3-dev, libgtest-dev,
 libcli11-dev, nlohmann-json3-dev, libfmt-dev, libxxhash-dev, zlib1g-dev, python3-matplotlib, parallel
 (GNU parallel) and slurm-wlm (the job-list tests). ngspice 45, OpenSTA
-(`sta`), Yosys, Magic and OpenROAD (with OpenROAD-flow-scripts' sky130hd OpenRCX rules in
-`$FLOW_HOME`, default /opt/orfs/flow) come with the chip machine image (Debian's ngspice 44 is the fallback).
+(`sta`), Yosys, Magic and OpenROAD come with the chip machine image (Debian's ngspice 44 is the
+fallback); the routed path takes the kit's own OpenRCX rules (`libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre`).
 
 ## Layout
 
