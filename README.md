@@ -167,17 +167,28 @@ samples; changing `<=` to a 3 % wider bound, or a median to a maximum, makes it 
   50 ps or more past it; an abort at or after that time leaves every measured value fully
   simulated and is accepted, an abort before it is an error (unit-tested both ways).
 - **Failures**: a measure that fails, an aborted analysis ("Timestep too small": ngspice still
-  prints measures from the partial data, and Obtra rejects them), a crash or a timeout is an error
+  prints measures from the partial data, and Obtra rejects them), a crash or the hang guard is an error
   naming the point, the deck and its log (kept under `out/decks/`), never a number.
   One exception, measured: a transient that aborts with "Timestep too small" before its measures
   are complete gets one second attempt at half the max step (its own deck and cache entry). The
   hdll ss -40 C 1.44 V mux2i_1 point that needed it ran with half the step and also with the
   input's last PWL corner moved by 0.1 ps; only the exact corner time failed. If the second attempt
   fails too, both errors are reported. The run's summary line counts such points.
+- **Limits count, never seconds**: ngspice starts with `-n` (no `.spiceinit` from HOME or the
+  work folder can change a result behind the cache key) and `set num_threads=1`; its own iteration
+  limits bound each operating point and time point, "Timestep too small" ends a transient that
+  stops stepping, and every deck's `.control` block starts with `stop after 5000000` (accepted
+  points per analysis; the longest transient measured took 60273): an analysis it ends is an error,
+  never a value. What remains is a hang guard of 4 h + 10 min per point of wall time, hours past
+  any deck that finishes: it stops a simulator that hangs, the points the log shows finished keep
+  their results and only the unfinished ones become errors. `sta`, `openroad`, `yosys`, `magic`
+  and the plot script run under `timeout` (1 h, the plot 10 min) as the same kind of guard.
+  Replaced: the wall-clock deck limit of 120 s + 60 s per point, which failed every point of a deck
+  (finished ones too) on a busy machine (tsense at fs died on it), and no limit at all for the tools.
 - **Cache**: one entry per point, keyed by the XXH3-128 hash of the deck that would run that point
   alone (the model section's content hash, corner, netlist, every value) plus the ngspice version;
   so the cache does not depend on `-j`. Entries carry an XXH64 checksum; a truncated or altered
-  entry is re-run. Failed points are cached as failures, crashes and timeouts are not. Location
+  entry is re-run. Failed points are cached as failures, crashes and hang-guard kills are not. Location
   `$OBTRA_CACHE` or `~/.cache/obtra`; `--no-cache` bypasses it.
 - **Beyond one machine: job lists.** `obtra --job-list jobs.txt <subcommand> ...` simulates
   nothing: it writes every ngspice batch the command would run now and the cache lacks, one line
