@@ -1,6 +1,7 @@
 #include "spice/runner.hh"
 
 #include <fmt/format.h>
+#include <sched.h>
 
 #include <algorithm>
 #include <cctype>
@@ -54,7 +55,7 @@ std::string Runner::ngspiceVersion(const std::string& ngspice) {
 }
 
 Runner::Runner(RunnerOptions opt) : opt_(std::move(opt)) {
-  if (opt_.jobs <= 0) opt_.jobs = std::max(1u, std::thread::hardware_concurrency());
+  if (opt_.jobs <= 0) opt_.jobs = usableCores();
   if (opt_.use_cache) cache_ = std::make_unique<Cache>(opt_.cache_dir.empty() ? Cache::defaultDir() : opt_.cache_dir);
 }
 
@@ -191,6 +192,15 @@ std::vector<std::string> withoutLateAbort(std::vector<std::string> errors) {
 }
 
 }  // namespace
+
+int usableCores() {
+  // The cores this process may run on (taskset, a cgroup's cpuset), not every core of the host:
+  // under `taskset -c 0,1` hardware_concurrency() still says 8 and 8 workers would share 2 cores.
+  cpu_set_t set;
+  CPU_ZERO(&set);
+  if (sched_getaffinity(0, sizeof set, &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
+  return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
 
 std::vector<PointResult> Runner::run(const Batch& batch) { return runAll({&batch}).at(0); }
 

@@ -51,8 +51,11 @@ struct PointResult {
   std::string error;  // names the deck and the point
 };
 
+// The cores this process may use (its CPU affinity), the default worker count.
+int usableCores();
+
 struct RunnerOptions {
-  int jobs = 0;              // 0: hardware threads
+  int jobs = 0;              // 0: usableCores()
   bool use_cache = true;
   std::string cache_dir;     // empty: Cache::defaultDir()
   // Decks whose params hold "model_lib" and "corner" load the model library's one section, written
