@@ -372,10 +372,13 @@ Liberty bytes, as the cache and the results are per point).
 Session 6 measured the full check at 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
-**CI time.** `.ci/run` on a clean clone with an empty HOME: 621 s (10.4 min) on 2 cores
-(`taskset -c 0,1`; deps already installed: deps check, configure and unity build 76 s, ctest -j 2 160 s,
-check 385 s), and 334 s (5.6 min) on 8 cores (ctest 87 s, check 205 s). To stay within 15 minutes
-on 2 cores the check that CI runs leaves out
+**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), session 8, with
+the device laws of all nine FETs, the 14 cell rings and N_leak over supply now gated in the check:
+1836 s (30.6 min) on 2 cores (`taskset -c 0,1`; deps already installed; configure and unity build
+about 140 s, ctest -j 2 270 s, check 1428 s, of which the 14 rings 551 s and the hd path 377 s);
+8 cores: see the closing line of this section. Session 7 measured 621 s on 2 cores before these
+gates. Obtra's default worker count is the cores the process may use (its CPU affinity), so
+`taskset` and a cgroup's cpuset give as many workers as cores. The check that CI runs leaves out
 what `obtra check --full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V,
 Yosys, OpenSTA, SDF, power; about 170-215 s on 2 cores) and the routed paths of both libraries
 (Magic-extracted twin libraries, OpenROAD place, route and extract, SPEF; 502 s on 2 cores).
