@@ -183,6 +183,14 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
         addAll(rows, evaluatePerKind(gate("lut_replay"), "tt/" + key,
                                      key + " LUT vs direct runs, held-out biases at -13/38/71/104 C, every region",
                                      relativeByKind(lut)));
+        // The LUT at the extra held-out points drawn inside the laws' domains (low currents, near
+        // the floor), gated like the uniform draws.
+        std::map<std::string, std::vector<ErrorSample>> lut_more;
+        for (auto& row : dr.replays[k].lut_more_rows)
+          for (auto& e : row.samples) lut_more["lut current"].push_back({e.ours, e.ref, row.region + ", " + e.where});
+        addAll(rows, evaluatePerKind(gate("lut_replay"), "tt/" + key + "/law-domain draws",
+                                     key + " LUT vs direct runs, the held-out biases drawn in the laws' domains",
+                                     relativeByKind(lut_more)));
         addAll(rows, evaluatePerKind(gate("device_law"), "tt/" + key,
                                      key + " {kind} law vs direct runs, held-out biases in its region",
                                      relativeByKind(laws)));

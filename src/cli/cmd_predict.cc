@@ -37,7 +37,7 @@ void setupPredict(CLI::App& app, GlobalOptions&) {
   dev->add_option("--vds", a->vds, "V (magnitude for a pfet)")->required();
   dev->add_option("--vsb", a->vsb, "V (magnitude for a pfet)")->capture_default_str();
   dev->add_option("--temp", a->temp_c, "C")->required();
-  dev->add_flag("--lut", a->lut, "the look-up table's interpolated value instead of the fit");
+  dev->add_flag("--lut", a->lut, "the look-up table's interpolated value instead of the fit (the model to use in moderate inversion)");
   dev->add_option("--dir", a->dir, "where obtra devices wrote fits and LUTs")->capture_default_str();
   dev->callback([a]() {
     // Unnamed W or L: the twin cells' size of that device (the first L in the kit netlists).
@@ -57,22 +57,50 @@ void setupPredict(CLI::App& app, GlobalOptions&) {
     if (!fileExists(path))
       throw Error(fmt::format("no {} at {}: run 'obtra devices --devices {} --corner {}' first",
                               a->lut ? "LUT" : "fit", path, a->device, a->corner));
-    double i;
-    if (a->lut) {
-      DeviceLut lut = DeviceLut::parse(readFile(path), path);
-      i = lut.current(a->temp_c, a->vgs, a->vds, a->vsb);
-      fmt::print("source: LUT {}\n", path);
-    } else {
-      DeviceFit f = DeviceFit::fromJson(readFile(path), path);
-      auto r = isStrongInversion(f.sub, a->temp_c, a->vgs, a->vds, a->vsb) ? DeviceFit::Region::strong
-                                                                           : DeviceFit::Region::subthreshold;
-      i = f.modelCurrent(r, a->temp_c, a->vgs, a->vds, a->vsb);
-      if (r == DeviceFit::Region::subthreshold && i >= kSubthresholdTop * f.sub.i0(toKelvin(a->temp_c)))
-        fmt::print("region: moderate inversion (subthreshold law, outside its fitted region)\n");
-      else
-        fmt::print("region: {} ({})\n", regionName(r), r == DeviceFit::Region::strong ? "alpha-power law" : "subthreshold law");
+    // The region the point falls in, from the fit's domains (on stderr; the value is printed last).
+    std::string fit_path = base + ".fit.json";
+    const double t = a->temp_c, vgs = a->vgs, vds = a->vds, vsb = a->vsb;
+    if (fileExists(fit_path)) {
+      DeviceFit f = DeviceFit::fromJson(readFile(fit_path), fit_path);
+      const DeviceDomains& dom = f.domains;
+      auto r = f.region(t, vgs, vds, vsb);
+      fmt::print(stderr,
+                 "region: {}. Domains at {:g} C, Vds {:g} V, Vsb {:g} V: subthreshold Vgs <= {:.3f} V and |I| >= {:.3g} A; "
+                 "strong inversion Vgs >= {:.3f} V; moderate inversion between (Vth {:.3f} V)\n",
+                 regionName(r), t, vds, vsb, f.subTop(t, vds, vsb), dom.floor_bound_a, f.strongBottom(t, vds, vsb),
+                 f.vthDomain(t, vds, vsb));
+      if (vds < dom.vds_min - 1e-9 || vds > dom.vds_max + 1e-9 || vsb < -1e-9 || vsb > dom.vsb_max + 1e-9 || t < -40 ||
+          t > 125)
+        fmt::print(stderr, "warning: outside the fitted range (Vds {:g}..{:g} V, Vsb 0..{:g} V, -40..125 C): extrapolated\n",
+                   dom.vds_min, dom.vds_max, dom.vsb_max);
+      if (!a->lut) {
+        if (r == DeviceFit::Region::moderate) {
+          bool upper = vgs >= f.vthDomain(t, vds, vsb);
+          fmt::print(stderr,
+                     "warning: moderate inversion ({:.3f} V < Vgs < {:.3f} V): neither law holds here; the LUT (--lut) is "
+                     "the model to use. Printing the {} law's value, outside its domain\n",
+                     f.subTop(t, vds, vsb), f.strongBottom(t, vds, vsb), upper ? "alpha-power" : "subthreshold");
+          fmt::print("{:.6e}\n", upper ? f.strong.current(t, vgs, vds, vsb) : f.sub.current(t, vgs, vds, vsb));
+          return;
+        }
+        if (r == DeviceFit::Region::below_floor)
+          fmt::print(stderr,
+                     "warning: below the floor (|I| < {:.3g} A): the source junction and gmin carry a third or more of "
+                     "the source current here; printing the subthreshold law's value (junction included), outside its domain\n",
+                     dom.floor_bound_a);
+        double i = r == DeviceFit::Region::strong ? f.strong.current(t, vgs, vds, vsb) : f.sub.current(t, vgs, vds, vsb);
+        fmt::print(stderr, "source: {} ({})\n", fit_path,
+                   r == DeviceFit::Region::strong ? "alpha-power law" : "subthreshold law");
+        fmt::print("{:.6e}\n", i);
+        return;
+      }
+    } else if (!a->lut) {
+      throw Error(fmt::format("no fit at {}: run 'obtra devices --devices {} --corner {}' first", fit_path, a->device,
+                              a->corner));
     }
-    fmt::print("{:.6e}\n", i);
+    DeviceLut lut = DeviceLut::parse(readFile(path), path);
+    fmt::print(stderr, "source: LUT {}\n", path);
+    fmt::print("{:.6e}\n", lut.current(t, vgs, vds, vsb));
   });
 
   auto r = std::make_shared<PredictRingArgs>();

@@ -4,12 +4,18 @@
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
+#include <atomic>
+#include <chrono>
 #include <cmath>
+#include <exception>
 #include <limits>
 #include <map>
+#include <mutex>
 #include <random>
 #include <stdexcept>
+#include <thread>
 
+#include "spice/hash.hh"
 #include "util/fs.hh"
 #include "util/json_model.hh"
 
@@ -48,28 +54,161 @@ std::string regionName(DeviceFit::Region r) {
   return "?";
 }
 
-DeviceFit::Region DeviceFit::region(double t, double vgs, double vds, double vsb, double i) const {
-  if (isStrongInversion(sub, t, vgs, vds, vsb)) return Region::strong;
-  if (i <= kFloorFactor * floorAt(floor, t)) return Region::below_floor;
-  if (i < kSubthresholdTop * sub.i0(toKelvin(t))) return Region::subthreshold;
-  return Region::moderate;
+const std::vector<double>& subMarginLadder() {
+  static const std::vector<double> k = {4, 5, 6, 7, 8, 10, 12};
+  return k;
+}
+const std::vector<double>& strongDeltaLadder() {
+  static const std::vector<double> k = {0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.50};
+  return k;
+}
+
+double DeviceFit::subTop(double t, double vds, double vsb) const {
+  return vthDomain(t, vds, vsb) - domains.sub_margin_nvt * sub.slope(t, vds, vsb) * thermalVoltage(toKelvin(t));
+}
+
+double DeviceFit::strongBottom(double t, double vds, double vsb) const {
+  return vthDomain(t, vds, vsb) + domains.strong_delta_v;
+}
+
+DeviceFit::Region DeviceFit::region(double t, double vgs, double vds, double vsb, double i_measured) const {
+  if (vgs >= strongBottom(t, vds, vsb)) return Region::strong;
+  if (vgs > subTop(t, vds, vsb)) return Region::moderate;
+  bool law_above = std::fabs(sub.current(t, vgs, vds, vsb)) >= domains.floor_bound_a;
+  bool meas_above = std::isfinite(i_measured) && std::fabs(i_measured) >= domains.floor_bound_a;
+  return law_above || meas_above ? Region::subthreshold : Region::below_floor;
 }
 
 double DeviceFit::modelCurrent(Region r, double t, double vgs, double vds, double vsb) const {
   return r == Region::strong ? strong.current(t, vgs, vds, vsb) : sub.current(t, vgs, vds, vsb);
 }
 
-DeviceFit fitDevice(const DeviceData& d) {
+double DeviceFit::bareCurrent(Region r, double t, double vgs, double vds, double vsb) const {
+  return r == Region::strong ? bare_strong.current(t, vgs, vds, vsb) : bare_sub.current(t, vgs, vds, vsb);
+}
+
+namespace {
+
+std::string biasWhere(double t, double vgs, double vds, double vsb) {
+  return fmt::format("{:g} C, Vgs {:.3f}, Vds {:.3f}, Vsb {:.3f} V", t, vgs, vds, vsb);
+}
+
+// The fitted grid points at the grid's interior temperatures (the ends are reported apart, as the
+// held-out replay at -40 and 125 C), each with what the domain rungs need.
+struct GridPoint {
+  double t, vgs, vds, vsb, i, vth_cc, nvt, sub, strong;
+};
+std::vector<GridPoint> interiorGrid(const DeviceData& d, const DeviceFit& f) {
+  const SweepGrid& g = d.grid;
+  std::vector<GridPoint> out;
+  for (size_t it = 1; it + 1 < g.temps_c.size(); ++it)
+    for (size_t ib = 0; ib < g.vsb.size(); ++ib)
+      for (size_t id = 0; id < g.vds.size(); ++id) {
+        double t = g.temps_c[it], vds = g.vds[id], vsb = g.vsb[ib];
+        double vcc = f.vthDomain(t, vds, vsb), nvt = f.sub.slope(t, vds, vsb) * thermalVoltage(toKelvin(t));
+        for (size_t ig = 0; ig < g.vgs.size(); ++ig) {
+          double vgs = g.vgs[ig];
+          out.push_back({t, vgs, vds, vsb, d.i_channel[d.index(it, ib, id, ig)], vcc, nvt,
+                         f.sub.current(t, vgs, vds, vsb), f.strong.current(t, vgs, vds, vsb)});
+        }
+      }
+  return out;
+}
+
+// The law's errors over the grid points of one domain rung.
+template <class InDomain>
+DomainTry measureRung(const std::vector<GridPoint>& pts, double margin, InDomain in, bool strong) {
+  std::vector<ErrorSample> s;
+  for (auto& p : pts)
+    if (in(p)) s.push_back({strong ? p.strong : p.sub, p.i, biasWhere(p.t, p.vgs, p.vds, p.vsb)});
+  ErrorStats st = summarize(s);
+  return {margin, st.n, st.median_abs, st.worst_signed, st.worst_where};
+}
+
+}  // namespace
+
+namespace {
+
+DeviceFit fitDeviceOnce(const DeviceData& d) {
+  auto t0 = std::chrono::steady_clock::now();
   DeviceFit f;
   f.spec = d.spec;
   f.corner = d.corner;
   f.floor = deviceFloor(d);
   std::vector<double> fl;
   for (auto& x : f.floor) fl.push_back(x.floor_a);
-  f.sub = fitSubthreshold(d, fl, &f.sub_report);
+  f.bare_sub = fitSubthresholdBare(d, fl, &f.sub_report);
+  f.bare_strong = fitAlphaPowerBare(d, f.bare_sub, &f.bare_strong_report);
+
+  DeviceDomains& dom = f.domains;
+  const SweepGrid& g = d.grid;
+  dom.vds_min = g.vds.front(), dom.vds_max = g.vds.back(), dom.vsb_max = g.vsb.back();
+  f.sub = fitSubthreshold(d, kSourceFloorFactor * kSourceFloorStart_a, &f.sub_report);
+  dom.source_floor_a = f.sub.junction(25, dom.vsb_max);
+  dom.floor_bound_a = kSourceFloorFactor * dom.source_floor_a;
   f.strong = fitAlphaPower(d, f.sub, &f.strong_report);
+
+  // Domains: the smallest rung of each ladder whose fitted-grid worst is within kDomainFitWorst;
+  // when none is, the rung with the smallest worst (the first of equals), and the domain is marked
+  // as not met.
+  auto choose = [](std::vector<DomainTry>& tries, bool& met, double& value, auto measure,
+                   const std::vector<double>& ladder) {
+    met = false;
+    double best = HUGE_VAL;
+    for (double rung : ladder) {
+      tries.push_back(measure(rung));
+      double w = std::fabs(tries.back().worst);
+      if (w <= kDomainFitWorst) {
+        met = true, value = rung;
+        return;
+      }
+      if (w < best - 1e-12) best = w, value = rung;
+    }
+  };
+  const std::vector<GridPoint> grid = interiorGrid(d, f);
+  choose(dom.sub_tries, dom.sub_met, dom.sub_margin_nvt, [&](double m) {
+    return measureRung(grid, m, [&](const GridPoint& p) {
+      return p.vgs <= p.vth_cc - m * p.nvt &&
+             (std::fabs(p.i) >= dom.floor_bound_a || std::fabs(p.sub) >= dom.floor_bound_a);
+    }, false);
+  }, subMarginLadder());
+  choose(dom.strong_tries, dom.strong_met, dom.strong_delta_v, [&](double delta) {
+    return measureRung(grid, delta, [&](const GridPoint& p) { return p.vgs >= p.vth_cc + delta; }, true);
+  }, strongDeltaLadder());
+  f.fit_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   return f;
 }
+
+// What a fit depends on: the device, corner, gmin, grid and every current of the sweep.
+std::string fitKey(const DeviceData& d) {
+  std::string s = fmt::format("{} {} {:.17g}\n", d.spec.key(), d.corner, d.gmin);
+  for (const auto* ax : {&d.grid.temps_c, &d.grid.vsb, &d.grid.vds, &d.grid.vgs}) {
+    s += std::to_string(ax->size()) + ":";
+    s.append(reinterpret_cast<const char*>(ax->data()), ax->size() * sizeof(double));
+  }
+  for (const auto* v : {&d.i_channel, &d.i_body}) s.append(reinterpret_cast<const char*>(v->data()), v->size() * sizeof(double));
+  return hash128Hex(s);
+}
+
+}  // namespace
+
+DeviceFit fitDevice(const DeviceData& d) {
+  // A fit depends on its data alone (fixed starts, fixed iteration counts), so one process fits
+  // each sweep once: `obtra check` fits the twin devices for the replay and again for each ring.
+  static std::mutex mu;
+  static std::map<std::string, DeviceFit> done;
+  const std::string key = fitKey(d);
+  {
+    std::lock_guard<std::mutex> lock(mu);
+    if (auto it = done.find(key); it != done.end()) return it->second;
+  }
+  DeviceFit f = fitDeviceOnce(d);
+  std::lock_guard<std::mutex> lock(mu);
+  return done.emplace(key, std::move(f)).first->second;
+}
+
+// ---------------------------------------------------------------------------------------------
+// JSON
 
 static json polyJson(const Poly& p) { return json{{"x0", p.x0}, {"c", p.c}}; }
 static Poly polyFrom(const json& j) { return Poly{j.at("x0").get<double>(), j.at("c").get<std::vector<double>>()}; }
@@ -81,17 +220,50 @@ std::string DeviceFit::toJson() const {
   j["l_um"] = spec.l_um;
   j["note"] = spec.note;
   j["corner"] = corner;
-  j["subthreshold"] = {{"form", "I0(T)*(1-exp(-Vds/vT))*exp((Vgs-Vth(T)+lambda*Vds-gamma*Vsb)/(n*vT)); "
-                                "polynomials in T[K]-x0"},
-                       {"i0_per_square_a", kI0PerSquare_a},
-                       {"vth_v", polyJson(sub.vth_v)},
-                       {"n", polyJson(sub.n)},
-                       {"lambda", polyJson(sub.lambda)},
-                       {"gamma", polyJson(sub.gamma)}};
-  double p[AlphaPowerModel::kParams];
-  strong.get(p);
-  j["alpha_power"] = {{"form", "see fit/alpha_power.hh"},
-                      {"params", std::vector<double>(p, p + AlphaPowerModel::kParams)}};
+  json refs = json::object();
+  for (int k = 0; k < kSubRefCount; ++k) {
+    const LawParam& lp = subRefinements()[k];
+    refs[lp.name] = {{"value", sub.ref[k]}, {"unit", lp.unit}, {"meaning", lp.meaning}};
+  }
+  j["subthreshold"] = {
+      {"form",
+       "I = I0(T)*(1-exp(-A*Vds/vT))*(1+theta*Vds/vT)^p*exp((Vgs-Vth(T,Vsb)+lambda*Vds*n/n(T))/(n*vT))"
+       "/exp(k*softplus(s*(x-xc)/(k*n*vT))) - Isj*(1-exp(-Vsb/vT)) - gmin*Vsb; I0 = i0_per_square_a*W/L*(T/300.15 K)^2; "
+       "Vth(T,Vsb) = vth_v(T) + gamma(T)*2*sqrt(phi)*(sqrt(phi+Vsb)-sqrt(phi)); n(T,Vsb,Vds) = n(T) + the n_* terms; "
+       "polynomials in T[K]-x0; t = (T-300.15 K)/100 K (see src/fit/subthreshold.hh)"},
+      {"i0_per_square_a", kI0PerSquare_a},
+      {"vth_v", polyJson(sub.vth_v)},
+      {"n", polyJson(sub.n)},
+      {"lambda", polyJson(sub.lambda)},
+      {"gamma", polyJson(sub.gamma)},
+      {"refinements", refs},
+      {"gmin_s", sub.gmin_s}};
+  json ap = json::object();
+  for (int k = 0; k < kApCount; ++k) {
+    const LawParam& lp = apParams()[k];
+    ap[lp.name] = {{"value", strong.p[k]}, {"unit", lp.unit}, {"meaning", lp.meaning}};
+  }
+  j["alpha_power"] = {{"form", "see src/fit/alpha_power.hh (refined alpha-power law)"}, {"params", ap}};
+  double bp[BareAlphaPowerModel::kParams];
+  bare_strong.get(bp);
+  j["bare"] = {{"subthreshold", {{"vth_v", polyJson(bare_sub.vth_v)},
+                                 {"n", polyJson(bare_sub.n)},
+                                 {"lambda", polyJson(bare_sub.lambda)},
+                                 {"gamma", polyJson(bare_sub.gamma)}}},
+               {"alpha_power", std::vector<double>(bp, bp + BareAlphaPowerModel::kParams)}};
+  j["domains"] = {{"sub_margin_nvt", domains.sub_margin_nvt},
+                  {"strong_delta_v", domains.strong_delta_v},
+                  {"source_floor_a", domains.source_floor_a},
+                  {"floor_bound_a", domains.floor_bound_a},
+                  {"vds_min", domains.vds_min},
+                  {"vds_max", domains.vds_max},
+                  {"vsb_max", domains.vsb_max},
+                  {"sub_met", domains.sub_met},
+                  {"strong_met", domains.strong_met},
+                  {"rule",
+                   "subthreshold: Vgs <= Vth(T,Vsb,Vds) - sub_margin_nvt*n*vT and |I| >= floor_bound_a; strong: Vgs >= "
+                   "Vth + strong_delta_v; moderate between (the LUT); Vth: where the alpha-power law reaches "
+                   "I0(T) = i0_per_square_a*W/L*(T/300.15 K)^2; Vds vds_min..vds_max, Vsb 0..vsb_max, -40..125 C"}};
   json fl = json::array();
   for (auto& x : floor) fl.push_back({x.temp_c, x.floor_a, x.gmin_share_a, x.channel_at_vgs0_a});
   j["floor"] = fl;
@@ -109,13 +281,47 @@ DeviceFit DeviceFit::fromJson(const std::string& text, const std::string& origin
     f.sub.n = polyFrom(s.at("n"));
     f.sub.lambda = polyFrom(s.at("lambda"));
     f.sub.gamma = polyFrom(s.at("gamma"));
-    auto p = j.at("alpha_power").at("params").get<std::vector<double>>();
-    if (p.size() != AlphaPowerModel::kParams) throw std::runtime_error("alpha_power params: wrong count");
-    f.strong.set(p.data());
+    f.sub.gmin_s = s.value("gmin_s", 0.0);
+    if (s.contains("refinements"))
+      for (int k = 0; k < kSubRefCount; ++k) {
+        const char* name = subRefinements()[k].name;
+        if (s.at("refinements").contains(name)) f.sub.ref[k] = s.at("refinements").at(name).at("value").get<double>();
+      }
+    auto& ap = j.at("alpha_power").at("params");
+    if (!ap.is_object())
+      throw std::runtime_error("alpha_power params: a fit of an earlier form (re-run obtra devices / obtra rings)");
+    for (int k = 0; k < kApCount; ++k) f.strong.p[k] = ap.at(apParams()[k].name).at("value").get<double>();
+    f.bare_sub.w_um = f.spec.w_um, f.bare_sub.l_um = f.spec.l_um;
+    if (j.contains("bare")) {
+      auto& b = j.at("bare");
+      auto& bs = b.at("subthreshold");
+      f.bare_sub.vth_v = polyFrom(bs.at("vth_v"));
+      f.bare_sub.n = polyFrom(bs.at("n"));
+      f.bare_sub.lambda = polyFrom(bs.at("lambda"));
+      f.bare_sub.gamma = polyFrom(bs.at("gamma"));
+      auto bp = b.at("alpha_power").get<std::vector<double>>();
+      if (bp.size() != BareAlphaPowerModel::kParams) throw std::runtime_error("bare alpha_power: wrong count");
+      f.bare_strong.set(bp.data());
+    }
+    if (j.contains("domains")) {
+      auto& d = j.at("domains");
+      f.domains.sub_margin_nvt = d.at("sub_margin_nvt");
+      f.domains.strong_delta_v = d.at("strong_delta_v");
+      f.domains.source_floor_a = d.at("source_floor_a");
+      f.domains.floor_bound_a = d.at("floor_bound_a");
+      f.domains.vds_min = d.value("vds_min", 0.05);
+      f.domains.vds_max = d.value("vds_max", 1.8);
+      f.domains.vsb_max = d.value("vsb_max", 0.6);
+      f.domains.sub_met = d.value("sub_met", true);
+      f.domains.strong_met = d.value("strong_met", true);
+    }
     for (auto& x : j.at("floor")) f.floor.push_back({x[0], x[1], x[2], x[3]});
     return f;
   });
 }
+
+// ---------------------------------------------------------------------------------------------
+// Taylor check and the true Vds slope
 
 std::vector<TaylorRow> taylorCheck(const SubthresholdModel& m, const std::vector<double>& temps_c) {
   // d(x) = 1 - (1 + x) e^-x is the relative shortfall of 1 + x; solve d(x) = level by bisection.
@@ -136,53 +342,128 @@ std::vector<TaylorRow> taylorCheck(const SubthresholdModel& m, const std::vector
   return out;
 }
 
+std::vector<SlopeRow> vdsSlope(const DeviceData& d, const DeviceFit& f, double temp_c, double vgs) {
+  const SweepGrid& g = d.grid;
+  size_t it = 0, ig = 0;
+  for (size_t k = 0; k < g.temps_c.size(); ++k)
+    if (std::fabs(g.temps_c[k] - temp_c) < std::fabs(g.temps_c[it] - temp_c)) it = k;
+  for (size_t k = 0; k < g.vgs.size(); ++k)
+    if (std::fabs(g.vgs[k] - vgs) < std::fabs(g.vgs[ig] - vgs)) ig = k;
+  const double t = g.temps_c[it], v = g.vgs[ig];
+  std::vector<SlopeRow> out;
+  for (size_t id = 1; id + 1 < g.vds.size(); ++id) {
+    const double lo = g.vds[id - 1], hi = g.vds[id + 1];
+    double a = d.i_channel[d.index(it, 0, id - 1, ig)], b = d.i_channel[d.index(it, 0, id + 1, ig)];
+    if (!(a > 0 && b > 0)) continue;
+    // The laws on the same two nodes, so that the three columns are the same difference quotient.
+    auto dln = [&](auto fn) { return (std::log(fn(hi)) - std::log(fn(lo))) / (hi - lo); };
+    out.push_back({g.vds[id], (std::log(b) - std::log(a)) / (hi - lo),
+                   dln([&](double y) { return f.bare_sub.current(t, v, y, 0); }),
+                   dln([&](double y) { return f.sub.current(t, v, y, 0); })});
+  }
+  return out;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Held-out biases
+
 const std::vector<double>& heldOutTemps() {
   static const std::vector<double> kTemps = {-13, 38, 71, 104};
   return kTemps;
 }
 
-std::vector<Bias> heldOutBiases(const SweepGrid& g, int per_temp, unsigned seed) {
+std::vector<double> fittedEndTemps(const SweepGrid& g) { return {g.temps_c.front(), g.temps_c.back()}; }
+
+namespace {
+
+// A value in [lo, hi] at least 4 mV from every grid value of its axis, rounded to 0.1 mV; NaN when
+// 1000 draws found none (a range narrower than the grid's exclusion zones).
+double offGrid(std::mt19937& rng, const std::vector<double>& ax, double lo, double hi) {
+  std::uniform_real_distribution<double> u(lo, hi);
+  for (int attempt = 0; attempt < 1000; ++attempt) {
+    double x = u(rng);
+    bool near = false;
+    for (double v : ax) near |= std::fabs(x - v) < 0.004;
+    double r = std::round(x * 1e4) / 1e4;
+    if (!near && r >= lo && r <= hi) return r;
+  }
+  return std::numeric_limits<double>::quiet_NaN();
+}
+
+}  // namespace
+
+std::vector<Bias> offGridBiases(const SweepGrid& g, const std::vector<double>& temps, int per_temp, unsigned seed) {
   std::mt19937 rng(seed);
-  auto offGrid = [&](const std::vector<double>& ax, double lo, double hi) {
-    std::uniform_real_distribution<double> u(lo, hi);
-    for (;;) {
-      double x = u(rng);
-      bool near = false;
-      for (double v : ax) near |= std::fabs(x - v) < 0.004;
-      if (!near) return std::round(x * 1e4) / 1e4;
-    }
-  };
   std::vector<Bias> out;
-  for (double t : heldOutTemps())
+  for (double t : temps)
     for (int k = 0; k < per_temp; ++k) {
       Bias b;
       b.temp_c = t;
-      b.vgs = offGrid(g.vgs, g.vgs.front(), g.vgs.back());
-      b.vds = offGrid(g.vds, g.vds.front(), g.vds.back());
-      b.vsb = offGrid(g.vsb, g.vsb.front(), g.vsb.back());
+      b.vgs = offGrid(rng, g.vgs, g.vgs.front(), g.vgs.back());
+      b.vds = offGrid(rng, g.vds, g.vds.front(), g.vds.back());
+      b.vsb = offGrid(rng, g.vsb, g.vsb.front(), g.vsb.back());
       out.push_back(b);
     }
   return out;
 }
 
+std::vector<Bias> heldOutBiases(const SweepGrid& g, int per_temp, unsigned seed) {
+  return offGridBiases(g, heldOutTemps(), per_temp, seed);
+}
+
+std::vector<Bias> heldOutRegionBiases(const DeviceFit& fit, const SweepGrid& g, const std::vector<double>& temps,
+                                      int per_region, unsigned seed) {
+  std::mt19937 rng(seed);
+  std::vector<Bias> out;
+  for (double t : temps)
+    for (int region = 0; region < 2; ++region)
+      for (int k = 0; k < per_region; ++k)
+        for (int attempt = 0; attempt < 200; ++attempt) {
+          Bias b;
+          b.temp_c = t;
+          b.vds = offGrid(rng, g.vds, g.vds.front(), g.vds.back());
+          b.vsb = offGrid(rng, g.vsb, g.vsb.front(), g.vsb.back());
+          double lo = region == 0 ? g.vgs.front() : std::max(g.vgs.front(), fit.strongBottom(t, b.vds, b.vsb));
+          double hi = region == 0 ? std::min(g.vgs.back(), fit.subTop(t, b.vds, b.vsb)) : g.vgs.back();
+          if (!(hi > lo + 0.002)) continue;
+          b.vgs = offGrid(rng, g.vgs, lo, hi);
+          if (!std::isfinite(b.vgs)) continue;
+          if (region == 0 && fit.region(t, b.vgs, b.vds, b.vsb) != DeviceFit::Region::subthreshold) continue;
+          out.push_back(b);
+          break;
+        }
+  return out;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Replay
+
 ReplayResult replay(const DeviceFit& fit, const DeviceLut& lut, const std::vector<Bias>& biases,
-                    const std::vector<BiasCurrents>& direct) {
-  std::map<std::pair<std::string, std::string>, std::vector<ErrorSample>> groups;
+                    const std::vector<BiasCurrents>& direct, size_t lut_points) {
+  std::map<std::pair<std::string, std::string>, std::vector<ErrorSample>> groups, bare, lut_more;
   for (size_t k = 0; k < biases.size(); ++k) {
     const Bias& b = biases[k];
     double i = direct[k].i_channel;
     auto r = fit.region(b.temp_c, b.vgs, b.vds, b.vsb, i);
-    std::string where = fmt::format("{:g} C, Vgs {:.3f}, Vds {:.3f}, Vsb {:.3f} V", b.temp_c, b.vgs, b.vds, b.vsb);
+    std::string where = biasWhere(b.temp_c, b.vgs, b.vds, b.vsb);
     if (r == DeviceFit::Region::below_floor) continue;
     if (r != DeviceFit::Region::moderate) {
       std::string law = r == DeviceFit::Region::strong ? "alpha-power law" : "subthreshold law";
       groups[{law, regionName(r)}].push_back({fit.modelCurrent(r, b.temp_c, b.vgs, b.vds, b.vsb), i, where});
+      bare[{"bare " + law, regionName(r)}].push_back({fit.bareCurrent(r, b.temp_c, b.vgs, b.vds, b.vsb), i, where});
     }
-    groups[{"LUT", regionName(r)}].push_back({lut.current(b.temp_c, b.vgs, b.vds, b.vsb), i, where});
+    // The LUT is claimed where the current is above kFloorFactor x the drain-side floor of that
+    // temperature: below, source-junction current reverses the sign of the source current between
+    // neighbouring Vsb nodes and the interpolation of asinh(I) has nothing to follow.
+    if (std::fabs(i) > kFloorFactor * floorAt(fit.floor, b.temp_c))
+      (k < lut_points ? groups : lut_more)[{"LUT", regionName(r)}].push_back(
+          {lut.current(b.temp_c, b.vgs, b.vds, b.vsb), i, where});
   }
   ReplayResult out;
   out.points = static_cast<int>(biases.size());
   for (auto& [key, s] : groups) out.rows.push_back({key.first, key.second, summarize(s), s});
+  for (auto& [key, s] : bare) out.bare_rows.push_back({key.first, key.second, summarize(s), s});
+  for (auto& [key, s] : lut_more) out.lut_more_rows.push_back({key.first, key.second, summarize(s), s});
   return out;
 }
 
@@ -190,26 +471,62 @@ DeviceRun runDevices(Runner& runner, const Pdk& pdk, const std::vector<DeviceSpe
                      const SweepGrid& grid, int held_out_per_temp) {
   DeviceRun out;
   out.grid = grid, out.specs = specs;
+  const size_t n = specs.size();
   std::string version = Runner::ngspiceVersion();
   std::vector<Batch> sweeps;
   for (auto& d : specs) sweeps.push_back(sweepBatch(pdk, d, corner, grid));
   std::vector<const Batch*> ptrs;
   for (auto& b : sweeps) ptrs.push_back(&b);
   auto res = runner.runAll(ptrs);
+  for (size_t k = 0; k < n; ++k) out.data.push_back(sweepResults(pdk, specs[k], corner, grid, sweeps[k], res[k], version));
+
+  // Fits: one device per thread, each fit on its own (the result does not depend on the threads).
+  auto t0 = std::chrono::steady_clock::now();
+  out.fits.resize(n), out.luts.resize(n);
+  std::vector<std::exception_ptr> errors(n);
+  std::atomic<size_t> next{0};
+  auto worker = [&]() {
+    for (size_t k; (k = next++) < n;) try {
+        out.fits[k] = fitDevice(out.data[k]);
+        out.luts[k] = DeviceLut::fromData(out.data[k]);
+      } catch (...) {
+        errors[k] = std::current_exception();
+      }
+  };
+  size_t threads = std::max<size_t>(1, std::min<size_t>(n, static_cast<size_t>(std::max(1, runner.options().jobs))));
+  std::vector<std::thread> pool;
+  for (size_t k = 1; k < threads; ++k) pool.emplace_back(worker);
+  worker();
+  for (auto& th : pool) th.join();
+  for (auto& e : errors)
+    if (e) std::rethrow_exception(e);
+  out.fit_wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+
   std::vector<Batch> direct;
-  for (size_t k = 0; k < specs.size(); ++k) {
-    out.data.push_back(sweepResults(pdk, specs[k], corner, grid, sweeps[k], res[k], version));
-    out.fits.push_back(fitDevice(out.data.back()));
-    out.luts.push_back(DeviceLut::fromData(out.data.back()));
-    out.biases.push_back(heldOutBiases(grid, held_out_per_temp, 1000 + static_cast<unsigned>(k)));
+  for (size_t k = 0; k < n; ++k) {
+    const unsigned u = static_cast<unsigned>(k);
+    auto b = heldOutBiases(grid, held_out_per_temp, 1000 + u);
+    out.uniform_points.push_back(b.size());
+    auto r = heldOutRegionBiases(out.fits[k], grid, heldOutTemps(), held_out_per_temp, 2000 + u);
+    b.insert(b.end(), r.begin(), r.end());
+    out.biases.push_back(b);
+    auto e = offGridBiases(grid, fittedEndTemps(grid), held_out_per_temp, 3000 + u);
+    out.end_uniform_points.push_back(e.size());
+    auto er = heldOutRegionBiases(out.fits[k], grid, fittedEndTemps(grid), held_out_per_temp, 4000 + u);
+    e.insert(e.end(), er.begin(), er.end());
+    out.end_biases.push_back(e);
     direct.push_back(biasBatch(pdk, specs[k], corner, out.biases.back()));
+    direct.push_back(biasBatch(pdk, specs[k], corner, out.end_biases.back()));
+    direct.back().label += " (fitted end temperatures)";
   }
   ptrs.clear();
   for (auto& b : direct) ptrs.push_back(&b);
   auto dres = runner.runAll(ptrs);
-  for (size_t k = 0; k < specs.size(); ++k) {
-    out.direct.push_back(biasResults(specs[k], dres[k]));
-    out.replays.push_back(replay(out.fits[k], out.luts[k], out.biases[k], out.direct[k]));
+  for (size_t k = 0; k < n; ++k) {
+    out.direct.push_back(biasResults(specs[k], dres[2 * k]));
+    out.end_direct.push_back(biasResults(specs[k], dres[2 * k + 1]));
+    out.replays.push_back(replay(out.fits[k], out.luts[k], out.biases[k], out.direct[k], out.uniform_points[k]));
+    out.ends.push_back(replay(out.fits[k], out.luts[k], out.end_biases[k], out.end_direct[k], out.end_uniform_points[k]));
   }
   return out;
 }

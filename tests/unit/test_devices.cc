@@ -20,8 +20,8 @@ SubthresholdModel knownSub() {
   return m;
 }
 
-AlphaPowerModel knownStrong() {
-  AlphaPowerModel a;
+BareAlphaPowerModel knownStrong() {
+  BareAlphaPowerModel a;
   a.vt0 = 0.45, a.vt1 = -9e-4, a.gs = 0.14, a.a0 = 1.42, a.a1 = 2e-4, a.lk0 = -8.4, a.lk1 = -1.2, a.lpv = -0.6,
   a.lam = 0.12;
   return a;
@@ -30,14 +30,14 @@ AlphaPowerModel knownStrong() {
 // A device whose currents follow the two known laws exactly: the strong law where it is strong
 // inversion and the strong law's current is above I0, the subthreshold law elsewhere (so each
 // fit's region holds only points of its own law).
-double synthetic(const SubthresholdModel& sub, const AlphaPowerModel& strong, double t, double vgs, double vds,
+double synthetic(const SubthresholdModel& sub, const BareAlphaPowerModel& strong, double t, double vgs, double vds,
                  double vsb) {
   double is = strong.current(t, vgs, vds, vsb);
-  if (isStrongInversion(sub, t, vgs, vds, vsb) && is > sub.i0(toKelvin(t))) return is;
+  if (isStrongInversionBare(sub, t, vgs, vds, vsb) && is > sub.i0(toKelvin(t))) return is;
   return sub.current(t, vgs, vds, vsb);
 }
 
-DeviceData syntheticDevice(const SubthresholdModel& sub, const AlphaPowerModel& strong) {
+DeviceData syntheticDevice(const SubthresholdModel& sub, const BareAlphaPowerModel& strong) {
   DeviceData d;
   d.spec = DeviceSpec{"nfet_01v8", sub.w_um, sub.l_um, ""};
   d.corner = "tt";
@@ -61,12 +61,13 @@ DeviceData syntheticDevice(const SubthresholdModel& sub, const AlphaPowerModel& 
 
 }  // namespace
 
-TEST(SubthresholdFit, RecoversKnownParameters) {
+// The bare laws (the mission's form, kept beside the refined ones) recover known parameters.
+TEST(SubthresholdFit, BareLawRecoversKnownParameters) {
   SubthresholdModel truth = knownSub();
   DeviceData d = syntheticDevice(truth, knownStrong());
   std::vector<double> floors(d.grid.temps_c.size(), 1e-18);
   SubthresholdFitReport rep;
-  SubthresholdModel m = fitSubthreshold(d, floors, &rep);
+  SubthresholdModel m = fitSubthresholdBare(d, floors, &rep);
   for (double t : {-40.0, 25.0, 125.0}) {
     double tk = toKelvin(t);
     EXPECT_NEAR(m.vth(t), truth.vth(t), 1e-4) << t;             // 0.1 mV
@@ -77,12 +78,12 @@ TEST(SubthresholdFit, RecoversKnownParameters) {
   for (auto& r : rep.per_temp) EXPECT_LT(r.rms_ln, 1e-6);
 }
 
-TEST(AlphaPowerFit, RecoversKnownCurrents) {
+TEST(AlphaPowerFit, BareLawRecoversKnownCurrents) {
   SubthresholdModel sub = knownSub();
-  AlphaPowerModel truth = knownStrong();
+  BareAlphaPowerModel truth = knownStrong();
   DeviceData d = syntheticDevice(sub, truth);
   AlphaFitReport rep;
-  AlphaPowerModel m = fitAlphaPower(d, sub, &rep);
+  BareAlphaPowerModel m = fitAlphaPowerBare(d, sub, &rep);
   EXPECT_LT(rep.rms_ln, 1e-4);
   EXPECT_NEAR(m.a0, truth.a0, 0.01);  // alpha within 1 %
   EXPECT_NEAR(m.vt0, truth.vt0, 0.005);
@@ -123,7 +124,6 @@ TEST(DeviceLut, PlantedScaleFaultIsCaughtByReplay) {
   DeviceFit fit;
   fit.spec = d.spec;
   fit.sub = sub;
-  fit.strong = knownStrong();
   fit.floor = {{-40, 1e-18, 0, 0}, {125, 1e-18, 0, 0}};
   auto biases = heldOutBiases(d.grid, 30, 7);
   std::vector<BiasCurrents> direct;

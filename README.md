@@ -44,6 +44,7 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [
   tsense          N_leak ring 10..100 C every 5 C at each --corners/--vdds; ln F = a/T + b from
                   20 and 80 C, the tt-shape correction, estimate errors and a plot
   predict device  --device nfet_01v8 [--w --l] --vgs --vds [--vsb] --temp [--lut]   -> A
+                  (the region and the law's domain on stderr; in moderate inversion: use --lut)
   predict ring    --lib hd --cell inv_1 --vdd --temp [--stages] [--leak]            -> Hz
   check           the acceptance run CI calls: every gate of tests/gates.tsv it measures, then the
                   not-yet-met list with this run's values; non-zero exit on any failure
@@ -72,18 +73,22 @@ listed; a listed gate that passes fails the run too (remove its row in the same 
 does a listed id the run did not measure, so the list stays true. `.ci/run` prints the list last,
 with this run's values beside the recorded ones. **No release while the list holds a row**:
 `obtra --version` says "development: N figures not yet met", and `scripts/release.sh` (which tags
-`v<version>`) refuses; `--dry-run` says which. Today the list holds 34 rows (session 8, all
-measured by `obtra check`): the subthreshold and alpha-power laws of all nine twin-cell FETs
-(worst +13.5 to +139 %; issue 16), 13 of the 14 cell rings at the held-out corners -38.6 C
-1.508 V / 118 C 1.938 V (worst -14.4 to +5.6 %; hd nor3_2 passes at +4.8 %; issue 17), the N_leak
-ring over supply (-20.0 % at 64.5 C 1.229 V; issue 17) and the Magic-extracted inv_1
-rise_transition median against the shipped table (hd 12.5 %, hdll 11.1 %).
+`v<version>`) refuses; `--dry-run` says which. Today the list holds 20 rows (session 8, all
+measured by `obtra check`): 14 cell rings at the held-out corners -38.6 C 1.508 V / 118 C 1.938 V
+(worst -5.5 to -19.8 %, all at the cold corner; issue 17), the N_leak ring over supply (-20.1 % at
+64.5 C 1.229 V; issue 17), the Magic-extracted inv_1 rise_transition median against the shipped
+table (hd 12.5 %, hdll 11.1 %), and the device LUT of three nfets at the held-out biases drawn in
+the subthreshold law's domain near the current floor (worst -5.7 to -7.5 %). The 18 device-law rows
+(subthreshold and alpha-power laws of the nine twin-cell FETs, +13.5 to +139 % with the laws as
+the mission states them) left the list with the refined laws of issue 16 (worst +4.5 %); the same
+refined on-current moved the ring model's error (hd nor3_2 from +4.8 to -6.6 %): the ring model's
+form misses, not its current.
 
-What `obtra check` gates (CI set; 75 gates pass, 34 listed): shipped-table medians per table kind
+What `obtra check` gates (CI set; 98 gates pass, 20 listed): shipped-table medians per table kind
 (hd and hdll inv_1, ≤ 25 %); the default fine grid against direct runs at off-grid points, per
 kind including rise_power, fall_power and energy per cycle (≤ 5 %); Magic-extracted inv_1 and
-inv_8 per table kind (≤ 10 %); the LUT and both laws of the nine FETs at held-out biases, as
-`obtra devices` runs them (≤ 5 %); a Liberty read back against direct runs (≤ 5 %) and five planted
+inv_8 per table kind (≤ 10 %); the LUT (uniform draws and draws in the laws' domains) and both
+refined laws of the nine FETs at held-out biases, as `obtra devices` runs them (≤ 5 %); a Liberty read back against direct runs (≤ 5 %) and five planted
 faults caught (> 5 %); the N_leak model at held-out temperatures and supplies (≤ 5 %) and the
 temperature estimate (≤ 1 C), Celsius-for-kelvin caught; the 14 enable-NAND rings (≤ 5 %);
 Yosys and OpenSTA exit codes and warnings (0), the 8-cell path's delay and energy (≤ 10 %).
@@ -318,7 +323,13 @@ every deck. Speed and CI time: see "Speed" below.
   `src/charz/nldm.cc`) scales with load and supply, not with process and temperature; it needs
   a second attempt with a longer window before plain ss tables can be compared.
 - Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
-- Devices: `docs/devices_report.md` (LUTs within 3.5 % of held-out runs; the analytic laws are not).
+- Devices (`docs/devices_report.md`, session 8): the refined laws (issue 16; staged
+  Levenberg-Marquardt on ln I, global over temperature) within 5 % of held-out runs at -13, 38,
+  71, 104 C in their stated domains for all nine twin-cell FETs: subthreshold worst +4.2 %
+  (pfet_01v8 L 0.15), strong inversion worst +4.5 % (pfet_01v8_lvt L 0.35), medians 0.16-0.93 %;
+  the mission's bare laws on the same points up to +1958 %. Domains from the fitted Vth(T, Vsb,
+  Vds): the moderate-inversion band is 0.30-0.42 V wide at 25 C (pfet_01v8 L 0.15: 0.79 V). LUTs
+  within 3.5 % on uniform draws, up to -7.5 % near the floor (listed). fitDevice 4-11 s per device.
 - Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
 - Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
 - Internal power (`docs/power_report.md`): held-out (slew, load) on every twin arc, fine grid,
