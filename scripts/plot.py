@@ -21,8 +21,9 @@ def floor(csv_path, png_path):
     with open(csv_path) as f:
         for row in csv.DictReader(f):
             t = float(row["temp_c"])
-            for k in ("vgs", "i_channel_a", "i_drain_a", "i_body_a"):
-                by_t[t][k].append(abs(float(row[k])) or 1e-21)
+            for k in ("vgs", "i_channel_a", "i_drain_a", "i_body_a", "i_channel_vsb_max_a", "floor_bound_a"):
+                if k in row:  # the last two: CSVs written since the refined laws (issue 16)
+                    by_t[t][k].append(abs(float(row[k])) or 1e-21)
     fig, ax = plt.subplots(figsize=(8, 6))
     cmap = plt.get_cmap("coolwarm")
     temps = sorted(by_t)
@@ -31,6 +32,12 @@ def floor(csv_path, png_path):
         d = by_t[t]
         ax.semilogy(d["vgs"], d["i_channel_a"], "-", color=c, label=f"{t:g} C channel (source)")
         ax.semilogy(d["vgs"], d["i_body_a"], ":", color=c, label=f"{t:g} C body (junction, GIDL, gmin; impact ionisation at high Vgs)")
+        if d.get("i_channel_vsb_max_a"):
+            ax.semilogy(d["vgs"], d["i_channel_vsb_max_a"], "--", color=c, lw=0.8,
+                        label=f"{t:g} C source at Vsb max (the source junction floor)")
+    bound = next((by_t[t]["floor_bound_a"][0] for t in temps if by_t[t].get("floor_bound_a")), None)
+    if bound:
+        ax.axhline(bound, color="k", lw=1.2, label=f"subthreshold law claims nothing below {bound:.2g} A")
     ax.set_xlabel("Vgs (V), Vds at its maximum, Vsb = 0")
     ax.set_ylabel("|I| (A)")
     ax.set_title(csv_path.rsplit("/", 1)[-1].replace("_floor.csv", ""))
