@@ -387,8 +387,9 @@ ngspice processes that spent about 23 CPU-minutes parsing models.
 the device laws of all nine FETs, the 14 cell rings and N_leak over supply now gated in the check:
 1836 s (30.6 min) on 2 cores (`taskset -c 0,1`; deps already installed; configure and unity build
 about 140 s, ctest -j 2 270 s, check 1428 s, of which the 14 rings 551 s and the hd path 377 s);
-8 cores: see the closing line of this section. Session 7 measured 621 s on 2 cores before these
-gates. Obtra's default worker count is the cores the process may use (its CPU affinity), so
+843 s (14.1 min) on 8 cores with the refined device laws (build about 110 s, ctest 164 s, check
+565 s: rings 211 s, hd path 144 s, N_leak and tsense 72 s, devices 25 s). Session 7 measured 621 s
+on 2 cores and 334 s on 8 before these gates. Obtra's default worker count is the cores the process may use (its CPU affinity), so
 `taskset` and a cgroup's cpuset give as many workers as cores. The check that CI runs leaves out
 what `obtra check --full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V,
 Yosys, OpenSTA, SDF, power; about 170-215 s on 2 cores) and the routed paths of both libraries
