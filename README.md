@@ -282,10 +282,11 @@ every deck. Speed and CI time: see "Speed" below.
   corner paired with the process corner, table below): OpenSTA reads the SPEF, ngspice simulates the
   same R and C: -0.6/+1.9 % at 25 C 1.8 V with the nom rules (OpenSTA 921.7/1277.7 ps, ngspice
   927.2/1254.4 ps; OpenROAD-flow-scripts' sky130hd rules, used before, gave -0.6/+1.9 % too),
-  -0.9/+1.9 % at 47 C 1.71 V (in `obtra check`). hdll cells
-  (extracted from the GDS, placed with hd's tech LEF: same `unithd` site and metal stack, and hdll's
-  merged cell LEF): -0.1/-1.1 % at 47 C 1.71 V (both 47 C figures measured with the
-  OpenROAD-flow-scripts rules). Coupling
+  -0.8/+1.8 % at 47 C 1.71 V (`obtra check --full`, session 8, nom rules; -0.9/+1.9 % with the
+  OpenROAD-flow-scripts rules before). hdll cells (extracted from the GDS, placed with hd's tech
+  LEF: same `unithd` site and metal stack, and hdll's merged cell LEF): -0.6/-1.2 % at 47 C 1.71 V
+  (nom rules; -0.1/-1.1 % before); energy per input cycle -2.6 / -2.9 %. `obtra check --full`
+  passed 128 gates, 0 failed, in 19 min on 4 workers beside a CI run. Coupling
   capacitors are grounded on both sides (as OpenSTA does without crosstalk analysis); kept between
   the nets in ngspice they slow the path by 1.0/1.3 % at both points (0.8/1.1 % at 25 C with the nom
   rules), reported as information.
