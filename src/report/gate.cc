@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -261,13 +262,39 @@ std::string checkTable(const std::vector<CheckRow>& rows, const Reconciled& rc) 
   return md;
 }
 
+const char* const kCheckRun = "obtra check";
+
+double NotYetMet::recorded(const Gate& g) const {
+  if (notBuilt()) return std::numeric_limits<double>::quiet_NaN();
+  const std::string key = g.stat == GateStat::median ? "median " : "worst ";
+  size_t at = measured.find(key);
+  if (at == std::string::npos) throw Error(fmt::format("not-yet-met row {}: measured '{}' states no {}", id, measured, key));
+  const char* p = measured.c_str() + at + key.size();
+  char* end = nullptr;
+  double v = std::strtod(p, &end);
+  if (end == p || !std::isfinite(v)) throw Error(fmt::format("not-yet-met row {}: no number after '{}' in '{}'", id, key, measured));
+  return g.unit == "relative" ? v / 100 : v;
+}
+
 std::vector<NotYetMet> parseNotYetMet(const std::string& text, const std::string& origin) {
   std::vector<NotYetMet> list;
   std::set<std::string> ids;
-  for (auto& f : tsvRows(text, origin, {"id", "figure", "bound", "measured", "reason"})) {
+  for (auto& f : tsvRows(text, origin, {"id", "figure", "bound", "measured", "by", "reason"})) {
     if (f[0].empty() || !ids.insert(f[0]).second) throw Error(origin + ": empty or repeated id '" + f[0] + "'");
-    if (f[4].empty()) throw Error(origin + ": " + f[0] + " gives no reason");
-    list.push_back({f[0], f[1], f[2], f[3], f[4]});
+    if (f[5].empty()) throw Error(origin + ": " + f[0] + " gives no reason");
+    if (f[4].empty()) throw Error(origin + ": " + f[0] + " names no run that measures it ('by')");
+    NotYetMet n{f[0], f[1], f[2], f[3], f[4], f[5]};
+    if (n.notBuilt() != (n.measured == "not built"))
+      throw Error(origin + ": " + f[0] + ": a row not built says 'not built' both as measured and as by");
+    if (!n.notBuilt()) {
+      std::string gid = n.id.substr(0, n.id.find('/'));
+      const Gate* g = nullptr;
+      for (auto& d : declaredGates())
+        if (d.id == gid) g = &d;
+      if (!g) throw Error(origin + ": " + f[0] + " names no declared gate");
+      n.recorded(*g);  // an Error when the recorded value cannot be read
+    }
+    list.push_back(n);
   }
   return list;
 }
@@ -279,25 +306,36 @@ std::vector<NotYetMet> loadNotYetMet(const std::string& path) {
   return parseNotYetMet(readFile(path), path);
 }
 
-Reconciled reconcile(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list) {
+Reconciled reconcile(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list, const std::string& run) {
   Reconciled rc;
   std::map<std::string, const NotYetMet*> listed;
   for (auto& n : list) listed[n.id] = &n;
   std::set<std::string> seen;
   for (auto& r : results) {
     seen.insert(r.instance);
-    bool on = listed.count(r.instance) > 0;
-    rc.verdicts.push_back(r.pass ? (on ? Verdict::listed_but_passes : Verdict::pass)
-                                 : (on ? Verdict::not_yet_met : Verdict::fail));
+    auto it = listed.find(r.instance);
+    if (it == listed.end()) {
+      rc.verdicts.push_back(r.pass ? Verdict::pass : Verdict::fail);
+      continue;
+    }
+    if (r.pass) {
+      rc.verdicts.push_back(Verdict::listed_but_passes);
+      continue;
+    }
+    // A listed miss may move, but not past its recorded value by more than the gate's bound.
+    double rec = it->second->recorded(*r.gate);
+    bool grew = r.gate->side == GateSide::both && std::isfinite(rec) &&
+                !(std::fabs(r.value) <= std::fabs(rec) + r.gate->bound);
+    rc.verdicts.push_back(grew ? Verdict::listed_grew : Verdict::not_yet_met);
   }
   for (auto& n : list)
-    if (!seen.count(n.id)) rc.unmeasured.push_back(&n);
+    if (!seen.count(n.id) && n.by == run) rc.unmeasured.push_back(&n);
   return rc;
 }
 
 int Reconciled::failures() const {
   int f = static_cast<int>(unmeasured.size());
-  for (auto v : verdicts) f += v == Verdict::fail || v == Verdict::listed_but_passes;
+  for (auto v : verdicts) f += v == Verdict::fail || v == Verdict::listed_but_passes || v == Verdict::listed_grew;
   return f;
 }
 
@@ -308,6 +346,7 @@ std::string verdictName(Verdict v) {
     case Verdict::not_yet_met: return "not yet met (listed)";
     case Verdict::listed_but_passes: return "FAIL: passes now, remove it from tests/not_yet_met.tsv";
     case Verdict::listed_not_measured: return "FAIL: listed but not measured by this run";
+    case Verdict::listed_grew: return "FAIL: listed, but past its recorded value by more than the bound";
   }
   return "?";
 }
@@ -315,14 +354,18 @@ std::string verdictName(Verdict v) {
 std::string notYetMetTable(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list) {
   std::map<std::string, const GateResult*> by_id;
   for (auto& r : results) by_id[r.instance] = &r;
-  std::string md = fmt::format("Figures not yet met (tests/not_yet_met.tsv, {} rows; no release while it holds one):\n\n",
-                               list.size());
-  md += "| id | figure | bound | measured in this run | at the last recorded run | reason |\n|---|---|---|---|---|---|\n";
+  std::string md = fmt::format(
+      "Figures not yet met (tests/not_yet_met.tsv, {} rows; each names what Obtra leaves out of what it writes and "
+      "serves until it passes; no release while the list holds a row):\n\n",
+      list.size());
+  md += "| id | figure | bound | measured in this run | at the last recorded run | measured by | reason |\n"
+        "|---|---|---|---|---|---|---|\n";
   for (auto& n : list) {
     auto it = by_id.find(n.id);
-    std::string now = it == by_id.end() ? "not measured by this run"
-                                        : it->second->measured() + (it->second->pass ? " (passes: remove the row)" : "");
-    md += fmt::format("| {} | {} | {} | {} | {} | {} |\n", n.id, n.figure, n.bound, now, n.measured, n.reason);
+    std::string now = it != by_id.end() ? it->second->measured() + (it->second->pass ? " (passes: remove the row)" : "")
+                      : n.notBuilt() ? "not built"
+                                     : "not measured by this run";
+    md += fmt::format("| {} | {} | {} | {} | {} | {} | {} |\n", n.id, n.figure, n.bound, now, n.measured, n.by, n.reason);
   }
   return md;
 }

@@ -89,25 +89,37 @@ CheckRow gatedRow(const GateResult& r);
 CheckRow infoRow(const std::string& label, const std::string& measured, const std::string& why_no_bound);
 std::vector<GateResult> gateResults(const std::vector<CheckRow>& rows);
 
-// A figure not yet met: listed with its bound, the value at the last run and why, pointing to its
-// report. tests/not_yet_met.tsv: id, figure, bound, measured, reason.
+// A figure not yet met: listed with its bound, the value at the last run, which run measures it and
+// why, pointing to its report. tests/not_yet_met.tsv: id, figure, bound, measured, by, reason.
+//   by  the run that measures the figure: "obtra check" (the check must measure it and fails when
+//       it does not), another command ("obtra compare --process ss"), or "not built" (a mission item
+//       with no code yet: measured "not built"; nothing measures it until it is built).
+// What a listed row names is left out of what Obtra writes and serves until it passes.
 struct NotYetMet {
-  std::string id, figure, bound, measured, reason;
+  std::string id, figure, bound, measured, by, reason;
+  bool notBuilt() const { return by == "not built"; }
+  // The recorded statistic parsed from `measured` ("worst -20.1 % at ..." or "median 12.48 %, ..."),
+  // in the gate's unit (a fraction for relative gates); NaN for a row not built.
+  double recorded(const Gate& g) const;
 };
+extern const char* const kCheckRun;  // "obtra check"
 std::vector<NotYetMet> parseNotYetMet(const std::string& tsv_text, const std::string& origin);
 std::string notYetMetPath();  // $OBTRA_NOT_YET_MET, else the source tree's tests/not_yet_met.tsv
 std::vector<NotYetMet> loadNotYetMet(const std::string& path);
 
 // Each gate result against the list: a failing gate passes the run only when listed; a listed gate
-// that passes fails the run ("remove it from the list"); a listed id that the run did not evaluate
-// fails it too, so the list stays true.
-enum class Verdict { pass, fail, not_yet_met, listed_but_passes, listed_not_measured };
+// that passes fails the run ("remove it from the list"); a listed miss that grew past its recorded
+// value by more than the gate's bound fails it ("listed_grew": a listed miss cannot grow without
+// limit); a row of `run` (by == run) that the run did not evaluate fails it too, so the list stays
+// true. Rows of other runs and rows not built are not this run's to measure.
+enum class Verdict { pass, fail, not_yet_met, listed_but_passes, listed_not_measured, listed_grew };
 struct Reconciled {
   std::vector<Verdict> verdicts;            // one per result
-  std::vector<const NotYetMet*> unmeasured; // listed ids this run did not evaluate
-  int failures() const;                     // fail, listed_but_passes, and each unmeasured row
+  std::vector<const NotYetMet*> unmeasured; // rows of this run that it did not evaluate
+  int failures() const;                     // fail, listed_but_passes, listed_grew, and each unmeasured row
 };
-Reconciled reconcile(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list);
+Reconciled reconcile(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list,
+                     const std::string& run = kCheckRun);
 std::string verdictName(Verdict v);
 // The list as a markdown table with this run's measured values beside the recorded ones.
 std::string notYetMetTable(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list);

@@ -194,20 +194,51 @@ TEST(Gates, ReconcileKeepsTheListTrue) {
   const Gate& g = gate("direct_worst");
   std::vector<GateResult> results = {evaluateOne(g, "a", "a", 0.01), evaluateOne(g, "b", "b", 0.2),
                                      evaluateOne(g, "c", "c", 0.2), evaluateOne(g, "d", "d", 0.01)};
-  std::vector<NotYetMet> list = {{"c", "c", "<= 5 %", "+20 %", "reason"},
-                                 {"d", "d", "<= 5 %", "+20 %", "reason"},
-                                 {"e", "e", "<= 5 %", "+20 %", "reason"}};
+  std::vector<NotYetMet> list = {{"c", "c", "<= 5 %", "worst +20 %", kCheckRun, "reason"},
+                                 {"d", "d", "<= 5 %", "worst +20 %", kCheckRun, "reason"},
+                                 {"e", "e", "<= 5 %", "worst +20 %", kCheckRun, "reason"},
+                                 {"f", "f", "<= 5 %", "worst +20 %", "obtra compare --process ss", "reason"},
+                                 {"g", "g", "<= 5 %", "not built", "not built", "reason"}};
   Reconciled rc = reconcile(results, list);
   EXPECT_EQ(rc.verdicts[0], Verdict::pass);
   EXPECT_EQ(rc.verdicts[1], Verdict::fail);               // failing, not listed
   EXPECT_EQ(rc.verdicts[2], Verdict::not_yet_met);        // failing, listed
   EXPECT_EQ(rc.verdicts[3], Verdict::listed_but_passes);  // listed, passes: remove it
-  ASSERT_EQ(rc.unmeasured.size(), 1u);                    // listed, not measured
-  EXPECT_EQ(rc.unmeasured[0]->id, "e");
+  ASSERT_EQ(rc.unmeasured.size(), 1u);                    // listed for this run, not measured
+  EXPECT_EQ(rc.unmeasured[0]->id, "e");                   // f (another run) and g (not built) are not
   EXPECT_EQ(rc.failures(), 3);
   std::string table = notYetMetTable(results, list);
   EXPECT_NE(table.find("passes: remove the row"), std::string::npos);
   EXPECT_NE(table.find("not measured by this run"), std::string::npos);
+  EXPECT_NE(table.find("| not built |"), std::string::npos);
+  // Measured by its own run, the row of another run is judged like any other.
+  Reconciled other = reconcile({evaluateOne(g, "e", "e", 0.2)}, list, "obtra compare --process ss");
+  EXPECT_EQ(other.verdicts[0], Verdict::not_yet_met);
+  ASSERT_EQ(other.unmeasured.size(), 1u);
+  EXPECT_EQ(other.unmeasured[0]->id, "f");
+}
+
+// A listed miss may move but not grow without limit: past its recorded value by more than the
+// gate's bound it fails, on either sign, and just inside it stays listed.
+TEST(Gates, AListedMissCannotGrowWithoutLimit) {
+  const Gate& g = gate("direct_worst");  // worst, within 5 %
+  std::vector<NotYetMet> list = {{"c", "c", g.boundText(), "worst -20.1 % at x, median 3 %", kCheckRun, "reason"}};
+  EXPECT_NEAR(list[0].recorded(g), -0.201, 1e-12);
+  for (double v : {0.250, -0.250, 0.2505 - 0.001, -0.2505 + 0.001}) {
+    Reconciled rc = reconcile({evaluateOne(g, "c", "c", v)}, list);
+    EXPECT_EQ(rc.verdicts[0], Verdict::not_yet_met) << v;
+  }
+  for (double v : {0.252, -0.252, 1e70, -1e70}) {
+    Reconciled rc = reconcile({evaluateOne(g, "c", "c", v)}, list);
+    EXPECT_EQ(rc.verdicts[0], Verdict::listed_grew) << v;
+    EXPECT_EQ(rc.failures(), 1) << v;
+  }
+  // A median gate reads the recorded median, not the worst.
+  const Gate& m = gate("extracted_median");
+  NotYetMet row{"m", "m", m.boundText(), "median 12.48 %, worst +22.3 % at x", kCheckRun, "reason"};
+  EXPECT_NEAR(row.recorded(m), 0.1248, 1e-12);
+  NotYetMet swapped{"m", "m", m.boundText(), "worst +22.3 % at x", kCheckRun, "reason"};
+  EXPECT_THROW(swapped.recorded(m), Error);
 }
 
 TEST(Gates, MalformedDeclarationsAndListsAreErrors) {
@@ -222,17 +253,28 @@ TEST(Gates, MalformedDeclarationsAndListsAreErrors) {
   EXPECT_THROW(parseGates(head + "g\tm\trelative\tworst\tboth\t0.05\tk\ts\ng\tm\trelative\tworst\tboth\t0.05\tk\ts\n", "t"),
                Error);
   EXPECT_THROW(parseGates("g\tm\trelative\tworst\tboth\t0.05\tk\ts\n", "t"), Error);
-  const std::string lhead = "id\tfigure\tbound\tmeasured\treason\n";
-  EXPECT_NO_THROW(parseNotYetMet(lhead + "a\tf\tb\tm\tr\n", "t"));
-  EXPECT_THROW(parseNotYetMet(lhead + "a\tf\tb\tm\t\n", "t"), Error);  // no reason
-  EXPECT_THROW(parseNotYetMet(lhead + "a\tf\tb\tm\tr\na\tf\tb\tm\tr\n", "t"), Error);
-  EXPECT_THROW(parseNotYetMet(lhead + "a\tf\tb\tm\n", "t"), Error);
+  const std::string lhead = "id\tfigure\tbound\tmeasured\tby\treason\n";
+  const std::string row = "ring_model/a\tf\tb\tworst -6 %\tobtra check\tr\n";
+  EXPECT_NO_THROW(parseNotYetMet(lhead + row, "t"));
+  EXPECT_NO_THROW(parseNotYetMet(lhead + "p_leak/ring\tf\tb\tnot built\tnot built\tr\n", "t"));
+  EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tworst -6 %\tobtra check\t\n", "t"), Error);  // no reason
+  EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tworst -6 %\t\tr\n", "t"), Error);          // no run
+  EXPECT_THROW(parseNotYetMet(lhead + row + row, "t"), Error);                                          // repeated
+  EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tworst -6 %\tr\n", "t"), Error);              // 5 fields
+  EXPECT_THROW(parseNotYetMet(lhead + "nogate/a\tf\tb\tworst -6 %\tobtra check\tr\n", "t"), Error);   // no such gate
+  EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tbad\tobtra check\tr\n", "t"), Error);      // no value
+  EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tworst x %\tobtra check\tr\n", "t"), Error);
+  EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tnot built\tobtra check\tr\n", "t"), Error);
+  EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tworst -6 %\tnot built\tr\n", "t"), Error);
+  EXPECT_THROW(parseNotYetMet("id\tfigure\tbound\tmeasured\treason\n" + row, "t"), Error);  // old header
 }
 
 // Each row of the list names a declared gate by its id's first part, states that gate's bound,
 // and points to a report.
 TEST(Gates, NotYetMetRowsNameDeclaredGates) {
   for (auto& n : loadNotYetMet(notYetMetPath())) {
+    EXPECT_NE(n.reason.find("docs/"), std::string::npos) << n.id << ": the reason points to no report";
+    if (n.notBuilt()) continue;  // a mission item with no code: no gate has measured it
     std::string gid = n.id.substr(0, n.id.find('/'));
     const Gate* g = nullptr;
     for (auto& d : declaredGates())
@@ -240,7 +282,7 @@ TEST(Gates, NotYetMetRowsNameDeclaredGates) {
     ASSERT_NE(g, nullptr) << n.id << " names no declared gate";
     EXPECT_EQ(n.bound, g->boundText()) << n.id;
     EXPECT_FALSE(n.measured.empty()) << n.id;
-    EXPECT_NE(n.reason.find("docs/"), std::string::npos) << n.id << ": the reason points to no report";
+    EXPECT_TRUE(std::isfinite(n.recorded(*g))) << n.id;
   }
 }
 
