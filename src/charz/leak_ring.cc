@@ -136,12 +136,27 @@ double LeakRingModel::frequency(double vdd, double temp_c) const {
 
 LeakRingModel calibrateLeakRing(const LeakRingSpec& spec, const DeviceFit& nfet, const LeakRingPoint& p1,
                                 const LeakRingPoint& p2) {
-  LeakRingModel md{spec, nfet, 0, 1};
+  LeakRingModel md{spec, nfet, 0, 1, {}};
   double x1 = std::log(md.current(p1.vdd, p1.temp_c) / p1.vdd), x2 = std::log(md.current(p2.vdd, p2.temp_c) / p2.vdd);
   if (std::fabs(x1 - x2) < 1e-3) throw Error("leak-ring calibration points give the same current");
   md.m = (std::log(p1.freq_hz) - std::log(p2.freq_hz)) / (x1 - x2);
   md.k_f = std::exp(md.m * x1 - std::log(p1.freq_hz)) / (2.0 * spec.stages);
   return md;
+}
+
+ServedBox servedLeakDomain(const LeakRingModel& m, const std::vector<LeakRingPoint>& judged, double v_cal,
+                              double bound) {
+  std::vector<HeldPoint> held;
+  for (auto& p : judged) held.push_back({p.temp_c, p.vdd, m.frequency(p.vdd, p.temp_c) / p.freq_hz - 1});
+  auto [lo, hi] = passingSupplyInterval(held, v_cal, bound);
+  ServedBox d{0, 0, lo, hi, m.spec.stages};
+  if (lo > hi) return d;
+  std::vector<std::pair<double, double>> in;
+  for (auto& p : judged)
+    if (p.vdd >= lo - 1e-9 && p.vdd <= hi + 1e-9) in.push_back({p.temp_c, p.vdd});
+  ServedBox s = ServedBox::span(in, m.spec.stages);
+  s.v_lo = lo, s.v_hi = hi;  // the supply interval's ends are judged points too
+  return s;
 }
 
 std::string LeakRingModel::toJson() const {
@@ -156,6 +171,7 @@ std::string LeakRingModel::toJson() const {
   j["form"] = "f = (I/V)^m / (2 N K), I = subthreshold law of the pull-down nfet at Vgs=0, Vds=V/2, Vsb=0";
   j["k_f"] = k_f;
   j["m"] = m;
+  j["served_domain"] = domain.toJson();
   j["nfet"] = nlohmann::json::parse(nfet.toJson());
   return j.dump(1);
 }
@@ -172,6 +188,7 @@ LeakRingModel LeakRingModel::fromJson(const std::string& text, const std::string
     md.spec.l_p_um = j.at("l_p_um");
     md.k_f = j.at("k_f");
     md.m = j.at("m");
+    md.domain = ServedBox::fromJson(j.at("served_domain"));
     md.nfet = DeviceFit::fromJson(j.at("nfet").dump(), origin);
     return md;
   });

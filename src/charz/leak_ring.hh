@@ -3,12 +3,13 @@
 #include <utility>
 #include <vector>
 
+#include "charz/served.hh"
 #include "dev/analysis.hh"
 #include "spice/runner.hh"
 
 namespace obtra {
 
-// The leakage-driven ring of the reference paper (000_*: Fig. 7(a), Table 1), built from
+// The leakage-driven ring of the temperature-monitor paper by Kishimoto, Ishihara and Onodera (section 3, Fig. 7(a) and Table 1), built from
 // sky130_fd_pr devices (templates/nleak_ring.sp). Each stage: stacked pfet_01v8_hvt pull-up, an
 // nfet_01v8 switch over a pull-down nfet_01v8, then an inverter. "N_leak": the pull-down's gate
 // is tied to ground (Vgs = 0), so the falling edge is carried by its subthreshold leakage.
@@ -54,11 +55,18 @@ struct LeakRingModel {
   LeakRingSpec spec;
   DeviceFit nfet;
   double k_f = 0, m = 1;
+  ServedBox domain;  // where its held-out runs passed (set by servedLeakDomain)
   double current(double vdd, double temp_c) const;
   double frequency(double vdd, double temp_c) const;
   std::string toJson() const;
   static LeakRingModel fromJson(const std::string& text, const std::string& origin);
 };
+// The N_leak model's served domain from its judged points (the held-out (T, V) set and the
+// calibration supply's temperature sweep): the widest supply interval around the calibration
+// supply in which every judged point passes `bound` (passingSupplyInterval), and the temperature
+// span of the judged points inside it. Empty (v_lo > v_hi) when the calibration supply misses.
+ServedBox servedLeakDomain(const LeakRingModel& m, const std::vector<LeakRingPoint>& judged, double v_cal, double bound);
+
 LeakRingModel calibrateLeakRing(const LeakRingSpec& spec, const DeviceFit& nfet, const LeakRingPoint& p1,
                                 const LeakRingPoint& p2);
 

@@ -151,7 +151,7 @@ double RingModel::frequency(double vdd, double temp_c) const {
 
 RingModel calibrateRing(const RingSpec& spec, const DeviceFit& nfet, const DeviceFit& pfet, const RingPoint& p1,
                         const RingPoint& p2) {
-  RingModel m{spec, nfet, pfet, 0, 0};
+  RingModel m{spec, nfet, pfet, 0, 0, {}};
   auto [a11, a12] = basis(m, p1.vdd, p1.temp_c);
   auto [a21, a22] = basis(m, p2.vdd, p2.temp_c);
   double det = a11 * a22 - a12 * a21;
@@ -171,6 +171,7 @@ std::string RingModel::toJson() const {
   j["form"] = "1/f = 2 N (K V (1/In + 1/Ip) / 2 + d0), N = stages + 1, I = alpha-power fits at |Vgs|=|Vds|=V";
   j["k_f"] = k_f;
   j["d0_s"] = d0_s;
+  j["served_domain"] = domain.toJson();
   j["nfet"] = nlohmann::json::parse(nfet.toJson());
   j["pfet"] = nlohmann::json::parse(pfet.toJson());
   return j.dump(1);
@@ -186,6 +187,7 @@ RingModel RingModel::fromJson(const std::string& text, const std::string& origin
     m.spec.stages = j.at("stages");
     m.k_f = j.at("k_f");
     m.d0_s = j.at("d0_s");
+    m.domain = ServedBox::fromJson(j.at("served_domain"));
     m.nfet = DeviceFit::fromJson(j.at("nfet").dump(), origin);
     m.pfet = DeviceFit::fromJson(j.at("pfet").dump(), origin);
     return m;
@@ -262,6 +264,8 @@ std::vector<RingRun> runRings(Runner& runner, const Pdk& pdk, const std::vector<
     for (size_t k = 2; k < run.sim.size(); ++k)
       run.held.push_back({run.model.frequency(run.sim[k].vdd, run.sim[k].temp_c), run.sim[k].freq_hz,
                           fmt::format("{:g} C, {:.3f} V", run.sim[k].temp_c, run.sim[k].vdd)});
+    // Served (when its gate passes) where it was held out and calibrated, at its own stage count.
+    run.model.domain = ServedBox::span(tv, specs[q].stages);
     out.push_back(std::move(run));
   }
   return out;

@@ -3,6 +3,7 @@
 #include <vector>
 
 #include "charz/library.hh"
+#include "charz/served.hh"
 #include "dev/analysis.hh"
 
 namespace obtra {
@@ -45,6 +46,7 @@ struct RingModel {
   RingSpec spec;
   DeviceFit nfet, pfet;
   double k_f = 0, d0_s = 0;
+  ServedBox domain;  // the span of the held-out runs that judged it (set by runRings)
   double frequency(double vdd, double temp_c) const;
   std::string toJson() const;
   static RingModel fromJson(const std::string& text, const std::string& origin);

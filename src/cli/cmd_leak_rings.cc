@@ -2,6 +2,7 @@
 
 #include <chrono>
 #include <cmath>
+#include <algorithm>
 #include <random>
 
 #include "charz/leak_ring.hh"
@@ -23,6 +24,22 @@ std::vector<std::pair<double, double>> leakHeldOut(int n, double v_lo, double v_
     double t = std::round(ut(rng) * 10) / 10, v = std::round(uv(rng) * 1000) / 1000;
     if (std::fabs(v - 1.8) < 0.02 && (std::fabs(t - 20) < 2 || std::fabs(t - 80) < 2)) continue;
     pts.push_back({t, v});
+  }
+  return pts;
+}
+
+std::string leakGateId(const LeakRingSpec& r, const std::string& what) {
+  return fmt::format("nleak_model/{}/x{}/{}/frequency", r.corner, r.stages, what);
+}
+
+std::vector<std::pair<double, double>> pointsInside(const ServedBox& d, int n, unsigned seed) {
+  if (d.v_lo > d.v_hi || d.t_lo_c > d.t_hi_c) throw Error("pointsInside: empty domain " + d.text());
+  std::mt19937 rng(seed);
+  std::uniform_real_distribution<double> ut(d.t_lo_c, d.t_hi_c), uv(d.v_lo, d.v_hi);
+  std::vector<std::pair<double, double>> pts;
+  for (int k = 0; k < n; ++k) {
+    double t = std::round(ut(rng) * 10) / 10, v = std::round(uv(rng) * 1000) / 1000;
+    pts.push_back({std::clamp(t, d.t_lo_c, d.t_hi_c), std::clamp(v, d.v_lo, d.v_hi)});
   }
   return pts;
 }
@@ -81,8 +98,7 @@ LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corn
   auto [fn, fp] = leakRingDeviceFits(runner, pdk, nl);
   LeakRingRun out;
   out.model = calibrateLeakRing(nl, fn, sim[0], sim[1]);
-  const LeakRingModel& m = out.model;
-  writeFileAtomic(leakModelPath(out_dir, nl), m.toJson());
+  LeakRingModel& m = out.model;
 
   std::string csv = "set,temp_c,vdd,f_sim_hz,f_model_hz,i_sub_a,i_osc_a,i_leak_a,v_lo,v_hi\n";
   auto rows = [&](const std::string& set, const std::vector<LeakRingPoint>& pts, bool model) {
@@ -109,6 +125,32 @@ LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corn
       es_t.push_back({m.frequency(p.vdd, p.temp_c), p.freq_hz, fmt::format("{:g} C, 1.8 V", p.temp_c)});
   out.held = summarize(es);
   out.sweep = summarize(es_t);
+  // Only what passes ships: served where every judged point (the held-out set and the 1.8 V sweep
+  // in 10..100 C) passes, on the widest supply interval around the calibration supply; the rest of
+  // 1.2..1.95 V is left out and its miss stands on the not-yet-met list.
+  const Gate& g = gate("nleak_model");
+  std::vector<LeakRingPoint> judged(sim.begin() + 2, sim.end());
+  for (auto& p : sim_t)
+    if (p.temp_c >= 10 && p.temp_c <= 100 && p.temp_c != 20 && p.temp_c != 80) judged.push_back(p);
+  m.domain = servedLeakDomain(m, judged, kLeakCal1.second, g.bound);
+  auto errorsIn = [&](const std::vector<LeakRingPoint>& pts, bool inside) {
+    std::vector<ErrorSample> v;
+    for (auto& p : pts)
+      if (!inside || m.domain.contains(p.temp_c, p.vdd))
+        v.push_back({m.frequency(p.vdd, p.temp_c), p.freq_hz, fmt::format("{:g} C, {:.3f} V", p.temp_c, p.vdd)});
+    return v;
+  };
+  const bool empty_domain = m.domain.v_lo > m.domain.v_hi;
+  out.gated.push_back(evaluate(g, leakGateId(nl, "1.8V"), "N_leak ring model vs direct runs, 1.8 V, 10..100 C every 5 C", es_t));
+  out.gated.push_back(evaluate(g, leakGateId(nl, "1.2-1.95V"),
+                               "N_leak ring model vs direct runs at the report's held-out set (10..100 C x 1.2..1.95 V)", es));
+  GateResult served = evaluate(g, leakGateId(nl, "served"),
+                               empty_domain ? std::string("N_leak ring model: no served domain (a point at the calibration supply misses)")
+                                            : "N_leak ring model vs direct runs inside its served domain " + m.domain.text(),
+                               empty_domain ? std::vector<ErrorSample>{} : errorsIn(judged, true));
+  out.gated.push_back(served);
+  out.served = shipOrReject(leakModelPath(out_dir, nl), m.toJson(), served,
+                            fmt::format("N_leak ring model ({}, {} stages)", corner, stages));
   out.points = static_cast<int>(sim.size() + sim_t.size() + sim_v.size() + sim_std.size() + 4);
 
   // Supply sensitivity at 25 C, as the paper gives it: %/V, the change over the range, and the
@@ -122,7 +164,7 @@ LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corn
   out.sens_c_per_v = sv_nl / dlnf_dt;
 
   std::string md = fmt::format(
-      "## Leakage ring (reference paper 000_*: Fig. 7(a), Table 1), {} corner\n\n"
+      "## Leakage ring (the temperature-monitor paper by Kishimoto, Ishihara and Onodera, section 3, Fig. 7(a) and Table 1), {} corner\n\n"
       "Built from sky130_fd_pr devices (templates/nleak_ring.sp): an enable NAND, then {} delay stages, each a "
       "stacked pfet_01v8_hvt pull-up ({} um / {} um), an nfet_01v8 switch over a pull-down nfet_01v8 ({} um / {} "
       "um), then an inverter; buffered output (two inverters, 5 fF). \"N_leak\": the pull-down's gate on ground "
@@ -148,6 +190,11 @@ LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corn
       stages, kLeakCal1.first, kLeakCal1.second, kLeakCal2.first, kLeakCal2.second, m.k_f, m.m, out.held.n,
       out.held.median_abs * 100, pct(out.held.worst_signed), out.held.worst_where, out.sweep.n,
       out.sweep.median_abs * 100, pct(out.sweep.worst_signed), out.sweep.worst_where);
+  md += out.served ? fmt::format("Served domain (`predict ring --leak` answers inside it only): {}: the widest supply "
+                                 "interval around {} V in which every held-out point and the 1.8 V sweep pass 5 %. Left "
+                                 "out: the rest of 1.2..1.95 V (held-out worst {} at {}).\n\n",
+                                 m.domain.text(), kLeakCal1.second, pct(out.held.worst_signed), out.held.worst_where)
+                   : fmt::format("**Not served**: {} ({}).\n\n", served.measured(), rejectedPath(leakModelPath(out_dir, nl)));
   md += "| T (C) | f sim (Hz) | f model (Hz) | error | leakage, enable off (nA) | oscillating current (uA) |\n"
         "|---|---|---|---|---|---|\n";
   for (auto& p : sim_t) {

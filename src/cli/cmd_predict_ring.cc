@@ -12,10 +12,27 @@ namespace {
 struct PredictRingArgs {
   std::string lib = "hd", cell = "inv_1", netlist = "lod", corner = "tt", dir = "out/rings";
   double vdd = 1.8, temp_c = 25;
-  int stages = 20;
-  bool leak = false, stages_given = false;
+  int stages = 0;  // 0: the model's own count (20 for the cell rings, 5 for the N_leak ring)
+  bool leak = false;
 };
 
+// A model answers only inside the (T, V) box its held-out runs judged and at the stage count it
+// was calibrated and held out with: f = 1/(2 N d) scaled to another N was never held out.
+void requireInside(const ServedBox& d, double vdd, double temp_c, int stages, const std::string& what,
+                   const std::string& path) {
+  if (stages && stages != d.stages)
+    throw Error(fmt::format("{} is served at {} stages only (calibrated and held out there; {}), not {}", what,
+                            d.stages, path, stages));
+  if (!d.contains(temp_c, vdd))
+    throw Error(fmt::format("{} is served in {} only (its held-out runs span and passed there; {}): {:g} C, {:g} V is "
+                            "outside",
+                            what, d.text(), path, temp_c, vdd));
+}
+
+void printFrequency(double f, const std::string& what) {
+  if (!std::isfinite(f) || f <= 0) throw Error(fmt::format("{} gives no finite frequency here ({})", what, f));
+  fmt::print("{:.6e}\n", f);
+}
 }  // namespace
 
 void setupPredictRing(CLI::App* cmd) {
@@ -25,33 +42,28 @@ void setupPredictRing(CLI::App* cmd) {
   ring->add_option("--cell", r->cell)->capture_default_str();
   ring->add_option("--vdd", r->vdd, "V")->required();
   ring->add_option("--temp", r->temp_c, "C")->required();
-  ring->add_option("--stages", r->stages, "stages after the enable gate (N_leak ring: delay stages, default 5)")
-      ->capture_default_str()
-      ->each([r](const std::string&) { r->stages_given = true; });
+  ring->add_option("--stages", r->stages,
+                   "stages after the enable gate (the N_leak ring: delay stages); a model answers at its own count "
+                   "only (default: that count)");
   ring->add_option("--netlist", r->netlist)->capture_default_str();
   ring->add_option("--corner", r->corner)->capture_default_str();
   ring->add_flag("--leak", r->leak, "the N_leak leakage ring");
   ring->add_option("--dir", r->dir, "where obtra rings wrote its models")->capture_default_str();
   ring->callback([r]() {
+    if (!std::isfinite(r->vdd) || r->vdd <= 0) throw Error(fmt::format("--vdd {} is not a supply in volts", r->vdd));
+    if (!std::isfinite(r->temp_c)) throw Error(fmt::format("--temp {} is not a temperature in C", r->temp_c));
+    if (r->stages < 0) throw Error(fmt::format("--stages {} is not a stage count", r->stages));
     if (r->leak) {
-      // The leakage ring: --stages counts its delay stages (default 5, as obtra rings builds it).
       LeakRingSpec ls;
       ls.corner = r->corner;
-      int want = r->stages_given ? r->stages : ls.stages;
-      std::string path;
-      for (int n : {want, ls.stages}) {
-        ls.stages = n;
-        if (fileExists(leakModelPath(r->dir, ls))) {
-          path = leakModelPath(r->dir, ls);
-          break;
-        }
-      }
-      if (path.empty())
-        throw Error(fmt::format("no N_leak ring model in {} for corner {}: run 'obtra rings --kind leak --corner {}' first",
-                                r->dir, r->corner, r->corner));
+      if (r->stages) ls.stages = r->stages;
+      const std::string path = leakModelPath(r->dir, ls);
+      const std::string what = fmt::format("the N_leak ring model ({}, {} stages)", r->corner, ls.stages);
+      if (!fileExists(path)) refuseAbsentModel(path, what, "obtra rings --kind leak --corner " + r->corner);
       LeakRingModel m = LeakRingModel::fromJson(readFile(path), path);
-      double f = m.frequency(r->vdd, r->temp_c) * m.spec.stages / want;
-      fmt::print("model {} (N_leak, calibrated with {} stages)\n{:.6e}\n", path, m.spec.stages, f);
+      requireInside(m.domain, r->vdd, r->temp_c, r->stages, what, path);
+      fmt::print(stderr, "model {} (N_leak, {} stages, served in {})\n", path, m.spec.stages, m.domain.text());
+      printFrequency(m.frequency(r->vdd, r->temp_c), what);
       return;
     }
     RingSpec spec;
@@ -59,21 +71,17 @@ void setupPredictRing(CLI::App* cmd) {
     spec.cell = r->cell;
     spec.variant = parseVariant(r->netlist);
     spec.corner = r->corner;
-    // The model is calibrated per stage count; another count scales f with 1/(stages + 1).
-    std::string path;
-    for (int n : {r->stages, 20}) {
-      spec.stages = n;
-      if (fileExists(ringModelPath(r->dir, spec))) {
-        path = ringModelPath(r->dir, spec);
-        break;
-      }
-    }
-    if (path.empty())
-      throw Error(fmt::format("no ring model for {} {} at {}: run 'obtra rings --libs {} --cells {}' first", r->lib,
-                              r->cell, r->dir, r->lib, r->cell));
+    if (r->stages) spec.stages = r->stages;
+    const std::string path = ringModelPath(r->dir, spec);
+    const std::string what = fmt::format("the ring model {} {} ({}, {}, {} stages)", r->lib, r->cell, r->netlist, r->corner,
+                                         spec.stages);
+    if (!fileExists(path))
+      refuseAbsentModel(path, what, fmt::format("obtra rings --libs {} --cells {} --netlist {} --corner {}", r->lib, r->cell,
+                                                r->netlist, r->corner));
     RingModel m = RingModel::fromJson(readFile(path), path);
-    double f = m.frequency(r->vdd, r->temp_c) * m.spec.loopStages() / (r->stages + 1);
-    fmt::print("model {} (calibrated with {} stages)\n{:.6e}\n", path, m.spec.stages, f);
+    requireInside(m.domain, r->vdd, r->temp_c, r->stages, what, path);
+    fmt::print(stderr, "model {} ({} stages, served in {})\n", path, m.spec.stages, m.domain.text());
+    printFrequency(m.frequency(r->vdd, r->temp_c), what);
   });
 }
 

@@ -137,14 +137,22 @@ void setupTsense(CLI::App& app, GlobalOptions& g) {
         "ln F = a/T + b (T in kelvin) calibrated at {} C and {} C of each corner and supply, then the estimate at "
         "every 5 C from 10 to 100 C, against the temperature simulated. Correction (reference paper, section 5): "
         "the shape g(1/T) of ln F at tt, 1.8 V (0..110 C every 10 C, cubic in 1/T), ln F = A g + B calibrated at the "
-        "same two points. At tt 1.8 V the corrected estimate is shown only between the reference points. Reported "
-        "results, not pass marks.\n\n"
+        "same two points. At tt 1.8 V the corrected estimate is shown only between the reference points. The linear "
+        "estimate of each corner and supply is gated (tsense: worst within 1 C, 10..100 C); the corrected one is "
+        "reported.\n\n"
         "| corner | V | f at {} C (Hz) | f at {} C (Hz) | linear: worst (C) | at | median | corrected: worst (C) | at | "
         "median |\n|---|---|---|---|---|---|---|---|---|---|\n",
         a->stages, a->t1, a->t2, a->t1, a->t2);
+    std::vector<GateResult> gated;
     for (size_t i = 0; i < sets.size(); ++i) {
       bool is_ref = sets[i].corner == "tt" && std::fabs(sets[i].vdd - 1.8) < 1e-9;
       TsenseResult r = estimateErrors(pts[i], a->t1, a->t2, true, &ref, is_ref);
+      std::vector<GateValue> est;
+      for (auto& row : r.rows) est.push_back({row.est_linear - row.temp_c, fmt::format("{:g} C", row.temp_c)});
+      gated.push_back(evaluate(gate("tsense"), fmt::format("tsense/{}/{:g}V/estimate", sets[i].corner, sets[i].vdd),
+                               fmt::format("tsense ln F = a/T + b ({:g}, {:g} C) vs simulated T, 10..100 C every 5 C, {} {:g} V",
+                                           a->t1, a->t2, sets[i].corner, sets[i].vdd),
+                               est));
       double f1 = 0, f2 = 0;
       for (auto& p : pts[i]) {
         if (p.temp_c == a->t1) f1 = p.freq_hz;
@@ -170,6 +178,7 @@ void setupTsense(CLI::App& app, GlobalOptions& g) {
     runPlot({"tsense", a->out_dir + "/tsense_points.csv", a->out_dir + "/tsense_error.png"});
     printRunnerStats(runner);
     fmt::print("{}", md);
+    finishGated("tsense", gated);
   });
 }
 

@@ -40,6 +40,17 @@ double childCpuSeconds();  // user + system CPU of every finished child process 
 // advice to remove its row (the check fails on it). Returns the table (markdown) for reports.
 std::string finishGated(const std::string& subcommand, const std::vector<GateResult>& results);
 
+// Only what passes ships. A model whose gate passed is written to model_path (and a rejection of
+// an earlier run removed); one that missed is not: a model file of an earlier run is removed and
+// <dir>/rejected/<name>.md states, on its first line, which model, the gate instance, the measured
+// error with where, the bound and whether tests/not_yet_met.tsv lists it. Returns r.pass.
+bool shipOrReject(const std::string& model_path, const std::string& model_text, const GateResult& r,
+                  const std::string& what);
+std::string rejectedPath(const std::string& model_path);  // <dir>/rejected/<name>.md
+// For `predict` when model_path is absent: the rejection's first line when there is one, else
+// "no <what> at <path>: run '<run_hint>' first". Always an Error.
+[[noreturn]] void refuseAbsentModel(const std::string& model_path, const std::string& what, const std::string& run_hint);
+
 // Yosys maps tests/cases/adder4.v onto each library (twins + buf_1), OpenSTA times it and writes
 // and reads SDF, and the 8-cell path is timed by OpenSTA and by ngspice (routed: placed, routed and
 // extracted by OpenROAD, its SPEF read by OpenSTA and simulated by ngspice).
@@ -48,9 +59,12 @@ std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vect
                                  const std::string& out_dir, bool routed = false);
 
 std::string ringModelPath(const std::string& dir, const RingSpec& r);
+std::string ringGateId(const RingSpec& r);  // ring_model/<corner>/<lib>/<netlist>/<cell>/x<stages>/frequency
 // The N_leak ring swept, calibrated and held out; the Standard ring's supply sensitivity beside it.
 struct LeakRingRun {
   LeakRingModel model;
+  bool served = false;             // written with its served domain (model.domain), else left out
+  std::vector<GateResult> gated;   // the nleak_model gate instances this run measured
   ErrorStats held, sweep;
   double sens_pct_per_v = 0, sens_c_per_v = 0;
   int points = 0;
@@ -61,6 +75,10 @@ LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corn
 std::string leakModelPath(const std::string& dir, const LeakRingSpec& r);
 // Held-out (T, V) of the N_leak ring: T in 10..100 C, V in v_lo..v_hi, off the calibration points.
 std::vector<std::pair<double, double>> leakHeldOut(int n, double v_lo, double v_hi, unsigned seed);
+std::string leakGateId(const LeakRingSpec& r, const std::string& what);  // nleak_model/<corner>/x<stages>/<what>/frequency
+// Points drawn inside a served domain (T and V uniform in its box), fixed seed: the check's fresh
+// points for the model as served, never used to choose the domain.
+std::vector<std::pair<double, double>> pointsInside(const ServedBox& d, int n, unsigned seed);
 // Temperature estimates over a 10..100 C sweep of one ring (corner, supply): the line and, when a
 // reference shape is given, the corrected estimate. `kelvin` false is the planted Celsius fault.
 struct TsenseRow {

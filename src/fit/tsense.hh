@@ -4,7 +4,7 @@
 
 namespace obtra {
 
-// Two-point temperature estimate from a leakage ring (reference paper 000_*, section 5):
+// Two-point temperature estimate from a leakage ring (the temperature-monitor paper by Kishimoto, Ishihara and Onodera, section 5):
 // ln F = a / T + b, T in kelvin, a and b from two calibration points.
 struct ArrheniusFit {
   double a = 0, b = 0;

@@ -265,7 +265,7 @@ std::string checkTable(const std::vector<CheckRow>& rows, const Reconciled& rc) 
 const char* const kCheckRun = "obtra check";
 
 double NotYetMet::recorded(const Gate& g) const {
-  if (notBuilt()) return std::numeric_limits<double>::quiet_NaN();
+  if (notBuilt() || measured.rfind("no value: ", 0) == 0) return std::numeric_limits<double>::quiet_NaN();
   const std::string key = g.stat == GateStat::median ? "median " : "worst ";
   size_t at = measured.find(key);
   if (at == std::string::npos) throw Error(fmt::format("not-yet-met row {}: measured '{}' states no {}", id, measured, key));

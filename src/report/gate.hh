@@ -99,7 +99,8 @@ struct NotYetMet {
   std::string id, figure, bound, measured, by, reason;
   bool notBuilt() const { return by == "not built"; }
   // The recorded statistic parsed from `measured` ("worst -20.1 % at ..." or "median 12.48 %, ..."),
-  // in the gate's unit (a fraction for relative gates); NaN for a row not built.
+  // in the gate's unit (a fraction for relative gates); NaN for a row not built, or one whose run
+  // stops before a value ("no value: <why>").
   double recorded(const Gate& g) const;
 };
 extern const char* const kCheckRun;  // "obtra check"

@@ -282,7 +282,8 @@ TEST(Gates, NotYetMetRowsNameDeclaredGates) {
     ASSERT_NE(g, nullptr) << n.id << " names no declared gate";
     EXPECT_EQ(n.bound, g->boundText()) << n.id;
     EXPECT_FALSE(n.measured.empty()) << n.id;
-    EXPECT_TRUE(std::isfinite(n.recorded(*g))) << n.id;
+    // A recorded value, or the plain reason its run stops before one.
+    EXPECT_TRUE(std::isfinite(n.recorded(*g)) || n.measured.rfind("no value: ", 0) == 0) << n.id;
   }
 }
 

@@ -56,6 +56,7 @@ TEST(LeakRing, ModelCalibrationReproducesItsPointsAndSurvivesJson) {
   p1.freq_hz = 38.6;
   p2.freq_hz = 1275;
   LeakRingModel m = calibrateLeakRing(s, n, p1, p2);
+  m.domain = {10, 100, 1.5, 1.95, 5};
   EXPECT_NEAR(m.frequency(1.8, 20), 38.6, 1e-6 * 38.6);
   EXPECT_NEAR(m.frequency(1.8, 80), 1275, 1e-6 * 1275);
   LeakRingModel back = LeakRingModel::fromJson(m.toJson(), "test");

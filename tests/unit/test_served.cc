@@ -1,0 +1,187 @@
+// Only what passes ships: the served domain of a ring model, the supply interval chosen from
+// held-out points, and `predict ring` refusing what is left out or outside.
+#include <gtest/gtest.h>
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "cases.hh"
+#include "charz/leak_ring.hh"
+#include "charz/served.hh"
+#include "util/fs.hh"
+
+using namespace obtra;
+
+namespace {
+
+struct CmdRun {
+  int status;
+  std::string out, err;
+};
+CmdRun runObtra(const std::string& args, const std::string& dir) {
+  std::string err_path = dir + "/stderr.txt";
+  std::string cmd = std::string(OBTRA_BINARY) + " " + args + " 2>'" + err_path + "'";
+  FILE* p = popen(cmd.c_str(), "r");
+  CmdRun r{-1, "", ""};
+  if (!p) return r;
+  char buf[512];
+  while (fgets(buf, sizeof buf, p)) r.out += buf;
+  int st = pclose(p);
+  r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  r.err = fileExists(err_path) ? readFile(err_path) : "";
+  return r;
+}
+
+int lines(const std::string& s) { return static_cast<int>(std::count(s.begin(), s.end(), '\n')); }
+
+// A synthetic N_leak model (the law's arithmetic only), calibrated to two frequencies.
+LeakRingModel syntheticLeakModel() {
+  DeviceFit n;
+  n.spec = {"nfet_01v8", 5.04, 0.15, ""};
+  n.sub.w_um = 5.04;
+  n.sub.l_um = 0.15;
+  n.sub.vth_v = Poly{300.15, {0.75, -1e-3}};
+  n.sub.n = Poly{300.15, {1.4}};
+  n.sub.lambda = Poly{300.15, {0.05}};
+  n.sub.gamma = Poly{300.15, {0.2}};
+  LeakRingSpec s;
+  LeakRingPoint p1{20, 1.8}, p2{80, 1.8};
+  p1.freq_hz = 38.6;
+  p2.freq_hz = 1275;
+  return calibrateLeakRing(s, n, p1, p2);
+}
+
+}  // namespace
+
+// The widest supply interval around the calibration supply in which every held-out point passes;
+// its ends are held-out supplies. The same points in either order give the same interval.
+TEST(Served, SupplyIntervalStopsBeforeTheFirstMissOnEachSide) {
+  std::vector<HeldPoint> held = {{50, 1.30, -0.20}, {40, 1.50, -0.049}, {60, 1.70, 0.01}, {30, 1.90, 0.02},
+                                 {70, 1.95, 0.03}};
+  for (int order = 0; order < 2; ++order) {
+    auto [lo, hi] = passingSupplyInterval(held, 1.8, 0.05);
+    EXPECT_DOUBLE_EQ(lo, 1.50) << order;
+    EXPECT_DOUBLE_EQ(hi, 1.95) << order;
+    std::reverse(held.begin(), held.end());
+  }
+  // Just past the bound on each side of the calibration supply, each sign: that supply is out.
+  for (double e : {0.051, -0.051}) {
+    std::vector<HeldPoint> below = {{50, 1.50, e}, {50, 1.70, 0.0}, {50, 1.90, 0.0}};
+    EXPECT_DOUBLE_EQ(passingSupplyInterval(below, 1.8, 0.05).first, 1.70) << e;
+    EXPECT_DOUBLE_EQ(passingSupplyInterval(below, 1.8, 0.05).second, 1.90) << e;
+    std::vector<HeldPoint> above = {{50, 1.70, 0.0}, {50, 1.90, e}, {50, 1.95, 0.0}};
+    EXPECT_DOUBLE_EQ(passingSupplyInterval(above, 1.8, 0.05).first, 1.70) << e;
+    EXPECT_DOUBLE_EQ(passingSupplyInterval(above, 1.8, 0.05).second, 1.80) << e;  // the 1.95 pass beyond does not count
+  }
+  // Just inside on each side and sign: kept.
+  for (double e : {0.049, -0.049}) {
+    std::vector<HeldPoint> both = {{50, 1.50, e}, {50, 1.90, e}};
+    EXPECT_DOUBLE_EQ(passingSupplyInterval(both, 1.8, 0.05).first, 1.50) << e;
+    EXPECT_DOUBLE_EQ(passingSupplyInterval(both, 1.8, 0.05).second, 1.90) << e;
+  }
+  // One of two points at the same supply misses (a temperature the other did not see): out.
+  std::vector<HeldPoint> same = {{20, 1.50, 0.0}, {90, 1.50, 0.06}, {50, 1.70, 0.0}};
+  EXPECT_DOUBLE_EQ(passingSupplyInterval(same, 1.8, 0.05).first, 1.70);
+  // A miss at the calibration supply itself, or a NaN there: no interval.
+  EXPECT_GT(passingSupplyInterval({{50, 1.8, 0.06}, {50, 1.7, 0.0}}, 1.8, 0.05).first,
+            passingSupplyInterval({{50, 1.8, 0.06}, {50, 1.7, 0.0}}, 1.8, 0.05).second);
+  std::vector<HeldPoint> nan = {{50, 1.70, std::nan("")}, {50, 1.90, 0.0}};
+  EXPECT_DOUBLE_EQ(passingSupplyInterval(nan, 1.8, 0.05).first, 1.80);
+}
+
+// The span of unequal points, in both orders: min and max in their places.
+TEST(Served, SpanIsTheBoundingBoxInEitherOrder) {
+  std::vector<std::pair<double, double>> tv = {{-38.6, 1.508}, {118, 1.938}, {25, 1.8}, {110, 1.4}};
+  for (int order = 0; order < 2; ++order) {
+    ServedBox d = ServedBox::span(tv, 20);
+    EXPECT_DOUBLE_EQ(d.t_lo_c, -38.6);
+    EXPECT_DOUBLE_EQ(d.t_hi_c, 118);
+    EXPECT_DOUBLE_EQ(d.v_lo, 1.4);
+    EXPECT_DOUBLE_EQ(d.v_hi, 1.938);
+    std::reverse(tv.begin(), tv.end());
+  }
+  EXPECT_THROW(ServedBox::span({}, 20), Error);
+}
+
+// Each side of the box: just inside is served, just outside is not.
+TEST(Served, ContainsEachEdgeJustInsideAndJustOutside) {
+  ServedBox d{10, 100, 1.5, 1.95, 5};
+  EXPECT_TRUE(d.contains(10, 1.7));
+  EXPECT_TRUE(d.contains(100, 1.7));
+  EXPECT_TRUE(d.contains(50, 1.5));
+  EXPECT_TRUE(d.contains(50, 1.95));
+  EXPECT_FALSE(d.contains(9.99, 1.7));
+  EXPECT_FALSE(d.contains(100.01, 1.7));
+  EXPECT_FALSE(d.contains(50, 1.499));
+  EXPECT_FALSE(d.contains(50, 1.951));
+  EXPECT_FALSE(d.contains(std::nan(""), 1.7));
+}
+
+// A model file without its served domain, or with a garbled one, is an error, never served.
+TEST(Served, ModelWithoutOrWithGarbledDomainIsAnError) {
+  LeakRingModel m = syntheticLeakModel();
+  m.domain = {10, 100, 1.5, 1.95, 5};
+  nlohmann::json j = nlohmann::json::parse(m.toJson());
+  EXPECT_NO_THROW(LeakRingModel::fromJson(j.dump(), "t"));
+  nlohmann::json none = j;
+  none.erase("served_domain");
+  EXPECT_THROW(LeakRingModel::fromJson(none.dump(), "t"), Error);
+  nlohmann::json inverted = j;
+  inverted["served_domain"]["vdd"] = {1.95, 1.5};
+  EXPECT_THROW(LeakRingModel::fromJson(inverted.dump(), "t"), Error);
+  nlohmann::json text = j;
+  text["served_domain"]["temp_c"] = "10..100";
+  EXPECT_THROW(LeakRingModel::fromJson(text.dump(), "t"), Error);
+}
+
+// `predict ring --leak` answers inside the served domain only, at the model's stage count; outside
+// each edge, at another count, or with a value that is no number it refuses in one line.
+TEST(Served, PredictLeakRingAnswersInsideItsDomainOnly) {
+  std::string dir = tempDir("served-leak");
+  LeakRingModel m = syntheticLeakModel();
+  m.domain = {10, 100, 1.5, 1.95, 5};
+  writeFileAtomic(dir + "/leak_N_leak_tt_x5.json", m.toJson());
+  CmdRun in = runObtra("predict ring --leak --dir '" + dir + "' --vdd 1.5 --temp 10", dir);
+  EXPECT_EQ(in.status, 0) << in.err;
+  EXPECT_NEAR(std::stod(in.out), m.frequency(1.5, 10), 1e-5 * m.frequency(1.5, 10));
+  EXPECT_EQ(runObtra("predict ring --leak --dir '" + dir + "' --vdd 1.95 --temp 100", dir).status, 0);
+  for (std::string bad : {"--vdd 1.499 --temp 50", "--vdd 1.951 --temp 50", "--vdd 1.7 --temp 9.9", "--vdd 1.7 --temp 100.1",
+                          "--vdd 1.7 --temp 50 --stages 7", "--vdd nan --temp 50", "--vdd 1.7 --temp inf",
+                          "--vdd -1.7 --temp 50"}) {
+    CmdRun r = runObtra("predict ring --leak --dir '" + dir + "' " + bad, dir);
+    EXPECT_EQ(r.status, 1) << bad;
+    EXPECT_EQ(r.out, "") << bad;
+    EXPECT_EQ(lines(r.err), 1) << bad << ": " << r.err;
+    EXPECT_EQ(r.err.rfind("obtra: error: ", 0), 0u) << r.err;
+  }
+  // A garbled model file: one line naming it.
+  writeFileAtomic(dir + "/leak_N_leak_tt_x5.json", "{\"config\": \"N_leak\", \"k_f\": ");
+  CmdRun g = runObtra("predict ring --leak --dir '" + dir + "' --vdd 1.7 --temp 50", dir);
+  EXPECT_EQ(g.status, 1);
+  EXPECT_NE(g.err.find("leak_N_leak_tt_x5.json"), std::string::npos) << g.err;
+  EXPECT_EQ(lines(g.err), 1) << g.err;
+}
+
+// A ring model left out is refused by name, with its measured error and list row; a ring never
+// run is refused with the command that makes it.
+TEST(Served, PredictRingRefusesAModelLeftOut) {
+  std::string dir = tempDir("served-ring");
+  makeDirs(dir + "/rejected");
+  writeFileAtomic(dir + "/rejected/hd_inv_1_lod_tt_x20.md",
+                  "ring model hd inv_1 (lod, tt, 20 stages) is not served: hd inv_1 ring model vs direct runs missed gate "
+                  "ring_model/tt/hd/lod/inv_1/x20/frequency (within ±5 %), measured worst -16.3 % at -38.6 C, 1.508 V; "
+                  "listed in tests/not_yet_met.tsv\n\nmore\n");
+  CmdRun r = runObtra("predict ring --lib hd --cell inv_1 --dir '" + dir + "' --vdd 1.8 --temp 25", dir);
+  EXPECT_EQ(r.status, 1);
+  EXPECT_EQ(r.out, "");
+  EXPECT_EQ(lines(r.err), 1) << r.err;
+  EXPECT_NE(r.err.find("not served"), std::string::npos) << r.err;
+  EXPECT_NE(r.err.find("-16.3 %"), std::string::npos) << r.err;
+  EXPECT_NE(r.err.find("ring_model/tt/hd/lod/inv_1/x20/frequency"), std::string::npos) << r.err;
+  CmdRun none = runObtra("predict ring --lib hdll --cell inv_8 --dir '" + dir + "' --vdd 1.8 --temp 25", dir);
+  EXPECT_EQ(none.status, 1);
+  EXPECT_NE(none.err.find("obtra rings --libs hdll --cells inv_8"), std::string::npos) << none.err;
+}

@@ -1,4 +1,4 @@
-## Leakage ring (reference paper 000_*: Fig. 7(a), Table 1), tt corner
+## Leakage ring (the temperature-monitor paper by Kishimoto, Ishihara and Onodera, section 3, Fig. 7(a) and Table 1), tt corner
 
 Built from sky130_fd_pr devices (templates/nleak_ring.sp): an enable NAND, then 5 delay stages, each a stacked pfet_01v8_hvt pull-up (0.42 um / 0.15 um), an nfet_01v8 switch over a pull-down nfet_01v8 (5.04 um / 0.15 um), then an inverter; buffered output (two inverters, 5 fF). "N_leak": the pull-down's gate on ground (Vgs = 0); "Standard": the same gate on the stage input (a stacked inverter). The nfet is 12x the pfet width, not the paper's 3x: at 3x the pull-up's own Vgs = 0 current (GIDL, junction) held yb at 0.53 V at 1.95 V and f fell 23 % from 1.2 to 1.95 V (measured).
 
