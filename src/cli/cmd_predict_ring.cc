@@ -29,6 +29,15 @@ void requireInside(const ServedBox& d, double vdd, double temp_c, int stages, co
                             what, d.text(), path, temp_c, vdd));
 }
 
+// Another stage count than the default, with no model of its own while the default one exists:
+// the model answers at its own count only.
+void requireOwnCount(const std::string& default_path, int stages, const std::string& what) {
+  if (stages && fileExists(default_path))
+    throw Error(fmt::format("no {}: a model is served at the stage count it was calibrated and held out with only, and "
+                            "{} holds another count",
+                            what, default_path));
+}
+
 void printFrequency(double f, const std::string& what) {
   if (!std::isfinite(f) || f <= 0) throw Error(fmt::format("{} gives no finite frequency here ({})", what, f));
   fmt::print("{:.6e}\n", f);
@@ -58,11 +67,14 @@ void setupPredictRing(CLI::App* cmd) {
       ls.corner = r->corner;
       if (r->stages) ls.stages = r->stages;
       const std::string path = leakModelPath(r->dir, ls);
-      const std::string what = fmt::format("the N_leak ring model ({}, {} stages)", r->corner, ls.stages);
-      if (!fileExists(path)) refuseAbsentModel(path, what, "obtra rings --kind leak --corner " + r->corner);
+      const std::string what = fmt::format("N_leak ring model ({}, {} stages)", r->corner, ls.stages);
+      if (!fileExists(path)) {
+        requireOwnCount(leakModelPath(r->dir, LeakRingSpec{LeakConfig::n_leak, r->corner}), r->stages, what);
+        refuseAbsentModel(path, what, "obtra rings --kind leak --corner " + r->corner);
+      }
       LeakRingModel m = LeakRingModel::fromJson(readFile(path), path);
       requireInside(m.domain, r->vdd, r->temp_c, r->stages, what, path);
-      fmt::print(stderr, "model {} (N_leak, {} stages, served in {})\n", path, m.spec.stages, m.domain.text());
+      fmt::print(stderr, "model {} (N_leak, served in {})\n", path, m.domain.text());
       printFrequency(m.frequency(r->vdd, r->temp_c), what);
       return;
     }
@@ -73,14 +85,18 @@ void setupPredictRing(CLI::App* cmd) {
     spec.corner = r->corner;
     if (r->stages) spec.stages = r->stages;
     const std::string path = ringModelPath(r->dir, spec);
-    const std::string what = fmt::format("the ring model {} {} ({}, {}, {} stages)", r->lib, r->cell, r->netlist, r->corner,
+    const std::string what = fmt::format("ring model {} {} ({}, {}, {} stages)", r->lib, r->cell, r->netlist, r->corner,
                                          spec.stages);
-    if (!fileExists(path))
+    if (!fileExists(path)) {
+      RingSpec own = spec;
+      own.stages = RingSpec{}.stages;
+      requireOwnCount(ringModelPath(r->dir, own), r->stages, what);
       refuseAbsentModel(path, what, fmt::format("obtra rings --libs {} --cells {} --netlist {} --corner {}", r->lib, r->cell,
                                                 r->netlist, r->corner));
+    }
     RingModel m = RingModel::fromJson(readFile(path), path);
     requireInside(m.domain, r->vdd, r->temp_c, r->stages, what, path);
-    fmt::print(stderr, "model {} ({} stages, served in {})\n", path, m.spec.stages, m.domain.text());
+    fmt::print(stderr, "model {} (served in {})\n", path, m.domain.text());
     printFrequency(m.frequency(r->vdd, r->temp_c), what);
   });
 }
