@@ -9,6 +9,7 @@
 
 #include "cli/common.hh"
 #include "dev/analysis.hh"
+#include "dev/served.hh"
 #include "report/gate.hh"
 #include "report/plot.hh"
 #include "util/fs.hh"
@@ -39,6 +40,35 @@ std::string floorCsv(const DeviceData& d, const DeviceFit& f) {
       s += fmt::format("{:g},{:g},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}\n", g.temps_c[it], g.vgs[ig], d.i_channel[i],
                        d.i_drain[i], d.i_body[i], d.i_channel[j], f.sub.junction(g.temps_c[it], g.vsb.back()),
                        f.domains.floor_bound_a);
+    }
+  return s;
+}
+
+// One row per device and model: served or not, the domain, what is left out, the held-out worst.
+std::string servedTable(const std::vector<ServedDomain>& served) {
+  std::string s =
+      "| device | model | served | T (C) | region / floor | held-out worst | median | worst at | left out |\n"
+      "|---|---|---|---|---|---|---|---|---|\n";
+  auto esc = [](std::string x) {  // '|' inside a markdown cell
+    for (size_t at = 0; (at = x.find('|', at)) != std::string::npos; at += 2) x.insert(at, "\\");
+    return x;
+  };
+  for (auto& d : served)
+    for (const ServedModel* m : {&d.sub, &d.strong, &d.lut}) {
+      const ServedFigure* w = nullptr;
+      for (auto& f : m->gates)
+        if (!w || !(std::fabs(f.worst) <= std::fabs(w->worst))) w = &f;
+      std::string dom = !m->served ? "-"
+                        : m->name == kLutName
+                            ? fmt::format("|I| > max({:g} x drain floor, {:.3g} A{})", m->floor_factor, m->floor_bound_a,
+                                          m->raised_floor_a > 0 ? fmt::format(", raised {:.3g} A", m->raised_floor_a) : "")
+                        : m->name == kSubLawName ? fmt::format("Vth - {:g} n vT, |I| >= {:.3g} A", m->sub_margin_nvt, m->floor_bound_a)
+                                                 : fmt::format("Vth + {:.2f} V", m->strong_delta_v);
+      s += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", d.spec.key(), m->name,
+                       m->served ? (m->why.empty() ? "yes" : "in part") : "no",
+                       m->served ? fmt::format("{:g}..{:g}", m->temp_lo, m->temp_hi) : "-", esc(dom),
+                       w ? pct(w->worst) : "-", w ? pct2(w->median) : "-", w ? esc(w->where) : "-",
+                       m->why.empty() ? "-" : esc(m->why));
     }
   return s;
 }
@@ -245,10 +275,22 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
     const auto& data = run.data;
     const auto& fits = run.fits;
     std::vector<std::vector<std::string>> plots;
+    // Only what passes ships: each model is written only when its held-out replay passed its gate,
+    // and served only in the domain that replay covered (src/dev/served.hh says how the domain is
+    // chosen: temperature range, bias ranges, the law's region, the LUT's floor). A model that is
+    // refused or served in part gets a note under rejected/ (never the model file); a model file or
+    // a note of an earlier run that no longer holds is removed. The served-domain file is written
+    // last, with the hash of each file it serves.
+    std::vector<GateResult> gated;
+    std::vector<ServedDomain> served;
+    const std::vector<NotYetMet> listed = loadNotYetMet(notYetMetPath());
     for (size_t k = 0; k < specs.size(); ++k) {
       std::string base = a->out_dir + "/" + specs[k].key() + "_" + a->corner;
-      writeFileAtomic(base + ".lut", run.luts[k].text());
-      writeFileAtomic(base + ".fit.json", fits[k].toJson());
+      std::vector<GateResult> gr = deviceGateResults(run, k, a->corner);
+      gated.insert(gated.end(), gr.begin(), gr.end());
+      ServedDomain sd = decideServed(run, k, a->corner, gr);
+      writeServedDevice(a->out_dir, sd, run.luts[k].text(), fits[k].toJson(), listed);
+      served.push_back(sd);
       writeFileAtomic(base + "_floor.csv", floorCsv(data[k], fits[k]));
       plots.push_back({"floor", base + "_floor.csv", base + "_floor.png"});
     }
@@ -407,10 +449,16 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
         grid.vgs.size(), a->held_out, a->held_out, bound * 100, wall, sweep_stats.ngspice_runs,
         sweep_stats.points_simulated, sweep_stats.cache_hits, run.fit_wall_s, runner.options().jobs, summary,
         ends_table, domain_table, time_table, reading, laws, body);
+    std::string served_table = servedTable(served);
+    md += "## What is served\n\nEach model is served only where its held-out replay ran and passed (" +
+          a->out_dir + "/<device>_" + a->corner + ".served.json; notes on what is left out in " + a->out_dir +
+          "/rejected/):\n\n" + served_table + "\n";
     writeFileAtomic(a->report, md);
     printRunnerStats(runner);
-    fmt::print("{}\nreport {}; LUTs and fits in {}\n", summary, a->report, a->out_dir);
+    fmt::print("{}\nWhat is served:\n\n{}\nreport {}; LUTs, fits and served domains in {}\n", summary, served_table,
+               a->report, a->out_dir);
     if (over) fmt::print("{} law/region rows exceed {:.0f} %: see the report\n", over, bound * 100);
+    finishGated("devices", gated);
   });
 }
 
