@@ -390,48 +390,150 @@ double offGrid(std::mt19937& rng, const std::vector<double>& ax, double lo, doub
   return std::numeric_limits<double>::quiet_NaN();
 }
 
-}  // namespace
+// Draws forced into the first and the last interval of each axis, on top of the uniform draws
+// (which alone left them to chance: a uniform Vgs draw lands in 1.775..1.8 V once in 72), from a
+// stream of their own so that the uniform draws stay what they were. Fixed counts, fixed seeds.
+constexpr int kDrawsPerEdge = 2;      // per temperature, axis (Vsb, Vds, Vgs) and end
+constexpr int kDrawsPerTempEdge = 4;  // per end interval of the temperature axis, all axes uniform
+constexpr int kDrawsHot = 4;          // T in the last interval, Vsb 0.2..0.3 V: uniform, and per region
+constexpr unsigned kDrawEdgeStream = 0x0ED6E5u;
 
-std::vector<Bias> offGridBiases(const SweepGrid& g, const std::vector<double>& temps, int per_temp, unsigned seed) {
+struct DrawRange {
+  double lo, hi;
+};
+DrawRange drawFull(const std::vector<double>& ax) { return {ax.front(), ax.back()}; }
+// end 0: the first interval, 1: the last.
+DrawRange drawEnd(const std::vector<double>& ax, int end) {
+  if (ax.size() < 2) return drawFull(ax);
+  return end == 0 ? DrawRange{ax[0], ax[1]} : DrawRange{ax[ax.size() - 2], ax.back()};
+}
+// Vsb 0.2..0.3 V where the grid reaches it, else the grid's whole Vsb range. There (pfet_01v8_hvt
+// W1 L0.18, Vgs 0.09 V) the stored source current changes sign between 25 and 50 C, and the v1
+// table's interpolation was measured 16 to 33 % low at 104..120 C.
+DrawRange drawHotVsb(const std::vector<double>& ax) {
+  return ax.front() <= 0.2 && ax.back() >= 0.3 ? DrawRange{0.2, 0.3} : drawFull(ax);
+}
+// A temperature in (lo, hi) at least 2 C from both ends, rounded to 0.1 C (NaN if none).
+double drawTempIn(std::mt19937& rng, DrawRange r) {
+  if (!(r.hi - r.lo > 4.2)) return std::numeric_limits<double>::quiet_NaN();
+  std::uniform_real_distribution<double> u(r.lo + 2, r.hi - 2);
+  return std::round(u(rng) * 10) / 10;
+}
+
+Bias drawBias(std::mt19937& rng, const SweepGrid& g, double t, DrawRange vgs, DrawRange vds, DrawRange vsb) {
+  Bias b;
+  b.temp_c = t;
+  b.vgs = offGrid(rng, g.vgs, vgs.lo, vgs.hi);
+  b.vds = offGrid(rng, g.vds, vds.lo, vds.hi);
+  b.vsb = offGrid(rng, g.vsb, vsb.lo, vsb.hi);
+  return b;
+}
+// Forced draws in an interval narrower than offGrid's exclusion zones find no value: leave them out.
+void drawKeepFinite(std::vector<Bias>& v, size_t from) {
+  v.erase(std::remove_if(v.begin() + static_cast<long>(from), v.end(),
+                         [](const Bias& b) {
+                           return !std::isfinite(b.temp_c) || !std::isfinite(b.vgs) || !std::isfinite(b.vds) ||
+                                  !std::isfinite(b.vsb);
+                         }),
+          v.end());
+}
+
+// The uniform draws at `temps`, then kDrawsPerEdge at each temperature for each end of each bias axis.
+std::vector<Bias> drawWithEdges(const SweepGrid& g, const std::vector<double>& temps, int per_temp, unsigned seed) {
   std::mt19937 rng(seed);
   std::vector<Bias> out;
   for (double t : temps)
-    for (int k = 0; k < per_temp; ++k) {
-      Bias b;
-      b.temp_c = t;
-      b.vgs = offGrid(rng, g.vgs, g.vgs.front(), g.vgs.back());
-      b.vds = offGrid(rng, g.vds, g.vds.front(), g.vds.back());
-      b.vsb = offGrid(rng, g.vsb, g.vsb.front(), g.vsb.back());
-      out.push_back(b);
-    }
+    for (int k = 0; k < per_temp; ++k)
+      out.push_back(drawBias(rng, g, t, drawFull(g.vgs), drawFull(g.vds), drawFull(g.vsb)));
+  const size_t uniform = out.size();
+  std::mt19937 edge(seed ^ kDrawEdgeStream);
+  for (double t : temps)
+    for (int axis = 0; axis < 3; ++axis)
+      for (int end = 0; end < 2; ++end)
+        for (int k = 0; k < kDrawsPerEdge; ++k)
+          out.push_back(drawBias(edge, g, t, axis == 2 ? drawEnd(g.vgs, end) : drawFull(g.vgs),
+                                 axis == 1 ? drawEnd(g.vds, end) : drawFull(g.vds),
+                                 axis == 0 ? drawEnd(g.vsb, end) : drawFull(g.vsb)));
+  drawKeepFinite(out, uniform);
   return out;
 }
 
+}  // namespace
+
+std::vector<Bias> offGridBiases(const SweepGrid& g, const std::vector<double>& temps, int per_temp, unsigned seed) {
+  return drawWithEdges(g, temps, per_temp, seed);
+}
+
 std::vector<Bias> heldOutBiases(const SweepGrid& g, int per_temp, unsigned seed) {
-  return offGridBiases(g, heldOutTemps(), per_temp, seed);
+  std::vector<Bias> out = drawWithEdges(g, heldOutTemps(), per_temp, seed);
+  // The first and last temperature intervals (no held-out temperature lies in -40..-20 C): draws at
+  // temperatures off the grid inside them, uniform and at each end of each bias axis; then the
+  // last interval at Vsb 0.2..0.3 V.
+  if (g.temps_c.size() < 2) return out;
+  const size_t before = out.size();
+  std::mt19937 rng((seed + 1) ^ kDrawEdgeStream);
+  for (int tend = 0; tend < 2; ++tend) {
+    const DrawRange tr = drawEnd(g.temps_c, tend);
+    for (int k = 0; k < kDrawsPerTempEdge; ++k)
+      out.push_back(drawBias(rng, g, drawTempIn(rng, tr), drawFull(g.vgs), drawFull(g.vds), drawFull(g.vsb)));
+    for (int axis = 0; axis < 3; ++axis)
+      for (int end = 0; end < 2; ++end)
+        for (int k = 0; k < kDrawsPerEdge; ++k)
+          out.push_back(drawBias(rng, g, drawTempIn(rng, tr), axis == 2 ? drawEnd(g.vgs, end) : drawFull(g.vgs),
+                                 axis == 1 ? drawEnd(g.vds, end) : drawFull(g.vds),
+                                 axis == 0 ? drawEnd(g.vsb, end) : drawFull(g.vsb)));
+  }
+  for (int k = 0; k < kDrawsHot; ++k)
+    out.push_back(drawBias(rng, g, drawTempIn(rng, drawEnd(g.temps_c, 1)), drawFull(g.vgs), drawFull(g.vds),
+                           drawHotVsb(g.vsb)));
+  drawKeepFinite(out, before);
+  return out;
 }
 
 std::vector<Bias> heldOutRegionBiases(const DeviceFit& fit, const SweepGrid& g, const std::vector<double>& temps,
                                       int per_region, unsigned seed) {
+  // One draw in a region, Vds and Vsb within the given ranges and Vgs within the region's range
+  // cut to `vgs`; false after 200 attempts found none.
+  auto draw = [&](std::mt19937& rng, double t, int region, DrawRange vgs, DrawRange vds, DrawRange vsb, Bias& b) {
+    for (int attempt = 0; attempt < 200; ++attempt) {
+      b.temp_c = t;
+      b.vds = offGrid(rng, g.vds, vds.lo, vds.hi);
+      b.vsb = offGrid(rng, g.vsb, vsb.lo, vsb.hi);
+      double lo = region == 0 ? g.vgs.front() : std::max(g.vgs.front(), fit.strongBottom(t, b.vds, b.vsb));
+      double hi = region == 0 ? std::min(g.vgs.back(), fit.subTop(t, b.vds, b.vsb)) : g.vgs.back();
+      lo = std::max(lo, vgs.lo), hi = std::min(hi, vgs.hi);
+      if (!(hi > lo + 0.002)) continue;
+      b.vgs = offGrid(rng, g.vgs, lo, hi);
+      if (!std::isfinite(b.vgs)) continue;
+      if (region == 0 && fit.region(t, b.vgs, b.vds, b.vsb) != DeviceFit::Region::subthreshold) continue;
+      return true;
+    }
+    return false;
+  };
   std::mt19937 rng(seed);
   std::vector<Bias> out;
+  Bias b;
   for (double t : temps)
     for (int region = 0; region < 2; ++region)
       for (int k = 0; k < per_region; ++k)
-        for (int attempt = 0; attempt < 200; ++attempt) {
-          Bias b;
-          b.temp_c = t;
-          b.vds = offGrid(rng, g.vds, g.vds.front(), g.vds.back());
-          b.vsb = offGrid(rng, g.vsb, g.vsb.front(), g.vsb.back());
-          double lo = region == 0 ? g.vgs.front() : std::max(g.vgs.front(), fit.strongBottom(t, b.vds, b.vsb));
-          double hi = region == 0 ? std::min(g.vgs.back(), fit.subTop(t, b.vds, b.vsb)) : g.vgs.back();
-          if (!(hi > lo + 0.002)) continue;
-          b.vgs = offGrid(rng, g.vgs, lo, hi);
-          if (!std::isfinite(b.vgs)) continue;
-          if (region == 0 && fit.region(t, b.vgs, b.vds, b.vsb) != DeviceFit::Region::subthreshold) continue;
-          out.push_back(b);
-          break;
-        }
+        if (draw(rng, t, region, drawFull(g.vgs), drawFull(g.vds), drawFull(g.vsb), b)) out.push_back(b);
+  // Each end of each bias axis in each region (where a region does not reach an end, e.g.
+  // subthreshold and the last Vgs interval, 200 attempts find none and nothing is added); then, at
+  // temperatures in the last interval, Vsb 0.2..0.3 V.
+  std::mt19937 edge(seed ^ kDrawEdgeStream);
+  for (double t : temps)
+    for (int region = 0; region < 2; ++region) {
+      for (int axis = 0; axis < 3; ++axis)
+        for (int end = 0; end < 2; ++end)
+          for (int k = 0; k < kDrawsPerEdge; ++k)
+            if (draw(edge, t, region, axis == 2 ? drawEnd(g.vgs, end) : drawFull(g.vgs),
+                     axis == 1 ? drawEnd(g.vds, end) : drawFull(g.vds),
+                     axis == 0 ? drawEnd(g.vsb, end) : drawFull(g.vsb), b))
+              out.push_back(b);
+      if (g.temps_c.size() >= 2 && t >= g.temps_c[g.temps_c.size() - 2] && t <= g.temps_c.back())
+        for (int k = 0; k < kDrawsHot; ++k)
+          if (draw(edge, t, region, drawFull(g.vgs), drawFull(g.vds), drawHotVsb(g.vsb), b)) out.push_back(b);
+    }
   return out;
 }
 

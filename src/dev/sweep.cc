@@ -74,6 +74,23 @@ Batch sweepBatch(const Pdk& pdk, const DeviceSpec& d, const std::string& corner,
                           {},
                           grid.vgs.size() * grid.vds.size()});
     }
+  // The source current with no channel current (Vds = 0): the look-up table adds it back before
+  // interpolating, so that the interpolated quantity keeps one sign (dev/lut.hh).
+  Deck op = Deck::fromTemplate("op_fet_point.sp");
+  for (double t : grid.temps_c)
+    for (double vsb : grid.vsb) {
+      std::string id = fmt::format("j_t{}_vsb{}", spiceNum(t), spiceNum(vsb));
+      b.points.push_back({id,
+                          op.expand({{"point_id", id},
+                                     {"temp_c", spiceNum(t)},
+                                     {"vgs", "0"},
+                                     {"vds", "0"},
+                                     {"vsb", spiceNum(vsb)},
+                                     {"vg", "0"},
+                                     {"vd", "0"},
+                                     {"vb", spiceNum(-pol * vsb)}}),
+                          {"i_s", "i_d", "i_b"}});
+    }
   return b;
 }
 
@@ -90,6 +107,12 @@ DeviceData sweepResults(const Pdk& pdk, const DeviceSpec& d, const std::string& 
   out.grid = grid;
   size_t n = grid.size();
   out.i_channel.resize(n), out.i_drain.resize(n), out.i_body.resize(n);
+  const size_t slices = grid.temps_c.size() * grid.vsb.size();
+  if (res.size() != 2 * slices)
+    throw Error(fmt::format("{}: {} results, expected {} (a sweep and a Vds = 0 point per temperature and Vsb)",
+                            b.label, res.size(), 2 * slices));
+  out.i_source_vds0.resize(slices);
+  for (size_t k = 0; k < slices; ++k) out.i_source_vds0[k] = pol * res[slices + k].values.at("i_s");
   size_t p = 0;
   for (size_t it = 0; it < grid.temps_c.size(); ++it)
     for (size_t ib = 0; ib < grid.vsb.size(); ++ib, ++p) {

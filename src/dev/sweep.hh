@@ -23,6 +23,14 @@ struct DeviceData {
   std::string model_lib, ngspice_version;
   SweepGrid grid;
   std::vector<double> i_channel, i_drain, i_body;  // A, indexed by index()
+  // The source current at Vds = 0 (Vgs = 0), per (temperature, Vsb), in the i_channel convention:
+  // no channel current flows at Vds = 0, so this is the source junction's reverse current and gmin
+  // (-0.89e-14 to -1.06e-14 A at Vsb 0.1..0.6 V and -40..125 C in the nine twin-size FETs, tt;
+  // under 1e-23 A at Vsb = 0), the part of i_channel that reverses its sign near the floor.
+  // i_channel minus it was >= 0 at every node of those nine sweeps. Indexed by junctionIndex();
+  // empty when not measured.
+  std::vector<double> i_source_vds0;
+  size_t junctionIndex(size_t it, size_t ib) const { return it * grid.vsb.size() + ib; }
   size_t index(size_t it, size_t ib, size_t id, size_t ig) const {
     return ((it * grid.vsb.size() + ib) * grid.vds.size() + id) * grid.vgs.size() + ig;
   }
@@ -40,7 +48,9 @@ struct BiasCurrents {
 // so gmin must sit far below the channel current it would otherwise mask.
 constexpr double kDeviceGmin = 1e-15;
 
-// Batch/result pairs, so that many devices can share one worker pool (Runner::runAll).
+// Batch/result pairs, so that many devices can share one worker pool (Runner::runAll). A sweep
+// batch holds one DC sweep point per (temperature, Vsb) and, after them, one operating point per
+// (temperature, Vsb) at Vds = Vgs = 0 (DeviceData::i_source_vds0).
 Batch sweepBatch(const Pdk& pdk, const DeviceSpec& d, const std::string& corner, const SweepGrid& grid);
 DeviceData sweepResults(const Pdk& pdk, const DeviceSpec& d, const std::string& corner, const SweepGrid& grid,
                         const Batch& b, const std::vector<PointResult>& res, const std::string& ngspice_version);
