@@ -10,7 +10,9 @@
 #include "charz/internal_power.hh"
 #include "charz/library.hh"
 #include "charz/ring.hh"
+#include "cli/cmd_liberty.hh"
 #include "cli/common.hh"
+#include "cli/yosys_map.hh"
 #include "dev/analysis.hh"
 #include "liberty/compare.hh"
 #include "liberty/verify.hh"
@@ -328,6 +330,36 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     for (auto& r : pathChecks(runner, pdk, path_libs, "lod", Condition{"tt", 47, 1.71}, 0.1, 0.005, *out_dir + "/paths"))
       rows.push_back(r);
     part(*full ? "paths (lod twin libraries, Yosys, OpenSTA)" : "hd path (lod twin library, Yosys, OpenSTA)");
+    // The default twin library exactly as `obtra liberty --lib hd --cells twins` writes it (the twins
+    // and the cells ABC needs; lod, fine grid) at the path's 47 C 1.71 V, mapped by Yosys as written:
+    // tests/cases/mux_xor.v through read_liberty -lib, synth, abc -liberty (tcl/yosys_map.tcl).
+    {
+      LibertyArgs la;
+      la.cells = "twins", la.temp_c = 47, la.vdd = 1.71;
+      la.out = *out_dir + "/liberty/twins_hd.lib", la.report = *out_dir + "/liberty/twins_hd.md";
+      LibertyRun lr = runLiberty(runner, pdk, la);
+      libs.push_back(lr.out);
+      addAll(rows, lr.gate.results);
+      rows.push_back(infoRow("hd liberty --cells twins at tt 47 C 1.71 V (lod, fine grid): what ships",
+                             fmt::format("{} cell(s) written, {} left out", lr.gate.kept.size(), lr.gate.rejected.size()),
+                             lr.gate.why));
+      const std::string id = "hd/lod/fine/tt_47C_1.71V/liberty twins", mapped = *out_dir + "/liberty/mux_xor_hd.v";
+      std::remove(mapped.c_str());  // an earlier run's netlist must not stand in for this one's
+      YosysMapRun y = yosysMap(std::string(OBTRA_SOURCE_DIR) + "/tests/cases/mux_xor.v", "mux_xor", lr.out, mapped);
+      rows.push_back(gatedRow(evaluateOne(gate("tool_exit"), "tool_exit/yosys/mux_xor/" + id,
+                                          "hd Yosys maps mux_xor with `obtra liberty --cells twins`'s file, exit code",
+                                          y.exit_code)));
+      rows.push_back(gatedRow(evaluateOne(gate("tool_messages"), "tool_messages/yosys/mux_xor/" + id + "/warnings",
+                                          "hd Yosys maps mux_xor with `obtra liberty --cells twins`'s file, warnings",
+                                          y.warnings)));
+      if (y.exit_code != 0 || !fileExists(mapped)) {
+        writeFileAtomic(*out_dir + "/liberty/mux_xor_hd_yosys.log", y.log);
+        if (y.exit_code == 0)
+          rows.push_back(gatedRow(evaluateOne(gate("tool_exit"), "tool_exit/yosys/mux_xor/" + id + "/netlist",
+                                              "hd Yosys wrote the mapped mux_xor", 1, mapped + " missing")));
+      }
+      part("hd default twin library (liberty --cells twins, fine grid), Yosys maps mux_xor");
+    }
     if (*full) {
       // The same path on Magic-extracted cells (hd from .mag, hdll from GDS; parasitic C, per-finger
       // stress) on both sides, placed, routed and extracted by OpenROAD: its SPEF read by OpenSTA,

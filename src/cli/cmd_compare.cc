@@ -1,12 +1,12 @@
 #include <fmt/format.h>
 
-#include <filesystem>
+#include <algorithm>
 #include <map>
-#include <regex>
 #include <sstream>
 
 #include "charz/internal_power.hh"
 #include "charz/library.hh"
+#include "charz/ship_gate.hh"
 #include "cli/common.hh"
 #include "liberty/compare.hh"
 #include "report/plot.hh"
@@ -21,34 +21,14 @@ struct CompareArgs {
   std::string libs = "hd,hdll", process = "tt", netlists = "plain,lod", cells = "twins", out_dir = "out/compare";
 };
 
-
-struct ShippedCorner {
-  std::string name, process;
-  double temp_c, vdd;
-};
-
-// The kit's Liberty corners of a library (ccsnoise variants skipped), from their file names.
-std::vector<ShippedCorner> shippedCorners(const Pdk& pdk, CellLib lib) {
-  std::string dir = dirName(pdk.shippedLiberty(lib, "x"));
-  static const std::regex kName(R"(__(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)\.lib(\.gz)?$)");
-  std::vector<ShippedCorner> out;
-  for (auto& e : std::filesystem::directory_iterator(dir)) {
-    std::smatch m;
-    std::string f = e.path().filename().string();
-    if (!std::regex_search(f, m, kName)) continue;
-    double t = std::stod(m[3]) * (m[2] == "n" ? -1 : 1);
-    double v = std::stod(m[4]) + std::stod(m[5]) / 100;
-    out.push_back({cornerName(m[1], t, v), m[1], t, v});
-  }
-  std::sort(out.begin(), out.end(), [](auto& a, auto& b) { return a.name < b.name; });
-  return out;
-}
-
 }  // namespace
 
 void setupCompare(CLI::App& app, GlobalOptions& g) {
   auto a = std::make_shared<CompareArgs>();
-  auto* cmd = app.add_subcommand("compare", "our Liberty at every shipped corner of a process, against the kit's tables");
+  auto* cmd = app.add_subcommand("compare", "our Liberty at every shipped corner of a process, against the kit's tables; "
+                                            "each corner's Liberty holds only the cells whose tables pass their gate "
+                                            "(shipped_median; extracted_median for extracted cells), the others named "
+                                            "in its header, compare.md and <out dir>/rejected/<library>_<models>.md");
   cmd->add_option("--libs", a->libs, "hd,hdll")->capture_default_str();
   cmd->add_option("--process", a->process, "shipped corners whose process is one of these (tt,ss,ff)")->capture_default_str();
   cmd->add_option("--netlists", a->netlists, "netlist variants, each compared (plain,lod,extracted)")->capture_default_str();
@@ -65,23 +45,39 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
     std::string csv = "lib,netlist,corner,cell,arc,kind,where,ours,shipped,rel\n";
     // (lib, netlist, corner, cell, kind) -> samples; and (lib, netlist, kind) over everything.
     std::map<std::vector<std::string>, std::vector<ErrorSample>> per_cell, per_lib;
+    // Only what passes ships: each corner's Liberty holds the cells whose tables pass its gate.
+    std::vector<GateResult> gated;
+    std::string left_out;
     for (auto& libname : splitList(a->libs)) {
       CellLib lib = parseCellLib(libname);
       for (auto& corner : shippedCorners(pdk, lib)) {
-        if (std::find(procs.begin(), procs.end(), corner.process) == procs.end()) continue;
+        if (std::find(procs.begin(), procs.end(), corner.cond.corner) == procs.end()) continue;
         for (auto& nl : splitList(a->netlists)) {
           LibraryRequest req;
           req.lib = lib;
           req.variant = parseVariant(nl);
-          req.cond = Condition{corner.process, corner.temp_c, corner.vdd};
+          req.cond = corner.cond;
           req.cells = cells;
           // Header facts and each cell's grid from the corner compared against: the kit's grids
           // differ between corners (hd tt_100C_1v80 has 3.51 fF where tt_025C_1v80 has 3.47 fF).
           req.header_corner = corner.name;
           fmt::print(stderr, "compare: {} {} at {}\n", libname, nl, corner.name);
           LibraryResult r = buildLibrary(runner, pdk, req);
-          writeFileAtomic(a->out_dir + "/" + r.library_name + "_" + a->models + ".lib", r.liberty_text);
           auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, corner.name));
+          ShipGate sg = shipGate(r.cells, lib, req.variant, req.flavour, req.cond, *ref);
+          gated.insert(gated.end(), sg.results.begin(), sg.results.end());
+          const std::string stem = r.library_name + "_" + a->models, lib_path = a->out_dir + "/" + stem + ".lib";
+          std::string rejected = writeRejected(a->out_dir, stem, r.library_name, sg);
+          if (sg.kept.empty()) {
+            // No empty library, and no earlier run's file with the tables that now miss.
+            removeIfHoldsRejected(lib_path, sg);
+            left_out += fmt::format("- {} {} at {}: every cell left out, no Liberty written ({})\n", libname, nl,
+                                    corner.name, rejected);
+          } else {
+            writeFileAtomic(lib_path, gatedLibertyText(pdk, req, r, sg));
+          }
+          for (auto& c : sg.rejected)
+            left_out += "- " + libname + " " + nl + " at " + corner.name + ": " + rejectedLine(c) + "\n";
           for (auto& ct : r.cells) {
             // Timing entries, and the internal energy per output cycle (rise_power + fall_power).
             std::vector<EntryError> entries = entryErrors(ct, *ref);
@@ -114,10 +110,16 @@ void setupCompare(CLI::App& app, GlobalOptions& g) {
       md += fmt::format("| {} | {} | {} | {} | {} | {:.1f} % | {} | {} | {} |\n", k[0], k[1], k[2], k[3], k[4],
                         st.median_abs * 100, pct(st.median_signed), pct(st.worst_signed), st.worst_where);
     }
+    md += "\n## Left out of the Liberty files\n\nA cell with a table kind past its gate (shipped_median, or "
+          "extracted_median for extracted cells, per cell and table kind at the corner) is left out of that corner's "
+          "Liberty file, which names it in its header; the entries above still count it.\n\n" +
+          (left_out.empty() ? std::string("None: every cell passed at every corner.\n") : left_out);
     writeFileAtomic(a->out_dir + "/compare.md", md);
     runPlot({"hist", a->out_dir + "/errors.csv", a->out_dir + "/histograms.png"});
     printRunnerStats(runner);
     fmt::print("{}\nwrote {}/compare.md, errors.csv, histograms.png\n", md.substr(0, md.find("\nPer cell")), a->out_dir);
+    if (!left_out.empty()) fmt::print("left out of the Liberty files:\n{}", left_out);
+    finishGated("compare", gated);
   });
 }
 

@@ -7,6 +7,7 @@
 
 #include "charz/heldout.hh"
 #include "cli/common.hh"
+#include "liberty/header.hh"
 #include "report/gate.hh"
 #include "report/stats.hh"
 #include "util/fs.hh"
@@ -53,18 +54,31 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
 
     std::map<std::string, std::vector<ErrorSample>> by_kind;
     std::string rows;
-    for (auto& hc : heldOutErrors(runner, pdk, req, lib, a->points, a->seed))
+    // Gated per cell and table kind, as `obtra check` gates its fine-grid tables:
+    // direct_worst/<lib>/<netlist>/<condition>/<grid>/<cell>/<kind>.
+    std::vector<GateResult> gated;
+    const std::string netlist_tag =
+        variantName(req.variant) + (req.flavour == Flavour::shipped ? "" : "_" + flavourName(req.flavour));
+    for (auto& hc : heldOutErrors(runner, pdk, req, lib, a->points, a->seed)) {
+      std::vector<std::string> kinds;
+      for (auto& [kind, es] : hc.by_kind) kinds.push_back(kind);
+      auto rs = evaluatePerKind(gate("direct_worst"),
+                                fmt::format("{}/{}/{}/{}/{}", shortName(req.lib), netlist_tag,
+                                            cornerName(a->corner, a->temp, a->vdd), gridName(req.grid), hc.liberty_name.substr(hc.liberty_name.find("__") + 2)),
+                                fmt::format("{} {{kind}} table vs direct runs, {} off-grid points per arc", hc.liberty_name,
+                                            a->points),
+                                relativeByKind(hc.by_kind), kinds);
+      gated.insert(gated.end(), rs.begin(), rs.end());
       for (auto& [kind, es] : hc.by_kind) {
         ErrorStats st = summarize(es);
         rows += fmt::format("| {} | {} | {} | {:.2f} % | {} | {} |\n", hc.liberty_name, kind, st.n,
                             st.median_abs * 100, pct(st.worst_signed), st.worst_where);
         for (auto e : es) by_kind[kind].push_back({e.ours, e.ref, hc.liberty_name + " " + e.where});
       }
+    }
     std::string summary;
-    int over = 0;
     for (auto& [kind, es] : by_kind) {
       ErrorStats st = summarize(es);
-      over += !(st.worst_abs <= gate("direct_worst").bound);
       // The largest absolute miss too: a relative error is large where the delay itself nears 0.
       double abs_worst = 0;
       for (auto& e : es) abs_worst = std::max(abs_worst, std::fabs(e.ours - e.ref));
@@ -88,7 +102,7 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
     writeFileAtomic(out, md);
     printRunnerStats(runner);
     fmt::print("{}report {}\n", md, out);
-    if (over) fmt::print(stderr, "{} table type(s) beyond 5 % worst\n", over);
+    finishGated("heldout", gated);
   });
 }
 

@@ -8,6 +8,7 @@
 
 #include "charz/paths.hh"
 #include "cli/common.hh"
+#include "cli/yosys_map.hh"
 #include "report/gate.hh"
 #include "report/sta.hh"
 #include "report/stats.hh"
@@ -69,6 +70,12 @@ ToolRun runYosys(const std::vector<std::pair<std::string, std::string>>& env) {
 }
 
 }  // namespace
+
+YosysMapRun yosysMap(const std::string& design, const std::string& top, const std::string& liberty,
+                     const std::string& mapped) {
+  ToolRun t = runYosys({{"OBTRA_DESIGN", design}, {"OBTRA_TOP", top}, {"OBTRA_LIB", liberty}, {"OBTRA_MAPPED", mapped}});
+  return {t.exit_code, t.warnings, t.log};
+}
 
 std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vector<std::string>& libs,
                                  const std::string& netlist, const Condition& cond, double slew_ns, double load_pf,

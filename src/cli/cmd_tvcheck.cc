@@ -100,7 +100,9 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
          [](const ArcPoint& p) { return p.rise_power + p.fall_power; }}};
     std::string rows, summary;
     std::map<std::string, std::vector<ErrorSample>> by_kind;
-    int failed = 0;
+    // Gated per cell and table kind (every arc of the cell together), as heldout gates them:
+    // direct_worst/<lib>/<netlist>/<corner>_T<nt>xV<nv>_<T range>C_<V range>V/<grid>/<cell>/<kind>.
+    std::map<std::string, std::map<std::string, std::vector<ErrorSample>>> per_cell;  // cell -> kind -> samples
     for (auto& [kind, table, direct_value] : kinds)
       for (auto& [key, pts] : points) {
         auto [c, ai] = key;
@@ -117,7 +119,8 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
                                     pts[k].temp_c, pts[k].vdd)});
         }
         ErrorStats st = summarize(es);
-        failed += !(st.worst_abs <= gate("direct_worst").bound);
+        auto& mine = per_cell[ref.cells[c].liberty_name][kind];
+        mine.insert(mine.end(), es.begin(), es.end());
         rows += fmt::format("| {} | {} | {} | {} | {:.2f} % | {} | {} |\n", ref.cells[c].liberty_name,
                             ref.cells[c].arcs[ai].arc.label(), kind, st.n, st.median_abs * 100, pct(st.worst_signed),
                             st.worst_where.substr(st.worst_where.find(" slew") + 1));
@@ -140,7 +143,22 @@ void setupTvCheck(CLI::App& app, GlobalOptions& g) {
                                      a->points, md));
     printRunnerStats(runner);
     fmt::print("{}report {}\n", md, out);
-    if (failed) throw Error(fmt::format("{} table(s) beyond 5 % at held-out (slew, load, T, V) points", failed));
+    std::vector<GateResult> gated;
+    const std::string cond = fmt::format("{}_T{}xV{}_{:g}..{:g}C_{:g}..{:g}V", a->corner, ts.size(), vs.size(), ts.front(),
+                                         ts.back(), vs.front(), vs.back());
+    for (auto& [cell, kinds] : per_cell) {
+      std::vector<std::string> names;
+      for (auto& [kind, es] : kinds) names.push_back(kind);
+      auto rs = evaluatePerKind(gate("direct_worst"),
+                                fmt::format("{}/{}/{}/{}/{}", shortName(req.lib), variantName(req.variant), cond,
+                                            gridName(req.grid), cell.substr(cell.find("__") + 2)),
+                                fmt::format("{} {{kind}} tables at T x V {} interpolated vs direct runs, {} held-out "
+                                            "(slew, load, T, V) points per arc",
+                                            cell, cond, a->points),
+                                relativeByKind(kinds), names);
+      gated.insert(gated.end(), rs.begin(), rs.end());
+    }
+    finishGated("tvcheck", gated);
   });
 }
 

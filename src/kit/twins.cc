@@ -18,6 +18,28 @@ const std::vector<std::string>& twinCells() {
   return kCells;
 }
 
+const std::vector<std::string>& mappingCells() {
+  static const std::vector<std::string> kCells = {"buf_1"};
+  return kCells;
+}
+
+std::vector<std::string> libertyCellList(const std::string& s) {
+  std::vector<std::string> v;
+  if (s == "twins") {
+    v = twinCells();
+    v.insert(v.end(), mappingCells().begin(), mappingCells().end());
+    return v;
+  }
+  size_t from = 0;
+  while (from <= s.size()) {
+    size_t to = s.find(',', from);
+    if (to == std::string::npos) to = s.size();
+    if (to > from) v.push_back(s.substr(from, to - from));
+    from = to + 1;
+  }
+  return v;
+}
+
 // The subckt names of a kit netlist, lower case, read once per file per process. A file that
 // cannot be read is an Error naming it: only a file read fine can say that a cell is absent.
 static const std::set<std::string>& twinNetlistCells(const std::string& path, const std::string& lib_name) {
