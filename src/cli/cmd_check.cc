@@ -14,6 +14,8 @@
 #include "cli/common.hh"
 #include "cli/yosys_map.hh"
 #include "dev/analysis.hh"
+#include "dev/served.hh"
+#include "charz/ship_gate.hh"
 #include "liberty/compare.hh"
 #include "liberty/verify.hh"
 #include "report/gate.hh"
@@ -156,8 +158,18 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       req.lib = lib;
       req.variant = NetlistVariant::extracted;
       req.cells = {"inv_1", "inv_8"};
-      LibraryResult r = build(req);
+      LibraryResult r = buildLibrary(runner, pdk, req);
       auto ref = ShippedLibrary::load(pdk.shippedLiberty(lib, "tt_025C_1v80"));
+      // Written as `obtra liberty` writes it: only the cells whose tables pass (shipGate); the
+      // figures below are measured on every cell characterised, the left-out ones included.
+      {
+        ShipGate sg = shipGate(r.cells, lib, req.variant, req.flavour, req.cond, *ref);
+        std::string path = *out_dir + "/" + r.library_name + ".lib";
+        writeFileAtomic(path, gatedLibertyText(pdk, req, r, sg));
+        libs.push_back(path);
+        rows.push_back(infoRow(fmt::format("{} extracted inv_1, inv_8 at tt 25 C 1.8 V: what ships", shortName(lib)),
+                               fmt::format("{} cell(s) written, {} left out", sg.kept.size(), sg.rejected.size()), sg.why));
+      }
       for (size_t c = 0; c < r.cells.size(); ++c) {
         const CellTables& cell = r.cells[c];
         addAll(rows, evaluatePerKind(gate("extracted_median"),
@@ -173,30 +185,8 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     // the LUT and the two laws in their regions, and a LUT with its currents x1000 (planted).
     {
       DeviceRun dr = runDevices(runner, pdk, twinDevices(pdk), "tt", SweepGrid::standard(), 40);
-      for (size_t k = 0; k < dr.specs.size(); ++k) {
-        const std::string key = dr.specs[k].key();
-        std::map<std::string, std::vector<ErrorSample>> laws, lut;
-        for (auto& row : dr.replays[k].rows) {
-          auto& dst = row.what == "LUT" ? lut["lut current"]
-                      : row.what == "subthreshold law" ? laws["subthreshold"]
-                                                       : laws["alpha-power"];
-          for (auto& e : row.samples) dst.push_back({e.ours, e.ref, row.region + ", " + e.where});
-        }
-        addAll(rows, evaluatePerKind(gate("lut_replay"), "tt/" + key,
-                                     key + " LUT vs direct runs, held-out biases at -13/38/71/104 C, every region",
-                                     relativeByKind(lut)));
-        // The LUT at the extra held-out points drawn inside the laws' domains (low currents, near
-        // the floor), gated like the uniform draws.
-        std::map<std::string, std::vector<ErrorSample>> lut_more;
-        for (auto& row : dr.replays[k].lut_more_rows)
-          for (auto& e : row.samples) lut_more["lut current"].push_back({e.ours, e.ref, row.region + ", " + e.where});
-        addAll(rows, evaluatePerKind(gate("lut_replay"), "tt/" + key + "/law-domain draws",
-                                     key + " LUT vs direct runs, the held-out biases drawn in the laws' domains",
-                                     relativeByKind(lut_more)));
-        addAll(rows, evaluatePerKind(gate("device_law"), "tt/" + key,
-                                     key + " {kind} law vs direct runs, held-out biases in its region",
-                                     relativeByKind(laws)));
-      }
+      // The same gate instances `obtra devices` evaluates and serves by (src/dev/served.cc).
+      for (size_t k = 0; k < dr.specs.size(); ++k) addAll(rows, deviceGateResults(dr, k, "tt"));
       DeviceLut planted = dr.luts.at(0);
       for (auto& x : planted.i_channel) x *= 1000;
       std::vector<ErrorSample> bad;
@@ -254,20 +244,19 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
 
     // The N_leak ring: model calibrated at 20 and 80 C (1.8 V), replayed at temperatures and
     // supplies it never saw; the two-point temperature estimate from the same sweep; Celsius for
-    // kelvin planted. The supply points are the lowest and the highest of the rings report's 20
-    // held-out points (seed 91).
+    // kelvin planted. The rings report's 20 held-out points (seed 91) choose the served domain as
+    // `obtra rings` does (servedLeakDomain); four fresh points inside it (seed 92), never used to
+    // choose it, judge the model as served.
     {
       LeakRingSpec ls;
+      const Gate& g = gate("nleak_model");
       std::vector<std::pair<double, double>> sweep, held = {{12.5, 1.8}, {37.5, 1.8}, {62.5, 1.8}, {92.5, 1.8}};
       auto report_set = leakHeldOut(20, 1.2, 1.95, 91);
-      auto by_v = [](auto& a, auto& b) { return a.second < b.second; };
-      std::vector<std::pair<double, double>> supply = {*std::min_element(report_set.begin(), report_set.end(), by_v),
-                                                       *std::max_element(report_set.begin(), report_set.end(), by_v)};
       for (double t : tsenseTemps()) sweep.push_back({t, 1.8});
-      Batch bs = leakRingBatch(pdk, ls, sweep), bh = leakRingBatch(pdk, ls, held), bv = leakRingBatch(pdk, ls, supply);
+      Batch bs = leakRingBatch(pdk, ls, sweep), bh = leakRingBatch(pdk, ls, held), bv = leakRingBatch(pdk, ls, report_set);
       auto res = runner.runAll({&bs, &bh, &bv});
       auto ps = leakRingResults(bs, res[0], sweep), ph = leakRingResults(bh, res[1], held),
-           pv = leakRingResults(bv, res[2], supply);
+           pv = leakRingResults(bv, res[2], report_set);
       auto [fn, fp] = leakRingDeviceFits(runner, pdk, ls);
       auto at = [&](double t) {
         for (auto& p : ps)
@@ -275,18 +264,33 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
         throw obtra::Error("check: no ring point at " + std::to_string(t));
       };
       LeakRingModel m = calibrateLeakRing(ls, fn, at(20), at(80));
-      writeFileAtomic(leakModelPath(*out_dir, ls), m.toJson());
       auto errors = [&](const std::vector<LeakRingPoint>& pts) {
         std::vector<ErrorSample> es;
-        for (auto& p : pts) es.push_back({m.frequency(p.vdd, p.temp_c), p.freq_hz, fmt::format("{:g} C, {:g} V", p.temp_c, p.vdd)});
+        for (auto& p : pts) es.push_back({m.frequency(p.vdd, p.temp_c), p.freq_hz, fmt::format("{:g} C, {:.3f} V", p.temp_c, p.vdd)});
         return es;
       };
-      rows.push_back(gatedRow(evaluate(gate("nleak_model"), "nleak_model/tt/x5/1.8V/frequency",
+      rows.push_back(gatedRow(evaluate(g, leakGateId(ls, "1.8V"),
                                        "N_leak ring model vs direct runs, 4 held-out temperatures at 1.8 V", errors(ph))));
-      rows.push_back(gatedRow(evaluate(gate("nleak_model"), "nleak_model/tt/x5/1.2-1.95V/frequency",
-                                       "N_leak ring model vs direct runs at the lowest and highest supply of the "
-                                       "report's held-out set (10..100 C x 1.2..1.95 V)",
+      rows.push_back(gatedRow(evaluate(g, leakGateId(ls, "1.2-1.95V"),
+                                       "N_leak ring model vs direct runs at the report's held-out set (10..100 C x 1.2..1.95 V)",
                                        errors(pv))));
+      // The served domain from the report's held-out set and the 1.8 V sweep, as `obtra rings` chooses it.
+      std::vector<LeakRingPoint> judged = pv;
+      for (auto& p : ps)
+        if (p.temp_c != 20 && p.temp_c != 80) judged.push_back(p);
+      m.domain = servedLeakDomain(m, judged, 1.8, g.bound);
+      if (m.domain.v_lo > m.domain.v_hi) {
+        rows.push_back(gatedRow(evaluate(g, leakGateId(ls, "served"), "N_leak ring model: no served domain", std::vector<ErrorSample>{})));
+      } else {
+        auto fresh = pointsInside(m.domain, 4, 92);
+        Batch bf = leakRingBatch(pdk, ls, fresh);
+        auto pf = leakRingResults(bf, runner.run(bf), fresh);
+        rows.push_back(gatedRow(evaluate(g, leakGateId(ls, "served"),
+                                         "N_leak ring model as served (" + m.domain.text() +
+                                             ") vs direct runs at 4 fresh points inside it (seed 92)",
+                                         errors(pf))));
+        writeFileAtomic(leakModelPath(*out_dir, ls), m.toJson());
+      }
       auto tsenseValues = [](const TsenseResult& tr) {
         std::vector<GateValue> v;
         for (auto& r : tr.rows) v.push_back({r.est_linear - r.temp_c, fmt::format("{:g} C", r.temp_c)});
@@ -316,8 +320,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       for (auto& run : runRings(runner, pdk, specs, held))
         rows.push_back(gatedRow(evaluate(
             gate("ring_model"),
-            fmt::format("ring_model/tt/{}/{}/{}/x{}/frequency", shortName(run.spec.lib), variantName(run.spec.variant),
-                        run.spec.cell, run.spec.stages),
+            ringGateId(run.spec),
             fmt::format("{} {} ring model vs direct runs at {} C {} V and {} C {} V", shortName(run.spec.lib), run.spec.cell,
                         held[0].first, held[0].second, held[1].first, held[1].second),
             run.held)));
