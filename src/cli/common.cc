@@ -99,44 +99,6 @@ std::string finishGated(const std::string& subcommand, const std::vector<GateRes
   return table;
 }
 
-std::string rejectedPath(const std::string& model_path) {
-  size_t slash = model_path.rfind('/');
-  std::string dir = slash == std::string::npos ? "." : model_path.substr(0, slash);
-  std::string name = slash == std::string::npos ? model_path : model_path.substr(slash + 1);
-  if (size_t dot = name.rfind('.'); dot != std::string::npos) name = name.substr(0, dot);
-  return dir + "/rejected/" + name + ".md";
-}
-
-bool shipOrReject(const std::string& model_path, const std::string& model_text, const GateResult& r,
-                  const std::string& what) {
-  const std::string rej = rejectedPath(model_path);
-  if (r.pass) {
-    writeFileAtomic(model_path, model_text);
-    std::remove(rej.c_str());
-    return true;
-  }
-  std::remove(model_path.c_str());  // never serve an earlier run's model of what now misses
-  bool listed = false;
-  for (auto& n : loadNotYetMet(notYetMetPath())) listed = listed || n.id == r.instance;
-  writeFileAtomic(rej, fmt::format("{} is not served: {} missed gate {} ({}), measured {}; {}\n\n"
-                                   "Left out by the run that wrote this file; the model file {} is not written. "
-                                   "It is served again once a run measures it within its bound.\n",
-                                   what, r.label, r.instance, r.gate ? r.gate->boundText() : "-", r.measured(),
-                                   listed ? "listed in tests/not_yet_met.tsv"
-                                          : "NOT listed in tests/not_yet_met.tsv (an unlisted miss)",
-                                   model_path));
-  return false;
-}
-
-void refuseAbsentModel(const std::string& model_path, const std::string& what, const std::string& run_hint) {
-  const std::string rej = rejectedPath(model_path);
-  if (fileExists(rej)) {
-    std::string text = readFile(rej);
-    throw Error(text.substr(0, text.find('\n')) + " (" + rej + ")");
-  }
-  throw Error(fmt::format("no {} at {}: run '{}' first", what, model_path, run_hint));
-}
-
 double childCpuSeconds() {
   struct rusage ru {};
   getrusage(RUSAGE_CHILDREN, &ru);

@@ -1,5 +1,6 @@
 // Only what passes ships: the served domain of a ring model, the supply interval chosen from
 // held-out points, and `predict ring` refusing what is left out or outside.
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include <sys/wait.h>
@@ -11,6 +12,8 @@
 #include "cases.hh"
 #include "charz/leak_ring.hh"
 #include "charz/served.hh"
+#include "report/gate.hh"
+#include "report/ship.hh"
 #include "util/fs.hh"
 
 using namespace obtra;
@@ -184,4 +187,42 @@ TEST(Served, PredictRingRefusesAModelLeftOut) {
   CmdRun none = runObtra("predict ring --lib hdll --cell inv_8 --dir '" + dir + "' --vdd 1.8 --temp 25", dir);
   EXPECT_EQ(none.status, 1);
   EXPECT_NE(none.err.find("obtra rings --libs hdll --cells inv_8"), std::string::npos) << none.err;
+}
+
+// A model whose gate passes is written and an earlier rejection removed; one just past the bound,
+// either sign, is not written, an earlier model file of it is removed, and rejected/ names it with
+// its measured error and gate instance.
+TEST(Served, ShipOrRejectWritesOnlyWhatPasses) {
+  std::string dir = tempDir("served-ship");
+  const std::string path = dir + "/hd_inv_1_lod_tt_x20.json", rej = dir + "/rejected/hd_inv_1_lod_tt_x20.md";
+  const Gate& g = gate("ring_model");
+  for (double e : {0.051, -0.051}) {
+    writeFileAtomic(path, "earlier model");
+    GateResult miss = evaluate(g, "ring_model/tt/hd/lod/inv_1/x20/frequency", "hd inv_1 ring model",
+                               std::vector<GateValue>{{0.01, "a"}, {e, "-38.6 C, 1.508 V"}, {-0.02, "b"}});
+    EXPECT_FALSE(shipOrReject(path, "{}", miss, "ring model hd inv_1")) << e;
+    EXPECT_FALSE(fileExists(path)) << e;
+    ASSERT_TRUE(fileExists(rej)) << e;
+    std::string note = readFile(rej);
+    EXPECT_NE(note.find("ring_model/tt/hd/lod/inv_1/x20/frequency"), std::string::npos) << note;
+    EXPECT_NE(note.find(fmt::format("{:+.1f} %", e * 100)), std::string::npos) << note;
+    EXPECT_NE(note.find("-38.6 C, 1.508 V"), std::string::npos) << note;
+    try {
+      refuseAbsentModel(path, "ring model hd inv_1", "obtra rings");
+      ADD_FAILURE() << "a rejected model was not refused";
+    } catch (const Error& x) {
+      EXPECT_NE(std::string(x.what()).find("not served"), std::string::npos) << x.what();
+    }
+  }
+  for (double e : {0.049, -0.049}) {
+    GateResult pass = evaluate(g, "ring_model/tt/hd/lod/inv_1/x20/frequency", "hd inv_1 ring model",
+                               std::vector<GateValue>{{0.01, "a"}, {e, "b"}});
+    EXPECT_TRUE(shipOrReject(path, "{\"model\": 1}", pass, "ring model hd inv_1")) << e;
+    EXPECT_EQ(readFile(path), "{\"model\": 1}");
+    EXPECT_FALSE(fileExists(rej)) << e;  // an earlier rejection no longer stands
+  }
+  // An empty sample or a NaN is never a pass: not written.
+  GateResult nan = evaluate(g, "x", "x", std::vector<GateValue>{{std::nan(""), "a"}});
+  EXPECT_FALSE(shipOrReject(path, "{}", nan, "ring model hd inv_1"));
+  EXPECT_FALSE(fileExists(path));
 }
