@@ -289,6 +289,10 @@ void setupDevices(CLI::App& app, GlobalOptions& g) {
       std::vector<GateResult> gr = deviceGateResults(run, k, a->corner);
       gated.insert(gated.end(), gr.begin(), gr.end());
       ServedDomain sd = decideServed(run, k, a->corner, gr);
+      // The fitted ends too: a miss there is left out of the served range and must stand on the list.
+      for (const ServedModel* m : {&sd.sub, &sd.strong, &sd.lut})
+        for (auto& e : m->ends)
+          if (e.n > 0) gated.push_back(e.result);
       writeServedDevice(a->out_dir, sd, run.luts[k].text(), fits[k].toJson(), listed);
       served.push_back(sd);
       writeFileAtomic(base + "_floor.csv", floorCsv(data[k], fits[k]));

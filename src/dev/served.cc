@@ -65,7 +65,8 @@ ServedEnd srvEndOf(double t, const std::vector<ErrorSample>& s, const Gate& g, c
   e.temp_c = t;
   e.n = static_cast<int>(s.size());
   if (s.empty()) return e;  // nothing replayed there: not counted
-  GateResult r = evaluate(g, id, id, s);
+  GateResult r = evaluate(g, id, id + " (a fitted end: off-grid biases; a miss there shortens the served range)", s);
+  e.result = r;
   e.counted = r.pass, e.worst = r.worst, e.median = r.median_abs, e.where = r.where;
   if (!r.message.empty()) e.counted = false, e.where = r.message;
   return e;

@@ -63,6 +63,7 @@ struct ServedEnd {
   int n = 0;
   double worst = 0, median = 0;
   std::string where;
+  GateResult result;  // the gate evaluated there (n > 0): `obtra devices` reports it with its gates
 };
 
 struct ServedModel {
