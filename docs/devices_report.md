@@ -1,54 +1,56 @@
+<!-- Written by `obtra -j 6 devices` at commit 5eec43f (this machine, 8 cores, ngspice-45); trimmed to the summary, the first device's section and what is served: `obtra devices` writes all nine sections to out/reports/devices.md. -->
+
 # Device sweeps and fits (tt corner)
 
 Models /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice (ngspice-45), gmin 1e-15 S. Sweep: T -40, -20, 0, 25, 50, 75, 100, 125 C; Vsb 0..0.6 V; Vds 0.05..1.8 V (36 steps); Vgs 0..1.8 V (73 steps). Held-out: at each of -13, 38, 71 and 104 C, 40 biases drawn uniformly off the grid (seed 1000 + device) and 40 in each law's domain (seed 2000 + device); the same at the fitted ends -40 and 125 C (seeds 3000, 4000), reported apart. Gate device_law: worst |error| <= 5 % of each law in its domain at the held-out temperatures; the LUT gate takes the uniform draws above 10 x the drain floor, as before.
 
-Time: whole job 29.1 s (0 ngspice runs, 0 points simulated, 6946 cache hits; fits 16.8 s on 6 threads, one device each).
+Time: whole job 16.9 s (0 ngspice runs, 0 points simulated, 9600 cache hits; fits 7.7 s on 6 threads, one device each).
 
 ## Held-out replay per device and region
 
 | device | W/L (um) | region | held-out n | refined median | refined worst | worst at | bare median | bare worst | LUT worst (gated sample) |
 |---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.65/0.15 | subthreshold | 197 | 0.16 % | -0.9 % | -13 C, Vgs 0.188, Vds 0.070, Vsb 0.092 V | 8.91 % | +110.0 % | -1.8 % |
-| nfet_01v8 | 0.65/0.15 | strong inversion | 252 | 0.41 % | +2.3 % | -13 C, Vgs 0.892, Vds 0.327, Vsb 0.368 V | 4.50 % | +46.2 % | -1.8 % |
-| nfet_01v8 | 0.65/0.18 | subthreshold | 190 | 0.16 % | +1.2 % | 104 C, Vgs 0.345, Vds 0.115, Vsb 0.024 V | 6.63 % | +113.3 % | +3.5 % |
-| nfet_01v8 | 0.65/0.18 | strong inversion | 257 | 0.51 % | +2.4 % | -13 C, Vgs 0.830, Vds 1.674, Vsb 0.058 V | 3.49 % | -43.8 % | +3.5 % |
-| nfet_01v8_lvt | 0.65/0.15 | subthreshold | 204 | 0.17 % | -2.5 % | -13 C, Vgs 0.039, Vds 0.367, Vsb 0.008 V | 5.28 % | +54.9 % | -3.1 % |
-| nfet_01v8_lvt | 0.65/0.15 | strong inversion | 244 | 0.77 % | +2.6 % | 104 C, Vgs 1.771, Vds 0.824, Vsb 0.524 V | 3.96 % | +36.4 % | -3.1 % |
-| nfet_01v8_lvt | 0.65/0.18 | subthreshold | 192 | 0.18 % | -0.8 % | -13 C, Vgs 0.407, Vds 1.396, Vsb 0.025 V | 5.97 % | +53.7 % | -1.8 % |
-| nfet_01v8_lvt | 0.65/0.18 | strong inversion | 251 | 0.72 % | -3.1 % | -13 C, Vgs 1.466, Vds 0.316, Vsb 0.042 V | 3.34 % | +21.3 % | -1.8 % |
-| pfet_01v8 | 1/0.15 | subthreshold | 193 | 0.72 % | +4.2 % | -13 C, Vgs 0.139, Vds 0.073, Vsb 0.508 V | 10.60 % | +1958.5 % | -1.7 % |
-| pfet_01v8 | 1/0.15 | strong inversion | 226 | 0.65 % | +3.1 % | 38 C, Vgs 1.740, Vds 1.065, Vsb 0.581 V | 4.82 % | +16.5 % | -1.7 % |
-| pfet_01v8 | 1/0.18 | subthreshold | 200 | 0.29 % | +1.6 % | 71 C, Vgs 0.009, Vds 0.536, Vsb 0.014 V | 15.58 % | +1157.1 % | -1.6 % |
-| pfet_01v8 | 1/0.18 | strong inversion | 239 | 0.55 % | +2.7 % | -13 C, Vgs 1.793, Vds 0.776, Vsb 0.520 V | 2.64 % | +18.6 % | -1.6 % |
-| pfet_01v8_hvt | 1/0.15 | subthreshold | 201 | 0.29 % | +2.3 % | 104 C, Vgs 0.557, Vds 0.762, Vsb 0.542 V | 22.51 % | +1272.1 % | -1.6 % |
-| pfet_01v8_hvt | 1/0.15 | strong inversion | 236 | 0.93 % | +3.1 % | -13 C, Vgs 1.732, Vds 0.561, Vsb 0.553 V | 2.86 % | +18.0 % | -1.6 % |
-| pfet_01v8_hvt | 1/0.18 | subthreshold | 209 | 0.21 % | -2.2 % | 38 C, Vgs 0.694, Vds 0.085, Vsb 0.019 V | 25.82 % | +950.6 % | -0.9 % |
-| pfet_01v8_hvt | 1/0.18 | strong inversion | 218 | 0.62 % | -2.2 % | 104 C, Vgs 1.140, Vds 0.295, Vsb 0.583 V | 1.89 % | +8.7 % | -0.9 % |
-| pfet_01v8_lvt | 1/0.35 | subthreshold | 158 | 0.32 % | +1.8 % | 38 C, Vgs 0.057, Vds 0.068, Vsb 0.015 V | 31.14 % | +96.9 % | -1.2 % |
-| pfet_01v8_lvt | 1/0.35 | strong inversion | 277 | 0.73 % | +4.5 % | -13 C, Vgs 1.795, Vds 1.637, Vsb 0.475 V | 4.22 % | +43.0 % | -1.2 % |
+| nfet_01v8 | 0.65/0.15 | subthreshold | 259 | 0.17 % | +1.2 % | -34.2 C, Vgs 0.589, Vds 0.062, Vsb 0.380 V | 10.08 % | +125.3 % | -1.8 % |
+| nfet_01v8 | 0.65/0.15 | strong inversion | 343 | 0.40 % | +2.5 % | -13 C, Vgs 0.867, Vds 1.792, Vsb 0.476 V | 4.72 % | +46.2 % | -1.8 % |
+| nfet_01v8 | 0.65/0.18 | subthreshold | 254 | 0.19 % | -2.4 % | 38 C, Vgs 0.006, Vds 0.345, Vsb 0.016 V | 7.39 % | +113.3 % | -1.7 % |
+| nfet_01v8 | 0.65/0.18 | strong inversion | 351 | 0.50 % | +2.4 % | -13 C, Vgs 0.830, Vds 1.674, Vsb 0.058 V | 3.49 % | -43.8 % | -1.7 % |
+| nfet_01v8_lvt | 0.65/0.15 | subthreshold | 271 | 0.17 % | -2.5 % | -13 C, Vgs 0.039, Vds 0.367, Vsb 0.008 V | 6.18 % | +54.9 % | -1.9 % |
+| nfet_01v8_lvt | 0.65/0.15 | strong inversion | 335 | 0.89 % | +3.8 % | -13 C, Vgs 1.792, Vds 0.065, Vsb 0.465 V | 4.22 % | +36.4 % | -1.9 % |
+| nfet_01v8_lvt | 0.65/0.18 | subthreshold | 257 | 0.20 % | -3.0 % | -13 C, Vgs 0.012, Vds 1.473, Vsb 0.020 V | 6.82 % | +53.7 % | -1.8 % |
+| nfet_01v8_lvt | 0.65/0.18 | strong inversion | 340 | 0.75 % | -3.1 % | -13 C, Vgs 1.466, Vds 0.316, Vsb 0.042 V | 3.55 % | +24.2 % | -1.8 % |
+| pfet_01v8 | 1/0.15 | subthreshold | 264 | 0.79 % | +4.2 % | -13 C, Vgs 0.139, Vds 0.073, Vsb 0.508 V | 10.88 % | +1958.5 % | -1.7 % |
+| pfet_01v8 | 1/0.15 | strong inversion | 303 | 0.64 % | +3.3 % | 38 C, Vgs 1.796, Vds 0.985, Vsb 0.559 V | 5.12 % | +19.8 % | -1.7 % |
+| pfet_01v8 | 1/0.18 | subthreshold | 262 | 0.31 % | -2.4 % | -13 C, Vgs 0.013, Vds 1.769, Vsb 0.049 V | 17.33 % | +1157.1 % | -1.6 % |
+| pfet_01v8 | 1/0.18 | strong inversion | 326 | 0.55 % | +3.4 % | 71 C, Vgs 1.791, Vds 0.959, Vsb 0.586 V | 3.22 % | +25.9 % | -1.6 % |
+| pfet_01v8_hvt | 1/0.15 | subthreshold | 267 | 0.29 % | +2.3 % | 104 C, Vgs 0.557, Vds 0.762, Vsb 0.542 V | 26.72 % | +1697.0 % | -2.0 % |
+| pfet_01v8_hvt | 1/0.15 | strong inversion | 306 | 0.85 % | +3.6 % | -33.4 C, Vgs 1.787, Vds 0.640, Vsb 0.356 V | 3.08 % | +18.0 % | -2.0 % |
+| pfet_01v8_hvt | 1/0.18 | subthreshold | 276 | 0.23 % | -2.4 % | 71 C, Vgs 0.011, Vds 0.683, Vsb 0.044 V | 27.01 % | +950.6 % | -1.9 % |
+| pfet_01v8_hvt | 1/0.18 | strong inversion | 292 | 0.64 % | +2.8 % | 71 C, Vgs 1.779, Vds 0.840, Vsb 0.557 V | 2.15 % | +10.9 % | -1.9 % |
+| pfet_01v8_lvt | 1/0.35 | subthreshold | 200 | 0.31 % | +1.9 % | 38 C, Vgs 0.043, Vds 0.084, Vsb 0.008 V | 29.63 % | +96.9 % | -1.5 % |
+| pfet_01v8_lvt | 1/0.35 | strong inversion | 377 | 0.82 % | +4.5 % | -13 C, Vgs 1.795, Vds 1.637, Vsb 0.475 V | 4.57 % | +62.0 % | -1.5 % |
 
 ## The fitted ends (-40 and 125 C)
 
 | device | W/L (um) | region | n | median | worst | worst at |
 |---|---|---|---|---|---|---|
-| nfet_01v8 | 0.65/0.15 | subthreshold | 108 | 0.29 % | +1.0 % | -40 C, Vgs 0.219, Vds 1.711, Vsb 0.292 V |
-| nfet_01v8 | 0.65/0.15 | strong inversion | 118 | 0.61 % | +3.3 % | -40 C, Vgs 0.914, Vds 1.477, Vsb 0.346 V |
-| nfet_01v8 | 0.65/0.18 | subthreshold | 91 | 0.29 % | +1.2 % | -40 C, Vgs 0.268, Vds 0.525, Vsb 0.241 V |
-| nfet_01v8 | 0.65/0.18 | strong inversion | 125 | 0.63 % | +2.8 % | -40 C, Vgs 0.857, Vds 1.593, Vsb 0.155 V |
-| nfet_01v8_lvt | 0.65/0.15 | subthreshold | 100 | 0.23 % | +1.4 % | -40 C, Vgs 0.212, Vds 0.057, Vsb 0.251 V |
-| nfet_01v8_lvt | 0.65/0.15 | strong inversion | 122 | 0.88 % | -3.2 % | 125 C, Vgs 1.630, Vds 0.372, Vsb 0.337 V |
-| nfet_01v8_lvt | 0.65/0.18 | subthreshold | 93 | 0.33 % | -1.6 % | -40 C, Vgs 0.132, Vds 0.191, Vsb 0.005 V |
-| nfet_01v8_lvt | 0.65/0.18 | strong inversion | 129 | 0.71 % | +4.1 % | -40 C, Vgs 1.764, Vds 0.067, Vsb 0.286 V |
-| pfet_01v8 | 1/0.15 | subthreshold | 94 | 0.66 % | +4.6 % | -40 C, Vgs 0.512, Vds 1.778, Vsb 0.580 V |
-| pfet_01v8 | 1/0.15 | strong inversion | 112 | 0.71 % | +2.6 % | -40 C, Vgs 1.656, Vds 0.778, Vsb 0.531 V |
-| pfet_01v8 | 1/0.18 | subthreshold | 100 | 0.56 % | -1.3 % | -40 C, Vgs 0.209, Vds 0.818, Vsb 0.056 V |
-| pfet_01v8 | 1/0.18 | strong inversion | 122 | 0.50 % | +2.8 % | 125 C, Vgs 1.708, Vds 1.017, Vsb 0.555 V |
-| pfet_01v8_hvt | 1/0.15 | subthreshold | 102 | 0.50 % | +1.7 % | 125 C, Vgs 0.380, Vds 1.016, Vsb 0.035 V |
-| pfet_01v8_hvt | 1/0.15 | strong inversion | 108 | 0.88 % | +3.5 % | -40 C, Vgs 1.784, Vds 0.566, Vsb 0.508 V |
-| pfet_01v8_hvt | 1/0.18 | subthreshold | 106 | 0.40 % | +1.4 % | 125 C, Vgs 0.584, Vds 0.521, Vsb 0.594 V |
-| pfet_01v8_hvt | 1/0.18 | strong inversion | 108 | 0.76 % | +2.9 % | -40 C, Vgs 1.467, Vds 0.484, Vsb 0.017 V |
-| pfet_01v8_lvt | 1/0.35 | subthreshold | 54 | 0.74 % | +2.0 % | 125 C, Vgs 0.015, Vds 0.054, Vsb 0.588 V |
-| pfet_01v8_lvt | 1/0.35 | strong inversion | 132 | 1.12 % | +4.2 % | -40 C, Vgs 1.741, Vds 1.338, Vsb 0.526 V |
+| nfet_01v8 | 0.65/0.15 | subthreshold | 135 | 0.28 % | +1.0 % | -40 C, Vgs 0.219, Vds 1.711, Vsb 0.292 V |
+| nfet_01v8 | 0.65/0.15 | strong inversion | 155 | 0.67 % | +3.3 % | -40 C, Vgs 0.914, Vds 1.477, Vsb 0.346 V |
+| nfet_01v8 | 0.65/0.18 | subthreshold | 119 | 0.30 % | +1.2 % | -40 C, Vgs 0.268, Vds 0.525, Vsb 0.241 V |
+| nfet_01v8 | 0.65/0.18 | strong inversion | 161 | 0.56 % | +2.8 % | -40 C, Vgs 0.857, Vds 1.593, Vsb 0.155 V |
+| nfet_01v8_lvt | 0.65/0.15 | subthreshold | 130 | 0.20 % | +1.4 % | -40 C, Vgs 0.212, Vds 0.057, Vsb 0.251 V |
+| nfet_01v8_lvt | 0.65/0.15 | strong inversion | 157 | 0.90 % | +3.4 % | -40 C, Vgs 1.780, Vds 0.679, Vsb 0.573 V |
+| nfet_01v8_lvt | 0.65/0.18 | subthreshold | 120 | 0.33 % | -1.6 % | -40 C, Vgs 0.132, Vds 0.191, Vsb 0.005 V |
+| nfet_01v8_lvt | 0.65/0.18 | strong inversion | 166 | 0.71 % | +4.1 % | -40 C, Vgs 1.764, Vds 0.067, Vsb 0.286 V |
+| pfet_01v8 | 1/0.15 | subthreshold | 126 | 0.71 % | +5.4 % | -40 C, Vgs 0.237, Vds 0.083, Vsb 0.232 V |
+| pfet_01v8 | 1/0.15 | strong inversion | 143 | 0.73 % | +2.9 % | -40 C, Vgs 1.744, Vds 0.821, Vsb 0.539 V |
+| pfet_01v8 | 1/0.18 | subthreshold | 131 | 0.53 % | -2.5 % | 125 C, Vgs 0.307, Vds 0.092, Vsb 0.094 V |
+| pfet_01v8 | 1/0.18 | strong inversion | 157 | 0.57 % | +2.8 % | 125 C, Vgs 1.708, Vds 1.017, Vsb 0.555 V |
+| pfet_01v8_hvt | 1/0.15 | subthreshold | 130 | 0.46 % | +1.7 % | 125 C, Vgs 0.380, Vds 1.016, Vsb 0.035 V |
+| pfet_01v8_hvt | 1/0.15 | strong inversion | 143 | 0.86 % | +3.8 % | -40 C, Vgs 1.786, Vds 0.612, Vsb 0.548 V |
+| pfet_01v8_hvt | 1/0.18 | subthreshold | 135 | 0.37 % | +1.4 % | 125 C, Vgs 0.584, Vds 0.521, Vsb 0.594 V |
+| pfet_01v8_hvt | 1/0.18 | strong inversion | 140 | 0.80 % | +2.9 % | -40 C, Vgs 1.467, Vds 0.484, Vsb 0.017 V |
+| pfet_01v8_lvt | 1/0.35 | subthreshold | 71 | 0.78 % | +2.0 % | 125 C, Vgs 0.015, Vds 0.054, Vsb 0.588 V |
+| pfet_01v8_lvt | 1/0.35 | strong inversion | 173 | 1.12 % | +4.2 % | -40 C, Vgs 1.741, Vds 1.338, Vsb 0.526 V |
 
 ## Domains at 25 C, Vsb = 0 (Vds 0.05 V / 1.8 V)
 
@@ -68,20 +70,20 @@ Time: whole job 29.1 s (0 ngspice runs, 0 points simulated, 6946 cache hits; fit
 
 | device | W/L (um) | fitDevice (s; one thread, the fits of this run side by side) | subthreshold points | alpha-power points |
 |---|---|---|---|---|
-| nfet_01v8 | 0.65/0.15 | 8.79 | 9713 | 12017 |
-| nfet_01v8 | 0.65/0.18 | 8.42 | 9169 | 12255 |
-| nfet_01v8_lvt | 0.65/0.15 | 9.45 | 8853 | 13045 |
-| nfet_01v8_lvt | 0.65/0.18 | 10.71 | 8762 | 13037 |
-| pfet_01v8 | 1/0.15 | 9.54 | 9055 | 12075 |
-| pfet_01v8 | 1/0.18 | 7.52 | 10545 | 10969 |
-| pfet_01v8_hvt | 1/0.15 | 7.39 | 10179 | 10109 |
-| pfet_01v8_hvt | 1/0.18 | 6.90 | 10479 | 9542 |
-| pfet_01v8_lvt | 1/0.35 | 7.97 | 2912 | 16196 |
+| nfet_01v8 | 0.65/0.15 | 4.99 | 9713 | 12017 |
+| nfet_01v8 | 0.65/0.18 | 4.38 | 9169 | 12255 |
+| nfet_01v8_lvt | 0.65/0.15 | 3.91 | 8853 | 13045 |
+| nfet_01v8_lvt | 0.65/0.18 | 4.61 | 8762 | 13037 |
+| pfet_01v8 | 1/0.15 | 3.94 | 9055 | 12075 |
+| pfet_01v8 | 1/0.18 | 3.78 | 10545 | 10969 |
+| pfet_01v8_hvt | 1/0.15 | 3.64 | 10179 | 10109 |
+| pfet_01v8_hvt | 1/0.18 | 2.90 | 10479 | 9542 |
+| pfet_01v8_lvt | 1/0.35 | 3.77 | 2912 | 16196 |
 
 ## Reading the figures
 
-- **Held-out, refined laws** (the gate): subthreshold worst +4.2 % (pfet_01v8_w1_l0.15, -13 C, Vgs 0.139, Vds 0.073, Vsb 0.508 V); strong inversion worst +4.5 % (pfet_01v8_lvt_w1_l0.35, -13 C, Vgs 1.795, Vds 1.637, Vsb 0.475 V). The bare laws on the same points: subthreshold worst +1958.5 % (pfet_01v8_w1_l0.15, -13 C, Vgs 0.139, Vds 0.073, Vsb 0.508 V), strong inversion worst +46.2 % (nfet_01v8_w0.65_l0.15, -13 C, Vgs 0.942, Vds 0.079, Vsb 0.188 V).
-- **The fitted ends** (-40 and 125 C, not gated): subthreshold worst +4.6 % (pfet_01v8_w1_l0.15, -40 C, Vgs 0.512, Vds 1.778, Vsb 0.580 V); strong inversion worst +4.2 % (pfet_01v8_lvt_w1_l0.35, -40 C, Vgs 1.741, Vds 1.338, Vsb 0.526 V).
+- **Held-out, refined laws** (the gate): subthreshold worst +4.2 % (pfet_01v8_w1_l0.15, -13 C, Vgs 0.139, Vds 0.073, Vsb 0.508 V); strong inversion worst +4.5 % (pfet_01v8_lvt_w1_l0.35, -13 C, Vgs 1.795, Vds 1.637, Vsb 0.475 V). The bare laws on the same points: subthreshold worst +1958.5 % (pfet_01v8_w1_l0.15, -13 C, Vgs 0.139, Vds 0.073, Vsb 0.508 V), strong inversion worst +62.0 % (pfet_01v8_lvt_w1_l0.35, -13 C, Vgs 0.613, Vds 0.061, Vsb 0.194 V).
+- **The fitted ends** (-40 and 125 C, not gated): subthreshold worst +5.4 % (pfet_01v8_w1_l0.15, -40 C, Vgs 0.237, Vds 0.083, Vsb 0.232 V); strong inversion worst +4.2 % (pfet_01v8_lvt_w1_l0.35, -40 C, Vgs 1.741, Vds 1.338, Vsb 0.526 V).
 - **Domains**: each margin is the smallest rung whose worst error on the fitted grid (-20..100 C) is within 4 %. No rung reached 4 % for nfet_01v8_lvt_w0.65_l0.15 (strong inversion) nfet_01v8_lvt_w0.65_l0.18 (strong inversion) pfet_01v8_w1_l0.15 (subthreshold) pfet_01v8_hvt_w1_l0.15 (strong inversion) pfet_01v8_lvt_w1_l0.35 (strong inversion): the rung with the smallest worst is used and the held-out replay is the test.
 - **Floor**: at Vsb > 0 the source junction, Isj*(1 - exp(-Vsb/vT)) + gmin*Vsb, carries 1.05e-14 to 1.1e-14 A at Vsb = 0.6 V (gmin = 1e-15 S carries 0.6e-15 A of it); the subthreshold law includes it and claims nothing below 3 x that, by current. The drain side sees 2.3e-14 to 3.49e-12 A (drain junction, GIDL, gmin), which the source current does not carry. Gate current is off in every card (igcmod = igbmod = 0).
 - **The Vds term**: the bare law's exp(lambda*Vds/(n*vT)) is one constant slope in ln I; the sweeps' d(ln I)/dVds falls several-fold from Vds = 0.1 V to 1.75 V (the per-device tables): the refined law's drain factor and (1 + theta*Vds/vT)^p follow it.
@@ -101,29 +103,29 @@ Held-out replay (direct ngspice runs at -13, 38, 71 and 104 C and at biases no f
 
 | model | region | points | median | worst | worst at |
 |---|---|---|---|---|---|
-| LUT | moderate inversion | 26 | 0.00 % | -1.8 % | 71 C, Vgs 0.717, Vds 0.066, Vsb 0.315 V |
-| LUT | strong inversion | 92 | 0.00 % | -1.3 % | -13 C, Vgs 1.530, Vds 0.074, Vsb 0.206 V |
-| LUT | subthreshold | 35 | 0.00 % | -0.8 % | 71 C, Vgs 0.337, Vds 0.084, Vsb 0.419 V |
-| alpha-power law | strong inversion | 252 | 0.41 % | +2.3 % | -13 C, Vgs 0.892, Vds 0.327, Vsb 0.368 V |
-| subthreshold law | subthreshold | 197 | 0.16 % | -0.9 % | -13 C, Vgs 0.188, Vds 0.070, Vsb 0.092 V |
-| bare alpha-power law (mission's form) | strong inversion | 252 | 4.50 % | +46.2 % | -13 C, Vgs 0.942, Vds 0.079, Vsb 0.188 V |
-| bare subthreshold law (mission's form) | subthreshold | 197 | 8.91 % | +110.0 % | 71 C, Vgs 0.041, Vds 0.185, Vsb 0.419 V |
-| LUT (points drawn in the laws' domains; gated in obtra check) | strong inversion | 160 | 0.00 % | -1.4 % | 104 C, Vgs 1.759, Vds 0.064, Vsb 0.517 V |
-| LUT (points drawn in the laws' domains; gated in obtra check) | subthreshold | 145 | 0.00 % | -5.7 % | 104 C, Vgs 0.020, Vds 0.457, Vsb 0.512 V |
+| LUT | moderate inversion | 35 | 0.00 % | -1.8 % | 71 C, Vgs 0.717, Vds 0.066, Vsb 0.315 V |
+| LUT | strong inversion | 139 | 0.00 % | -1.4 % | 116.3 C, Vgs 1.393, Vds 0.069, Vsb 0.214 V |
+| LUT | subthreshold | 54 | 0.00 % | -1.2 % | 38 C, Vgs 0.395, Vds 0.062, Vsb 0.383 V |
+| alpha-power law | strong inversion | 343 | 0.40 % | +2.5 % | -13 C, Vgs 0.867, Vds 1.792, Vsb 0.476 V |
+| subthreshold law | subthreshold | 259 | 0.17 % | +1.2 % | -34.2 C, Vgs 0.589, Vds 0.062, Vsb 0.380 V |
+| bare alpha-power law (mission's form) | strong inversion | 343 | 4.72 % | +46.2 % | -13 C, Vgs 0.942, Vds 0.079, Vsb 0.188 V |
+| bare subthreshold law (mission's form) | subthreshold | 259 | 10.08 % | +125.3 % | 71 C, Vgs 0.016, Vds 0.140, Vsb 0.325 V |
+| LUT (points drawn in the laws' domains; gated in obtra check) | strong inversion | 204 | 0.00 % | -1.4 % | -13 C, Vgs 1.440, Vds 0.064, Vsb 0.542 V |
+| LUT (points drawn in the laws' domains; gated in obtra check) | subthreshold | 180 | 0.00 % | -1.4 % | 71 C, Vgs 0.182, Vds 0.069, Vsb 0.467 V |
 
 The fitted end temperatures, -40 and 125 C (off-grid biases; reported apart, not gated):
 
 | model | region | points | median | worst | worst at |
 |---|---|---|---|---|---|
-| LUT | moderate inversion | 9 | 0.00 % | +0.1 % | 125 C, Vgs 0.783, Vds 0.164, Vsb 0.359 V |
-| LUT | strong inversion | 38 | 0.00 % | -0.4 % | 125 C, Vgs 0.868, Vds 0.091, Vsb 0.454 V |
-| LUT | subthreshold | 28 | 0.00 % | +0.0 % | -40 C, Vgs 0.332, Vds 0.944, Vsb 0.378 V |
-| alpha-power law | strong inversion | 118 | 0.61 % | +3.3 % | -40 C, Vgs 0.914, Vds 1.477, Vsb 0.346 V |
-| subthreshold law | subthreshold | 108 | 0.29 % | +1.0 % | -40 C, Vgs 0.219, Vds 1.711, Vsb 0.292 V |
-| bare alpha-power law (mission's form) | strong inversion | 118 | 4.16 % | +65.1 % | 125 C, Vgs 0.868, Vds 0.091, Vsb 0.454 V |
-| bare subthreshold law (mission's form) | subthreshold | 108 | 7.80 % | +93.0 % | -40 C, Vgs 0.285, Vds 0.219, Vsb 0.273 V |
-| LUT (points drawn in the laws' domains; gated in obtra check) | strong inversion | 80 | 0.00 % | -1.4 % | -40 C, Vgs 1.465, Vds 0.069, Vsb 0.451 V |
-| LUT (points drawn in the laws' domains; gated in obtra check) | subthreshold | 71 | 0.00 % | +0.6 % | -40 C, Vgs 0.245, Vds 1.042, Vsb 0.074 V |
+| LUT | moderate inversion | 11 | 0.00 % | +0.1 % | 125 C, Vgs 0.783, Vds 0.164, Vsb 0.359 V |
+| LUT | strong inversion | 51 | 0.00 % | -1.3 % | 125 C, Vgs 1.719, Vds 0.062, Vsb 0.238 V |
+| LUT | subthreshold | 32 | 0.00 % | -1.3 % | 125 C, Vgs 0.115, Vds 0.077, Vsb 0.319 V |
+| alpha-power law | strong inversion | 155 | 0.67 % | +3.3 % | -40 C, Vgs 0.914, Vds 1.477, Vsb 0.346 V |
+| subthreshold law | subthreshold | 135 | 0.28 % | +1.0 % | -40 C, Vgs 0.219, Vds 1.711, Vsb 0.292 V |
+| bare alpha-power law (mission's form) | strong inversion | 155 | 4.60 % | +73.6 % | -40 C, Vgs 0.912, Vds 0.055, Vsb 0.169 V |
+| bare subthreshold law (mission's form) | subthreshold | 135 | 7.97 % | +93.0 % | -40 C, Vgs 0.285, Vds 0.219, Vsb 0.273 V |
+| LUT (points drawn in the laws' domains; gated in obtra check) | strong inversion | 104 | 0.00 % | -1.4 % | -40 C, Vgs 1.465, Vds 0.069, Vsb 0.451 V |
+| LUT (points drawn in the laws' domains; gated in obtra check) | subthreshold | 93 | 0.00 % | -1.6 % | 125 C, Vgs 0.507, Vds 0.073, Vsb 0.450 V |
 
 Domains (from the fitted constant-current threshold Vth(T, Vsb, Vds), where the alpha-power law reaches I0(T)): subthreshold Vgs <= Vth - 4*n*vT and |I| >= 3.2e-14 A (3 x the source floor 1.07e-14 A); strong inversion Vgs >= Vth + 0.15 V; Vds 0.05..1.8 V, Vsb 0..0.6 V, -40..125 C. At 25 C, Vsb = 0: Vth 0.691 V (Vds 0.05 V) / 0.599 V (Vds 1.8 V); subthreshold up to 0.544 / 0.445 V; strong inversion from 0.841 / 0.749 V; moderate-inversion band 0.297 / 0.304 V wide (the LUT).
 
@@ -279,5 +281,37 @@ The true d(ln I)/dVds (1/V) against Vds at 25 C, Vsb = 0, Vgs 0.395 V (grid near
 | 1.20 | 0.830 | 1.324 | 0.824 |
 | 1.75 | 0.642 | 1.324 | 0.639 |
 
-(The other eight devices' sections, with their fits, Taylor checks, d(ln I)/dVds tables and floors, are in `out/reports/devices.md` after `obtra devices --corner tt`.)
+## What is served
+
+Each model is served only where its held-out replay ran and passed (out/devices/<device>_tt.served.json; notes on what is left out in out/devices/rejected/):
+
+| device | model | served | T (C) | region / floor | held-out worst | median | worst at | left out |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_w0.65_l0.15 | subthreshold law | yes | -40..125 | Vth - 4 n vT, \|I\| >= 3.2e-14 A | +1.2 % | 0.17 % | subthreshold, -34.2 C, Vgs 0.589, Vds 0.062, Vsb 0.380 V | - |
+| nfet_01v8_w0.65_l0.15 | alpha-power law | yes | -40..125 | Vth + 0.15 V | +2.5 % | 0.40 % | strong inversion, -13 C, Vgs 0.867, Vds 1.792, Vsb 0.476 V | - |
+| nfet_01v8_w0.65_l0.15 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.2e-14 A) | -1.8 % | 0.00 % | moderate inversion, 71 C, Vgs 0.717, Vds 0.066, Vsb 0.315 V | - |
+| nfet_01v8_w0.65_l0.18 | subthreshold law | yes | -40..125 | Vth - 5 n vT, \|I\| >= 3.21e-14 A | -2.4 % | 0.19 % | subthreshold, 38 C, Vgs 0.006, Vds 0.345, Vsb 0.016 V | - |
+| nfet_01v8_w0.65_l0.18 | alpha-power law | yes | -40..125 | Vth + 0.15 V | +2.4 % | 0.50 % | strong inversion, -13 C, Vgs 0.830, Vds 1.674, Vsb 0.058 V | - |
+| nfet_01v8_w0.65_l0.18 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.21e-14 A) | -1.7 % | 0.00 % | moderate inversion, 106.5 C, Vgs 0.711, Vds 0.076, Vsb 0.422 V | - |
+| nfet_01v8_lvt_w0.65_l0.15 | subthreshold law | yes | -40..125 | Vth - 4 n vT, \|I\| >= 3.2e-14 A | -2.5 % | 0.17 % | subthreshold, -13 C, Vgs 0.039, Vds 0.367, Vsb 0.008 V | - |
+| nfet_01v8_lvt_w0.65_l0.15 | alpha-power law | yes | -40..125 | Vth + 0.20 V | +3.8 % | 0.89 % | strong inversion, -13 C, Vgs 1.792, Vds 0.065, Vsb 0.465 V | - |
+| nfet_01v8_lvt_w0.65_l0.15 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.2e-14 A) | -1.9 % | 0.00 % | moderate inversion, 104 C, Vgs 0.580, Vds 0.067, Vsb 0.009 V | - |
+| nfet_01v8_lvt_w0.65_l0.18 | subthreshold law | yes | -40..125 | Vth - 4 n vT, \|I\| >= 3.17e-14 A | -3.0 % | 0.20 % | subthreshold, -13 C, Vgs 0.012, Vds 1.473, Vsb 0.020 V | - |
+| nfet_01v8_lvt_w0.65_l0.18 | alpha-power law | yes | -40..125 | Vth + 0.20 V | -3.1 % | 0.75 % | strong inversion, -13 C, Vgs 1.466, Vds 0.316, Vsb 0.042 V | - |
+| nfet_01v8_lvt_w0.65_l0.18 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.17e-14 A) | -1.8 % | 0.00 % | subthreshold, 104 C, Vgs 0.143, Vds 0.066, Vsb 0.555 V | - |
+| pfet_01v8_w1_l0.15 | subthreshold law | in part | -36.2..125 | Vth - 8 n vT, \|I\| >= 3.16e-14 A | +4.2 % | 0.79 % | subthreshold, -13 C, Vgs 0.139, Vds 0.073, Vsb 0.508 V | left out: -40..-36.2 C (replay at -40 C: worst +5.4 % at -40 C, Vgs 0.237, Vds 0.083, Vsb 0.232 V, median 1.03 %, n 70) past the 5 % bound; served -36.2..125 C |
+| pfet_01v8_w1_l0.15 | alpha-power law | yes | -40..125 | Vth + 0.50 V | +3.3 % | 0.64 % | strong inversion, 38 C, Vgs 1.796, Vds 0.985, Vsb 0.559 V | - |
+| pfet_01v8_w1_l0.15 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.16e-14 A) | -1.8 % | 0.00 % | subthreshold, 104 C, Vgs 0.021, Vds 0.069, Vsb 0.251 V | - |
+| pfet_01v8_w1_l0.18 | subthreshold law | yes | -40..125 | Vth - 7 n vT, \|I\| >= 3.3e-14 A | -2.4 % | 0.31 % | subthreshold, -13 C, Vgs 0.013, Vds 1.769, Vsb 0.049 V | - |
+| pfet_01v8_w1_l0.18 | alpha-power law | yes | -40..125 | Vth + 0.15 V | +3.4 % | 0.55 % | strong inversion, 71 C, Vgs 1.791, Vds 0.959, Vsb 0.586 V | - |
+| pfet_01v8_w1_l0.18 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.3e-14 A) | -1.6 % | 0.01 % | moderate inversion, -26.9 C, Vgs 0.962, Vds 0.061, Vsb 0.450 V | - |
+| pfet_01v8_hvt_w1_l0.15 | subthreshold law | yes | -40..125 | Vth - 5 n vT, \|I\| >= 3.26e-14 A | +2.3 % | 0.29 % | subthreshold, 104 C, Vgs 0.557, Vds 0.762, Vsb 0.542 V | - |
+| pfet_01v8_hvt_w1_l0.15 | alpha-power law | yes | -40..125 | Vth + 0.20 V | +3.6 % | 0.85 % | strong inversion, -33.4 C, Vgs 1.787, Vds 0.640, Vsb 0.356 V | - |
+| pfet_01v8_hvt_w1_l0.15 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.26e-14 A) | -2.0 % | 0.00 % | moderate inversion, 107.1 C, Vgs 0.714, Vds 0.071, Vsb 0.284 V | - |
+| pfet_01v8_hvt_w1_l0.18 | subthreshold law | yes | -40..125 | Vth - 5 n vT, \|I\| >= 3.2e-14 A | -2.4 % | 0.23 % | subthreshold, 71 C, Vgs 0.011, Vds 0.683, Vsb 0.044 V | - |
+| pfet_01v8_hvt_w1_l0.18 | alpha-power law | yes | -40..125 | Vth + 0.20 V | +2.8 % | 0.64 % | strong inversion, 71 C, Vgs 1.779, Vds 0.840, Vsb 0.557 V | - |
+| pfet_01v8_hvt_w1_l0.18 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.2e-14 A) | -1.9 % | 0.00 % | subthreshold, 104 C, Vgs 0.642, Vds 0.068, Vsb 0.495 V | - |
+| pfet_01v8_lvt_w1_l0.35 | subthreshold law | yes | -40..125 | Vth - 8 n vT, \|I\| >= 3.29e-14 A | +1.9 % | 0.31 % | subthreshold, 38 C, Vgs 0.043, Vds 0.084, Vsb 0.008 V | - |
+| pfet_01v8_lvt_w1_l0.35 | alpha-power law | yes | -40..125 | Vth + 0.15 V | +4.5 % | 0.82 % | strong inversion, -13 C, Vgs 1.795, Vds 1.637, Vsb 0.475 V | - |
+| pfet_01v8_lvt_w1_l0.35 | LUT | yes | -40..125 | \|I\| > max(10 x drain floor, 3.29e-14 A) | -1.5 % | 0.00 % | moderate inversion, 104 C, Vgs 0.119, Vds 0.064, Vsb 0.110 V | - |
 
