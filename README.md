@@ -24,7 +24,8 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [
   cells --twins   the seven twin cells in hd and hdll: presence, pins, device sizes
   liberty         --lib hd|hdll --corner tt --temp 25 --vdd 1.8 --cells inv_1[,..]|twins
                   --netlist plain|lod|junction|extracted --flavour shipped|svt|lvt --grid fine|shipped
-                  --out F.lib --report F.md
+                  --out F.lib --report F.md   (twins: the seven twin cells and buf_1, which ABC's
+                  mappers need; at the reference corner's own condition only the cells that pass)
   compare         our Liberty at every shipped corner of a process (--process tt), every table entry
                   against the kit's: per cell/arc type/library medians and worsts, errors.csv, histograms
   scaling         delay of every arc against supply (1.2..1.95 V) and temperature (-55..150 C, outside
@@ -44,8 +45,12 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [
   tsense          N_leak ring 10..100 C every 5 C at each --corners/--vdds; ln F = a/T + b from
                   20 and 80 C, the tt-shape correction, estimate errors and a plot
   predict device  --device nfet_01v8 [--w --l] --vgs --vds [--vsb] --temp [--lut]   -> A
-                  (the region and the law's domain on stderr; in moderate inversion: use --lut)
+                  (pfet voltages all as magnitudes or all signed, stderr says which; the region on
+                  stderr; refuses outside what `devices` served: moderate inversion for a law,
+                  below a floor, outside a range, a model left out)
   predict ring    --lib hd --cell inv_1 --vdd --temp [--stages] [--leak]            -> Hz
+                  (inside the model's served box and at its own stage count only; a model left
+                  out is refused with its measured error)
   check           the acceptance run CI calls: every gate of tests/gates.tsv it measures, then the
                   not-yet-met list with this run's values; non-zero exit on any failure
                   (--not-yet-met F); --full adds the hdll 8-cell path and the routed paths
@@ -67,32 +72,63 @@ bound), `upper` a count (warnings ≤ 0), `lower` a planted fault, which must mo
 the bound. An empty sample, a NaN or an infinity fails the gate with a message naming it.
 Each evaluation is an instance with an id (`ring_model/tt/hd/lod/inv_1/x20/frequency`).
 
-**`tests/not_yet_met.tsv`** lists the instances that fail today: the figure, its bound, the value at
-the last run and why, with a pointer to the report. A failing gate fails the run unless its id is
-listed; a listed gate that passes fails the run too (remove its row in the same commit), and so
-does a listed id the run did not measure, so the list stays true. `.ci/run` prints the list last,
-with this run's values beside the recorded ones. **No release while the list holds a row**:
-`obtra --version` says "development: N figures not yet met", and `scripts/release.sh` (which tags
-`v<version>`) refuses; `--dry-run` says which. Today the list holds 20 rows (session 8, all
-measured by `obtra check`): 14 cell rings at the held-out corners -38.6 C 1.508 V / 118 C 1.938 V
-(worst -5.5 to -19.8 %, all at the cold corner; issue 17), the N_leak ring over supply (-20.1 % at
-64.5 C 1.229 V; issue 17), the Magic-extracted inv_1 rise_transition median against the shipped
-table (hd 12.5 %, hdll 11.1 %), and the device LUT of three nfets at the held-out biases drawn in
-the subthreshold law's domain near the current floor (worst -5.7 to -7.5 %). The 18 device-law rows
-(subthreshold and alpha-power laws of the nine twin-cell FETs, +13.5 to +139 % with the laws as
-the mission states them) left the list with the refined laws of issue 16 (worst +4.5 %); the same
-refined on-current moved the ring model's error (hd nor3_2 from +4.8 to -6.6 %): the ring model's
-form misses, not its current.
+**Only what passes ships.** Each subcommand that writes a model judges it against its gate first
+and writes only what passes; what misses is left out of the model files, named with its measured
+error (worst and median, with where) in the report and in a `rejected/` folder beside the models,
+and `predict` refuses it in one line (exit 1) that quotes that note:
+- `obtra rings`: a ring model whose worst on the report's whole held-out set (20 (T, V) points) is
+  past 5 % is not written; a model that passes states its served box (the span of its calibration
+  and held-out points, at its own stage count) and `predict ring` answers inside it only. The N_leak
+  model is served on the widest supply interval around its calibration supply in which every
+  held-out point and the 1.8 V sweep pass: 10..100 C x 1.692..1.897 V (below 1.692 V it misses by
+  up to -20.1 %, above 1.897 V by +5.2 %). The Standard ring has no model (supply sensitivity only).
+- `obtra devices`: each device's `<key>_<corner>.served.json` states, per model (subthreshold law,
+  alpha-power law, LUT), the temperature, Vgs, Vds and Vsb ranges and the current floor its held-out
+  replay covered and passed; `predict device` refuses outside it (moderate inversion for a law, below
+  a floor, outside a range), a model in `rejected/`, and a model file changed since.
+- `obtra liberty` and `obtra compare`: a cell whose tables miss the gate that checks them at a
+  shipped corner (`shipped_median`, or `extracted_median` for Magic-extracted cells) is left out of
+  that corner's file; the file's header comment and the report name it.
+- Every subcommand that measures a figure against a bound (`rings`, `devices`, `tsense`,
+  `liberty`, `compare`, `heldout`, `tvcheck`, `paths`, `check`) ends with its gate table and a last
+  line that says what passed; an unlisted miss exits non-zero and says so on that line.
 
-What `obtra check` gates (CI set; 98 gates pass, 20 listed): shipped-table medians per table kind
-(hd and hdll inv_1, ≤ 25 %); the default fine grid against direct runs at off-grid points, per
-kind including rise_power, fall_power and energy per cycle (≤ 5 %); Magic-extracted inv_1 and
-inv_8 per table kind (≤ 10 %); the LUT (uniform draws and draws in the laws' domains) and both
-refined laws of the nine FETs at held-out biases, as `obtra devices` runs them (≤ 5 %); a Liberty read back against direct runs (≤ 5 %) and five planted
-faults caught (> 5 %); the N_leak model at held-out temperatures and supplies (≤ 5 %) and the
-temperature estimate (≤ 1 C), Celsius-for-kelvin caught; the 14 enable-NAND rings (≤ 5 %);
-Yosys and OpenSTA exit codes and warnings (0), the 8-cell path's delay and energy (≤ 10 %).
-Rows without a bound are information and say why there is none. `tests/unit/test_gates.cc` feeds
+**`tests/not_yet_met.tsv`** is the one list: every figure measured past its bound (what it names is
+left out, as above) and every item the mission asks for that is not built yet, one row each, with
+its bound, the value at the last run (worst or median, with where), the run that measures it (`by`:
+`obtra check`, another command, or `not built`) and why, with a pointer to the report. A failing gate
+fails the run unless its id is listed; a listed gate that passes fails the run too (remove its row
+in the same commit); a listed miss that grew past its recorded value by more than the gate's bound
+fails (a listed miss cannot grow without limit: with the LUT's falling-axis test removed, the
+listed rows swelled to 1e70 % and still counted as listed before this rule); and a row of `by`
+`obtra check` that the check did not measure fails it. `.ci/run` prints the list last, with this
+run's values beside the recorded ones. **No release while the list holds a row**: `obtra
+--version` says "development: N figures not yet met", and `scripts/release.sh` (which tags
+`v<version>`) refuses; `--dry-run` says which.
+
+Today the list holds 111 rows: 14 cell-ring models (worst -5.5 to -19.8 %, all at -38.6 C 1.508 V;
+issue 27), the N_leak model outside its served supply interval (-20.1 % at 64.5 C 1.229 V; issue
+31), the Magic-extracted inv_1 rise_transition median (hd 12.5 %, hdll 11.1 %: inv_1 is left out of
+extracted libraries at tt 25 C 1.8 V), the pfet_01v8 L0.15 subthreshold law at the fitted end -40 C
+(+5.4 %; served in -36.2..125 C only; measured by `obtra devices`); measured by `obtra compare`,
+the plain hd ss stop and three pooled hd ss medians above 25 %; and, not built: the two laws and the LUT of each of the nine FETs
+at ss and at ff (54 rows), the 14 cell rings and the N_leak ring at ss and at ff (30 rows), the
+P_leak ring and its model, and body-bias fits, rings and Liberty. The three device-LUT rows (worst
+-5.7 to -7.5 % near the current floor) left the list with the LUT fix below.
+
+What `obtra check` gates (CI set; 104 gates pass, 17 listed, at 952ae75): shipped-table medians
+per table kind (hd and hdll inv_1, ≤ 25 %); the default fine grid against direct runs at off-grid
+points, per kind including rise_power, fall_power and energy per cycle (≤ 5 %); Magic-extracted
+inv_1 and inv_8 per table kind (≤ 10 %; the extracted libraries it writes hold inv_8 only); the LUT
+(uniform draws and draws in the laws' domains, every axis's first and last interval included) and
+both refined laws of the nine FETs at held-out biases, as `obtra devices` runs them (≤ 5 %); a
+Liberty read back against direct runs (≤ 5 %) and five planted faults caught (> 5 %); the N_leak
+model at held-out temperatures, over the report's 20 held-out supplies (listed) and as served, at
+four fresh points inside its served box (≤ 5 %), and the temperature estimate (≤ 1 C),
+Celsius-for-kelvin caught; the 14 enable-NAND rings (≤ 5 %); Yosys and OpenSTA exit codes and
+warnings (0), the 8-cell path's delay and energy (≤ 10 %), and Yosys mapping
+`tests/cases/mux_xor.v` with exactly the file `obtra liberty --lib hd --cells twins` writes (at
+47 C 1.71 V). Rows without a bound are information and say why there is none. `tests/unit/test_gates.cc` feeds
 every declared gate a case just past its bound on each side it bounds, for each kind of value,
 and one just inside (14 gates, 27 sides, 36 kinds, 140 cases), plus NaN, infinity and empty
 samples; changing `<=` to a 3 % wider bound, or a median to a maximum, makes it fail.
@@ -324,14 +360,32 @@ every deck. Speed and CI time: see "Speed" below.
   `src/charz/nldm.cc`) scales with load and supply, not with process and temperature; it needs
   a second attempt with a longer window before plain ss tables can be compared.
 - Scaling and temperature inversion per arc and flavour: `docs/scaling_report.md`.
-- Devices (`docs/devices_report.md`, session 8): the refined laws (issue 16; staged
+- Devices (`docs/devices_report.md`, written at 5eec43f): the refined laws (issue 16; staged
   Levenberg-Marquardt on ln I, global over temperature) within 5 % of held-out runs at -13, 38,
-  71, 104 C in their stated domains for all nine twin-cell FETs: subthreshold worst +4.2 %
+  71, 104 C (and draws in -40..-20 and 100..125 C) in their stated domains for all nine twin-cell FETs: subthreshold worst +4.2 %
   (pfet_01v8 L 0.15), strong inversion worst +4.5 % (pfet_01v8_lvt L 0.35), medians 0.16-0.93 %;
   the mission's bare laws on the same points up to +1958 %. Domains from the fitted Vth(T, Vsb,
-  Vds): the moderate-inversion band is 0.30-0.42 V wide at 25 C (pfet_01v8 L 0.15: 0.79 V). LUTs
-  within 3.5 % on uniform draws, up to -7.5 % near the floor (listed). fitDevice 4-11 s per device.
-- Rings: `docs/rings_report.md` (cell rings), `docs/leak_rings_report.md` (N_leak and Standard).
+  Vds): the moderate-inversion band is 0.30-0.42 V wide at 25 C (pfet_01v8 L 0.15: 0.79 V).
+  fitDevice 4-11 s per device. What each device serves, and where: `docs/devices_report.md`,
+  "What is served" (`obtra devices` at 5eec43f: every law and LUT served over -40..125 C but the
+  pfet_01v8 L0.15 subthreshold law, served from -36.2 C).
+- The LUT fault (issue 25): the table interpolated asinh(I / 1 aA) of the source current, which
+  changes sign where the channel current crosses the source junction's reverse current (about
+  -1e-14 A at Vsb > 0); a cubic stencil through such a node rang over its neighbours (pfet_01v8_hvt
+  W1 L0.18 at 112 C, Vsb 0.23 V: -32.9 % against a direct run, and up to -44.8 % in 100..125 C at
+  Vsb 0.2-0.3 V). Each sweep now also runs one operating point per (T, Vsb) at Vds = Vgs = 0 (the
+  junction current and gmin alone, -0.89e-14 to -1.06e-14 A in the nine FETs), and the table
+  interpolates the source current minus it (>= 0 at every node of the nine sweeps), adding it back
+  after: the same points -0.58 % worst. LUT files are v2 (`# vds0` rows); a v1 file is refused
+  ("re-run obtra devices"). The held-out draws now cover the first and last interval of every
+  axis (T -40..-20 and 100..125 C among them); the LUT's worst on them is -2.0 % (uniform) and
+  -1.8 % (the laws' domains), in the first Vds interval where the drain factor bends. The LUT is
+  served above max(10 x the drain-side floor at T, the law's floor), where its replay measured it
+  (for the pfets 7.8e-12 A at 112 C, so the subthreshold law serves below it).
+- Rings: `docs/rings_report.md` (cell rings; all 14 models left out: worst -5.5 to -19.8 % on the
+  20 held-out points, each at -38.6 C 1.508 V, medians 1.4-6.6 %), `docs/leak_rings_report.md`
+  (N_leak and Standard; the N_leak model served in 10..100 C x 1.692..1.897 V: worst +4.0 % there,
+  -20.1 % at 1.229 V outside it), both written at 5eec43f.
 - Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
 - Internal power (`docs/power_report.md`): held-out (slew, load) on every twin arc, fine grid,
   energy per output cycle median 0.06 %, worst +0.7 % (hd inv_1) / -0.5 % (hdll a21oi_2); each
