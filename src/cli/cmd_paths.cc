@@ -89,6 +89,11 @@ std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vect
     req.cond = cond;
     // The twins plus buf_1: ABC's mappers (&nf, stime) crash on a library without a buffer.
     req.cells = {"nand2_1", "inv_1", "inv_8", "nor3_2", "a21oi_2", "xor2_1", "mux2i_1", "buf_1"};
+    // The default grid of `obtra liberty` (fine), so that the path is timed with the tables the
+    // default command writes and the check's mapping of that command's file finds them in the
+    // cache; the routed paths' extracted libraries stay on the kit's grid (their cost is in
+    // `check --full` only).
+    if (!routed) req.grid = IndexGrid::fine;
     LibraryResult lib = buildLibrary(runner, pdk, req);
     std::string lib_path = out_dir + "/" + lib.library_name + ".lib";
     writeFileAtomic(lib_path, lib.liberty_text);
