@@ -63,41 +63,6 @@ void printRunnerStats(const Runner& r) {
 
 namespace obtra::cli {
 
-std::string finishGated(const std::string& subcommand, const std::vector<GateResult>& results) {
-  std::vector<NotYetMet> listed = loadNotYetMet(notYetMetPath());
-  std::vector<CheckRow> rows;
-  for (auto& r : results) rows.push_back(gatedRow(r));
-  // Rows measured by other runs are not this subcommand's concern: reconcile against the rows of
-  // the ids it measured only.
-  std::vector<NotYetMet> mine;
-  for (auto& n : listed)
-    for (auto& r : results)
-      if (r.instance == n.id) {
-        mine.push_back(n);
-        break;
-      }
-  Reconciled rc = reconcile(results, mine);
-  std::string table = checkTable(rows, rc);
-  std::fflush(stderr);
-  fmt::print("\n## Gates\n\n{}\n", table);
-  int passed = 0, listed_miss = 0, now_pass = 0;
-  std::vector<std::string> missed;
-  for (size_t k = 0; k < results.size(); ++k) {
-    Verdict v = rc.verdicts[k];
-    passed += v == Verdict::pass;
-    listed_miss += v == Verdict::not_yet_met;
-    now_pass += v == Verdict::listed_but_passes;
-    if (v == Verdict::fail || v == Verdict::listed_grew)
-      missed.push_back(results[k].instance + " (" + results[k].measured() + ")");
-  }
-  std::string last = fmt::format("{}: {} gated figures: {} passed, {} listed as not yet met{}", subcommand,
-                                 results.size(), passed, listed_miss,
-                                 now_pass ? fmt::format(", {} listed that pass now (remove their rows)", now_pass) : "");
-  if (!missed.empty())
-    throw Error(fmt::format("{}; {} unlisted figure(s) past their bound: {}", last, missed.size(), fmt::join(missed, "; ")));
-  fmt::print("{}\n", last);
-  return table;
-}
 
 double childCpuSeconds() {
   struct rusage ru {};

@@ -34,12 +34,6 @@ RunnerOptions runnerOptions(const GlobalOptions& g);
 void printRunnerStats(const Runner& r);  // on stderr: runs, points, hits
 double childCpuSeconds();  // user + system CPU of every finished child process so far
 
-// The end of every subcommand that measures figures against their gates: prints the gated rows
-// (id, figure, measured, bound, verdict against tests/not_yet_met.tsv) and, as the last line, how
-// many passed and which unlisted figures missed. An unlisted miss is an Error naming them (exit 1);
-// a listed miss is reported, not an error; a listed figure that now passes is reported with the
-// advice to remove its row (the check fails on it). Returns the table (markdown) for reports.
-std::string finishGated(const std::string& subcommand, const std::vector<GateResult>& results);
 
 
 // Yosys maps tests/cases/adder4.v onto each library (twins + buf_1), OpenSTA times it and writes

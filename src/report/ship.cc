@@ -1,6 +1,7 @@
 #include "report/ship.hh"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <cstdio>
 
@@ -44,6 +45,46 @@ void refuseAbsentModel(const std::string& model_path, const std::string& what, c
     throw Error(text.substr(0, text.find('\n')) + " (" + rej + ")");
   }
   throw Error(fmt::format("no {} at {}: run '{}' first", what, model_path, run_hint));
+}
+
+std::string finishGated(const std::string& subcommand, const std::vector<GateResult>& results) {
+  return finishGated(subcommand, results, loadNotYetMet(notYetMetPath()));
+}
+
+std::string finishGated(const std::string& subcommand, const std::vector<GateResult>& results,
+                        const std::vector<NotYetMet>& listed) {
+  std::vector<CheckRow> rows;
+  for (auto& r : results) rows.push_back(gatedRow(r));
+  // Rows measured by other runs are not this subcommand's concern: reconcile against the rows of
+  // the ids it measured only.
+  std::vector<NotYetMet> mine;
+  for (auto& n : listed)
+    for (auto& r : results)
+      if (r.instance == n.id) {
+        mine.push_back(n);
+        break;
+      }
+  Reconciled rc = reconcile(results, mine);
+  std::string table = checkTable(rows, rc);
+  std::fflush(stderr);
+  fmt::print("\n## Gates\n\n{}\n", table);
+  int passed = 0, listed_miss = 0, now_pass = 0;
+  std::vector<std::string> missed;
+  for (size_t k = 0; k < results.size(); ++k) {
+    Verdict v = rc.verdicts[k];
+    passed += v == Verdict::pass;
+    listed_miss += v == Verdict::not_yet_met;
+    now_pass += v == Verdict::listed_but_passes;
+    if (v == Verdict::fail || v == Verdict::listed_grew)
+      missed.push_back(results[k].instance + " (" + results[k].measured() + ")");
+  }
+  std::string last = fmt::format("{}: {} gated figures: {} passed, {} listed as not yet met{}", subcommand,
+                                 results.size(), passed, listed_miss,
+                                 now_pass ? fmt::format(", {} listed that pass now (remove their rows)", now_pass) : "");
+  if (!missed.empty())
+    throw Error(fmt::format("{}; {} unlisted figure(s) past their bound: {}", last, missed.size(), fmt::join(missed, "; ")));
+  fmt::print("{}\n", last);
+  return table;
 }
 
 }  // namespace obtra

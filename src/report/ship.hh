@@ -16,4 +16,13 @@ std::string rejectedPath(const std::string& model_path);  // <dir>/rejected/<nam
 // "no <what> at <path>: run '<run_hint>' first". Always an Error.
 [[noreturn]] void refuseAbsentModel(const std::string& model_path, const std::string& what, const std::string& run_hint);
 
+// The end of every subcommand that measures figures against their gates: prints the gated rows
+// (id, figure, measured, bound, verdict against tests/not_yet_met.tsv) and, as the last line, how
+// many passed and which unlisted figures missed. An unlisted miss is an Error naming them (exit 1);
+// a listed miss is reported, not an error; a listed figure that now passes is reported with the
+// advice to remove its row (the check fails on it). Returns the table (markdown) for reports.
+std::string finishGated(const std::string& subcommand, const std::vector<GateResult>& results,
+                        const std::vector<NotYetMet>& listed);
+std::string finishGated(const std::string& subcommand, const std::vector<GateResult>& results);  // the list at notYetMetPath()
+
 }  // namespace obtra

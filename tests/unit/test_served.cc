@@ -226,3 +226,31 @@ TEST(Served, ShipOrRejectWritesOnlyWhatPasses) {
   EXPECT_FALSE(shipOrReject(path, "{}", nan, "ring model hd inv_1"));
   EXPECT_FALSE(fileExists(path));
 }
+
+// A subcommand's end: an unlisted figure past its bound, either sign, is an error whose line names
+// it; a listed miss is not; a listed figure that passes is reported, not an error; nothing past
+// the bound passes quietly.
+TEST(Served, FinishGatedFailsOnAnUnlistedMissOnly) {
+  const Gate& g = gate("ring_model");
+  std::vector<NotYetMet> list = {{"ring_model/listed", "f", g.boundText(), "worst -16.3 % at x", kCheckRun, "r"},
+                                 {"ring_model/listed and passing", "f", g.boundText(), "worst -6 % at x", kCheckRun, "r"}};
+  auto res = [&](const std::string& id, double v) { return evaluateOne(g, id, id, v, "at a point"); };
+  for (double e : {0.051, -0.051}) {
+    try {
+      finishGated("rings", {res("ring_model/a", 0.01), res("ring_model/b", e)}, list);
+      ADD_FAILURE() << "an unlisted miss passed: " << e;
+    } catch (const Error& x) {
+      std::string m = x.what();
+      EXPECT_NE(m.find("ring_model/b"), std::string::npos) << m;
+      EXPECT_EQ(m.find("ring_model/a ("), std::string::npos) << m;  // the passing one is not named
+      EXPECT_EQ(m.find('\n'), std::string::npos) << m;               // one line
+    }
+  }
+  for (double e : {0.049, -0.049}) EXPECT_NO_THROW(finishGated("rings", {res("ring_model/a", e)}, list)) << e;
+  EXPECT_NO_THROW(finishGated("rings", {res("ring_model/listed", -0.163)}, list));
+  EXPECT_NO_THROW(finishGated("rings", {res("ring_model/listed and passing", 0.01)}, list));
+  // A listed miss that grew past its recorded value by more than the bound fails here too.
+  EXPECT_THROW(finishGated("rings", {res("ring_model/listed", -0.25)}, list), Error);
+  // An empty sample is never a pass.
+  EXPECT_THROW(finishGated("rings", {evaluate(g, "ring_model/c", "c", std::vector<GateValue>{})}, list), Error);
+}
