@@ -2,6 +2,7 @@
 
 #include "charz/leak_ring.hh"
 #include "util/fs.hh"
+#include "device_fixtures.hh"
 
 using namespace obtra;
 
@@ -42,20 +43,7 @@ TEST(LeakRing, UnsteadyPeriodIsAnError) {
 }
 
 TEST(LeakRing, ModelCalibrationReproducesItsPointsAndSurvivesJson) {
-  DeviceFit n;
-  n.spec = {"nfet_01v8", 5.04, 0.15, ""};
-  // A subthreshold law with a temperature-dependent Vth: enough for the model's arithmetic.
-  n.sub.w_um = 5.04;
-  n.sub.l_um = 0.15;
-  n.sub.vth_v = Poly{300.15, {0.75, -1e-3}};
-  n.sub.n = Poly{300.15, {1.4}};
-  n.sub.lambda = Poly{300.15, {0.05}};
-  n.sub.gamma = Poly{300.15, {0.2}};
-  LeakRingSpec s;
-  LeakRingPoint p1{20, 1.8}, p2{80, 1.8};
-  p1.freq_hz = 38.6;
-  p2.freq_hz = 1275;
-  LeakRingModel m = calibrateLeakRing(s, n, p1, p2);
+  LeakRingModel m = testfix::syntheticLeakModel();
   m.domain = {10, 100, 1.5, 1.95, 5};
   EXPECT_NEAR(m.frequency(1.8, 20), 38.6, 1e-6 * 38.6);
   EXPECT_NEAR(m.frequency(1.8, 80), 1275, 1e-6 * 1275);

@@ -10,6 +10,7 @@
 #include <cstdio>
 
 #include "cases.hh"
+#include "device_fixtures.hh"
 #include "charz/leak_ring.hh"
 #include "charz/served.hh"
 #include "report/gate.hh"
@@ -40,22 +41,7 @@ CmdRun runObtra(const std::string& args, const std::string& dir) {
 
 int lines(const std::string& s) { return static_cast<int>(std::count(s.begin(), s.end(), '\n')); }
 
-// A synthetic N_leak model (the law's arithmetic only), calibrated to two frequencies.
-LeakRingModel syntheticLeakModel() {
-  DeviceFit n;
-  n.spec = {"nfet_01v8", 5.04, 0.15, ""};
-  n.sub.w_um = 5.04;
-  n.sub.l_um = 0.15;
-  n.sub.vth_v = Poly{300.15, {0.75, -1e-3}};
-  n.sub.n = Poly{300.15, {1.4}};
-  n.sub.lambda = Poly{300.15, {0.05}};
-  n.sub.gamma = Poly{300.15, {0.2}};
-  LeakRingSpec s;
-  LeakRingPoint p1{20, 1.8}, p2{80, 1.8};
-  p1.freq_hz = 38.6;
-  p2.freq_hz = 1275;
-  return calibrateLeakRing(s, n, p1, p2);
-}
+using testfix::syntheticLeakModel;
 
 }  // namespace
 
