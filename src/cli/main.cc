@@ -14,7 +14,7 @@ int main(int argc, char** argv) {
     try {
       size_t n = obtra::loadNotYetMet(obtra::notYetMetPath()).size();
       if (n == 0) return std::string("obtra " OBTRA_VERSION " release");
-      return fmt::format("obtra " OBTRA_VERSION " development: {} figures not yet met ({}); no release while the "
+      return fmt::format("obtra " OBTRA_VERSION " development: {} rows not yet met, figures missed and items not built ({}); no release while the "
                          "list holds a row", n, obtra::notYetMetPath());
     } catch (const obtra::Error& e) {
       return fmt::format("obtra " OBTRA_VERSION " development: {}", e.what());

@@ -103,15 +103,18 @@ fails (a listed miss cannot grow without limit: with the LUT's falling-axis test
 listed rows swelled to 1e70 % and still counted as listed before this rule); and a row of `by`
 `obtra check` that the check did not measure fails it. `.ci/run` prints the list last, with this
 run's values beside the recorded ones. **No release while the list holds a row**: `obtra
---version` says "development: N figures not yet met", and `scripts/release.sh` (which tags
+--version` says "development: N rows not yet met", and `scripts/release.sh` (which tags
 `v<version>`) refuses; `--dry-run` says which.
 
-Today the list holds 111 rows: 14 cell-ring models (worst -5.5 to -19.8 %, all at -38.6 C 1.508 V;
+Today the list holds 135 rows: 14 cell-ring models (worst -5.5 to -19.8 %, all at -38.6 C 1.508 V;
 issue 27), the N_leak model outside its served supply interval (-20.1 % at 64.5 C 1.229 V; issue
 31), the Magic-extracted inv_1 rise_transition median (hd 12.5 %, hdll 11.1 %: inv_1 is left out of
 extracted libraries at tt 25 C 1.8 V), the pfet_01v8 L0.15 subthreshold law at the fitted end -40 C
-(+5.4 %; served in -36.2..125 C only; measured by `obtra devices`); measured by `obtra compare`,
-the plain hd ss stop and three pooled hd ss medians above 25 %; and, not built: the two laws and the LUT of each of the nine FETs
+(+5.4 %; served in -36.2..125 C only; measured by `obtra devices`); measured by `obtra compare`:
+extracted hd inv_1 at tt_100C_1v80 (cell_rise median 10.9 %, rise_transition 12.4 %), the plain hd
+ss stop, and 25 per-cell medians of hd lod twins above 25 % at 7 of the 8 ss corners (cell_fall and
+fall_transition, ours faster; each such cell is left out of that corner's file:
+`docs/compare_ss_left_out.md`); and, not built: the two laws and the LUT of each of the nine FETs
 at ss and at ff (54 rows), the 14 cell rings and the N_leak ring at ss and at ff (30 rows), the
 P_leak ring and its model, and body-bias fits, rings and Liberty. The three device-LUT rows (worst
 -5.7 to -7.5 % near the current floor) left the list with the LUT fix below.
