@@ -315,8 +315,9 @@ every deck. Speed and CI time: see "Speed" below.
   inv_8 5.5 % at tt 25 C (bound 10 %); per table all within 10 % except hd inv_1 rise_transition
   at 25 C. hdll, extracted from the library GDS: see the same report and `obtra check`.
 - Paths: an 8-cell chain (inv, nand2, nor3, a21oi, xor2, mux2i, inv_8, inv) timed by OpenSTA with
-  our Liberty against ngspice on the same kit netlists: hd +1.9/+1.9 %, hdll +1.6/-1.1 % (rise/fall,
-  47 C 1.71 V). The same chain of Magic-extracted hd cells placed 25 um apart, routed and extracted
+  our Liberty against ngspice on the same kit netlists: hd +2.2/+2.1 % with the default fine grid
+  (`.ci/run` at 98777d8; +1.9/+1.9 % on the kit's 7x7 grid before), hdll +1.6/-1.1 % (7x7 grid;
+  rise/fall, 47 C 1.71 V). The same chain of Magic-extracted hd cells placed 25 um apart, routed and extracted
   by OpenROAD (`obtra paths --routed`, `tcl/openroad_spef.tcl`, the kit's OpenRCX rules of the RC
   corner paired with the process corner, table below): OpenSTA reads the SPEF, ngspice simulates the
   same R and C: -0.6/+1.9 % at 25 C 1.8 V with the nom rules (OpenSTA 921.7/1277.7 ps, ngspice
@@ -441,13 +442,15 @@ Liberty bytes, as the cache and the results are per point).
 Session 6 measured the full check at 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
-**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), session 8, with
-the device laws of all nine FETs, the 14 cell rings and N_leak over supply now gated in the check:
-1836 s (30.6 min) on 2 cores (`taskset -c 0,1`; deps already installed; configure and unity build
-about 140 s, ctest -j 2 270 s, check 1428 s, of which the 14 rings 551 s and the hd path 377 s);
-843 s (14.1 min) on 8 cores with the refined device laws (build about 110 s, ctest 164 s, check
-565 s: rings 211 s, hd path 144 s, N_leak and tsense 72 s, devices 25 s). Session 7 measured 621 s
-on 2 cores and 334 s on 8 before these gates. Obtra's default worker count is the cores the process may use (its CPU affinity), so
+**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), at 98777d8
+(only what passes ships; the 8-cell path on the default fine grid, whose twin library the mapping
+of `obtra liberty --cells twins`'s file reuses; the N_leak model's 20 held-out supplies and 4 fresh
+points inside its served box): 2829 s (47.2 min) on 2 cores (`taskset -c 0,1`; deps already
+installed; configure and unity build about 160 s, ctest -j 2 279 s, check 2389 s: the hd path
+with its fine-grid twin library 1297 s, the 14 rings 465 s, N_leak and tsense 363 s, inv_1 tables
+155 s, extracted inverters 57 s, devices 49 s). The path's library on the kit's 7x7 grid took 377 s
+of the 1836 s that 3e525e9 measured; on the default fine grid it takes 1297 s, and the mapping test
+needs that file. Obtra's default worker count is the cores the process may use (its CPU affinity), so
 `taskset` and a cgroup's cpuset give as many workers as cores. The check that CI runs leaves out
 what `obtra check --full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V,
 Yosys, OpenSTA, SDF, power; about 170-215 s on 2 cores) and the routed paths of both libraries
