@@ -295,6 +295,32 @@ TEST(ServedDomain, LutMissNearTheFloorRaisesItsFloorAndAMissAboveRefusesIt) {
   EXPECT_EQ(hb.strong.why, h.strong.why);
 }
 
+// The raised floor is the larger of two misses at unequal currents, whichever comes first in the
+// replayed points: the same floor with the held-out list reversed, and never the smaller.
+TEST(ServedDomain, RaisedFloorIsTheLargerMissInEitherOrder) {
+  DeviceRun run = pdRun([](const Bias&) { return 0.0; });
+  const DeviceFit& f = run.fits[0];
+  pdPlantLut(run, 104, 0.1, 0.5, 0.4, 1.07);
+  pdPlantLut(run, 104, 0.2, 0.5, 0.4, 1.07);
+  double lo = 0, hi = 0;
+  for (double vgs : {0.1, 0.2}) {
+    double i = pdTruth(f, 104, vgs, 0.5, 0.4), l = run.luts[0].current(104, vgs, 0.5, 0.4);
+    ASSERT_EQ(f.region(104, vgs, 0.5, 0.4, i), DeviceFit::Region::subthreshold) << vgs;
+    double m = std::max(std::fabs(i), std::fabs(l));
+    (vgs == 0.1 ? lo : hi) = m;
+  }
+  ASSERT_LT(lo, hi);
+  ServedDomain a = pdDecide(run);
+  ASSERT_TRUE(a.lut.served) << a.lut.why;
+  EXPECT_DOUBLE_EQ(a.lut.raised_floor_a, hi);
+  std::reverse(run.biases[0].begin(), run.biases[0].end());
+  std::reverse(run.direct[0].begin(), run.direct[0].end());
+  run.replays = {replay(f, run.luts[0], run.biases[0], run.direct[0], run.uniform_points[0])};
+  ServedDomain b = pdDecide(run);
+  ASSERT_TRUE(b.lut.served) << b.lut.why;
+  EXPECT_DOUBLE_EQ(b.lut.raised_floor_a, hi);
+}
+
 // A miss at a fitted end (not gated) shrinks that model's temperature range to the nearest
 // held-out temperature and says so; the held-out gate still passes.
 TEST(ServedDomain, AMissAtAnEndShrinksTheTemperatureRange) {
