@@ -337,6 +337,27 @@ TEST(ServedDomain, AMissAtAnEndShrinksTheTemperatureRange) {
   EXPECT_EQ(d.sub.why, "");
 }
 
+// The cold end likewise, and the held-out temperatures' least and greatest in either order of the
+// replayed points: a miss at -40 C stops the range at -13 C, not at another held-out temperature.
+TEST(ServedDomain, AMissAtTheColdEndShrinksTheRangeInEitherOrder) {
+  for (int order = 0; order < 2; ++order) {
+    DeviceRun run = pdRun([](const Bias& b) { return b.temp_c == -40 && b.vgs == 1.5 ? -0.06 : 0.0; });
+    if (order) {
+      std::reverse(run.biases[0].begin(), run.biases[0].end());
+      std::reverse(run.direct[0].begin(), run.direct[0].end());
+      std::reverse(run.end_biases[0].begin(), run.end_biases[0].end());
+      std::reverse(run.end_direct[0].begin(), run.end_direct[0].end());
+      run.replays = {replay(run.fits[0], run.luts[0], run.biases[0], run.direct[0], run.uniform_points[0])};
+      run.ends = {replay(run.fits[0], run.luts[0], run.end_biases[0], run.end_direct[0])};
+    }
+    ServedDomain d = pdDecide(run);
+    ASSERT_TRUE(d.strong.served) << order;
+    EXPECT_EQ(d.strong.temp_lo, -13) << order;
+    EXPECT_EQ(d.strong.temp_hi, 125) << order;
+    EXPECT_EQ(d.sub.temp_lo, -40) << order;
+  }
+}
+
 // Writing: a refused model's file of an earlier run is removed and a note says why; once served
 // again the model is written and the note removed; the served-domain file carries each file's hash.
 TEST(ServedDomain, WritingRemovesStaleModelsAndNotes) {
