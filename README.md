@@ -283,9 +283,10 @@ samples; changing `<=` to a 3 % wider bound, or a median to a maximum, makes it 
 hd-vs-hdll comparison takes both from their layouts. For hdll this moved the tt medians against the
 shipped tables from 18.6/18.0 % (cell_rise/rise_transition, CDL terms) to 8.6/10.7 %; `plain`
 keeps the CDL's own `sa/sb/sd` (a unit test checks they survive the conversion). `junction`
-(session 6) agrees better still with the kit's tables (timing medians 4.5-6.0 %, energy per cycle
+(4587f0f; `docs/compare_report.md` at 278ca1a) agrees better still with the kit's tables (timing medians 4.5-6.0 %, energy per cycle
 11-15 %, against lod's 8.5-10.7 % and 26-29 %); the default stays `lod` for now because every
-committed report from sessions 3-5 (scaling, held-out, T/V, rings) was made with it.
+committed report made before 4587f0f (scaling, held-out, T/V) was made with it, and the rings reports
+re-run at 5eec43f kept it.
 
 ## Measured (this machine, 8 cores, ngspice-45)
 
@@ -294,8 +295,8 @@ median |error| cell_rise 7.6 %, rise_transition 9.4 %, cell_fall 3.5 %, fall_tra
 A full twin-cell library (hd, seven cells, 18 arcs with their side states, leakage), tt 25 C 1.8 V,
 adaptive fine grid, with internal power: cold 208 s, 121 ngspice runs, 9069 points (three passes:
 13x13, then the split cells twice); warm 4.1 s, 0 ngspice runs (the time is Magic reading the
-layouts for the stress terms). Session 6 measured 6 min 2 s cold with the whole model library in
-every deck. Speed and CI time: see "Speed" below.
+layouts for the stress terms). Before the model sections of 4e28857 the same run took 6 min 2 s cold with the whole model library
+in every deck. Speed and CI time: see "Speed" below.
 
 - All twin cells, both libraries, tt corners (`docs/compare_report.md`, histograms in
   `docs/compare_histograms.png`), medians per library/netlist/arc type: hd lod 8.5-9.3 %, hd
@@ -309,7 +310,7 @@ every deck. Speed and CI time: see "Speed" below.
 - ss and ff corners (`docs/compare_ssff_report.md`, lod, each corner on its own grid): medians per
   library/process/arc type ff 9.0-14.0 %, ss 14.4-23.3 % (ours faster); per corner 3 of 36 ss
   tables exceed 25 % (hd ss_100C_1v40 / ss_100C_1v60 cell_fall 26.4 / 25.7 %, ss_n40C_1v28
-  fall_transition 28.6 %). Session 3's "ss tables twice as slow" came from pairing entries of
+  fall_transition 28.6 %). The "ss tables twice as slow" of the reports before 851c2b6 came from pairing entries of
   different grids by position and is withdrawn.
 - Magic-extracted inverters (`docs/extracted_report.md`): median of all entries hd inv_1 6.9 %,
   inv_8 5.5 % at tt 25 C (bound 10 %); per table all within 10 % except hd inv_1 rise_transition
@@ -322,7 +323,7 @@ every deck. Speed and CI time: see "Speed" below.
   corner paired with the process corner, table below): OpenSTA reads the SPEF, ngspice simulates the
   same R and C: -0.6/+1.9 % at 25 C 1.8 V with the nom rules (OpenSTA 921.7/1277.7 ps, ngspice
   927.2/1254.4 ps; OpenROAD-flow-scripts' sky130hd rules, used before, gave -0.6/+1.9 % too),
-  -0.8/+1.8 % at 47 C 1.71 V (`obtra check --full`, session 8, nom rules; -0.9/+1.9 % with the
+  -0.8/+1.8 % at 47 C 1.71 V (`obtra check --full` at 3e525e9, nom rules; -0.9/+1.9 % with the
   OpenROAD-flow-scripts rules before). hdll cells (extracted from the GDS, placed with hd's tech
   LEF: same `unithd` site and metal stack, and hdll's merged cell LEF): -0.6/-1.2 % at 47 C 1.71 V
   (nom rules; -0.1/-1.1 % before); energy per input cycle -2.6 / -2.9 %. `obtra check --full`
@@ -355,9 +356,9 @@ every deck. Speed and CI time: see "Speed" below.
   rise_transition). On the shipped grid hd inv_1 alone gave -6.2 % (cell_fall: the shipped slew
   grid's chord from 650.7 to 1500 ps at 2.45 fF and high supply, not the T/V interpolation, which
   is -0.12 % there).
-  hdll inv_1, nand2_1, xor2_1 with internal power (session 6, 42 points per table kind): medians
+  hdll inv_1, nand2_1, xor2_1 with internal power (`docs/tvcheck_report.md` at 0d2508b, 42 points per table kind): medians
   0.07-0.17 %, worst +0.9 % (xor2_1 fall_transition), energy per cycle +0.3 %.
-- ss/ff with `plain` netlists (session 6): `obtra compare --process ss,ff --netlists plain` stopped
+- ss/ff with `plain` netlists (0d2508b): `obtra compare --process ss,ff --netlists plain` stopped
   at hd ss_n40C_1v35 with an error naming the deck: plain inv_1 at 10 ps and 331 fF (the ss
   grid's largest load), -40 C 1.35 V, takes 10.8 ns to its output's 50 % after the falling input,
   and the rising output does not reach 80 % inside the settling window, so `sl_f` failed. The window (`edgeTimes` in
@@ -400,7 +401,7 @@ every deck. Speed and CI time: see "Speed" below.
   areas (signed -21 to -25 %), 11.0 % (hd) and 15.0 % (hdll) for `junction`, 11.0 / 18.3 % for
   extracted (signed +10 / +18 %).
 
-## Speed (`bench/speed.sh --check`, this machine, 8 cores, ngspice-45, session 7)
+## Speed (`bench/speed.sh --check`, this machine, 8 cores, ngspice-45, at a248901)
 
 Every run from an empty cache of its own; ratios are to one single-point deck of hd inv_1 (both
 edges) that loads the kit's whole `sky130.lib.spice`, as a one-process-per-point characteriser
@@ -437,9 +438,9 @@ Liberty bytes, as the cache and the results are per point).
 | CI set, 8 cores | 165 s | 209 runs, 4877 points |
 | CI set, 2 cores (`taskset -c 0,1 obtra -j 2 check`) | 392 s | 130 runs, 4877 points |
 | `--full`, 8 cores | 398 s | 376 runs, 10861 points |
-| `--full`, 2 cores (earlier this session, before the smaller decks) | 1310 s | 228 runs, 10861 points |
+| `--full`, 2 cores (at 6863c5c, before the smaller decks of 089a5a1) | 1310 s | 228 runs, 10861 points |
 
-Session 6 measured the full check at 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
+Before the model sections (4e28857) the full check took 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
 **CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), at 98777d8
