@@ -53,7 +53,7 @@ Batch leakRingBatch(const Pdk& pdk, const LeakRingSpec& r, const std::vector<std
            {"abstol", nl ? "1e-18" : "1e-12"},
            {"chgtol", nl ? "1e-18" : "1e-14"},
            {"w_n", spiceNum(r.w_n_um)},
-           {"l_n", spiceNum(r.l_n_um * r.l_n_scale)},
+           {"l_n", spiceNum(r.l_n_um)},
            {"w_p", spiceNum(r.w_p_um)},
            {"l_p", spiceNum(r.l_p_um)},
            {"stage_lines", lines}},

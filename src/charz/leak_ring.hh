@@ -27,7 +27,6 @@ struct LeakRingSpec {
   // much that yb floored at 0.53 V at 1.95 V, 25 C and f fell 23 % from 1.2 to 1.95 V (measured);
   // 12x (5.04 um) brings that to -5 %.
   double w_n_um = 5.04, l_n_um = 0.15, w_p_um = 0.42, l_p_um = 0.15;
-  double l_n_scale = 1;  // scales the nfet length (switch and pull-down); 1 everywhere (issue 26 removes it)
   // Numerical settings, varied only to show the result does not depend on them.
   int steps_per_period = 200;
   double gmin = 1e-18;

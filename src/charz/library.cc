@@ -1,5 +1,7 @@
 #include "charz/library.hh"
 
+#include <algorithm>
+
 #include <fmt/format.h>
 
 #include "liberty/writer.hh"
@@ -17,7 +19,7 @@ CellSetup makeSetup(const Pdk& pdk, const LibraryRequest& req, const std::string
   s.cond = req.cond;
   s.grid = req.grid;
   s.shipped = ShippedLibrary::load(pdk.shippedLiberty(req.lib, req.header_corner));
-  if (auto it = req.netlist_override.find(cell); it != req.netlist_override.end()) s.netlist_override = &it->second;
+  if (auto it = req.cell_netlists.find(cell); it != req.cell_netlists.end()) s.netlist_file = it->second;
   return s;
 }
 
@@ -36,6 +38,11 @@ LibraryResult buildLibrary(Runner& runner, const Pdk& pdk, const LibraryRequest&
   if (req.cond.temp_c < kModelTempMin_c || req.cond.temp_c > kModelTempMax_c)
     r.notes.push_back(fmt::format("EXTRAPOLATED: {} C is outside {}..{} C, the range the models are qualified for.",
                                   req.cond.temp_c, kModelTempMin_c, kModelTempMax_c));
+  for (auto& [cell, file] : req.cell_netlists) {
+    if (std::find(req.cells.begin(), req.cells.end(), cell) == req.cells.end())
+      throw Error("a cell netlist is given for " + cell + ", which is not characterised");
+    r.notes.push_back(fmt::format("NETLIST FILE: {} characterised from {}, not the kit's netlist.", cell, file));
+  }
   std::vector<CellSetup> setups;
   for (auto& c : req.cells) setups.push_back(makeSetup(pdk, req, c));
   r.cells = characteriseCells(runner, setups);

@@ -18,8 +18,10 @@ struct LibraryRequest {
   IndexGrid grid = IndexGrid::shipped;
   std::vector<std::string> cells;
   std::string header_corner = "tt_025C_1v80";  // shipped file that gives the header facts
-  // A netlist to characterise instead of the kit's, per short cell name (planted faults).
-  std::map<std::string, Subckt> netlist_override;
+  // A SPICE file to characterise instead of the kit's netlist, per short cell name (`obtra liberty
+  // --cell-netlist inv_1=FILE`): the file holds a .subckt of the kit cell's full name with the kit
+  // cell's pins, used as written (no LOD or junction parameters are added to it).
+  std::map<std::string, std::string> cell_netlists;
 };
 
 struct LibraryResult {

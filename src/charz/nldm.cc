@@ -1,6 +1,7 @@
 #include "charz/nldm.hh"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
 #include <cmath>
@@ -123,7 +124,18 @@ std::string CellSetup::libertyName() const {
 }
 
 Subckt setupNetlist(const CellSetup& s) {
-  Subckt c = s.netlist_override ? *s.netlist_override : readCell(*s.pdk, s.lib, s.cell, s.variant);
+  Subckt c;
+  if (s.netlist_file.empty()) {
+    c = readCell(*s.pdk, s.lib, s.cell, s.variant);
+  } else {
+    if (!fileExists(s.netlist_file)) throw Error("cell netlist " + s.netlist_file + " does not exist");
+    c = parseSubckt(readFile(s.netlist_file), s.fullName(), false, s.netlist_file);
+    Subckt kit = readCell(*s.pdk, s.lib, s.cell, NetlistVariant::plain);
+    if (c.pins != kit.pins)
+      throw Error(fmt::format("{}: .subckt {} has pins {} where the kit cell has {}", s.netlist_file, s.fullName(),
+                              fmt::join(c.pins, " "), fmt::join(kit.pins, " ")));
+    if (c.fets.empty()) throw Error(s.netlist_file + ": .subckt " + s.fullName() + " has no transistors");
+  }
   applyFlavour(c, s.flavour);
   return c;
 }

@@ -48,8 +48,9 @@ struct CellSetup {
   IndexGrid grid = IndexGrid::shipped;
   std::shared_ptr<const ShippedLibrary> shipped;  // header facts: thresholds, derate, units, grid
   double gmin = 1e-15;
-  // Optional: a netlist to use instead of the kit's (planted faults, what-if studies).
-  const Subckt* netlist_override = nullptr;
+  // Optional: a SPICE file whose .subckt <fullName()> is used instead of the kit's netlist
+  // (LibraryRequest::cell_netlists).
+  std::string netlist_file;
 
   std::string fullName() const { return libName(lib) + "__" + cell; }  // the kit cell
   std::string libertyName() const;  // kit name, or kit name + "_obtra_<flavour>" for derived cells

@@ -47,7 +47,7 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
   req.lib = r.lib;
   req.variant = r.variant;
   req.cond.corner = r.corner;
-  req.netlist_override = r.netlist_override;
+  req.cell_netlists = r.cell_netlists;
   CellSetup cs = makeSetup(pdk, req, r.cell), ns = makeSetup(pdk, req, "nand2_1");
   const LibGroup* cell = cs.shipped->cell(cs.fullName());
   if (!cell) throw Error("unknown cell " + r.cell + " in " + libName(r.lib));

@@ -16,7 +16,8 @@ struct RingSpec {
   NetlistVariant variant = NetlistVariant::lod;
   std::string corner = "tt";
   int stages = 20;
-  std::map<std::string, Subckt> netlist_override;  // planted faults: short cell name -> netlist
+  // SPICE files to use instead of the kit's netlists, per short cell name (LibraryRequest::cell_netlists).
+  std::map<std::string, std::string> cell_netlists;
   int loopStages() const { return stages + 1; }  // N in f = 1/(2 N d)
 };
 

@@ -182,69 +182,34 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     part("extracted inverters");
 
     // Every twin-cell FET swept, fitted and replayed at held-out biases as `obtra devices` does:
-    // the LUT and the two laws in their regions, and a LUT with its currents x1000 (planted).
+    // the LUT (as read back from its text) and the two laws in their regions.
     {
       DeviceRun dr = runDevices(runner, pdk, twinDevices(pdk), "tt", SweepGrid::standard(), 40);
       // The same gate instances `obtra devices` evaluates and serves by (src/dev/served.cc).
       for (size_t k = 0; k < dr.specs.size(); ++k) addAll(rows, deviceGateResults(dr, k, "tt"));
-      DeviceLut planted = dr.luts.at(0);
-      for (auto& x : planted.i_channel) x *= 1000;
-      std::vector<ErrorSample> bad;
-      for (auto& row : replay(dr.fits[0], planted, dr.biases[0], dr.direct[0]).rows)
-        if (row.what == "LUT") bad.insert(bad.end(), row.samples.begin(), row.samples.end());
-      rows.push_back(gatedRow(evaluate(gate("planted_caught"), "planted_caught/lut x1000/tt/" + dr.specs[0].key(),
-                                       "planted: " + dr.specs[0].key() + " LUT currents x1000 caught by the replay", bad)));
     }
     part("devices: 9 FETs swept, fitted, replayed");
 
-    // Planted faults in the Liberty we wrote, each caught by a value out of tolerance on that arc
-    // when the file is checked against direct runs of the kit netlist.
-    {
+    // The Liberty we wrote read back by file and checked against direct runs of the kit netlist at
+    // off-grid points (verifyAgainstDirect, as `obtra verify` runs it), hd and hdll.
+    for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
       LibraryRequest req;
+      req.lib = lib;
       req.cells = {"inv_1"};
       LibraryResult r = buildLibrary(runner, pdk, req);
-      const std::string cell = "sky130_fd_sc_hd__inv_1";
-      auto verify = [&](const std::string& text, const std::string& name, const LibraryRequest& q) {
-        std::string path = *out_dir + "/planted_" + name + ".lib";
-        writeFileAtomic(path, text);
-        ByKind by;
-        for (auto& row : verifyAgainstDirect(runner, pdk, path, q, 3, 2026))
-          for (auto& e : row.samples) by[row.kind].push_back({e.ours, e.ref, row.arc + " " + e.where});
-        return by;
-      };
-      auto pooled = [](const ByKind& by) {
-        std::vector<ErrorSample> all;
-        for (auto& [k, es] : by)
-          for (auto& e : es) all.push_back({e.ours, e.ref, k + " " + e.where});
-        return all;
-      };
-      addAll(rows, evaluatePerKind(gate("direct_worst"), "hd/lod/tt_025C_1v80/shipped/inv_1 read back",
-                                   "hd inv_1 Liberty read back: {kind} vs direct runs, 3 points",
-                                   relativeByKind(verify(r.liberty_text, "clean", req))));
-      for (auto [name, tag, text] :
-           {std::tuple{"rise/fall swapped", "swap", plantSwapRiseFall(r.liberty_text, cell)},
-            std::tuple{"time_unit 1ps (x1000)", "unit", plantTimeUnit(r.liberty_text)},
-            std::tuple{"wrong timing_sense", "sense", plantWrongSense(r.liberty_text, cell)},
-            std::tuple{"rise_power/fall_power swapped", "power", plantSwapPower(r.liberty_text, cell)}})
-        rows.push_back(gatedRow(evaluate(gate("planted_caught"), fmt::format("planted_caught/{}/hd/inv_1", tag),
-                                         fmt::format("planted: hd inv_1 {} caught by the read-back", name),
-                                         pooled(verify(text, tag, req)))));
-      LibraryRequest bad;
-      bad.lib = CellLib::hdll;
-      bad.cells = {"inv_1"};
-      Subckt net = readCell(pdk, CellLib::hdll, "inv_1", NetlistVariant::lod);
-      for (auto& f : net.fets)
-        if (f.isNmos()) f.l_um *= 2;
-      bad.netlist_override.emplace("inv_1", net);
-      rows.push_back(gatedRow(evaluate(gate("planted_caught"), "planted_caught/nfet length x2/hdll/inv_1",
-                                       "planted: hdll inv_1 nfet length doubled caught by the read-back",
-                                       pooled(verify(buildLibrary(runner, pdk, bad).liberty_text, "hdll_nfet_2l", bad)))));
+      std::string path = *out_dir + "/readback_" + shortName(lib) + ".lib";
+      writeFileAtomic(path, r.liberty_text);
+      ByKind by;
+      for (auto& row : verifyAgainstDirect(runner, pdk, path, req, 3, 2026))
+        for (auto& e : row.samples) by[row.kind].push_back({e.ours, e.ref, row.arc + " " + e.where});
+      addAll(rows, evaluatePerKind(gate("direct_worst"), shortName(lib) + "/lod/tt_025C_1v80/shipped/inv_1 read back",
+                                   shortName(lib) + " inv_1 Liberty read back: {kind} vs direct runs, 3 points",
+                                   relativeByKind(by)));
     }
-    part("planted Liberty faults");
+    part("Liberty read back against direct runs");
 
     // The N_leak ring: model calibrated at 20 and 80 C (1.8 V), replayed at temperatures and
-    // supplies it never saw; the two-point temperature estimate from the same sweep; Celsius for
-    // kelvin planted. The rings report's 20 held-out points (seed 91) choose the served domain as
+    // supplies it never saw; the two-point temperature estimate from the same sweep. The rings report's 20 held-out points (seed 91) choose the served domain as
     // `obtra rings` does (servedLeakDomain); four fresh points inside it (seed 92), never used to
     // choose it, judge the model as served.
     {
@@ -298,10 +263,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       };
       rows.push_back(gatedRow(evaluate(gate("tsense"), "tsense/tt/1.8V/estimate",
                                        "tsense ln F = a/T + b (20, 80 C) vs simulated T, 10..100 C every 5 C, tt 1.8 V",
-                                       tsenseValues(estimateErrors(ps, 20, 80, true, nullptr, false)))));
-      rows.push_back(gatedRow(evaluate(gate("tsense_planted"), "tsense_planted/celsius for kelvin/tt/1.8V",
-                                       "planted: Celsius for kelvin in the ln F fit caught",
-                                       tsenseValues(estimateErrors(ps, 20, 80, false, nullptr, false)))));
+                                       tsenseValues(estimateErrors(ps, 20, 80, nullptr, false)))));
     }
     part("N_leak ring, tsense");
 

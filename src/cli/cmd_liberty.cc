@@ -2,6 +2,7 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <filesystem>
 
 #include "charz/internal_power.hh"
@@ -22,6 +23,15 @@ LibertyRun runLiberty(Runner& runner, const Pdk& pdk, const LibertyArgs& a) {
   req.cond = Condition{a.corner, a.temp_c, a.vdd};
   req.cells = libertyCellList(a.cells);
   req.grid = parseGrid(a.grid);
+  for (auto& cn : a.cell_netlists) {
+    auto eq = cn.find('=');
+    if (eq == std::string::npos || eq == 0 || eq + 1 == cn.size())
+      throw Error("--cell-netlist '" + cn + "': expected CELL=FILE (inv_1=my_inv_1.spice)");
+    std::string cell = cn.substr(0, eq);
+    if (std::find(req.cells.begin(), req.cells.end(), cell) == req.cells.end())
+      throw Error("--cell-netlist names " + cell + ", which --cells does not characterise");
+    if (!req.cell_netlists.emplace(cell, cn.substr(eq + 1)).second) throw Error("--cell-netlist names " + cell + " twice");
+  }
   // Header facts and each cell's grid from the file compared against: the kit's grids differ
   // between corners (ss files run to 10 ns and 0.6 pF).
   req.header_corner = a.reference;
@@ -104,6 +114,10 @@ void setupLiberty(CLI::App& app, GlobalOptions& g) {
                   "shipped corner compared against; its header and grids are used, and the cells are gated against "
                   "its tables when the condition characterised is its own")
       ->capture_default_str();
+  cmd->add_option("--cell-netlist", a->cell_netlists,
+                  "CELL=FILE: characterise CELL from the .subckt of the kit cell's full name in FILE (SPICE, the kit "
+                  "cell's pins, used as written: no LOD or junction parameters added) instead of the kit's netlist; "
+                  "repeatable. The report and the Liberty header name the file");
   cmd->add_option("--models", a->models, "model set: combined (default) or ngspice (libs.tech/ngspice)")
       ->capture_default_str();
   cmd->callback([a, &g]() {

@@ -1,5 +1,6 @@
 #pragma once
 #include <string>
+#include <vector>
 
 #include "charz/library.hh"
 #include "charz/ship_gate.hh"
@@ -13,6 +14,7 @@ struct LibertyArgs {
   std::string lib = "hd", corner = "tt", netlist = "lod", cells = "inv_1", flavour = "shipped", grid = "fine", out, report;
   std::string reference = "tt_025C_1v80";
   double temp_c = 25, vdd = 1.8;
+  std::vector<std::string> cell_netlists;  // "inv_1=FILE": LibraryRequest::cell_netlists
 };
 
 struct LibertyRun {

@@ -44,7 +44,7 @@ std::vector<double> tsenseTemps() {
   return t;
 }
 
-TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, double t2, bool kelvin,
+TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, double t2,
                             const ShapeFit* shape_ref, bool skip_ref_temps) {
   auto at = [&](double t) {
     for (auto& p : sweep)
@@ -52,7 +52,7 @@ TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, 
     throw Error(fmt::format("no ring point at the calibration temperature {} C", t));
   };
   TsenseResult r;
-  r.lin = ArrheniusFit::calibrate(t1, at(t1), t2, at(t2), kelvin);
+  r.lin = ArrheniusFit::calibrate(t1, at(t1), t2, at(t2));
   std::vector<std::pair<double, double>> el, es;
   std::optional<ShapeFit> sf;
   if (shape_ref) {
@@ -146,7 +146,7 @@ void setupTsense(CLI::App& app, GlobalOptions& g) {
     std::vector<GateResult> gated;
     for (size_t i = 0; i < sets.size(); ++i) {
       bool is_ref = sets[i].corner == "tt" && std::fabs(sets[i].vdd - 1.8) < 1e-9;
-      TsenseResult r = estimateErrors(pts[i], a->t1, a->t2, true, &ref, is_ref);
+      TsenseResult r = estimateErrors(pts[i], a->t1, a->t2, &ref, is_ref);
       std::vector<GateValue> est;
       for (auto& row : r.rows) est.push_back({row.est_linear - row.temp_c, fmt::format("{:g} C", row.temp_c)});
       gated.push_back(evaluate(gate("tsense"), fmt::format("tsense/{}/{:g}V/estimate", sets[i].corner, sets[i].vdd),

@@ -65,7 +65,7 @@ std::string leakGateId(const LeakRingSpec& r, const std::string& what);  // nlea
 // points for the model as served, never used to choose the domain.
 std::vector<std::pair<double, double>> pointsInside(const ServedBox& d, int n, unsigned seed);
 // Temperature estimates over a 10..100 C sweep of one ring (corner, supply): the line and, when a
-// reference shape is given, the corrected estimate. `kelvin` false is the planted Celsius fault.
+// reference shape is given, the corrected estimate.
 struct TsenseRow {
   double temp_c, freq_hz, est_linear, est_shape;
 };
@@ -74,7 +74,7 @@ struct TsenseResult {
   std::vector<TsenseRow> rows;
   double lin_worst = 0, lin_median = 0, lin_worst_at = 0, shape_worst = 0, shape_median = 0, shape_worst_at = 0;
 };
-TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, double t2, bool kelvin,
+TsenseResult estimateErrors(const std::vector<LeakRingPoint>& sweep, double t1, double t2,
                             const ShapeFit* shape_ref, bool skip_ref_temps);
 std::vector<double> tsenseTemps();  // 10..100 C every 5 C
 void setupTsense(CLI::App& app, GlobalOptions& g);

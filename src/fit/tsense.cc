@@ -11,26 +11,20 @@
 
 namespace obtra {
 
-namespace {
-double toT(double temp_c, bool kelvin) { return kelvin ? toKelvin(temp_c) : temp_c; }
-}  // namespace
-
-ArrheniusFit ArrheniusFit::calibrate(double t1_c, double f1_hz, double t2_c, double f2_hz, bool kelvin) {
+ArrheniusFit ArrheniusFit::calibrate(double t1_c, double f1_hz, double t2_c, double f2_hz) {
   if (!(f1_hz > 0 && f2_hz > 0)) throw Error("temperature calibration needs positive frequencies");
-  double x1 = 1 / toT(t1_c, kelvin), x2 = 1 / toT(t2_c, kelvin);
+  double x1 = 1 / toKelvin(t1_c), x2 = 1 / toKelvin(t2_c);
   if (std::fabs(x1 - x2) < 1e-12) throw Error("temperature calibration points coincide");
   ArrheniusFit f;
-  f.kelvin = kelvin;
   f.a = (std::log(f1_hz) - std::log(f2_hz)) / (x1 - x2);
   f.b = std::log(f1_hz) - f.a * x1;
   return f;
 }
 
-double ArrheniusFit::lnF(double temp_c) const { return a / toT(temp_c, kelvin) + b; }
+double ArrheniusFit::lnF(double temp_c) const { return a / toKelvin(temp_c) + b; }
 
 double ArrheniusFit::estimate(double freq_hz) const {
-  double t = a / (std::log(freq_hz) - b);
-  return kelvin ? t - kZeroCelsius_k : t;
+  return a / (std::log(freq_hz) - b) - kZeroCelsius_k;
 }
 
 ShapeFit ShapeFit::reference(const std::vector<double>& ref_t_c, const std::vector<double>& ref_f_hz) {

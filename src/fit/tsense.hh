@@ -8,10 +8,8 @@ namespace obtra {
 // ln F = a / T + b, T in kelvin, a and b from two calibration points.
 struct ArrheniusFit {
   double a = 0, b = 0;
-  // temps in Celsius as the user gives them; `kelvin` false feeds Celsius into the fit (the planted
-  // fault the check must catch).
-  static ArrheniusFit calibrate(double t1_c, double f1_hz, double t2_c, double f2_hz, bool kelvin = true);
-  bool kelvin = true;
+  // temps in Celsius as the user gives them; the fit and the estimate work in kelvin (toKelvin).
+  static ArrheniusFit calibrate(double t1_c, double f1_hz, double t2_c, double f2_hz);
   double lnF(double temp_c) const;
   double estimate(double freq_hz) const;  // Celsius
 };

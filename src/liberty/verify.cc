@@ -14,67 +14,9 @@
 
 namespace obtra {
 
-namespace {
-
-LibGroup* firstTiming(LibGroup& lib, const std::string& cell) {
-  for (auto& c : lib.groups)
-    if (c.type == "cell" && c.name() == cell)
-      for (auto& p : c.groups)
-        if (p.type == "pin" && p.attrUnquoted("direction") == "output")
-          for (auto& t : p.groups)
-            if (t.type == "timing") return &t;
-  throw Error("planted fault: no timing group in cell " + cell);
-}
-
-std::string header(const std::string& text) { return text.substr(0, text.find("*/\n") + 3); }
-
-}  // namespace
-
-std::string plantSwapRiseFall(const std::string& text, const std::string& cell) {
-  LibGroup lib = parseLiberty(text, "planted");
-  LibGroup* t = firstTiming(lib, cell);
-  for (auto& g : t->groups) {
-    if (g.type == "cell_rise") g.type = "cell_fall";
-    else if (g.type == "cell_fall") g.type = "cell_rise";
-    else if (g.type == "rise_transition") g.type = "fall_transition";
-    else if (g.type == "fall_transition") g.type = "rise_transition";
-  }
-  return header(text) + writeGroup(lib);
-}
-
-std::string plantSwapPower(const std::string& text, const std::string& cell) {
-  LibGroup lib = parseLiberty(text, "planted");
-  for (auto& c : lib.groups)
-    if (c.type == "cell" && c.name() == cell)
-      for (auto& p : c.groups)
-        for (auto& ip : p.groups)
-          if (ip.type == "internal_power") {
-            for (auto& g : ip.groups)
-              if (g.type == "rise_power") g.type = "fall_power";
-              else if (g.type == "fall_power") g.type = "rise_power";
-            return header(text) + writeGroup(lib);
-          }
-  throw Error("planted fault: no internal_power group in cell " + cell);
-}
-
-std::string plantTimeUnit(const std::string& text) {
-  LibGroup lib = parseLiberty(text, "planted");
-  for (auto& [k, v] : lib.simple)
-    if (k == "time_unit") v = "\"1ps\"";
-  return header(text) + writeGroup(lib);
-}
-
-std::string plantWrongSense(const std::string& text, const std::string& cell) {
-  LibGroup lib = parseLiberty(text, "planted");
-  LibGroup* t = firstTiming(lib, cell);
-  for (auto& [k, v] : t->simple)
-    if (k == "timing_sense") v = v == "\"negative_unate\"" ? "\"positive_unate\"" : "\"negative_unate\"";
-  return header(text) + writeGroup(lib);
-}
-
 std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const std::string& liberty_path,
                                            const LibraryRequest& req, int points, unsigned seed) {
-  // Read the file fresh (not memoised: a planted copy may reuse a path).
+  // Read the file fresh (not memoised: another file may reuse a path).
   LibGroup lib = parseLiberty(readFile(liberty_path), liberty_path);
   // The file's own units; a missing one is an Error naming the file and attribute, never a default.
   double time_unit = libertyUnit(lib, "time_unit", "s", liberty_path);
@@ -91,7 +33,7 @@ std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const
     std::string shortc = name.substr(prefix.size());
     if (auto k = shortc.find("_obtra_"); k != std::string::npos) shortc = shortc.substr(0, k);
     LibraryRequest ref = req;
-    ref.netlist_override.clear();  // always against the reference netlist
+    ref.cell_netlists.clear();  // always against the kit netlist
     CellSetup s = makeSetup(pdk, ref, shortc);
     auto true_arcs = cellArcs(*s.shipped->cell(s.fullName()));
     std::map<std::string, int> seen;  // (related_pin|when) -> how many of ours matched so far

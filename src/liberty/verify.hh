@@ -7,7 +7,7 @@
 
 namespace obtra {
 
-// A Liberty (ours, or one with a planted fault) read back and checked against direct ngspice runs
+// A Liberty (ours, or any other) read back and checked against direct ngspice runs
 // of the reference netlist at (slew, load) points inside each arc's grid but on no index. The
 // table compared is the one the Liberty's own timing_sense and units select: a swapped table, a
 // wrong unit or a wrong sense shows up as a value out of tolerance on that arc. internal_power is
@@ -21,13 +21,5 @@ struct VerifyRow {
 
 std::vector<VerifyRow> verifyAgainstDirect(Runner& runner, const Pdk& pdk, const std::string& liberty_path,
                                            const LibraryRequest& req, int points, unsigned seed);
-
-// Planted faults, applied to Liberty text (cell: the Liberty cell name, first timing group of its
-// first output pin).
-std::string plantSwapRiseFall(const std::string& lib_text, const std::string& cell);
-std::string plantTimeUnit(const std::string& lib_text);  // time_unit 1ns -> 1ps: every delay 1000x off
-std::string plantWrongSense(const std::string& lib_text, const std::string& cell);
-// rise_power and fall_power of the cell's first internal_power group swapped.
-std::string plantSwapPower(const std::string& lib_text, const std::string& cell);
 
 }  // namespace obtra

@@ -86,7 +86,6 @@ std::string Gate::boundText() const {
   switch (side) {
     case GateSide::both: return what + "within ±" + b;
     case GateSide::upper: return what + "<= " + b;
-    case GateSide::lower: return what + "beyond ±" + b + " (caught)";
   }
   return b;
 }
@@ -105,8 +104,7 @@ std::vector<Gate> parseGates(const std::string& text, const std::string& origin)
     else throw Error(origin + ": gate " + g.id + ": statistic '" + f[3] + "' (worst, median)");
     if (f[4] == "both") g.side = GateSide::both;
     else if (f[4] == "upper") g.side = GateSide::upper;
-    else if (f[4] == "lower") g.side = GateSide::lower;
-    else throw Error(origin + ": gate " + g.id + ": side '" + f[4] + "' (both, upper, lower)");
+    else throw Error(origin + ": gate " + g.id + ": side '" + f[4] + "' (both or upper)");
     char* end = nullptr;
     g.bound = std::strtod(f[5].c_str(), &end);
     if (f[5].empty() || *end || !std::isfinite(g.bound) || g.bound < 0)
@@ -186,7 +184,6 @@ GateResult evaluate(const Gate& g, const std::string& instance, const std::strin
   switch (g.side) {
     case GateSide::both: r.pass = std::fabs(r.value) <= g.bound; break;
     case GateSide::upper: r.pass = r.value <= g.bound; break;
-    case GateSide::lower: r.pass = std::fabs(r.value) > g.bound; break;
   }
   return r;
 }

@@ -14,11 +14,11 @@ namespace obtra {
 // side: which way the bound holds.
 //   both  |value| <= bound: a signed error bounded on the + and the - side
 //   upper value <= bound: a count (warnings, errors)
-//   lower |value| > bound: a planted fault must be caught, i.e. some error must reach past it
-// statistic: over the sample's values; for `both` and `lower` over |value|.
+// statistic: over the sample's values; for `both` over |value|. A planted fault (tests/faults/)
+// is caught when the gate it names fails by a value past this bound.
 //   worst  the largest (signed, for the point where it occurs)
 //   median the median
-enum class GateSide { both, upper, lower };
+enum class GateSide { both, upper };
 enum class GateStat { worst, median };
 
 struct Gate {
@@ -53,7 +53,7 @@ struct GateResult {
   std::string instance, label;
   const Gate* gate = nullptr;
   int n = 0;
-  double value = 0;       // the gated statistic (signed for `worst` of both/lower)
+  double value = 0;       // the gated statistic (signed for `worst` of both)
   double median_abs = 0;  // median |value| of the sample, for the report
   double worst = 0;       // the value of largest |x| (upper: the largest), signed
   std::string where;      // the point of the worst value

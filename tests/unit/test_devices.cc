@@ -141,7 +141,10 @@ TEST(DeviceLut, PlantedScaleFaultIsCaughtByReplay) {
   DeviceLut bad = good;
   for (auto& x : bad.i_channel) x *= 1000;
   EXPECT_TRUE(gateHolds(evaluate(gate("lut_replay"), "lut_replay/test/synthetic", "LUT replay", lutSamples(good))));
-  EXPECT_TRUE(gateHolds(evaluate(gate("planted_caught"), "planted_caught/test/lut x1000", "LUT x1000", lutSamples(bad))));
+  GateResult caught = evaluate(gate("lut_replay"), "lut_replay/test/synthetic x1000", "LUT x1000", lutSamples(bad));
+  EXPECT_FALSE(caught.pass);  // a value past the bound, not an unjudged sample
+  EXPECT_TRUE(caught.message.empty());
+  EXPECT_GT(std::fabs(caught.worst), gate("lut_replay").bound);
 }
 
 TEST(Taylor, OnePercentPoint) {

@@ -66,12 +66,6 @@ std::vector<Case> casesOf(const Gate& g) {
         c.push_back({g.id, k, "+ just past", b + r, false});
         c.push_back({g.id, k, "+ just inside", inside, true});
         break;
-      case GateSide::lower:  // |x| must exceed the bound: a fault that moves nothing is not caught
-        c.push_back({g.id, k, "+ just inside (not caught)", b - r, false});
-        c.push_back({g.id, k, "- just inside (not caught)", -(b - r), false});
-        c.push_back({g.id, k, "+ just past (caught)", b + r, true});
-        c.push_back({g.id, k, "- just past (caught)", -(b + r), true});
-        break;
     }
   }
   return c;
@@ -105,10 +99,10 @@ TEST(Gates, JustPastEveryBoundFailsAndJustInsidePasses) {
   int cases = 0, sides = 0, kinds = 0;
   for (auto& g : declaredGates()) {
     kinds += static_cast<int>(g.kinds.size());
-    sides += g.side == GateSide::both || g.side == GateSide::lower ? 2 : 1;
+    sides += g.side == GateSide::both ? 2 : 1;
     for (auto& c : casesOf(g)) {
       std::map<std::string, std::vector<GateValue>> by_kind;
-      for (auto& k : g.kinds) by_kind[k] = sampleWith(g, g.side == GateSide::lower ? g.bound * 2 + 1 : 0);
+      for (auto& k : g.kinds) by_kind[k] = sampleWith(g, 0);
       by_kind[c.kind] = sampleWith(g, c.x);
       auto results = evaluatePerKind(g, "test/" + g.id, "{kind}", by_kind);
       ASSERT_EQ(results.size(), g.kinds.size());
@@ -150,9 +144,6 @@ TEST(Gates, NamedCasesFromTheIssue) {
   EXPECT_FALSE(evaluateOne(gate("tool_exit"), "x", "x", -1).pass);  // killed by a signal
   EXPECT_FALSE(evaluateOne(gate("tool_messages"), "w", "w", 1).pass);
   EXPECT_TRUE(evaluateOne(gate("tool_messages"), "w", "w", 0).pass);
-  // A planted fault that moves the worst value by 4.9 % is not caught.
-  EXPECT_FALSE(evaluate(gate("planted_caught"), "f", "f", rel(0.049)).pass);
-  EXPECT_TRUE(evaluate(gate("planted_caught"), "f", "f", rel(-0.051)).pass);
 }
 
 TEST(Gates, NaNInfinityAndEmptySamplesFailNamingTheGate) {
@@ -164,7 +155,7 @@ TEST(Gates, NaNInfinityAndEmptySamplesFailNamingTheGate) {
     EXPECT_NE(empty.measured().find("empty"), std::string::npos) << empty.measured();
     for (double bad : {nan, std::numeric_limits<double>::infinity()}) {
       // The bad value beside good ones, on the side that would pass.
-      double good = g.side == GateSide::lower ? g.bound * 2 + 1 : 0;
+      double good = 0;
       GateResult r = evaluate(g, "test/nan", "nan", std::vector<GateValue>{{good, "a"}, {bad, "the bad point"}, {good, "b"}});
       EXPECT_FALSE(r.pass) << g.id << " " << bad;
       EXPECT_NE(r.measured().find(g.id), std::string::npos) << r.measured();

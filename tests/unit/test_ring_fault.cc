@@ -1,5 +1,6 @@
-// The nfet length doubled in hdll inv_1: the ring built from that netlist runs far off the model
-// calibrated on the kit's ring, beyond the held-out tolerance (needs PDK_ROOT and ngspice).
+// A cell netlist given as a file in place of the kit's (RingSpec::cell_netlists): hdll inv_1 with its
+// nfet length doubled, written by the test to a copy. The ring built from that file runs far off
+// the model calibrated on the kit's ring, beyond the held-out tolerance (needs PDK_ROOT and ngspice).
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -32,7 +33,9 @@ TEST(RingFault, DoubledNfetLengthIsCaughtOnTheRing) {
   Subckt net = readCell(pdk, CellLib::hdll, "inv_1", NetlistVariant::lod);
   for (auto& f : net.fets)
     if (f.isNmos()) f.l_um *= 2;
-  bad.netlist_override.emplace("inv_1", net);
+  const std::string file = tempDir("ring-fault") + "/inv_1_nfet_2l.spice";
+  writeFileAtomic(file, net.toSpice());
+  bad.cell_netlists.emplace("inv_1", file);
   auto faulty = simulateRing(runner, pdk, bad, tv);
 
   double worst_kit = 0, worst_bad = 0;
@@ -45,6 +48,9 @@ TEST(RingFault, DoubledNfetLengthIsCaughtOnTheRing) {
   }
   // The fault must move the ring past the ring gate, and by far more than the model misses the
   // kit's own ring.
-  EXPECT_TRUE(gateHolds(evaluate(gate("planted_caught"), "planted_caught/test/hdll inv_1 ring nfet 2l", "ring", bad_samples)));
+  GateResult caught = evaluate(gate("ring_model"), "ring_model/test/hdll inv_1 ring nfet 2l", "ring", bad_samples);
+  EXPECT_FALSE(caught.pass);
+  EXPECT_TRUE(caught.message.empty());  // a value past the bound, not an unjudged sample
+  EXPECT_GT(std::fabs(caught.worst), gate("ring_model").bound);
   EXPECT_GT(worst_bad, 3 * worst_kit);
 }

@@ -37,16 +37,19 @@ TEST(Tsense, ShapeCorrectionRemovesCurvatureTheLineCannot) {
   EXPECT_LT(worst_shape, 0.05);
 }
 
-TEST(Tsense, PlantedCelsiusForKelvinIsCaughtByTheHeldOutError) {
+// The fit works in kelvin: held-out temperatures would show a line fitted on Celsius (the fault
+// tests/faults/celsius_for_kelvin.patch plants in a copy of the source), which reproduces its two
+// calibration points and misses every other temperature.
+TEST(Tsense, TheLineIsInKelvinAndACelsiusLineMissesHeldOutTemperatures) {
   auto f = [](double t) { return std::exp(-7000 / (t + 273.15) + 26); };
-  ArrheniusFit right = ArrheniusFit::calibrate(20, f(20), 80, f(80), true);
-  ArrheniusFit wrong = ArrheniusFit::calibrate(20, f(20), 80, f(80), false);
-  // Both reproduce the calibration points; only held-out temperatures tell them apart.
-  EXPECT_NEAR(wrong.estimate(f(20)), 20, 1e-6);
-  EXPECT_NEAR(wrong.estimate(f(80)), 80, 1e-6);
+  ArrheniusFit right = ArrheniusFit::calibrate(20, f(20), 80, f(80));
+  EXPECT_NEAR(right.a, -7000, 1e-6);
+  EXPECT_NEAR(right.b, 26, 1e-9);
+  // The same two-point line fitted on Celsius.
+  double x1 = 1 / 20.0, x2 = 1 / 80.0, a = (std::log(f(20)) - std::log(f(80))) / (x1 - x2), b = std::log(f(20)) - a * x1;
   double worst = 0;
-  for (double t = 10; t <= 100; t += 5) worst = std::max(worst, std::fabs(wrong.estimate(f(t)) - t));
-  EXPECT_GT(worst, 2.0);  // the check's tolerance on the estimate
+  for (double t = 10; t <= 100; t += 5) worst = std::max(worst, std::fabs(a / (std::log(f(t)) - b) - t));
+  EXPECT_GT(worst, 1.0);  // past the tsense gate's bound
   EXPECT_NEAR(right.estimate(f(47.5)), 47.5, 1e-9);
 }
 

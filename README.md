@@ -68,8 +68,8 @@ Every bound on a measured figure is a **gate**, declared once in `tests/gates.ts
 measures, unit, statistic worst or median, side, bound, the kinds of value it applies to, where
 the bound comes from) and evaluated by one function (`src/report/gate.cc`) that `obtra check`,
 `obtra paths` and the unit tests share. Sides: `both` bounds a signed error on + and − (|x| ≤
-bound), `upper` a count (warnings ≤ 0), `lower` a planted fault, which must move some value past
-the bound. An empty sample, a NaN or an infinity fails the gate with a message naming it.
+bound), `upper` a count (warnings ≤ 0). A planted fault (tests/faults/) is caught when the gate it
+names fails by a value past that gate's bound. An empty sample, a NaN or an infinity fails the gate with a message naming it.
 Each evaluation is an instance with an id (`ring_model/tt/hd/lod/inv_1/x20/frequency`).
 
 **Only what passes ships.** Each subcommand that writes a model judges it against its gate first
