@@ -348,6 +348,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     // passes, or one this run did not measure, fails it.
     std::vector<GateResult> results = gateResults(rows);
     Reconciled rc = reconcile(results, listed);
+    writeGateResults("check", results, rc);
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     std::string table = checkTable(rows, rc);
     std::string nym = notYetMetTable(results, listed);

@@ -1,6 +1,7 @@
 #include "cli/common.hh"
 
 #include "kit/twins.hh"
+#include "report/gate.hh"
 #include "util/fs.hh"
 
 #include <fmt/format.h>
@@ -20,6 +21,10 @@ void addGlobalOptions(CLI::App& app, GlobalOptions& g) {
   app.add_flag("--whole-models", g.whole_models,
                "load the kit's whole sky130.lib.spice in every deck, not its one section (about 15x slower to "
                "load, same results; for comparison)");
+  app.add_option_function<std::string>(
+      "--gate-results", [](const std::string& p) { setGateResultsFile(p); },
+      "write every gate result of the run to this tab-separated file (instance, gate, verdict, value, worst, "
+      "median_abs, bound, side, n, where, message; an earlier file at the path is removed first)");
   app.add_option("--job-list", g.job_list,
                  "simulate nothing: write the ngspice batches missing from the cache to this file, one "
                  "`obtra run-batch` line each (GNU parallel, a Slurm array), and stop with exit status 3; "

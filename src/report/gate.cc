@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <limits>
 #include <map>
@@ -346,6 +347,49 @@ std::string verdictName(Verdict v) {
     case Verdict::listed_grew: return "FAIL: listed, but past its recorded value by more than the bound";
   }
   return "?";
+}
+
+std::string verdictKey(Verdict v) {
+  switch (v) {
+    case Verdict::pass: return "pass";
+    case Verdict::fail: return "fail";
+    case Verdict::not_yet_met: return "not_yet_met";
+    case Verdict::listed_but_passes: return "listed_but_passes";
+    case Verdict::listed_not_measured: return "listed_not_measured";
+    case Verdict::listed_grew: return "listed_grew";
+  }
+  return "?";
+}
+
+namespace {
+std::string& gateResultsFile() {
+  static std::string path;
+  return path;
+}
+std::string tsvField(std::string s) {
+  for (auto& c : s)
+    if (c == '\t' || c == '\n' || c == '\r') c = ' ';
+  return s;
+}
+}  // namespace
+
+void setGateResultsFile(const std::string& path) {
+  gateResultsFile() = path;
+  if (!path.empty()) std::remove(path.c_str());
+}
+
+void writeGateResults(const std::string& run, const std::vector<GateResult>& results, const Reconciled& rc) {
+  if (gateResultsFile().empty()) return;
+  std::string out = "# obtra gate results: " + tsvField(run) +
+                    "\ninstance\tgate\tverdict\tvalue\tworst\tmedian_abs\tbound\tside\tn\twhere\tmessage\n";
+  for (size_t k = 0; k < results.size(); ++k) {
+    const GateResult& r = results[k];
+    out += fmt::format("{}\t{}\t{}\t{:.9g}\t{:.9g}\t{:.9g}\t{:.9g}\t{}\t{}\t{}\t{}\n", tsvField(r.instance),
+                       r.gate ? r.gate->id : "", verdictKey(rc.verdicts.at(k)), r.value, r.worst, r.median_abs,
+                       r.gate ? r.gate->bound : NAN, r.gate && r.gate->side == GateSide::upper ? "upper" : "both", r.n,
+                       tsvField(r.where), tsvField(r.message));
+  }
+  writeFileAtomic(gateResultsFile(), out);
 }
 
 std::string notYetMetTable(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list) {

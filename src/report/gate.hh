@@ -122,6 +122,16 @@ struct Reconciled {
 Reconciled reconcile(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list,
                      const std::string& run = kCheckRun);
 std::string verdictName(Verdict v);
+std::string verdictKey(Verdict v);  // pass, fail, not_yet_met, listed_but_passes, listed_not_measured, listed_grew
+
+// Every gate result of a run, machine-readable, for scripts (`obtra --gate-results F ...`): a tab-
+// separated file, written to a temporary name and renamed, with the columns
+//   instance gate verdict value worst median_abs bound side n where message
+// (value, worst, median_abs as %.9g in the gate's unit, a fraction for relative gates; "nan" where
+// the sample could not be judged). setGateResultsFile removes an earlier file at that path at once,
+// so a run that stops before its gates leaves no file; "" writes none.
+void setGateResultsFile(const std::string& path);
+void writeGateResults(const std::string& run, const std::vector<GateResult>& results, const Reconciled& rc);
 // The list as a markdown table with this run's measured values beside the recorded ones.
 std::string notYetMetTable(const std::vector<GateResult>& results, const std::vector<NotYetMet>& list);
 // The acceptance table (id, check, measured, bound, result) with each gate's verdict.

@@ -65,6 +65,7 @@ std::string finishGated(const std::string& subcommand, const std::vector<GateRes
         break;
       }
   Reconciled rc = reconcile(results, mine);
+  writeGateResults(subcommand, results, rc);
   std::string table = checkTable(rows, rc);
   std::fflush(stderr);
   fmt::print("\n## Gates\n\n{}\n", table);
