@@ -2,7 +2,7 @@
 # Install the Debian packages Obtra builds with, when missing. ngspice, OpenSTA (sta), Yosys and
 # Magic come with the chip machine image; Debian's ngspice is the fallback when none is on PATH.
 set -e
-pkgs="cmake g++ make libeigen3-dev libgtest-dev libcli11-dev nlohmann-json3-dev libfmt-dev libxxhash-dev zlib1g-dev python3-matplotlib parallel slurm-wlm"
+pkgs="cmake g++ make ccache patch rsync libeigen3-dev libgtest-dev libcli11-dev nlohmann-json3-dev libfmt-dev libxxhash-dev zlib1g-dev python3-matplotlib parallel slurm-wlm"
 command -v ngspice >/dev/null 2>&1 || pkgs="$pkgs ngspice"
 missing=""
 for p in $pkgs; do

@@ -21,6 +21,7 @@
 #include "report/gate.hh"
 #include "report/sta.hh"
 #include "util/fs.hh"
+#include "util/source_dir.hh"
 
 namespace obtra::cli {
 
@@ -310,7 +311,7 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                              lr.gate.why));
       const std::string id = "hd/lod/fine/tt_47C_1.71V/liberty twins", mapped = *out_dir + "/liberty/mux_xor_hd.v";
       std::remove(mapped.c_str());  // an earlier run's netlist must not stand in for this one's
-      YosysMapRun y = yosysMap(std::string(OBTRA_SOURCE_DIR) + "/tests/cases/mux_xor.v", "mux_xor", lr.out, mapped);
+      YosysMapRun y = yosysMap(sourceDir() + "/tests/cases/mux_xor.v", "mux_xor", lr.out, mapped);
       rows.push_back(gatedRow(evaluateOne(gate("tool_exit"), "tool_exit/yosys/mux_xor/" + id,
                                           "hd Yosys maps mux_xor with `obtra liberty --cells twins`'s file, exit code",
                                           y.exit_code)));

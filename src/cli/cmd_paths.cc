@@ -13,6 +13,7 @@
 #include "report/sta.hh"
 #include "report/stats.hh"
 #include "util/fs.hh"
+#include "util/source_dir.hh"
 
 namespace obtra::cli {
 
@@ -102,7 +103,7 @@ std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vect
 
     // Yosys maps the adder onto our cells; OpenSTA times the mapped netlist.
     std::string mapped = out_dir + "/adder4_" + libname + ".v";
-    ToolRun y = runYosys({{"OBTRA_DESIGN", std::string(OBTRA_SOURCE_DIR) + "/tests/cases/adder4.v"},
+    ToolRun y = runYosys({{"OBTRA_DESIGN", sourceDir() + "/tests/cases/adder4.v"},
                           {"OBTRA_TOP", "adder4"},
                           {"OBTRA_LIB", lib_path},
                           {"OBTRA_MAPPED", mapped}});

@@ -590,7 +590,9 @@ DeviceRun runDevices(Runner& runner, const Pdk& pdk, const std::vector<DeviceSpe
   auto worker = [&]() {
     for (size_t k; (k = next++) < n;) try {
         out.fits[k] = fitDevice(out.data[k]);
-        out.luts[k] = DeviceLut::fromData(out.data[k]);
+        // The table as written and read back: the replay judges the text that `obtra devices`
+        // writes and `predict device --lut` reads, not the table in memory.
+        out.luts[k] = DeviceLut::parse(DeviceLut::fromData(out.data[k]).text(), out.specs[k].key() + " LUT text");
       } catch (...) {
         errors[k] = std::current_exception();
       }

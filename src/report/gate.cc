@@ -12,6 +12,7 @@
 #include <sstream>
 
 #include "util/fs.hh"
+#include "util/source_dir.hh"
 
 namespace obtra {
 
@@ -62,7 +63,7 @@ double medianOf(std::vector<double> v) {
 
 std::string sourcePath(const char* env, const std::string& rel) {
   const char* e = std::getenv(env);
-  return e && *e ? e : std::string(OBTRA_SOURCE_DIR) + "/" + rel;
+  return e && *e ? e : sourceDir() + "/" + rel;
 }
 
 }  // namespace

@@ -8,6 +8,7 @@
 #include <unistd.h>
 
 #include "util/fs.hh"
+#include "util/source_dir.hh"
 
 namespace obtra {
 
@@ -28,7 +29,7 @@ bool runPlot(const std::vector<std::string>& args) {
   if (fd < 0) throw Error("cannot create a log file for scripts/plot.py under " + dirName(err));
   close(fd);
   std::string cmd = fmt::format("timeout --verbose --kill-after=30 {} '{}' '{}/scripts/plot.py'", kPlotHangGuardS,
-                                py && *py ? py : "/usr/bin/python3", OBTRA_SOURCE_DIR);
+                                py && *py ? py : "/usr/bin/python3", sourceDir());
   for (auto& a : args) cmd += " '" + a + "'";
   cmd += " </dev/null 2>'" + err + "'";
   int rc = std::system(cmd.c_str());

@@ -9,12 +9,13 @@
 #include <unistd.h>
 
 #include "util/fs.hh"
+#include "util/source_dir.hh"
 
 namespace obtra {
 
 std::string tclDir() {
   if (const char* d = std::getenv("OBTRA_TCL"); d && *d) return d;
-  return std::string(OBTRA_SOURCE_DIR) + "/tcl";
+  return sourceDir() + "/tcl";
 }
 
 // Hang guard of OpenSTA and OpenROAD runs, not a result gate: coreutils `timeout` stops the tool

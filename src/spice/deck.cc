@@ -7,12 +7,13 @@
 #include <fmt/format.h>
 
 #include "util/fs.hh"
+#include "util/source_dir.hh"
 
 namespace obtra {
 
 std::string Deck::templateDir() {
   if (const char* d = std::getenv("OBTRA_TEMPLATES"); d && *d) return d;
-  return std::string(OBTRA_SOURCE_DIR) + "/templates";
+  return sourceDir() + "/templates";
 }
 
 Deck Deck::fromTemplate(const std::string& file_name) {
