@@ -1,0 +1,26 @@
+#pragma once
+// The verdict on one planted fault, from the run that must catch it: its exit status and the file
+// that `obtra --gate-results F` wrote. Test-owned (tests/faults/): the product knows nothing of faults.
+#include <string>
+
+namespace obtra::faults {
+
+enum class Outcome { caught, survived, not_judged };
+
+struct Judgement {
+  Outcome outcome = Outcome::not_judged;
+  std::string line;  // "caught: <instance> worst +12.3 % past 5 % at <where>", "survived: ...", "not judged: ..."
+};
+
+// A fault is caught when the run ended by its gates (exit status 1, the results file present and
+// well formed) and the instance named (or, with expect == "", any instance) failed by a value past
+// the gate's bound: verdict fail or listed_grew, an empty message (a sample that could not be
+// judged, NaN or empty, is no catch), and |worst| > bound (side both) or worst > bound (upper).
+// A crash, a time-out, a signal, exit status 0 or any other, a missing or garbled file, is never a
+// catch: not_judged. results_text is the file's content ("" with results_present false: missing).
+Judgement judge(const std::string& results_text, bool results_present, int exit_status, const std::string& expect);
+
+// The clean run's side: the instance is present and passes (verdict pass), exit status 0.
+Judgement judgeClean(const std::string& results_text, bool results_present, int exit_status, const std::string& expect);
+
+}  // namespace obtra::faults
