@@ -285,7 +285,9 @@ std::vector<NotYetMet> parseNotYetMet(const std::string& text, const std::string
     NotYetMet n{f[0], f[1], f[2], f[3], f[4], f[5]};
     if (n.notBuilt() != (n.measured == "not built"))
       throw Error(origin + ": " + f[0] + ": a row not built says 'not built' both as measured and as by");
-    if (!n.notBuilt()) {
+    if (n.byScript()) {
+      if (n.measured.empty()) throw Error(origin + ": " + f[0] + " records no measured value");
+    } else if (!n.notBuilt()) {
       std::string gid = n.id.substr(0, n.id.find('/'));
       const Gate* g = nullptr;
       for (auto& d : declaredGates())

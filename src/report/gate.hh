@@ -92,12 +92,15 @@ std::vector<GateResult> gateResults(const std::vector<CheckRow>& rows);
 // A figure not yet met: listed with its bound, the value at the last run, which run measures it and
 // why, pointing to its report. tests/not_yet_met.tsv: id, figure, bound, measured, by, reason.
 //   by  the run that measures the figure: "obtra check" (the check must measure it and fails when
-//       it does not), another command ("obtra compare --process ss"), or "not built" (a mission item
-//       with no code yet: measured "not built"; nothing measures it until it is built).
+//       it does not), another command ("obtra compare --process ss"), a script of the tests
+//       ("tests/faults/run_fixed.sh": a figure of its own, judged by that script, not by a declared
+//       gate), or "not built" (a mission item with no code yet: measured "not built"; nothing
+//       measures it until it is built).
 // What a listed row names is left out of what Obtra writes and serves until it passes.
 struct NotYetMet {
   std::string id, figure, bound, measured, by, reason;
   bool notBuilt() const { return by == "not built"; }
+  bool byScript() const { return by.rfind("tests/", 0) == 0; }
   // The recorded statistic parsed from `measured` ("worst -20.1 % at ..." or "median 12.48 %, ..."),
   // in the gate's unit (a fraction for relative gates); NaN for a row not built, or one whose run
   // stops before a value ("no value: <why>").

@@ -8,10 +8,13 @@
 # tests/not_yet_met.tsv lists it (id fault/<row id>, by tests/faults/run_fixed.sh); a listed fault
 # that is now caught, a clean run that does not pass, a crash or an unreadable result fails it.
 #
-#   run_fixed.sh --obtra BIN --fault BIN --judge BIN [--list F] [--only ID[,ID]] [--work DIR] [-j N]
+#   run_fixed.sh --obtra BIN --fault BIN --judge BIN [--list F] [--only ID[,ID]] [--work DIR]
+#                [--tree DIR] [--not-yet-met F] [-j N]
+# --tree: where the patched copy of the source tree and its build live (default <work>/tree); runs
+# that share it (one at a time) rebuild only what differs.
 #
 # fixed.tsv columns: id, kind (patch | liberty | netlist), lib, cell, apply, clean, run, expect, fault.
-#   apply  patch: the patch file under tests/faults/; liberty and netlist: obtra_fault's arguments
+#   apply  patch: the patch file, beside the list; liberty and netlist: obtra_fault's arguments
 #   clean  obtra commands (" ; " between them) on the product and the clean files; the last one's
 #          gate results must pass `expect`
 #   run    the same on the faulty copy (for a patch: run by the patched build); the last one's gate
@@ -22,16 +25,18 @@ set -uo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 src="$(cd "$here/../.." && pwd)"
 list="$here/fixed.tsv"
-nym="${OBTRA_NOT_YET_MET:-$src/tests/not_yet_met.tsv}"
-obtra="" fault="" judge="" only="" work="" jobs="$(nproc)"
+nym="$src/tests/not_yet_met.tsv"
+obtra="" fault="" judge="" only="" work="" tree="" jobs="$(nproc)"
 while [ $# -gt 0 ]; do
   case "$1" in
     --obtra) obtra="$2"; shift 2 ;;
     --fault) fault="$2"; shift 2 ;;
     --judge) judge="$2"; shift 2 ;;
     --list) list="$2"; shift 2 ;;
+    --not-yet-met) nym="$2"; shift 2 ;;
     --only) only="$2"; shift 2 ;;
     --work) work="$2"; shift 2 ;;
+    --tree) tree="$2"; shift 2 ;;
     -j) jobs="$2"; shift 2 ;;
     *) echo "run_fixed.sh: unknown argument $1" >&2; exit 2 ;;
   esac
@@ -40,6 +45,7 @@ for t in "$obtra" "$fault" "$judge"; do
   [ -n "$t" ] && [ -x "$t" ] || { echo "run_fixed.sh: --obtra, --fault and --judge must name executables (got '$t')" >&2; exit 2; }
 done
 [ -f "$list" ] || { echo "run_fixed.sh: no fault list $list" >&2; exit 2; }
+listdir="$(cd "$(dirname "$list")" && pwd)"  # a patch is named relative to its list
 [ -f "$nym" ] || { echo "run_fixed.sh: no not-yet-met list $nym" >&2; exit 2; }
 for t in patch rsync cmake; do command -v $t >/dev/null || { echo "run_fixed.sh: $t not found (scripts/deps.sh installs it)" >&2; exit 2; }; done
 [ -n "$work" ] || work="$(mktemp -d "${TMPDIR:-/tmp}/obtra-faults.XXXXXX")"
@@ -50,18 +56,19 @@ judge="$(cd "$(dirname "$judge")" && pwd)/$(basename "$judge")"
 
 # The patched copy: one source folder and one build folder for every patch, so that ccache and make
 # rebuild only the unit a patch changes (and the unit the previous patch changed, restored).
-copy_src="$work/tree/src" copy_build="$work/tree/build"
+[ -n "$tree" ] || tree="$work/tree"
+copy_src="$tree/src" copy_build="$tree/build"
 build_patched() {  # $1 patch file; prints the log's tail on failure
   mkdir -p "$copy_src" "$copy_build"
   # Content compared, times not kept: a file restored from the previous patch gets a new time, so
   # make rebuilds its unit (from ccache).
   rsync -r -l --checksum --delete --exclude '/build*' --exclude '/out' --exclude '/.git' "$src/" "$copy_src/" || return 1
   head -1 "$1" | grep -q '^DELIBERATE TEST BUG' || { echo "$1 does not open with 'DELIBERATE TEST BUG'"; return 1; }
-  (cd "$copy_src" && patch -p1 --batch --forward --quiet < "$1") > "$work/tree/patch.log" 2>&1 ||
-    { cat "$work/tree/patch.log"; return 1; }
+  (cd "$copy_src" && patch -p1 --batch --forward --quiet < "$1") > "$tree/patch.log" 2>&1 ||
+    { cat "$tree/patch.log"; return 1; }
   { cmake -S "$copy_src" -B "$copy_build" -DCMAKE_BUILD_TYPE=Release &&
-      cmake --build "$copy_build" --target obtra -j "$jobs"; } > "$work/tree/build.log" 2>&1 ||
-    { tail -20 "$work/tree/build.log"; return 1; }
+      cmake --build "$copy_build" --target obtra -j "$jobs"; } > "$tree/build.log" 2>&1 ||
+    { tail -20 "$tree/build.log"; return 1; }
 }
 
 # Run " ; "-separated obtra commands with BIN; the last with --gate-results $3. Returns the last
@@ -104,7 +111,7 @@ while IFS=$'\t' read -r -u 3 id kind lib cell apply clean run expect about; do
   else
     case "$kind" in
       patch)
-        out="$(build_patched "$here/$apply")" || { line="not judged: the patched copy did not build: $out"; }
+        out="$(build_patched "$listdir/$apply")" || { line="not judged: the patched copy did not build: $out"; }
         faulty_bin="$copy_build/obtra" ;;
       liberty | netlist)
         read -r -a fargs <<< "$(sub "$apply")"

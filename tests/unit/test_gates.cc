@@ -258,6 +258,13 @@ TEST(Gates, MalformedDeclarationsAndListsAreErrors) {
   EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tnot built\tobtra check\tr\n", "t"), Error);
   EXPECT_THROW(parseNotYetMet(lhead + "ring_model/a\tf\tb\tworst -6 %\tnot built\tr\n", "t"), Error);
   EXPECT_THROW(parseNotYetMet("id\tfigure\tbound\tmeasured\treason\n" + row, "t"), Error);  // old header
+  // A row a test script measures (a planted fault that survives) names no declared gate; it still
+  // records what was measured.
+  auto fault = parseNotYetMet(lhead + "fault/x\tf\tcaught\tsurvived: worst 1 %\ttests/faults/run_fixed.sh\tr\n", "t");
+  ASSERT_EQ(fault.size(), 1u);
+  EXPECT_TRUE(fault[0].byScript());
+  EXPECT_THROW(parseNotYetMet(lhead + "fault/x\tf\tcaught\t\ttests/faults/run_fixed.sh\tr\n", "t"), Error);
+  EXPECT_THROW(parseNotYetMet(lhead + "fault/x\tf\tcaught\tsurvived\tobtra check\tr\n", "t"), Error);  // no such gate
 }
 
 // Each row of the list names a declared gate by its id's first part, states that gate's bound,
