@@ -95,9 +95,8 @@ Judgement make(Outcome o, const std::string& line) { return Judgement{o, line}; 
 }  // namespace
 
 Judgement judge(const std::string& text, bool present, int status, const std::string& expect) {
-  if (status != 1)
-    return make(Outcome::not_judged, status == 0 ? "not judged: the run exited 0 (nothing failed)"
-                                                 : fmt::format("not judged: exit status {} (a crash, a signal or a time-out, not a gate)", status));
+  if (status != 0 && status != 1)
+    return make(Outcome::not_judged, fmt::format("not judged: exit status {} (a crash, a signal or a time-out, not a gate)", status));
   if (!present) return make(Outcome::not_judged, "not judged: no gate-results file (the run stopped before its gates)");
   std::string error;
   auto rows = parse(text, error);
@@ -106,6 +105,8 @@ Judgement judge(const std::string& text, bool present, int status, const std::st
   for (auto& r : rows) {
     if (!expect.empty() && r.f.at("instance") != expect) continue;
     named = &r;
+    if (failing(r) && status == 0)
+      return make(Outcome::not_judged, "not judged: " + show(r) + " failed, yet the run exited 0");
     if (failing(r) && r.f.at("message").empty() && pastBound(r)) return make(Outcome::caught, "caught: " + show(r));
   }
   if (!expect.empty() && !named) return make(Outcome::survived, "survived: " + expect + " was not evaluated by the run");

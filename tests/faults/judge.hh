@@ -16,8 +16,9 @@ struct Judgement {
 // well formed) and the instance named (or, with expect == "", any instance) failed by a value past
 // the gate's bound: verdict fail or listed_grew, an empty message (a sample that could not be
 // judged, NaN or empty, is no catch), and |worst| > bound (side both) or worst > bound (upper).
-// A crash, a time-out, a signal, exit status 0 or any other, a missing or garbled file, is never a
-// catch: not_judged. results_text is the file's content ("" with results_present false: missing).
+// A crash, a time-out, a signal, an exit status other than 0 or 1, a missing or garbled file, is never a
+// catch: not_judged. A run that exits 0 with the instance passing (or listed) lets the fault survive;
+// one that exits 0 with a failing instance is not judged. results_text is the file's content ("" with results_present false: missing).
 Judgement judge(const std::string& results_text, bool results_present, int exit_status, const std::string& expect);
 
 // The clean run's side: the instance is present and passes (verdict pass), exit status 0.

@@ -65,6 +65,10 @@ TEST(FaultJudge, ACrashAMissingOrGarbledFileIsNeverACatch) {
   ASSERT_EQ(judge(caught, true, 1, "b/x").outcome, Outcome::caught);
   for (int status : {0, 2, 124, 134, 139, -1})
     EXPECT_EQ(judge(caught, true, status, "b/x").outcome, Outcome::not_judged) << status;
+  // A run that passed everything and exited 0: the fault survived.
+  EXPECT_EQ(judge(three(row("b/x", "pass", 0.01)), true, 0, "b/x").outcome, Outcome::survived);
+  EXPECT_EQ(judge(three(row("b/x", "not_yet_met", 0.2)), true, 0, "b/x").outcome, Outcome::survived);
+  EXPECT_EQ(judge("", false, 0, "b/x").outcome, Outcome::not_judged);
   EXPECT_EQ(judge("", false, 1, "b/x").outcome, Outcome::not_judged);
   EXPECT_EQ(judge("", true, 1, "b/x").outcome, Outcome::not_judged);
   // Header garbled, a field missing, a side or a bound unreadable.
