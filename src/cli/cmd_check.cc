@@ -147,7 +147,9 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
                   {e.ours, e.ref, hc.liberty_name.substr(hc.liberty_name.find("__") + 2) + " " + e.where});
         addAll(rows, evaluatePerKind(gate("direct_worst"), ln + "/lod/tt_025C_1v80/fine/inv_1+nand2_1",
                                      ln + " inv_1+nand2_1 fine-grid {kind} table vs direct runs, 6 off-grid points per arc",
-                                     relativeByKind(by_kind)));
+                                     relativeByKind(by_kind),
+                                     {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                      "internal energy/cycle", "rise_power", "fall_power"}));
       }
     }
     part("inv_1 shipped-grid medians, inv_1+nand2_1 fine-grid held-out");
@@ -191,8 +193,10 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     }
     part("devices: 9 FETs swept, fitted, replayed");
 
-    // The Liberty we wrote read back by file and checked against direct runs of the kit netlist at
-    // off-grid points (verifyAgainstDirect, as `obtra verify` runs it), hd and hdll.
+    // The Liberty we wrote read back by file and checked against direct runs of the kit netlist by
+    // the code `obtra verify` runs (src/liberty/verify.cc), hd and hdll: every table at 3 off-grid
+    // points per arc and at each index point, pin capacitance, leakage, and the cell's pins, arcs
+    // and states against the kit cell's, at the condition the file states.
     for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
       LibraryRequest req;
       req.lib = lib;
@@ -200,12 +204,10 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       LibraryResult r = buildLibrary(runner, pdk, req);
       std::string path = *out_dir + "/readback_" + shortName(lib) + ".lib";
       writeFileAtomic(path, r.liberty_text);
-      ByKind by;
-      for (auto& row : verifyAgainstDirect(runner, pdk, path, req, 3, 2026))
-        for (auto& e : row.samples) by[row.kind].push_back({e.ours, e.ref, row.arc + " " + e.where});
-      addAll(rows, evaluatePerKind(gate("direct_worst"), shortName(lib) + "/lod/tt_025C_1v80/shipped/inv_1 read back",
-                                   shortName(lib) + " inv_1 Liberty read back: {kind} vs direct runs, 3 points",
-                                   relativeByKind(by)));
+      VerifyOptions vo;
+      vo.points = 3;
+      vo.seed = 2026;
+      addAll(rows, verifyLiberty(runner, pdk, path, vo).results);
     }
     part("Liberty read back against direct runs");
 

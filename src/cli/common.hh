@@ -81,6 +81,7 @@ void setupTsense(CLI::App& app, GlobalOptions& g);
 void setupRings(CLI::App& app, GlobalOptions& g);
 void setupCells(CLI::App& app, GlobalOptions& g);
 void setupLiberty(CLI::App& app, GlobalOptions& g);
+void setupVerify(CLI::App& app, GlobalOptions& g);  // obtra verify FILE.lib (src/liberty/verify.hh)
 void setupCheck(CLI::App& app, GlobalOptions& g);
 void setupDevices(CLI::App& app, GlobalOptions& g);
 void setupPredict(CLI::App& app, GlobalOptions& g);

@@ -23,6 +23,7 @@ int main(int argc, char** argv) {
   obtra::cli::addGlobalOptions(app, g);
   obtra::cli::setupCells(app, g);
   obtra::cli::setupLiberty(app, g);
+  obtra::cli::setupVerify(app, g);
   obtra::cli::setupCheck(app, g);
   obtra::cli::setupDevices(app, g);
   obtra::cli::setupPredict(app, g);

@@ -144,6 +144,11 @@ TEST(Gates, NamedCasesFromTheIssue) {
   EXPECT_FALSE(evaluateOne(gate("tool_exit"), "x", "x", -1).pass);  // killed by a signal
   EXPECT_FALSE(evaluateOne(gate("tool_messages"), "w", "w", 1).pass);
   EXPECT_TRUE(evaluateOne(gate("tool_messages"), "w", "w", 0).pass);
+  // obtra verify: one pin, arc or state the kit cell lacks fails, named where; none passes.
+  GateResult one = evaluateOne(gate("liberty_arcs"), "a", "a", 1, "leakage state 'A&B' the kit cell does not have");
+  EXPECT_FALSE(one.pass);
+  EXPECT_NE(one.measured().find("A&B"), std::string::npos) << one.measured();
+  EXPECT_TRUE(evaluateOne(gate("liberty_arcs"), "a", "a", 0).pass);
 }
 
 TEST(Gates, NaNInfinityAndEmptySamplesFailNamingTheGate) {
