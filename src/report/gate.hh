@@ -14,8 +14,7 @@ namespace obtra {
 // side: which way the bound holds.
 //   both  |value| <= bound: a signed error bounded on the + and the - side
 //   upper value <= bound: a count (warnings, errors)
-// statistic: over the sample's values; for `both` over |value|. A planted fault (tests/faults/)
-// is caught when the gate it names fails by a value past this bound.
+// statistic: over the sample's values; for `both` over |value|.
 //   worst  the largest (signed, for the point where it occurs)
 //   median the median
 enum class GateSide { both, upper };
@@ -93,8 +92,7 @@ std::vector<GateResult> gateResults(const std::vector<CheckRow>& rows);
 // why, pointing to its report. tests/not_yet_met.tsv: id, figure, bound, measured, by, reason.
 //   by  the run that measures the figure: "obtra check" (the check must measure it and fails when
 //       it does not), another command ("obtra compare --process ss"), a script of the tests
-//       ("tests/faults/run_fixed.sh": a figure of its own, judged by that script, not by a declared
-//       gate), or "not built" (a mission item with no code yet: measured "not built"; nothing
+//       ("tests/...": a figure of its own, judged by that script, not by a declared gate), or "not built" (a mission item with no code yet: measured "not built"; nothing
 //       measures it until it is built).
 // What a listed row names is left out of what Obtra writes and serves until it passes.
 struct NotYetMet {
