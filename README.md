@@ -26,6 +26,11 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [
                   --netlist plain|lod|junction|extracted --flavour shipped|svt|lvt --grid fine|shipped
                   --out F.lib --report F.md   (twins: the seven twin cells and buf_1, which ABC's
                   mappers need; at the reference corner's own condition only the cells that pass)
+  verify FILE.lib any Liberty file (ours, an edited copy, the kit's) against direct ngspice runs of the
+                  kit netlists at the file's own corner, T and V: every table at --points off-grid
+                  points per arc and at each index point, pin capacitance, leakage, and its pins,
+                  arcs and states against the kit cell's (--netlist, --cells, --report); worst and
+                  median per cell and kind, non-zero exit on a miss
   compare         our Liberty at every shipped corner of a process (--process tt), every table entry
                   against the kit's: per cell/arc type/library medians and worsts, errors.csv, histograms
   scaling         delay of every arc against supply (1.2..1.95 V) and temperature (-55..150 C, outside
@@ -61,6 +66,29 @@ Progress lines go to stderr; `obtra <subcommand> --help` lists every option. Err
 run leaves earlier results intact. `bench/speed.sh` times obtra against a single-point deck.
 Plots: `scripts/plot.py` (matplotlib; Debian's `python3-matplotlib`, run by /usr/bin/python3 or
 `$OBTRA_PYTHON`); obtra calls it itself and goes on without pictures if it is missing.
+
+**`obtra verify FILE.lib`** checks a Liberty file, whoever wrote it, against Obtra's own ngspice runs
+of the kit netlists (`--netlist`, default lod) at the condition the file states: the library (hd or
+hdll) from its cell names (`<kit cell>_obtra_svt`/`_lvt` cells run with those devices), the process
+corner from its library and operating_conditions names, temperature and supply from `nom_temperature`
+and `nom_voltage`, cross-checked with the operating_conditions group and the name; a disagreement or
+a missing fact is a one-line error (`--corner`, `--temp`, `--vdd` stand in only for a fact the file
+does not state). Combinational cells only (a sequential cell is an error; `--cells` leaves it out).
+Each cell_rise, cell_fall, rise_transition and fall_transition table (the one the file's
+timing_sense selects, in its own units) is looked up at 6 off-grid points per arc (`--points`,
+`--seed`) inside the arc's shipped grid and read at every one of its index points; internal_power as
+the energy per output cycle and each edge's share of it; each input pin's capacitance,
+rise_capacitance and fall_capacitance against the input charge of the same runs (the median over the
+table's index points, the mean over the pin's arcs, as the writer takes it); each `leakage_power`
+`when` and `cell_leakage_power` against the DC leakage of the kit cell's states. Every kind is gated
+per cell by `direct_worst` (worst within 5 %); a pin, timing group, `when` or leakage state the kit
+cell lacks, or a kit pin, arc or state the file lacks, is counted by `liberty_arcs` (bound 0) and
+named. The report (`out/reports/verify_<file>.md`, `--report`) gives the worst with where and the
+median per cell and kind, and the off- and on-grid worsts apart. On a file Obtra wrote from the same
+netlist the index points run the characterisation's own decks, so they come from the cache (hd and
+hdll inv_1,nand2_1 on the fine grid: 520 of 520 each). An input pin's own internal_power (the kit's
+power_inputs_1 tables) is measured by no run: the report lists it as not compared. `obtra check`'s
+Liberty read-back (hd and hdll inv_1) runs the same code.
 
 ## Gates and the figures not yet met
 
