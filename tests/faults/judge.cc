@@ -77,8 +77,9 @@ std::vector<Row> parse(const std::string& text, std::string& error) {
   return rows;
 }
 
+// The gated statistic (value: the signed worst, or the median) against the bound.
 bool pastBound(const Row& r) {
-  double w = r.num("worst"), b = r.num("bound");
+  double w = r.num("value"), b = r.num("bound");
   if (std::isnan(w)) return false;
   return r.f.at("side") == "upper" ? w > b : std::fabs(w) > b;
 }
@@ -86,8 +87,8 @@ bool pastBound(const Row& r) {
 bool failing(const Row& r) { return r.f.at("verdict") == "fail" || r.f.at("verdict") == "listed_grew"; }
 
 std::string show(const Row& r) {
-  return fmt::format("{} worst {} (bound {}, {}) at {}", r.f.at("instance"), r.f.at("worst"), r.f.at("bound"),
-                     r.f.at("side"), r.f.at("where"));
+  return fmt::format("{} {} (worst {} at {}; bound {}, {})", r.f.at("instance"), r.f.at("value"), r.f.at("worst"),
+                     r.f.at("where"), r.f.at("bound"), r.f.at("side"));
 }
 
 Judgement make(Outcome o, const std::string& line) { return Judgement{o, line}; }

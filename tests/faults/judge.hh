@@ -15,7 +15,8 @@ struct Judgement {
 // A fault is caught when the run ended by its gates (exit status 1, the results file present and
 // well formed) and the instance named (or, with expect == "", any instance) failed by a value past
 // the gate's bound: verdict fail or listed_grew, an empty message (a sample that could not be
-// judged, NaN or empty, is no catch), and |worst| > bound (side both) or worst > bound (upper).
+// judged, NaN or empty, is no catch), and the gated statistic (value: the signed worst, or the
+// median) past the bound: |value| > bound (side both) or value > bound (upper).
 // A crash, a time-out, a signal, an exit status other than 0 or 1, a missing or garbled file, is never a
 // catch: not_judged. A run that exits 0 with the instance passing (or listed) lets the fault survive;
 // one that exits 0 with a failing instance is not judged. results_text is the file's content ("" with results_present false: missing).

@@ -3,6 +3,7 @@
 // unjudged sample, or a value inside the bound.
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
 
 #include "../faults/judge.hh"
@@ -80,6 +81,18 @@ TEST(FaultJudge, ACrashAMissingOrGarbledFileIsNeverACatch) {
   EXPECT_EQ(judge(three(row("b/x", "fail", 0.2, 0.05, "lower")), true, 1, "b/x").outcome, Outcome::not_judged);
   std::string bad_bound = kHead + "b/x\tdirect_worst\tfail\t0.2\t0.2\t0.1\tfive\tboth\t6\tw\t\n";
   EXPECT_EQ(judge(bad_bound, true, 1, "b/x").outcome, Outcome::not_judged);
+}
+
+// A median gate: the statistic judged is the median (value), not the worst beside it.
+TEST(FaultJudge, AMedianGateIsJudgedOnItsMedian) {
+  auto med = [](const std::string& verdict, double median, double worst) {
+    return kHead + "m/x\tshipped_median\t" + verdict + "\t" + std::to_string(median) + "\t" + std::to_string(worst) +
+           "\t" + std::to_string(std::abs(median)) + "\t0.25\tboth\t49\tw\t\n";
+  };
+  EXPECT_EQ(judgeClean(med("pass", 0.03, -0.87), true, 0, "m/x").outcome, Outcome::survived);  // clean passes
+  EXPECT_EQ(judge(med("fail", 0.70, -0.87), true, 1, "m/x").outcome, Outcome::caught);
+  EXPECT_EQ(judge(med("fail", -0.251, 0.1), true, 1, "m/x").outcome, Outcome::caught);
+  EXPECT_EQ(judge(med("fail", 0.249, 0.9), true, 1, "m/x").outcome, Outcome::survived);  // worst past, median inside
 }
 
 TEST(FaultJudge, TheCleanRunMustPassTheSameInstance) {
