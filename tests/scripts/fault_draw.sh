@@ -15,9 +15,11 @@
 #                   and grid as the baseline) and obtra verify checks its output
 #   Liberty faults  obtra_fault liberty edits a copy of the baseline; obtra verify checks the copy
 # A fault is caught when obtra verify ended by its gates (exit status 1, its --gate-results file
-# present) and a gate instance failed (verdict fail or listed_grew) with an empty message column and
-# |worst| past its bound (worst > bound for a count). A crash, another exit status, a missing results
-# file, a simulator error or a sample that could not be judged is no catch: the line says `error: ...`.
+# present and well formed) and a gate instance failed (verdict fail or listed_grew) with an empty
+# message column and its gated statistic past its bound: |value| > bound, value > bound for a count
+# (the rule of tests/faults/judge.hh; every gate of obtra verify gates the worst, so value is the
+# worst). A crash, another exit status, a missing or garbled results file, a simulator error, a
+# sample that could not be judged, or exit 0 beside a failing instance is no catch: `error: ...`.
 #
 # Output (stdout): a header, one tab-separated line per fault (id, family, lib, cell, item, factor,
 # outcome, value: for a catch the failing instance most past its bound, its worst, bound and where;
@@ -82,10 +84,15 @@ judge() {
     BEGIN {
       while ((getline line < gates) > 0) {
         if (line ~ /^#/) continue
-        split(line, g, "\t"); unit[g[1]] = g[3]
+        split(line, g, "\t"); unit[g[1]] = g[3]; stat[g[1]] = g[4]
       }
     }
     function show(v, gate) { return unit[gate] == "relative" ? sprintf("%+.2f %%", 100 * v) : sprintf("%g", v) }
+    # The gated statistic: a worst with where, or a median beside its worst.
+    function val(v, w, where, gate) {
+      if (stat[gate] == "median") return sprintf("median %s (worst %s at %s)", show(v, gate), show(w, gate), where)
+      return sprintf("worst %s at %s", show(w, gate), where)
+    }
     function bnd(v, gate) { return unit[gate] == "relative" ? sprintf("%g %%", 100 * v) : sprintf("%g", v) }
     function ratio(w, b, side) {
       if (w == "nan" || w == "") return -1
@@ -108,15 +115,16 @@ judge() {
     {
       n++
       failing = ($3 == "fail" || $3 == "listed_grew")
-      if (failing && $11 == "" && past($5, $7, $8)) {
+      nf += failing
+      if (failing && $11 == "" && past($4, $7, $8)) {
         nc++
-        r = ratio($5, $7, $8)
-        if (r > best) { best = r; caught = sprintf("%s worst %s (bound %s, %s) at %s", $1, show($5, $2), bnd($7, $2), $8, $10) }
+        r = ratio($4, $7, $8)
+        if (r > best) { best = r; caught = sprintf("%s %s (bound %s, %s)", $1, val($4, $5, $10, $2), bnd($7, $2), $8) }
       } else if (failing && $11 != "") {
         if (unjudged == "") unjudged = $1 ": " $11
       } else if (!failing) {
-        r = ratio($5, $7, $8)
-        if (r >= nearest) { nearest = r; near = sprintf("nearest: %s worst %s (bound %s) at %s", $1, show($5, $2), bnd($7, $2), $10) }
+        r = ratio($4, $7, $8)
+        if (r >= nearest) { nearest = r; near = sprintf("nearest: %s %s (bound %s)", $1, val($4, $5, $10, $2), bnd($7, $2)) }
       }
     }
     END {
@@ -125,6 +133,7 @@ judge() {
       if (n == 0) { printf "error: gate-results file holds no gate result\t-\n"; exit }
       if (st == 1 && nc > 0) { more = nc > 1 ? sprintf(" (%d instances failed past their bound)", nc) : ""; printf "caught\t%s%s\n", caught, more; exit }
       if (unjudged != "") { printf "error: a sample could not be judged: %s\t-\n", unjudged; exit }
+      if (st == 0 && nf > 0) { printf "error: obtra verify exited 0 beside a failing gate instance\t-\n"; exit }
       if (st == 0) { printf "survived\t%s\n", near == "" ? "every instance passes" : near; exit }
       printf "error: obtra verify exited 1 with no gate failing past its bound\t-\n"
     }' "$res"
