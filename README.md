@@ -164,6 +164,33 @@ every declared gate a case just past its bound on each side it bounds, for each 
 and one just inside (14 gates, 27 sides, 36 kinds, 140 cases), plus NaN, infinity and empty
 samples; changing `<=` to a 3 % wider bound, or a median to a maximum, makes it fail.
 
+## Planted faults and the fault draw
+
+**`obtra_fault`** (tests/faults/obtra_fault.cc and edits.{hh,cc}; the CMake target `obtra_fault`,
+not part of `obtra`) plants a fault in a COPY of a file, never in the product: `obtra_fault liberty
+IN.lib OUT.lib --family F --cell CELL ...` edits one item of a Liberty file (swap_rise_fall,
+time_unit 1ns -> 1ps, wrong_sense, swap_power, scale_entry, scale_table, move_when, pin_cap; an arc
+is `--arc K`, the K-th timing group of the cell in file order, not a related_pin; a swap whose rise
+and fall agree within the 5 % of `direct_worst` and a non_unate sense are refused); `obtra_fault
+netlist --lib hd|hdll --cell CELL --fet IDX|nfet|pfet --param w|l --factor X --out F.spice` writes
+the kit cell's netlist with one FET's (or every nfet's or pfet's) W or L scaled, for `obtra liberty
+--cell-netlist CELL=F.spice`. Each writes through a temporary file, prints one line saying exactly
+what changed, and exits 1 in one line when the edit cannot be applied; `tests/unit/test_fault_edit.cc`
+checks that each family changes its item and nothing else. `obtra_fault draw --seed N --count K --lib
+hd=A.lib --lib hdll=B.lib` draws K distinct faults from std::mt19937's raw stream (the same draw on
+every platform): a FET's W or L x1.3..3, a table entry or a whole table x1.1..3, an arc's rise and
+fall swapped, a timing_sense flipped, a `when` moved, an input pin's capacitance x0.5 or x2.
+**`tests/scripts/fault_draw.sh --seed N --count K [-j J] [--work DIR]`** builds hd and hdll baselines
+(inv_1, nand2_1, fine grid, tt 47 C 1.71 V, where `obtra liberty` does not gate, so a faulty
+netlist still yields a file), requires each to pass `obtra verify`, applies each drawn fault to a
+copy (a netlist fault through `obtra liberty --cell-netlist`) and judges `obtra verify`'s
+`--gate-results` as `fault_judge` does: caught only when an instance failed past its bound with an
+empty message in a run that exited 1; a crash or a missing file is an error, never a catch. It
+prints one line per fault and the share caught; a score, not a CI gate (exit 0 whatever the share).
+At 7ea2f37, seed 26, 50 faults: caught 50 of 50 (100 %), the least margin a single fall_transition
+entry x1.25 caught at +25.45 % (`docs/fault_draw_seed26.md`); survivors would be rows of
+`tests/faults/draw_survivors.tsv` (none).
+
 ## How a characterisation runs
 
 - **Decks** are files under `templates/` with `{placeholders}`: `tran_arc.sp` (the circuit: models
