@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <cstdlib>
 #include <functional>
 #include <map>
@@ -100,6 +101,19 @@ struct VerifyArcWork {
 // of two such values (the fine grid's further splits). A deck prints 6 digits, and a value read back
 // from 10 decimals (7 digits for a 0.78 fF load in pF) could round the other way there; so the
 // direct runs use the characterisation's own value. Any other value is used as written.
+// A table whose indices reach past ten times the kit's grid of the arc (either way) is not run at
+// its own index points: such a table is a unit off or from another kit, and its points would be
+// absurd transients (1000x a time unit: 0.01 ps input ramps, hours of ngspice). It counts as a
+// mismatch; its off-grid points, drawn inside the kit's grid, still compare its values.
+constexpr double kVerifyRangeFactor = 10;
+std::string verifyOutOfRange(const std::vector<double>& ix, const std::vector<double>& kit, const char* what) {
+  if (ix.empty() || kit.empty()) return "";
+  auto [lo, hi] = std::minmax_element(ix.begin(), ix.end());
+  if (*lo >= kit.front() / kVerifyRangeFactor && *hi <= kit.back() * kVerifyRangeFactor) return "";
+  return fmt::format("{} indices {:g}..{:g} past {:g} times the kit's {:g}..{:g} (not run at its index points)", what,
+                     *lo, *hi, kVerifyRangeFactor, kit.front(), kit.back());
+}
+
 std::vector<double> verifySnap(const std::vector<double>& file_ix, const std::vector<double>& shipped) {
   std::vector<double> known = shipped, fine = refineGeometric(shipped);
   known.insert(known.end(), fine.begin(), fine.end());
@@ -465,6 +479,11 @@ VerifyResult verifyLiberty(Runner& runner, const Pdk& pdk, const std::string& pa
           const LibGroup* g = parent.group(kind);
           if (!g) throw Error(fmt::format("{}: {} {} has no {}", path, vc.liberty_name, arc.label(), kind));
           VerifyTable rt{readTable(*g, time_unit, cap_unit, value_unit, path), {}, {}};
+          std::string far = verifyOutOfRange(rt.t.index_1, gs, "index_1 (s)") + verifyOutOfRange(rt.t.index_2, gl, "index_2 (F)");
+          if (!far.empty()) {
+            vc.mismatches.push_back(fmt::format("{} {}: {}", arc.label(), kind, far));
+            return rt;  // no index points to run
+          }
           rt.sx = verifySnap(rt.t.index_1, gs);
           rt.sy = verifySnap(rt.t.index_2, gl);
           return rt;
@@ -490,6 +509,7 @@ VerifyResult verifyLiberty(Runner& runner, const Pdk& pdk, const std::string& pa
         for (int pass = 0; pass < 2; ++pass)
           for (size_t k = 0; k < claims.size(); ++k)
             if ((claims[k].kind == "cell_rise") == (pass == 0)) verifyAddGrid(*w, tabs[k].sx, tabs[k].sy, gs, gl);
+        // (A table not run at its own points leaves them to the kit's grid: input pin capacitance.)
         if (w->cap_nodes.empty())
           for (double x : tabs[0].sx)
             for (double y : tabs[0].sy) w->cap_nodes.push_back({x, y});
@@ -563,6 +583,11 @@ VerifyResult verifyLiberty(Runner& runner, const Pdk& pdk, const std::string& pa
           const LibGroup* g = ip->group(kind);
           if (!g) throw Error(fmt::format("{}: {} {} has no {}", path, vc.liberty_name, what, kind));
           VerifyTable rt{readTable(*g, time_unit, cap_unit, energy_unit, path), {}, {}};
+          std::string far = verifyOutOfRange(rt.t.index_1, gs, "index_1 (s)") + verifyOutOfRange(rt.t.index_2, gl, "index_2 (F)");
+          if (!far.empty()) {
+            vc.mismatches.push_back(fmt::format("{} {}: {}", what, kind, far));
+            return rt;  // no index points to run
+          }
           rt.sx = verifySnap(rt.t.index_1, gs);
           rt.sy = verifySnap(rt.t.index_2, gl);
           return rt;
@@ -628,6 +653,15 @@ VerifyResult verifyLiberty(Runner& runner, const Pdk& pdk, const std::string& pa
         if (verifyNumberAttr(*fp, a, path, &v)) stated.push_back({a, v * cap_unit});
       }
       if (stated.empty()) continue;
+      // An arc whose tables are not run at their own points (indices far outside the kit's grid,
+      // counted above): its shipped grid stands in for them.
+      for (size_t ai : arcs) {
+        VerifyArcWork& aw = work[ai];
+        if (!aw.cap_nodes.empty()) continue;
+        auto [gs, gl] = shippedGrid(s, aw.arc);
+        for (double x : gs)
+          for (double y : gl) aw.cap_nodes.push_back({x, y}), aw.add(1, {x, y});
+      }
       if (arcs.empty()) {
         // No timing group of the file starts at the pin (each missing arc is counted above): the
         // kit arcs' own shipped grids stand in for the tables' index points.
@@ -647,6 +681,7 @@ VerifyResult verifyLiberty(Runner& runner, const Pdk& pdk, const std::string& pa
       }
       compare.push_back([&work, arcs, stated, pin, entry]() {
         auto median = [](std::vector<double> v) {
+          if (v.empty()) return std::numeric_limits<double>::quiet_NaN();  // fails its gate, named
           std::sort(v.begin(), v.end());
           size_t n = v.size();
           return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);

@@ -330,6 +330,29 @@ TEST(Verify, StatesAndArcsTheKitCellLacksAreCounted) {
   EXPECT_NE(a->where.find("kit arc A->Y"), std::string::npos) << a->where;
 }
 
+// A time unit 1000x off (1ns written as 1ps) puts every index 1000x below the kit's grid: those
+// tables are not run at their own index points (0.01 ps ramps would run for hours) and count as
+// mismatches; the off-grid points, drawn inside the kit's grid, fail every timing kind.
+TEST(Verify, TablesFarOutsideTheKitsGridAreNotRunAndCount) {
+  REQUIRE_VERIFY_LIBS(w);
+  std::string ps = verifyEditedCopy(w.clean, "time_unit_ps.lib", [](LibGroup& lib) { verifySimpleAttr(lib, "time_unit") = "\"1ps\""; });
+  VerifyResult v = verifyInProcess(ps);
+  const std::string id = "liberty_arcs/verify/" + v.cond.library_name + "/inv_1/mismatches";
+  auto by = verifyByInstance(v);
+  const GateResult* a = by.at(id);
+  EXPECT_FALSE(a->pass);
+  EXPECT_EQ(a->worst, 6) << a->measured();  // 4 timing tables and 2 internal_power tables
+  EXPECT_NE(a->where.find("past 10 times the kit's"), std::string::npos) << a->where;
+  for (const char* kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    const GateResult* r = by.at(verifyInstance(v, "inv_1", kind));
+    EXPECT_FALSE(r->pass) << kind;
+    EXPECT_TRUE(r->message.empty()) << r->message;  // values past the bound, not an unjudged sample
+    EXPECT_LT(r->worst, -0.9) << r->measured();      // 1000x too small
+  }
+  // The capacitance (its unit untouched) is still compared, at the kit grid's points.
+  EXPECT_TRUE(by.at(verifyInstance(v, "inv_1", "capacitance"))->pass);
+}
+
 // The report: worst (with where) and median per cell and kind, at the default path, and the gate
 // table with the last line on stdout.
 TEST(Verify, ReportNamesWorstAndMedian) {
