@@ -153,10 +153,10 @@ points, per kind including rise_power, fall_power and energy per cycle (≤ 5 %)
 inv_1 and inv_8 per table kind (≤ 10 %; the extracted libraries it writes hold inv_8 only); the LUT
 (uniform draws and draws in the laws' domains, every axis's first and last interval included) and
 both refined laws of the nine FETs at held-out biases, as `obtra devices` runs them (≤ 5 %); a
-Liberty read back against direct runs (≤ 5 %) and five planted faults caught (> 5 %); the N_leak
+hd and hdll inv_1 Liberty read back by `obtra verify`'s code against direct runs, every entry type
+(≤ 5 %; the arcs and states, 0 mismatches); the N_leak
 model at held-out temperatures, over the report's 20 held-out supplies (listed) and as served, at
-four fresh points inside its served box (≤ 5 %), and the temperature estimate (≤ 1 C),
-Celsius-for-kelvin caught; the 14 enable-NAND rings (≤ 5 %); Yosys and OpenSTA exit codes and
+four fresh points inside its served box (≤ 5 %), and the temperature estimate (≤ 1 C); the 14 enable-NAND rings (≤ 5 %); Yosys and OpenSTA exit codes and
 warnings (0), the 8-cell path's delay and energy (≤ 10 %), and Yosys mapping
 `tests/cases/mux_xor.v` with exactly the file `obtra liberty --lib hd --cells twins` writes (at
 47 C 1.71 V). Rows without a bound are information and say why there is none. `tests/unit/test_gates.cc` feeds
@@ -165,6 +165,39 @@ and one just inside (14 gates, 27 sides, 36 kinds, 140 cases), plus NaN, infinit
 samples; changing `<=` to a 3 % wider bound, or a median to a maximum, makes it fail.
 
 ## Planted faults and the fault draw
+
+No fault lives in the product: `obtra` has no switch, option or comment for one. A fault in code is
+a patch, `tests/faults/NAME.patch`, whose first lines say that it is a deliberate test bug, which
+fault it plants and which gate must catch it on which figure; a fault in data is an edit of a copy
+of a Liberty or netlist file by `obtra_fault` (below). **`tests/faults/fixed.tsv`** is the fixed
+list, the same on every run and on both libraries, that ctest runs (`Faults.FixedListIsCaughtByItsGates`,
+through `tests/faults/run_fixed.sh`; its table is `build/faults/fixed/fixed.md`, which CI prints):
+
+| fault | on | caught by (instance of the gate) |
+|---|---|---|
+| Celsius fed for kelvin in the ln F = a/T + b fit (`celsius_for_kelvin.patch`) | code | `tsense/tt/1.8V/estimate` of `obtra tsense` (> 1 C) |
+| a LUT current x1000 in the LUT writer (`lut_current_x1000.patch`) | code | `lut_replay/tt/nfet_01v8_w0.65_l0.15/lut current` of `obtra devices`, which replays the table as read back from its text (> 5 %) |
+| rise/fall swapped on nand2_1's first arc | hd, hdll | `obtra verify`'s `direct_worst/verify/<library>/nand2_1/cell_rise` (> 5 %) |
+| time_unit 1ns written as 1ps | hd, hdll | `.../inv_1/cell_rise` (> 5 %; the tables, 1000x below the kit's grid, are not run at their own points and count as mismatches) |
+| timing_sense flipped on inv_1 | hd, hdll | `.../inv_1/cell_rise` (> 5 %) |
+| rise_power and fall_power swapped on nand2_1's first arc | hd, hdll | `.../nand2_1/rise_power` (> 5 %) |
+| every nfet length of inv_1 doubled (`--cell-netlist`), read back at tt 47 C 1.71 V | hd, hdll | `.../inv_1/cell_fall` (> 5 %) |
+| the same, gated by `obtra liberty` at tt 25 C 1.8 V | hd, hdll | `shipped_median/<lib>/lod/tt_025C_1v80/inv_1/cell_fall` (> 25 %): survives (median 22.9 / 22.5 %), listed as not yet met |
+
+For each row the runner first runs the same commands on the clean tree or file, whose gate results
+must pass the named instance; then it applies the fault (a patch: to one copy of the source tree,
+built with ccache, so that a second patch rebuilds only the units the two patches touch) and runs
+them again with `--gate-results`. `fault_judge` calls a fault caught only when that instance failed
+by its gated statistic past its bound in a run that ended by its gates (exit 1, the results file
+present and well formed, no unjudged sample): a crash, a time-out, a build that fails or a patch
+that does not apply is never a catch. A survivor passes the run only while `tests/not_yet_met.tsv`
+lists it (`fault/<id>`, by `tests/faults/run_fixed.sh`); a listed fault that is caught fails it.
+`tests/scripts/fault_runner_selftest.sh` (ctest `Faults.RunnerJudgesPlantedOutcomes`) plants the
+runner's own outcomes: a patch that changes only a comment survives and fails the run unless listed,
+the LUT patch listed fails it, a patch without the marker or one that does not apply fails it.
+
+`obtra --gate-results F <subcommand>` writes every gate result of a run (instance, gate, verdict,
+value, worst, median, bound, side, n, where, message) as a tab-separated file for such scripts.
 
 **`obtra_fault`** (tests/faults/obtra_fault.cc and edits.{hh,cc}; the CMake target `obtra_fault`,
 not part of `obtra`) plants a fault in a COPY of a file, never in the product: `obtra_fault liberty
