@@ -39,8 +39,7 @@ static std::vector<std::string> pinsWithDirection(const LibGroup& cell, const st
 std::vector<std::string> inputPins(const LibGroup& cell) { return pinsWithDirection(cell, "input"); }
 std::vector<std::string> outputPins(const LibGroup& cell) { return pinsWithDirection(cell, "output"); }
 
-// Every assignment of `pins`, in counting order with the first pin as the most significant bit.
-static std::vector<std::map<std::string, bool>> assignments(const std::vector<std::string>& pins) {
+std::vector<std::map<std::string, bool>> pinAssignments(const std::vector<std::string>& pins) {
   std::vector<std::map<std::string, bool>> out;
   size_t n = pins.size();
   for (size_t v = 0; v < (size_t{1} << n); ++v) {
@@ -75,7 +74,7 @@ std::vector<Arc> cellArcs(const LibGroup& cell) {
         if (i != a.related_pin) side.push_back(i);
       BoolExpr when = BoolExpr::parse(a.when.empty() ? "1" : a.when);
       bool found = false;
-      for (auto& s : assignments(side)) {
+      for (auto& s : pinAssignments(side)) {
         if (!when.eval(s)) continue;
         auto lo = s, hi = s;
         lo[a.related_pin] = false;

@@ -30,6 +30,8 @@ struct Arc {
 // side-input state and a sense from the output function. Pins without a 'when' get the first
 // side state (inputs in order, 0 before 1) that makes the output follow the pin with the shipped
 // group's timing_sense (xor2 lists A twice, positive and negative, without a when).
+// Every assignment of `pins`, in counting order with the first pin as the most significant bit.
+std::vector<std::map<std::string, bool>> pinAssignments(const std::vector<std::string>& pins);
 std::vector<Arc> cellArcs(const LibGroup& shipped_cell);
 
 std::vector<std::string> inputPins(const LibGroup& cell);

@@ -207,16 +207,6 @@ std::string stateText(const std::vector<std::string>& pins, const std::map<std::
   return out;
 }
 
-std::vector<std::map<std::string, bool>> statesOf(const std::vector<std::string>& pins) {
-  std::vector<std::map<std::string, bool>> out;
-  size_t n = pins.size();
-  for (size_t v = 0; v < (size_t{1} << n); ++v) {
-    std::map<std::string, bool> a;
-    for (size_t k = 0; k < n; ++k) a[pins[k]] = (v >> (n - 1 - k)) & 1;
-    out.push_back(a);
-  }
-  return out;
-}
 
 EditResult finish(const std::string& text, const LibGroup& lib, const std::string& family, const std::string& cell,
                   const std::string& item, double factor, const std::string& change) {
@@ -396,7 +386,7 @@ EditResult applyLibertyEdit(const std::string& text, const std::string& origin, 
     if (fn.empty()) throw Error(fmt::format("cell {} pin {} has no function to find another state from", cname, r.pin->name()));
     BoolExpr f = BoolExpr::parse(fn);
     std::string sense = r.timing->attrUnquoted("timing_sense");
-    for (auto& s : statesOf(side)) {
+    for (auto& s : pinAssignments(side)) {
       auto lo = s, hi = s;
       lo[related] = false;
       hi[related] = true;

@@ -1,8 +1,12 @@
 #pragma once
 #include <gtest/gtest.h>
 #include <stdlib.h>
+#include <sys/wait.h>
 
 #include <cerrno>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
 #include <cstdlib>
 #include <cstring>
 #include <stdexcept>
@@ -41,3 +45,27 @@ inline std::string pdkRootOrEmpty() {
 #define REQUIRE_MAGIC()                                      \
   if (std::system("command -v magic >/dev/null 2>&1") != 0) \
   FAIL() << "magic is not on PATH: the layout tests need Magic (scripts/deps.sh installs it)"
+
+// The obtra binary run by a test: exit status (-1 when it did not exit), stdout, and stderr (kept
+// in <dir>/stderr.txt). With cd, run from inside dir (what it writes by default lands there).
+struct CliRun {
+  int status = -1;
+  std::string out, err;
+};
+inline CliRun runObtraCli(const std::string& args, const std::string& dir, bool cd = false) {
+  std::string err_path = dir + "/stderr.txt";
+  std::string cmd = (cd ? "cd '" + dir + "' && " : std::string()) + "'" + std::string(OBTRA_BINARY) + "' " + args +
+                    " 2>'" + err_path + "'";
+  CliRun r;
+  FILE* p = popen(cmd.c_str(), "r");
+  if (!p) return r;
+  char buf[512];
+  while (fgets(buf, sizeof buf, p)) r.out += buf;
+  int st = pclose(p);
+  r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  std::ifstream in(err_path);
+  std::stringstream ss;
+  ss << in.rdbuf();
+  r.err = ss.str();
+  return r;
+}

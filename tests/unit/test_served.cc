@@ -21,23 +21,8 @@ using namespace obtra;
 
 namespace {
 
-struct CmdRun {
-  int status;
-  std::string out, err;
-};
-CmdRun runObtra(const std::string& args, const std::string& dir) {
-  std::string err_path = dir + "/stderr.txt";
-  std::string cmd = std::string(OBTRA_BINARY) + " " + args + " 2>'" + err_path + "'";
-  FILE* p = popen(cmd.c_str(), "r");
-  CmdRun r{-1, "", ""};
-  if (!p) return r;
-  char buf[512];
-  while (fgets(buf, sizeof buf, p)) r.out += buf;
-  int st = pclose(p);
-  r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
-  r.err = fileExists(err_path) ? readFile(err_path) : "";
-  return r;
-}
+using CmdRun = CliRun;
+CmdRun runObtra(const std::string& args, const std::string& dir) { return runObtraCli(args, dir); }
 
 int lines(const std::string& s) { return static_cast<int>(std::count(s.begin(), s.end(), '\n')); }
 

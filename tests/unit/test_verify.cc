@@ -24,24 +24,9 @@ using namespace obtra;
 
 namespace {
 
-struct VerifyCmd {
-  int status;
-  std::string out, err;
-};
 // The binary, run in dir (what it writes by default lands there), stderr to a file.
-VerifyCmd runVerifyCli(const std::string& args, const std::string& dir) {
-  std::string err_path = dir + "/stderr.txt";
-  std::string cmd = "cd '" + dir + "' && '" + std::string(OBTRA_BINARY) + "' " + args + " 2>'" + err_path + "'";
-  FILE* p = popen(cmd.c_str(), "r");
-  VerifyCmd r{-1, "", ""};
-  if (!p) return r;
-  char buf[512];
-  while (fgets(buf, sizeof buf, p)) r.out += buf;
-  int st = pclose(p);
-  r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
-  r.err = fileExists(err_path) ? readFile(err_path) : "";
-  return r;
-}
+using VerifyCmd = CliRun;
+VerifyCmd runVerifyCli(const std::string& args, const std::string& dir) { return runObtraCli(args, dir, true); }
 
 int verifyLines(const std::string& s) { return static_cast<int>(std::count(s.begin(), s.end(), '\n')); }
 
