@@ -102,16 +102,43 @@ Judgement judge(const std::string& text, bool present, int status, const std::st
   std::string error;
   auto rows = parse(text, error);
   if (!error.empty()) return make(Outcome::not_judged, "not judged: gate-results file " + error);
+  if (rows.empty()) return make(Outcome::not_judged, "not judged: the gate-results file holds no result");
+  // How far past (or short of) its bound a row's statistic is: |value| / bound (upper: value / bound).
+  auto ratio = [](const Row& r) {
+    double v = r.num("value"), b = r.num("bound");
+    if (std::isnan(v)) return -1.0;
+    if (r.f.at("side") != "upper") v = std::fabs(v);
+    return b > 0 ? v / b : (v > b ? HUGE_VAL : 0.0);
+  };
   const Row* named = nullptr;
+  const Row *most = nullptr, *nearest = nullptr, *unjudged = nullptr;
+  int past = 0;
   for (auto& r : rows) {
     if (!expect.empty() && r.f.at("instance") != expect) continue;
     named = &r;
     if (failing(r) && status == 0)
       return make(Outcome::not_judged, "not judged: " + show(r) + " failed, yet the run exited 0");
-    if (failing(r) && r.f.at("message").empty() && pastBound(r)) return make(Outcome::caught, "caught: " + show(r));
+    if (failing(r) && r.f.at("message").empty() && pastBound(r)) {
+      ++past;
+      if (!most || ratio(r) > ratio(*most)) most = &r;
+    } else if (failing(r) && !r.f.at("message").empty()) {
+      if (!unjudged) unjudged = &r;
+    } else if (!nearest || ratio(r) > ratio(*nearest)) {
+      nearest = &r;
+    }
   }
+  // Any instance (expect empty): the one most past its bound catches; a sample that could not be
+  // judged beside no catch leaves the fault not judged.
+  if (most)
+    return make(Outcome::caught, "caught: " + show(*most) +
+                                     (past > 1 ? fmt::format(" ({} instances failed past their bound)", past) : ""));
   if (!expect.empty() && !named) return make(Outcome::survived, "survived: " + expect + " was not evaluated by the run");
-  if (expect.empty()) return make(Outcome::survived, "survived: no gate failed past its bound");
+  if (expect.empty()) {
+    if (unjudged) return make(Outcome::not_judged, "not judged: " + unjudged->f.at("instance") + ": " + unjudged->f.at("message"));
+    if (status == 1) return make(Outcome::not_judged, "not judged: the run exited 1 with no gate failing past its bound");
+    return make(Outcome::survived, "survived: no gate failed past its bound" +
+                                       (nearest ? "; nearest: " + show(*nearest) : std::string()));
+  }
   const Row& r = *named;
   if (!r.f.at("message").empty()) return make(Outcome::survived, "survived: " + expect + " was not judged: " + r.f.at("message"));
   if (!failing(r)) return make(Outcome::survived, "survived: " + show(r) + ", verdict " + r.f.at("verdict"));

@@ -18,7 +18,9 @@ struct Judgement {
 // judged, NaN or empty, is no catch), and the gated statistic (value: the signed worst, or the
 // median) past the bound: |value| > bound (side both) or value > bound (upper).
 // A crash, a time-out, a signal, an exit status other than 0 or 1, a missing or garbled file, is never a
-// catch: not_judged. A run that exits 0 with the instance passing (or listed) lets the fault survive;
+// catch: not_judged. With expect "", the instance most past its bound is named, a survivor's line
+// names the instance nearest its bound, and an unjudged sample or exit 1 with nothing past a bound
+// is not judged. A run that exits 0 with the instance passing (or listed) lets the fault survive;
 // one that exits 0 with a failing instance is not judged. results_text is the file's content ("" with results_present false: missing).
 Judgement judge(const std::string& results_text, bool results_present, int exit_status, const std::string& expect);
 

@@ -1,5 +1,6 @@
 // fault_judge: the verdict on one planted fault (tests/faults/judge.hh), for tests/faults/run_fixed.sh.
 //   fault_judge --results R.tsv --status N [--expect INSTANCE] [--clean]
+// (no --expect: any instance; the draw's judge, tests/scripts/fault_draw.sh)
 // Prints one line; exit 0 caught (with --clean: the clean run passes), 3 survived, 2 not judged.
 #include <cstdio>
 #include <cstdlib>

@@ -4,7 +4,7 @@
 # the script exits 0 whatever the share caught, and non-zero only when it could not run (a missing
 # tool, a baseline that could not be built, a clean baseline that fails `obtra verify`).
 #
-#   fault_draw.sh --seed N --count K [--obtra BIN] [--fault BIN] [-j J] [--work DIR]
+#   fault_draw.sh --seed N --count K [--obtra BIN] [--fault BIN] [--judge BIN] [-j J] [--work DIR]
 #
 # Baselines: obtra liberty --lib hd and --lib hdll, --cells inv_1,nand2_1, the fine grid, at tt
 # 47 C 1.71 V, a condition the kit ships no Liberty for, so `obtra liberty` does not gate the cells
@@ -17,8 +17,8 @@
 # A fault is caught when obtra verify ended by its gates (exit status 1, its --gate-results file
 # present and well formed) and a gate instance failed (verdict fail or listed_grew) with an empty
 # message column and its gated statistic past its bound: |value| > bound, value > bound for a count
-# (the rule of tests/faults/judge.hh; every gate of obtra verify gates the worst, so value is the
-# worst). A crash, another exit status, a missing or garbled results file, a simulator error, a
+# (fault_judge, tests/faults/judge.hh, decides; every gate of obtra verify gates the worst, so value
+# is the worst). A crash, another exit status, a missing or garbled results file, a simulator error, a
 # sample that could not be judged, or exit 0 beside a failing instance is no catch: `error: ...`.
 #
 # Output (stdout): a header, one tab-separated line per fault (id, family, lib, cell, item, factor,
@@ -29,14 +29,16 @@
 set -uo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 src="$(cd "$here/../.." && pwd)"
-seed="" count="" obtra="$src/build/obtra" fault="$src/build/obtra_fault" jobs="$(nproc)" work=""
-usage="usage: fault_draw.sh --seed N --count K [--obtra BIN] [--fault BIN] [-j J] [--work DIR]"
+seed="" count="" obtra="$src/build/obtra" fault="$src/build/obtra_fault" fjudge="$src/build/fault_judge"
+jobs="$(nproc)" work=""
+usage="usage: fault_draw.sh --seed N --count K [--obtra BIN] [--fault BIN] [--judge BIN] [-j J] [--work DIR]"
 while [ $# -gt 0 ]; do
   case "$1" in
     --seed) seed="${2:-}"; shift 2 ;;
     --count) count="${2:-}"; shift 2 ;;
     --obtra) obtra="${2:-}"; shift 2 ;;
     --fault) fault="${2:-}"; shift 2 ;;
+    --judge) fjudge="${2:-}"; shift 2 ;;
     -j) jobs="${2:-}"; shift 2 ;;
     --work) work="${2:-}"; shift 2 ;;
     -h | --help) echo "$usage"; exit 0 ;;
@@ -49,12 +51,12 @@ die() { echo "fault_draw.sh: $*" >&2; exit 2; }
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || die "-j J: a positive integer"
 [ -x "$obtra" ] || die "no obtra executable at '$obtra' (--obtra BIN)"
 [ -x "$fault" ] || die "no obtra_fault executable at '$fault' (--fault BIN; the CMake target obtra_fault)"
+[ -x "$fjudge" ] || die "no fault_judge executable at '$fjudge' (--judge BIN; the CMake target fault_judge)"
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set (sky130A, sky130_fd_sc_hd and sky130_fd_sc_hdll)"
 "$obtra" verify --help > /dev/null 2>&1 || die "$obtra has no verify subcommand"
 obtra="$(cd "$(dirname "$obtra")" && pwd)/$(basename "$obtra")"
 fault="$(cd "$(dirname "$fault")" && pwd)/$(basename "$fault")"
-gates="${OBTRA_GATES:-$src/tests/gates.tsv}"
-[ -f "$gates" ] || die "no gate table $gates"
+fjudge="$(cd "$(dirname "$fjudge")" && pwd)/$(basename "$fjudge")"
 
 [ -n "$work" ] || work="$(mktemp -d "${TMPDIR:-/tmp}/obtra-fault-draw.XXXXXX")"
 mkdir -p "$work" || die "cannot create $work"
@@ -69,74 +71,17 @@ dirty="$(git -C "$src" status --porcelain --untracked-files=no 2>/dev/null | hea
 progress() { echo "fault_draw: $*" >&2; }
 lastline() { grep -v '^[[:space:]]*$' "$1" 2>/dev/null | tail -1 | tr '\t' ' ' | cut -c1-300; }
 
-# judge STATUS RESULTS LOG -> "outcome<TAB>value" (outcome: caught, survived, error: ...)
+# judge STATUS RESULTS LOG -> "outcome<TAB>value" (outcome: caught, survived, error: ...), by
+# fault_judge with no named instance (tests/faults/judge.hh): the instance most past its bound, or
+# for a survivor the one nearest its bound.
 judge() {
-  local st="$1" res="$2" log="$3"
-  if [ "$st" != 0 ] && [ "$st" != 1 ]; then
-    printf 'error: obtra verify exit status %s (a crash, a signal or a tool error, not a gate): %s\t-\n' "$st" "$(lastline "$log")"
-    return
-  fi
-  if [ ! -f "$res" ]; then
-    printf 'error: obtra verify exited %s and wrote no gate-results file: %s\t-\n' "$st" "$(lastline "$log")"
-    return
-  fi
-  awk -F'\t' -v st="$st" -v gates="$gates" '
-    BEGIN {
-      while ((getline line < gates) > 0) {
-        if (line ~ /^#/) continue
-        split(line, g, "\t"); unit[g[1]] = g[3]; stat[g[1]] = g[4]
-      }
-    }
-    function show(v, gate) { return unit[gate] == "relative" ? sprintf("%+.2f %%", 100 * v) : sprintf("%g", v) }
-    # The gated statistic: a worst with where, or a median beside its worst.
-    function val(v, w, where, gate) {
-      if (stat[gate] == "median") return sprintf("median %s (worst %s at %s)", show(v, gate), show(w, gate), where)
-      return sprintf("worst %s at %s", show(w, gate), where)
-    }
-    function bnd(v, gate) { return unit[gate] == "relative" ? sprintf("%g %%", 100 * v) : sprintf("%g", v) }
-    function ratio(w, b, side) {
-      if (w == "nan" || w == "") return -1
-      if (side == "upper") return b > 0 ? w / b : (w > b ? 1e300 : 0)
-      w = w < 0 ? -w : w
-      return b > 0 ? w / b : (w > 0 ? 1e300 : 0)
-    }
-    function past(w, b, side) {
-      if (w == "nan" || w == "") return 0
-      if (side == "upper") return w + 0 > b + 0
-      return (w < 0 ? -w : w) > b + 0
-    }
-    /^#/ { next }
-    !header {
-      if ($1 != "instance" || $2 != "gate" || $3 != "verdict" || $5 != "worst" || $7 != "bound" || $8 != "side" || $11 != "message") { garbled = "not the gate-results header"; exit }
-      header = 1
-      next
-    }
-    NF != 11 { garbled = sprintf("line %d has %d fields", NR, NF); exit }
-    {
-      n++
-      failing = ($3 == "fail" || $3 == "listed_grew")
-      nf += failing
-      if (failing && $11 == "" && past($4, $7, $8)) {
-        nc++
-        r = ratio($4, $7, $8)
-        if (r > best) { best = r; caught = sprintf("%s %s (bound %s, %s)", $1, val($4, $5, $10, $2), bnd($7, $2), $8) }
-      } else if (failing && $11 != "") {
-        if (unjudged == "") unjudged = $1 ": " $11
-      } else if (!failing) {
-        r = ratio($4, $7, $8)
-        if (r >= nearest) { nearest = r; near = sprintf("nearest: %s %s (bound %s)", $1, val($4, $5, $10, $2), bnd($7, $2)) }
-      }
-    }
-    END {
-      if (garbled != "") { printf "error: gate-results file: %s\t-\n", garbled; exit }
-      if (!header) { printf "error: gate-results file has no header\t-\n"; exit }
-      if (n == 0) { printf "error: gate-results file holds no gate result\t-\n"; exit }
-      if (st == 1 && nc > 0) { more = nc > 1 ? sprintf(" (%d instances failed past their bound)", nc) : ""; printf "caught\t%s%s\n", caught, more; exit }
-      if (unjudged != "") { printf "error: a sample could not be judged: %s\t-\n", unjudged; exit }
-      if (st == 0 && nf > 0) { printf "error: obtra verify exited 0 beside a failing gate instance\t-\n"; exit }
-      if (st == 0) { printf "survived\t%s\n", near == "" ? "every instance passes" : near; exit }
-      printf "error: obtra verify exited 1 with no gate failing past its bound\t-\n"
-    }' "$res"
+  local st="$1" res="$2" log="$3" line rc
+  line="$("$fjudge" --results "$res" --status "$st")"; rc=$?
+  case $rc in
+    0) printf 'caught\t%s\n' "${line#caught: }" ;;
+    3) printf 'survived\t%s\n' "${line#survived: }" ;;
+    *) printf 'error: %s (%s)\t-\n' "${line#not judged: }" "$(lastline "$log")" ;;
+  esac
 }
 
 # The clean baselines, each verified.

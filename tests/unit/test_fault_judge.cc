@@ -49,7 +49,29 @@ TEST(FaultJudge, TheNamedInstanceMustBeTheOneThatFails) {
   // The named instance absent from the run.
   EXPECT_EQ(judge(three(row("b/x", "fail", 0.2)), true, 1, "b/y").outcome, Outcome::survived);
   // Every instance passing: nothing caught.
-  EXPECT_EQ(judge(three(row("b/x", "pass", 0.01)), true, 1, "").outcome, Outcome::survived);
+  EXPECT_EQ(judge(three(row("b/x", "pass", 0.01)), true, 0, "").outcome, Outcome::survived);
+}
+
+// Any instance: the one most past its bound is named, whichever order the rows come in; a survivor
+// names the one nearest its bound.
+TEST(FaultJudge, AnyInstanceNamesTheMostPastInEitherOrder) {
+  std::string big = row("big/x", "fail", -0.9), small = row("small/x", "fail", 0.06);
+  for (auto& text : {kHead + big + small, kHead + small + big}) {
+    Judgement j = judge(text, true, 1, "");
+    EXPECT_EQ(j.outcome, Outcome::caught);
+    EXPECT_NE(j.line.find("big/x"), std::string::npos) << j.line;
+    EXPECT_NE(j.line.find("2 instances"), std::string::npos) << j.line;
+  }
+  std::string near = row("near/x", "pass", 0.045), far = row("far/x", "pass", -0.01);
+  for (auto& text : {kHead + near + far, kHead + far + near}) {
+    Judgement j = judge(text, true, 0, "");
+    EXPECT_EQ(j.outcome, Outcome::survived);
+    EXPECT_NE(j.line.find("nearest: near/x"), std::string::npos) << j.line;
+  }
+  // Exit 1 with nothing past a bound, or an unjudged sample and no catch: not judged.
+  EXPECT_EQ(judge(three(row("b/x", "pass", 0.01)), true, 1, "").outcome, Outcome::not_judged);
+  EXPECT_EQ(judge(three(row("b/x", "fail", 0.2, 0.05, "both", "empty sample")), true, 1, "").outcome, Outcome::not_judged);
+  EXPECT_EQ(judge(kHead, true, 1, "").outcome, Outcome::not_judged);  // no row at all
 }
 
 TEST(FaultJudge, AListedMissOrAnUnjudgedSampleIsNoCatch) {
