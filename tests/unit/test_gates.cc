@@ -278,6 +278,10 @@ TEST(Gates, NotYetMetRowsNameDeclaredGates) {
   for (auto& n : loadNotYetMet(notYetMetPath())) {
     EXPECT_NE(n.reason.find("docs/"), std::string::npos) << n.id << ": the reason points to no report";
     if (n.notBuilt()) continue;  // a mission item with no code: no gate has measured it
+    if (n.byScript()) {          // a test script's own figure (a planted fault that survives)
+      EXPECT_FALSE(n.measured.empty()) << n.id;
+      continue;
+    }
     std::string gid = n.id.substr(0, n.id.find('/'));
     const Gate* g = nullptr;
     for (auto& d : declaredGates())

@@ -192,6 +192,8 @@ by its gated statistic past its bound in a run that ended by its gates (exit 1, 
 present and well formed, no unjudged sample): a crash, a time-out, a build that fails or a patch
 that does not apply is never a catch. A survivor passes the run only while `tests/not_yet_met.tsv`
 lists it (`fault/<id>`, by `tests/faults/run_fixed.sh`); a listed fault that is caught fails it.
+The run at 2975885 (clean clone, empty cache, 8 cores): 12 of 14 caught, the two `_shipped` rows
+survive as listed; each value in `docs/faults_report.md`.
 `tests/scripts/fault_runner_selftest.sh` (ctest `Faults.RunnerJudgesPlantedOutcomes`) plants the
 runner's own outcomes: a patch that changes only a comment survives and fails the run unless listed,
 the LUT patch listed fails it, a patch without the marker or one that does not apply fails it.
@@ -213,11 +215,11 @@ checks that each family changes its item and nothing else. `obtra_fault draw --s
 hd=A.lib --lib hdll=B.lib` draws K distinct faults from std::mt19937's raw stream (the same draw on
 every platform): a FET's W or L x1.3..3, a table entry or a whole table x1.1..3, an arc's rise and
 fall swapped, a timing_sense flipped, a `when` moved, an input pin's capacitance x0.5 or x2.
-**`tests/scripts/fault_draw.sh --seed N --count K [-j J] [--work DIR]`** builds hd and hdll baselines
+**`tests/scripts/fault_draw.sh --seed N --count K [-j J] [--work DIR]`** (`--obtra`, `--fault`, `--judge` name the binaries; default `build/`) builds hd and hdll baselines
 (inv_1, nand2_1, fine grid, tt 47 C 1.71 V, where `obtra liberty` does not gate, so a faulty
 netlist still yields a file), requires each to pass `obtra verify`, applies each drawn fault to a
 copy (a netlist fault through `obtra liberty --cell-netlist`) and judges `obtra verify`'s
-`--gate-results` as `fault_judge` does: caught only when an instance failed past its bound with an
+`--gate-results` by `fault_judge` with no named instance: caught only when an instance failed past its bound with an
 empty message in a run that exited 1; a crash or a missing file is an error, never a catch. It
 prints one line per fault and the share caught; a score, not a CI gate (exit 0 whatever the share).
 At 7ea2f37, seed 26, 50 faults: caught 50 of 50 (100 %), the least margin a single fall_transition
