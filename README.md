@@ -83,7 +83,9 @@ table's index points, the mean over the pin's arcs, as the writer takes it); eac
 `when` and `cell_leakage_power` against the DC leakage of the kit cell's states. Every kind is gated
 per cell by `direct_worst` (worst within 5 %); a pin, timing group, `when` or leakage state the kit
 cell lacks, or a kit pin, arc or state the file lacks, is counted by `liberty_arcs` (bound 0) and
-named. The report (`out/reports/verify_<file>.md`, `--report`) gives the worst with where and the
+named; so is a table whose indices reach past ten times the kit's grid of the arc (a time unit
+1000x off), which is then not run at its own index points (its off-grid points still judge its
+values). The report (`out/reports/verify_<file>.md`, `--report`) gives the worst with where and the
 median per cell and kind, and the off- and on-grid worsts apart. On a file Obtra wrote from the same
 netlist the index points run the characterisation's own decks, so they come from the cache (hd and
 hdll inv_1,nand2_1 on the fine grid: 520 of 520 each). An input pin's own internal_power (the kit's
