@@ -8,7 +8,7 @@ obtra="$1" fault="$2" judge="$3" tree="$4"
 here="$(cd "$(dirname "$0")/../.." && pwd)"
 run="$here/tests/faults/run_fixed.sh"
 t="$(mktemp -d "${TMPDIR:-/tmp}/obtra-fault-selftest.XXXXXX")"
-cp "$here"/tests/cases/faults/*.patch "$here/tests/faults/lut_current_x1000.patch" "$t/"
+cp "$here"/tests/cases/faults/*.patch "$here/tests/faults/celsius_for_kelvin.patch" "$t/"
 fails=0
 expect() {  # $1 what, $2 expected exit status, $3 text the report must hold, then the runner's arguments
   local what="$1" want="$2" text="$3"; shift 3
@@ -20,9 +20,9 @@ expect() {  # $1 what, $2 expected exit status, $3 text the report must hold, th
     echo "ok: $what"
   fi
 }
-row() {  # id patch
+row() {  # id patch: the row runs `obtra tsense` at tt 1.8 V (1-2 s from the cache) and judges its estimate
   printf 'id\tkind\tlib\tcell\tapply\tclean\trun\texpect\tfault\n'
-  printf '%s\tpatch\t-\t-\t%s\tdevices --devices nfet_01v8 --out-dir {W}/clean --report {W}/clean.md\tdevices --devices nfet_01v8 --out-dir {W}/faulty --report {W}/faulty.md\tlut_replay/tt/nfet_01v8_w0.65_l0.15/lut current\tself-test row\n' "$1" "$2"
+  printf '%s\tpatch\t-\t-\t%s\ttsense --corners tt --vdds 1.8 --out-dir {W}/clean\ttsense --corners tt --vdds 1.8 --out-dir {W}/faulty\ttsense/tt/1.8V/estimate\tself-test row\n' "$1" "$2"
 }
 nym_head=$'id\tfigure\tbound\tmeasured\tby\treason'
 listing() {  # id: a not-yet-met list holding fault/<id>
@@ -36,20 +36,20 @@ expect "a fault that changes nothing, unlisted" 1 "FAIL: survived, and not liste
   --list "$t/comment.tsv" --work "$t/w1"
 expect "the same fault, listed" 0 "survived (listed as not yet met)" --not-yet-met "$t/comment_nym.tsv" \
   --list "$t/comment.tsv" --work "$t/w2"
-row lut_current_x1000 lut_current_x1000.patch > "$t/lut.tsv"
-listing lut_current_x1000 > "$t/lut_nym.tsv"
-expect "the LUT x1000 patch, unlisted" 0 "| caught |" --not-yet-met "$t/empty_nym.tsv" --list "$t/lut.tsv" --work "$t/w3"
-expect "the LUT x1000 patch caught while listed" 1 "FAIL: caught, but" --not-yet-met "$t/lut_nym.tsv" \
-  --list "$t/lut.tsv" --work "$t/w4"
+row celsius_for_kelvin celsius_for_kelvin.patch > "$t/kelvin.tsv"
+listing celsius_for_kelvin > "$t/kelvin_nym.tsv"
+expect "the Celsius-for-kelvin patch, unlisted" 0 "| caught |" --not-yet-met "$t/empty_nym.tsv" --list "$t/kelvin.tsv" --work "$t/w3"
+expect "the Celsius-for-kelvin patch caught while listed" 1 "FAIL: caught, but" --not-yet-met "$t/kelvin_nym.tsv" \
+  --list "$t/kelvin.tsv" --work "$t/w4"
 row no_header no_header.patch > "$t/nohead.tsv"
 expect "a patch without the marker" 1 "does not open with 'DELIBERATE TEST BUG'" --not-yet-met "$t/empty_nym.tsv" \
   --list "$t/nohead.tsv" --work "$t/w5"
 row does_not_apply does_not_apply.patch > "$t/noapply.tsv"
 expect "a patch that does not apply" 1 "FAIL: not judged" --not-yet-met "$t/empty_nym.tsv" --list "$t/noapply.tsv" --work "$t/w6"
 expect "a listed fault the list does not hold" 1 "not on the fault list" --not-yet-met "$t/comment_nym.tsv" \
-  --list "$t/lut.tsv" --only lut_current_x1000 --work "$t/w7"
+  --list "$t/kelvin.tsv" --only celsius_for_kelvin --work "$t/w7"
 expect "a missing fault list" 2 "no fault list" --list "$t/none.tsv" --work "$t/w8"
-"$run" --obtra /nonexistent/obtra --fault "$fault" --judge "$judge" --list "$t/lut.tsv" > "$t/out" 2>&1
+"$run" --obtra /nonexistent/obtra --fault "$fault" --judge "$judge" --list "$t/kelvin.tsv" > "$t/out" 2>&1
 [ $? = 2 ] && echo "ok: a missing obtra binary" || { echo "FAIL: a missing obtra binary was not refused"; fails=$((fails + 1)); }
 rm -rf "$t"
 echo "fault runner self-test: $((9 - fails)) passed, $fails failed"
