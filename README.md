@@ -224,7 +224,7 @@ copy (a netlist fault through `obtra liberty --cell-netlist`) and judges `obtra 
 `--gate-results` by `fault_judge` with no named instance: caught only when an instance failed past its bound with an
 empty message in a run that exited 1; a crash or a missing file is an error, never a catch. It
 prints one line per fault and the share caught; a score, not a CI gate (exit 0 whatever the share).
-At 7ea2f37, seed 26, 50 faults: caught 50 of 50 (100 %), the least margin a single fall_transition
+At 39e50a0, seed 26, 50 faults: caught 50 of 50 (100 %), the least margin a single fall_transition
 entry x1.25 caught at +25.45 % (`docs/fault_draw_seed26.md`); survivors would be rows of
 `tests/faults/draw_survivors.tsv` (none).
 
