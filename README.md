@@ -20,12 +20,15 @@ reports compare against.
 ## Commands
 
 ```
-obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [--job-list F] <subcommand>
+obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [--job-list F]
+      [--gate-results F] <subcommand>
   cells --twins   the seven twin cells in hd and hdll: presence, pins, device sizes
   liberty         --lib hd|hdll --corner tt --temp 25 --vdd 1.8 --cells inv_1[,..]|twins
                   --netlist plain|lod|junction|extracted --flavour shipped|svt|lvt --grid fine|shipped
                   --out F.lib --report F.md   (twins: the seven twin cells and buf_1, which ABC's
                   mappers need; at the reference corner's own condition only the cells that pass)
+                  --cell-netlist CELL=F.spice: CELL from the .subckt of its kit name in F (the kit
+                  cell's pins; used as written) in place of the kit's netlist, named in the header
   verify FILE.lib any Liberty file (ours, an edited copy, the kit's) against direct ngspice runs of the
                   kit netlists at the file's own corner, T and V: every table at --points off-grid
                   points per arc and at each index point, pin capacitance, leakage, and its pins,
