@@ -558,7 +558,8 @@ covered there.
 
 Debian packages installed by `scripts/deps.sh`: cmake, g++, libeigen3-dev, libgtest-dev,
 libcli11-dev, nlohmann-json3-dev, libfmt-dev, libxxhash-dev, zlib1g-dev, python3-matplotlib, parallel
-(GNU parallel) and slurm-wlm (the job-list tests). ngspice 45, OpenSTA
+(GNU parallel) and slurm-wlm (the job-list tests), and ccache, patch and rsync (the planted-fault
+runner builds a patched copy of the tree; CMake uses ccache when it is there). ngspice 45, OpenSTA
 (`sta`), Yosys, Magic and OpenROAD come with the chip machine image (Debian's ngspice 44 is the
 fallback); the routed path takes the kit's own OpenRCX rules (`libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre`).
 
