@@ -152,7 +152,7 @@ at ss and at ff (54 rows), the 14 cell rings and the N_leak ring at ss and at ff
 P_leak ring and its model, and body-bias fits, rings and Liberty. The three device-LUT rows (worst
 -5.7 to -7.5 % near the current floor) left the list with the LUT fix below.
 
-What `obtra check` gates (CI set; 104 gates pass, 17 listed, at 952ae75): shipped-table medians
+What `obtra check` gates (CI set; 116 gates pass, 17 listed, at ef09937): shipped-table medians
 per table kind (hd and hdll inv_1, ≤ 25 %); the default fine grid against direct runs at off-grid
 points, per kind including rise_power, fall_power and energy per cycle (≤ 5 %); Magic-extracted
 inv_1 and inv_8 per table kind (≤ 10 %; the extracted libraries it writes hold inv_8 only); the LUT
@@ -538,15 +538,17 @@ Liberty bytes, as the cache and the results are per point).
 Before the model sections (4e28857) the full check took 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
-**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), at 98777d8
-(only what passes ships; the 8-cell path on the default fine grid, whose twin library the mapping
-of `obtra liberty --cells twins`'s file reuses; the N_leak model's 20 held-out supplies and 4 fresh
-points inside its served box): 2829 s (47.2 min) on 2 cores (`taskset -c 0,1`; deps already
-installed; configure and unity build about 160 s, ctest -j 2 279 s, check 2389 s: the hd path
-with its fine-grid twin library 1297 s, the 14 rings 465 s, N_leak and tsense 363 s, inv_1 tables
-155 s, extracted inverters 57 s, devices 49 s). The path's library on the kit's 7x7 grid took 377 s
-of the 1836 s that 3e525e9 measured; on the default fine grid it takes 1297 s, and the mapping test
-needs that file. Obtra's default worker count is the cores the process may use (its CPU affinity), so
+**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), at ef09937
+(the planted-fault list and its runner's self-test in ctest, `obtra verify`'s read-back in the
+check): 2771 s (46.2 min) on 2 cores (`taskset -c 0,1`; deps already installed; configure and unity
+build about 165 s, ctest -j 2 945 s of which the fixed fault list took 568 s (a full build of one
+patched copy of the tree among it) and the runner's self-test 103 s, check 1661 s: the hd path with
+its fine-grid twin library 928 s, the 14 rings 348 s, N_leak and tsense 276 s, extracted inverters
+44 s, devices 44 s, inv_1 tables 18 s). The check took 2389 s at 98777d8; the ctest runs before it now
+share some of its points through the ngspice cache (the fault list's tsense sweep and inv_1
+libraries), which does not account for all of the difference (the rings, which share none, took
+348 s against 465 s); no run here separates the causes. On 8 cores the same run at 50a1f76 took 1392 s (ctest 640 s, check
+645 s). Obtra's default worker count is the cores the process may use (its CPU affinity), so
 `taskset` and a cgroup's cpuset give as many workers as cores. The check that CI runs leaves out
 what `obtra check --full` adds: the hdll 8-cell path (its 8-cell twin library at 47 C 1.71 V,
 Yosys, OpenSTA, SDF, power; about 170-215 s on 2 cores) and the routed paths of both libraries
