@@ -129,7 +129,7 @@ and `predict` refuses it in one line (exit 1) that quotes that note:
 **`tests/not_yet_met.tsv`** is the one list: every figure measured past its bound (what it names is
 left out, as above) and every item the mission asks for that is not built yet, one row each, with
 its bound, the value at the last run (worst or median, with where), the run that measures it (`by`:
-`obtra check`, another command, or `not built`) and why, with a pointer to the report. A failing gate
+`obtra check`, another command, a test script such as `tests/faults/run_fixed.sh`, or `not built`) and why, with a pointer to the report. A failing gate
 fails the run unless its id is listed; a listed gate that passes fails the run too (remove its row
 in the same commit); a listed miss that grew past its recorded value by more than the gate's bound
 fails (a listed miss cannot grow without limit: with the LUT's falling-axis test removed, the
@@ -139,7 +139,10 @@ run's values beside the recorded ones. **No release while the list holds a row**
 --version` says "development: N rows not yet met", and `scripts/release.sh` (which tags
 `v<version>`) refuses; `--dry-run` says which.
 
-Today the list holds 135 rows: 14 cell-ring models (worst -5.5 to -19.8 %, all at -38.6 C 1.508 V;
+Today the list holds 137 rows: two planted faults that survive (the doubled nfet length of hd and
+of hdll inv_1 moves the cell_fall median against the kit's tables only to 22.9 / 22.5 %, inside the
+25 % of `shipped_median`; the read-back catches it; measured by `tests/faults/run_fixed.sh`,
+`docs/faults_report.md`), 14 cell-ring models (worst -5.5 to -19.8 %, all at -38.6 C 1.508 V;
 issue 27), the N_leak model outside its served supply interval (-20.1 % at 64.5 C 1.229 V; issue
 31), the Magic-extracted inv_1 rise_transition median (hd 12.5 %, hdll 11.1 %: inv_1 is left out of
 extracted libraries at tt 25 C 1.8 V), the pfet_01v8 L0.15 subthreshold law at the fitted end -40 C
