@@ -2,7 +2,7 @@
 * {cell_full} ({netlist} netlist), each loaded only by the next; corner {corner}.
 * Side inputs of multi-input stages are tied so that every stage inverts: {ties}.
 .lib "{model_lib}" {corner}
-.option gmin={gmin}
+.option gmin={gmin} reltol={reltol}
 
 {subckts}
 

@@ -1,10 +1,13 @@
 #pragma once
+#include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "charz/library.hh"
 #include "charz/served.hh"
 #include "dev/analysis.hh"
+#include "report/gate.hh"
 
 namespace obtra {
 
@@ -18,65 +21,123 @@ struct RingSpec {
   int stages = 20;
   // SPICE files to use instead of the kit's netlists, per short cell name (LibraryRequest::cell_netlists).
   std::map<std::string, std::string> cell_netlists;
+  // Numerical settings of the transient, varied only to show the result does not depend on them
+  // (`obtra rings` runs the plane's corners again at half the step and a tenth of reltol).
+  double steps_per_delay = 8;  // maximum step = stage delay / steps_per_delay in the runs that count
+  double reltol = 1e-3;         // ngspice's default
   int loopStages() const { return stages + 1; }  // N in f = 1/(2 N d)
 };
 
+// One ring run. Every run is checked (ringResults): the probe swings full (below 10 % and above
+// 90 % of the supply) over the measured window, and the period over cycles 2..4 matches that over
+// cycles 4..6 within 0.5 %.
 struct RingPoint {
   double temp_c, vdd;
-  double freq_hz = 0, i_osc_a = 0, i_leak_a = 0;
+  double freq_hz = 0, i_osc_a = 0, i_leak_a = 0, v_hi = 0, v_lo = 0;
   double energyPerCycle() const { return vdd * i_osc_a / freq_hz; }
 };
 
 // The ring's deck and points, and their results (so many rings can share one worker pool).
-Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd);
-std::vector<RingPoint> ringResults(const std::vector<PointResult>& res, const std::vector<std::pair<double, double>>& temp_vdd);
-// Simulate the ring at each (T, V); every failure is an Error naming deck and point.
+// d_guess empty: a coarse run, sized by a guess from the supply alone, whose periods only size the
+// next run (ringCoarseDelays), never a figure. d_guess per point: a run sized by that stage delay
+// (maximum step d / steps_per_delay, window 9 periods of 2 N d), whose results are figures.
+Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd,
+                const std::vector<double>& d_guess = {});
+// The stage delays a coarse run measured (period / 2N), to size the runs that count.
+std::vector<double> ringCoarseDelays(const Batch& coarse, const std::vector<PointResult>& res);
+std::vector<RingPoint> ringResults(const Batch& b, const std::vector<PointResult>& res,
+                                   const std::vector<std::pair<double, double>>& temp_vdd);
+// Simulate the ring at each (T, V), a coarse run then a sized one; every failure is an Error
+// naming deck and point.
 std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSpec& r,
                                     const std::vector<std::pair<double, double>>& temp_vdd);
 
-// f = 1 / (2 N d) with d = k1 C V / I_eff + d0, where 1 / I_eff = (1/In + 1/Ip) / 2: the stage
-// delay averaged over a falling half (nfet current) and a rising half (pfet current), In and Ip the
-// alpha-power fits at |Vgs| = |Vds| = V, Vsb = 0. k1 and C only ever appear as their product K, so
-// the two parameters are K (farads) and d0 (seconds), and 1/f is linear in (K, d0): two calibration
-// points determine them exactly, and nothing more is fitted.
-// Why d0: with K alone, f N V (1/In + 1/Ip) varies by 28 % over 1.4..1.95 V x -40..125 C for hd inv_1
-// (measured): the switching current is not a fixed fraction of the on-current. A constant part of
-// the delay takes up most of that; splitting K into separate n and p halves instead (1/f = N V (a/In
-// + b/Ip)) was measured worse (median 12 %, a < 0).
+// The currents of the ring stage's pull-down and pull-up networks at DC, as the ring sees the
+// stage (the cell's first inverting arc, side inputs tied as in the ring), on a (T, V) grid: one
+// cell instance per operating point, its input and output held at fractions of the supply
+// (templates/ring_network.sp). Stacks, parallel legs and the cell's own sizes are in them; no
+// ring run is.
+//   n_full: input V, output V/2 (pull-down)      p_full: input 0, output V/2 (pull-up)
+//   n_low:  input 0.75 V, output V               p_low:  input 0.25 V, output 0
+// The effective current of a network is the mean of its two: I_eff = (I_full + I_low) / 2.
+struct StageCurrents {
+  std::vector<double> temps_c, vdds;  // ascending grid
+  // [k][t][v]: k = 0 n_full, 1 n_low, 2 p_full, 3 p_low; amperes, every one > 0.
+  std::vector<std::vector<std::vector<double>>> tables;
+  static const char* const kNames[4];  // "n_full", "n_low", "p_full", "p_low"
+  // Bilinear in (T, V) of ln I; an Error outside the grid (a model answers where it was run only).
+  double current(int k, double vdd, double temp_c) const;
+  double ieffN(double vdd, double temp_c) const { return (current(0, vdd, temp_c) + current(1, vdd, temp_c)) / 2; }
+  double ieffP(double vdd, double temp_c) const { return (current(2, vdd, temp_c) + current(3, vdd, temp_c)) / 2; }
+  nlohmann::json toJson() const;
+  static StageCurrents fromJson(const nlohmann::json& j);  // Error on a ragged, non-positive or unsorted table
+};
+
+// The grid every ring's networks are run on: -40..125 C in 5 C steps, 1.2..1.95 V in 25 mV steps.
+std::vector<double> ringGridTemps();
+std::vector<double> ringGridVdds();
+Batch stageCurrentsBatch(const Pdk& pdk, const RingSpec& r);
+StageCurrents stageCurrentsResults(const Batch& b, const std::vector<PointResult>& res);
+
+// f = 1 / (2 N d), N = stages + 1, after the ring-oscillator paper by Yamaguchi et al. (sections
+// 2.1.1 and 2.2.1: d = k1 C V / I, f = 1/(2 N d)), with the stage delay taken as the mean of the
+// output's fall (pull-down current) and rise (pull-up current):
+//   d = V (Kn / In_eff + Kp / Ip_eff),  Kn = k1n C / 2, Kp = k1p C / 2 (farads).
+// 1/f is linear in (Kn, Kp): two calibration points determine them, and nothing else is fitted.
 struct RingModel {
   RingSpec spec;
-  DeviceFit nfet, pfet;
-  double k_f = 0, d0_s = 0;
-  ServedBox domain;  // the span of the held-out runs that judged it (set by runRings)
+  StageCurrents cur;
+  double k_n_f = 0, k_p_f = 0;
+  std::pair<double, double> cal1{0, 0}, cal2{0, 0};  // (temp_c, vdd) of the calibration runs
+  ServedBox domain;  // the span of the held-out and calibration runs (set by runRings)
+  double delay(double vdd, double temp_c) const;
   double frequency(double vdd, double temp_c) const;
   std::string toJson() const;
   static RingModel fromJson(const std::string& text, const std::string& origin);
 };
 
-RingModel calibrateRing(const RingSpec& spec, const DeviceFit& nfet, const DeviceFit& pfet, const RingPoint& p1,
-                        const RingPoint& p2);
+// Kn and Kp from two ring runs; an Error when the points cannot separate them or a constant comes
+// out not positive.
+RingModel calibrateRing(const RingSpec& spec, const StageCurrents& cur, const RingPoint& p1, const RingPoint& p2);
 
-// The FETs a cell's netlist uses (first nfet and first pfet: model and L), fitted from sweeps.
-std::pair<DeviceFit, DeviceFit> cellDeviceFits(Runner& runner, const Pdk& pdk, const RingSpec& r);
+// The plane every ring is judged on and its calibration candidates.
+constexpr double kRingTMin = -40, kRingTMax = 125, kRingVMin = 1.2, kRingVMax = 1.95;
+// The calibration pair, from the network currents alone: among the grid points at least 10 C and
+// 50 mV inside the plane's edges (so no corner of the plane, each of them held out) and off every
+// held-out point (none within 2.5 C and 12.5 mV), the two whose ln(In_eff / Ip_eff) differ most:
+// where the pull-down's share of the delay differs most, so Kn and Kp are best told apart. Ties go
+// to the earlier pair in (T, V) order; the result is (lower ratio, higher ratio).
+std::pair<std::pair<double, double>, std::pair<double, double>> chooseRingCalibration(
+    const StageCurrents& cur, const std::vector<std::pair<double, double>>& held_out);
 
-// Calibration points (T, V) of every cell ring and its held-out plane: V in 1.4..1.95, T in
-// -40..125, drawn with a fixed seed and kept off both calibration points.
-extern const std::pair<double, double> kRingCal1, kRingCal2;  // (temp_c, vdd)
+// The held-out plane: the four corners of 1.2..1.95 V x -40..125 C, then n points drawn with a
+// fixed seed (T to 0.1 C, V to 1 mV).
 std::vector<std::pair<double, double>> ringHeldOut(int n, unsigned seed);
-// The acceptance check's subset of a held-out set: the point nearest the plane's cold, low-supply
-// corner and the one nearest its hot, high-supply corner (chosen from the points alone, where the
-// delay's supply and temperature slopes are furthest from the calibration points).
-std::vector<std::pair<double, double>> ringHeldOutCorners(const std::vector<std::pair<double, double>>& held);
+constexpr unsigned kRingHeldOutSeed = 27;
+// The acceptance check's fixed sample of a held-out set: its first `n` points (the four corners
+// come first in ringHeldOut).
+std::vector<std::pair<double, double>> ringCheckSample(const std::vector<std::pair<double, double>>& held, size_t n);
 
-// Rings simulated in one pool at the calibration points then the held-out ones, calibrated, and
-// the model against every held-out run.
+// Rings simulated in one pool: networks at DC, calibration runs, held-out runs; the model against
+// every held-out run.
 struct RingRun {
   RingSpec spec;
   RingModel model;
+  std::pair<std::pair<double, double>, std::pair<double, double>> cal;  // the chosen calibration (T, V) pair
   std::vector<RingPoint> sim;      // calibration points first, then the held-out ones
   std::vector<ErrorSample> held;   // model against the held-out runs
+  std::string error;               // why no model came of the runs (calibration failed); held is then empty
 };
+// The calibration pair is chosen off the whole held-out set; `judged` > 0 runs and judges its first
+// `judged` points only (ringCheckSample), so that a sample calibrates as the whole set does.
 std::vector<RingRun> runRings(Runner& runner, const Pdk& pdk, const std::vector<RingSpec>& specs,
-                              const std::vector<std::pair<double, double>>& held_out);
+                              const std::vector<std::pair<double, double>>& held_out, size_t judged = 0);
+// ring_model/<corner>/<lib>/<netlist>/<cell>/x<stages>/frequency: the whole held-out set (`obtra
+// rings`); with a sample name, .../x<stages>/<sample>/frequency: the check's fixed sample of it.
+std::string ringGateId(const RingSpec& r, const std::string& sample = "");
+// The ring_model gate over a run's held-out errors; a run that failed (no model) fails with its error.
+GateResult ringGate(const RingRun& run, const std::string& label, const std::string& sample = "");
+// The model against ring runs: one sample per run, "where" = "T C, V V".
+std::vector<ErrorSample> ringErrors(const RingModel& m, const std::vector<RingPoint>& runs);
 
 }  // namespace obtra

@@ -270,27 +270,26 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     }
     part("N_leak ring, tsense");
 
-    // The enable-NAND rings of the 14 twins (lod, 20 stages), calibrated at 25 C 1.8 V and 110 C
-    // 1.4 V, against the two points of the rings report's held-out set (seed 77) nearest the cold,
-    // low-supply and the hot, high-supply corners of the plane.
+    // The enable-NAND rings of the 14 twins (20 stages), on the lod and the plain netlists: DC
+    // networks, calibration points chosen from them, calibration runs, and the model against the
+    // rings report's fixed sample of its held-out set (seed kRingHeldOutSeed): the plane's four
+    // corners and the first four drawn points. `obtra rings` judges the whole set (24 points).
     {
       std::vector<RingSpec> specs;
-      for (auto& cell : cellList("twins"))
-        for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
-          RingSpec r;
-          r.lib = lib, r.cell = cell;
-          specs.push_back(r);
-        }
-      auto held = ringHeldOutCorners(ringHeldOut(20, 77));
-      for (auto& run : runRings(runner, pdk, specs, held))
-        rows.push_back(gatedRow(evaluate(
-            gate("ring_model"),
-            ringGateId(run.spec),
-            fmt::format("{} {} ring model vs direct runs at {} C {} V and {} C {} V", shortName(run.spec.lib), run.spec.cell,
-                        held[0].first, held[0].second, held[1].first, held[1].second),
-            run.held)));
+      for (NetlistVariant v : {NetlistVariant::lod, NetlistVariant::plain})
+        for (auto& cell : cellList("twins"))
+          for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
+            RingSpec r;
+            r.lib = lib, r.cell = cell, r.variant = v;
+            specs.push_back(r);
+          }
+      for (auto& run : runRings(runner, pdk, specs, ringHeldOut(20, kRingHeldOutSeed), 8))
+        rows.push_back(gatedRow(ringGate(
+            run, fmt::format("{} {} {} ring model vs direct runs at the plane's 4 corners and 4 drawn points (seed {})",
+                             shortName(run.spec.lib), run.spec.cell, variantName(run.spec.variant), kRingHeldOutSeed),
+            "sample8")));
     }
-    part("cell rings: 14 twins");
+    part("cell rings: 14 twins, lod and plain");
 
     // Mapping, timing and SDF with every library, and an 8-cell path against ngspice.
     // At an off-grid point: no shipped corner and no characterised T/V of any other check.

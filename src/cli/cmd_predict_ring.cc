@@ -97,6 +97,16 @@ void setupPredictRing(CLI::App* cmd) {
     RingModel m = RingModel::fromJson(readFile(path), path);
     requireInside(m.domain, r->vdd, r->temp_c, r->stages, what, path);
     fmt::print(stderr, "model {} (served in {})\n", path, m.domain.text());
+    // What the frequency is made of: the constants and the stage's network currents at this point.
+    const auto& c = m.cur;
+    fmt::print(stderr,
+               "constants: Kn = {:.4f} fF, Kp = {:.4f} fF (calibrated at {:g} C {:g} V and {:g} C {:g} V), N = {}\n"
+               "currents at {:g} C, {:g} V: In_eff = {:.4e} A (n_full {:.4e}, n_low {:.4e}), Ip_eff = {:.4e} A (p_full {:.4e}, "
+               "p_low {:.4e}); stage delay d = V (Kn/In_eff + Kp/Ip_eff) = {:.4f} ps\n",
+               m.k_n_f * 1e15, m.k_p_f * 1e15, m.cal1.first, m.cal1.second, m.cal2.first, m.cal2.second,
+               m.spec.loopStages(), r->temp_c, r->vdd, c.ieffN(r->vdd, r->temp_c), c.current(0, r->vdd, r->temp_c),
+               c.current(1, r->vdd, r->temp_c), c.ieffP(r->vdd, r->temp_c), c.current(2, r->vdd, r->temp_c),
+               c.current(3, r->vdd, r->temp_c), m.delay(r->vdd, r->temp_c) * 1e12);
     printFrequency(m.frequency(r->vdd, r->temp_c), what);
   });
 }

@@ -44,7 +44,6 @@ std::vector<CheckRow> pathChecks(Runner& runner, const Pdk& pdk, const std::vect
                                  const std::string& out_dir, bool routed = false);
 
 std::string ringModelPath(const std::string& dir, const RingSpec& r);
-std::string ringGateId(const RingSpec& r);  // ring_model/<corner>/<lib>/<netlist>/<cell>/x<stages>/frequency
 // The N_leak ring swept, calibrated and held out; the Standard ring's supply sensitivity beside it.
 struct LeakRingRun {
   LeakRingModel model;

@@ -24,10 +24,11 @@ TEST(RingFault, DoubledNfetLengthIsCaughtOnTheRing) {
   r.lib = CellLib::hdll;
   r.cell = "inv_1";
   r.stages = 10;  // a shorter ring keeps the test quick; the model scales with N
-  auto [fn, fp] = cellDeviceFits(runner, pdk, r);
-  const std::vector<std::pair<double, double>> tv = {{25, 1.8}, {110, 1.4}, {-20, 1.6}, {60, 1.9}, {5, 1.5}};
+  Batch nb = stageCurrentsBatch(pdk, r);
+  StageCurrents cur = stageCurrentsResults(nb, runner.run(nb));
+  const std::vector<std::pair<double, double>> tv = {{-30, 1.25}, {115, 1.9}, {-20, 1.6}, {60, 1.9}, {5, 1.5}};
   auto kit = simulateRing(runner, pdk, r, tv);
-  RingModel m = calibrateRing(r, fn, fp, kit[0], kit[1]);
+  RingModel m = calibrateRing(r, cur, kit[0], kit[1]);
 
   RingSpec bad = r;
   Subckt net = readCell(pdk, CellLib::hdll, "inv_1", NetlistVariant::lod);

@@ -301,10 +301,23 @@ TEST(RingModel, GateTakesTheWorstHeldOutPoint) {
     EXPECT_TRUE(r.pass) << e << " " << r.measured();
     EXPECT_NEAR(r.worst, e, 1e-9);
   }
-  // Not tested here: a RingRun whose `error` is set failing through ringGate. ringGate is defined in
-  // src/cli/cmd_rings.cc, which is compiled into the obtra executable only, not into obtra_core that
-  // obtra_tests links; linking it would need the CLI sources in the test target, and no subcommand
-  // reaches it without ngspice and the PDK (obtra rings / obtra check run the rings).
+  // ringGate: the whole set's id, or the check's sample id; a run with an error (no model) fails
+  // with that error even when what it holds would pass, and one without passes as evaluate does.
+  RingRun ok;
+  ok.spec = m.spec;
+  ok.model = m;
+  ok.held = ringErrors(m, runs);
+  GateResult pass = ringGate(ok, "synthetic");
+  EXPECT_TRUE(pass.pass) << pass.measured();
+  EXPECT_EQ(pass.instance, "ring_model/tt/hd/lod/inv_1/x20/frequency");
+  EXPECT_EQ(ringGate(ok, "synthetic", "sample8").instance, "ring_model/tt/hd/lod/inv_1/x20/sample8/frequency");
+  RingRun bad = ok;
+  bad.error = "ring hd inv_1: calibration gives Kn = -1 F";
+  GateResult fail = ringGate(bad, "synthetic");
+  EXPECT_FALSE(fail.pass);
+  EXPECT_NE(fail.message.find("calibration gives Kn = -1 F"), std::string::npos) << fail.message;
+  bad.held.clear();
+  EXPECT_FALSE(ringGate(bad, "synthetic").pass);
 }
 
 // 5. ringResults: a steady, full-swing run gives 4 / (t_b - t_a); a swing short of 90 % / 10 % of
