@@ -2,5 +2,5 @@
 echo "OBTRA_POINT {point_id}"
 option temp={temp_c}
 dc vdd {v_start} {v_stop} {v_step}
-print i(vm_n_full) i(vm_n_low) i(vm_p_full) i(vm_p_low)
+print {currents}
 destroy all

@@ -1,5 +1,5 @@
-* {name}: input at {g_frac} x supply, output at {d_frac} x supply
-ei_{name} in_{name} 0 vpwr 0 {g_frac}
-eo_{name} src_{name} 0 vpwr 0 {d_frac}
-vm_{name} src_{name} out_{name} 0
-x_{name} {ports} {cell_full}
+* {name}: {fet} alone, |Vgs| = {g_frac} x supply, |Vds| = {d_frac} x supply
+eg_{name} g_{name} 0 vpwr 0 {g_node}
+ed_{name} s_{name} 0 vpwr 0 {d_node}
+vm_{name} s_{name} d_{name} 0
+x_{name} d_{name} g_{name} {rail} {rail} {model} {params}

@@ -6,6 +6,8 @@
 #include <algorithm>
 #include <cmath>
 #include <random>
+#include <set>
+#include <sstream>
 
 #include "util/fs.hh"
 #include "util/json_model.hh"
@@ -135,23 +137,64 @@ StageCurrents StageCurrents::fromJson(const nlohmann::json& j) {
   return c;
 }
 
+std::pair<std::vector<Fet>, std::vector<Fet>> stageDrivers(const Subckt& net, const std::string& in_pin,
+                                                          const std::string& out_pin) {
+  // The output's channel-connected network: nodes reached from the output through channels,
+  // never through a rail.
+  auto rail = [](const std::string& n) { return n == "VPWR" || n == "VGND" || n == "VPB" || n == "VNB"; };
+  std::set<std::string> nodes = {out_pin};
+  for (bool grew = true; grew;) {
+    grew = false;
+    for (auto& f : net.fets)
+      for (auto [a, b] : {std::pair{f.d, f.s}, std::pair{f.s, f.d}})
+        if (nodes.count(a) && !rail(b) && nodes.insert(b).second) grew = true;
+  }
+  std::vector<Fet> n, p;
+  for (auto& f : net.fets)
+    if (f.g == in_pin && (nodes.count(f.d) || nodes.count(f.s))) (f.isNmos() ? n : p).push_back(f);
+  if (n.empty() || p.empty())
+    throw Error(fmt::format("cell {}: no {} gated by {} in the network of output {}", net.name, n.empty() ? "nfet" : "pfet",
+                            in_pin, out_pin));
+  return {n, p};
+}
+
 Batch stageCurrentsBatch(const Pdk& pdk, const RingSpec& r) {
   Stage s = stageOf(pdk, r);
+  auto [nf, pf] = stageDrivers(s.net, s.arc.related_pin, s.arc.output_pin);
   struct Probe {
-    const char* name;
+    int kind;  // StageCurrents::kNames
     double g, d;
   };
-  const Probe probes[4] = {{"n_full", 1, 0.5}, {"n_low", 0.75, 1}, {"p_full", 0, 0.5}, {"p_low", 0.25, 0}};
+  const Probe probes[4] = {{0, 1, 0.5}, {1, 0.75, 1}, {2, 1, 0.5}, {3, 0.75, 1}};
   Deck probe = Deck::fromTemplate("ring_network_probe.sp");
-  std::string text;
-  for (auto& p : probes)
-    text += probe.expand({{"name", p.name},
-                          {"g_frac", spiceNum(p.g)},
-                          {"d_frac", spiceNum(p.d)},
-                          {"ports", portsFor(s.net, s.arc, std::string("in_") + p.name, std::string("out_") + p.name, s.outs)},
-                          {"cell_full", s.cs.fullName()}});
+  std::string text, currents, columns, nlist, plist;
+  for (auto& pr : probes) {
+    bool nmos = pr.kind < 2;
+    const auto& fets = nmos ? nf : pf;
+    for (size_t k = 0; k < fets.size(); ++k) {
+      const Fet& f = fets[k];
+      std::string name = fmt::format("{}_{}", StageCurrents::kNames[pr.kind], k);
+      std::string params = fmt::format("w={:g} l={:g}", f.w_um, f.l_um);
+      for (auto& [key, v] : f.extra) params += " " + key + "=" + v;
+      if (f.m != 1) params += fmt::format(" m={:g}", f.m);
+      // An nfet's gate and drain above ground; a pfet's below the supply by the same amounts.
+      text += probe.expand({{"name", name},
+                            {"fet", "X" + f.name},
+                            {"g_frac", spiceNum(pr.g)},
+                            {"d_frac", spiceNum(pr.d)},
+                            {"g_node", spiceNum(nmos ? pr.g : 1 - pr.g)},
+                            {"d_node", spiceNum(nmos ? pr.d : 1 - pr.d)},
+                            {"rail", nmos ? "0" : "vpwr"},
+                            {"model", f.model},
+                            {"params", params}});
+      currents += (currents.empty() ? "" : " ") + fmt::format("i(vm_{})", name);
+      columns += (columns.empty() ? "" : " ") + std::to_string(pr.kind);
+    }
+  }
+  for (auto& f : nf) nlist += (nlist.empty() ? "X" : ", X") + f.name;
+  for (auto& f : pf) plist += (plist.empty() ? "X" : ", X") + f.name;
   auto vs = ringGridVdds();
-  Batch b{fmt::format("ring networks {} {} {}", shortName(r.lib), r.cell, variantName(r.variant)),
+  Batch b{fmt::format("ring drive currents {} {} {}", shortName(r.lib), r.cell, variantName(r.variant)),
           Deck::fromTemplate("ring_network.sp"),
           {{"cell_full", s.cs.fullName()},
            {"netlist", variantName(r.variant)},
@@ -159,11 +202,13 @@ Batch stageCurrentsBatch(const Pdk& pdk, const RingSpec& r) {
            {"in_pin", s.arc.related_pin},
            {"out_pin", s.arc.output_pin},
            {"ties", s.ties},
+           {"n_devices", nlist},
+           {"p_devices", plist},
            {"model_lib", pdk.modelLib()},
            {"gmin", "1e-15"},
-           {"subckts", s.net.toSpice()},
            {"probes", text}},
           {}};
+  b.params["columns"] = columns;  // which kind each printed current is (read back by stageCurrentsResults)
   Deck point = Deck::fromTemplate("ring_network_point.sp");
   auto ts = ringGridTemps();
   for (size_t k = 0; k < ts.size(); ++k) {
@@ -173,7 +218,8 @@ Batch stageCurrentsBatch(const Pdk& pdk, const RingSpec& r) {
                                {"temp_c", spiceNum(ts[k])},
                                {"v_start", spiceNum(vs.front())},
                                {"v_stop", spiceNum(vs.back())},
-                               {"v_step", "0.025"}}),
+                               {"v_step", "0.025"},
+                               {"currents", currents}}),
                  {}};
     ps.rows = vs.size();
     b.points.push_back(ps);
@@ -183,6 +229,12 @@ Batch stageCurrentsBatch(const Pdk& pdk, const RingSpec& r) {
 
 StageCurrents stageCurrentsResults(const Batch& b, const std::vector<PointResult>& res) {
   requireAllOk(res);
+  std::vector<int> kinds;
+  if (auto it = b.params.find("columns"); it != b.params.end()) {
+    std::istringstream in(it->second);
+    for (int k; in >> k;) kinds.push_back(k);
+  }
+  if (kinds.empty()) throw Error(b.label + ": the batch names no current columns");
   StageCurrents c;
   c.temps_c = ringGridTemps();
   c.vdds = ringGridVdds();
@@ -192,25 +244,28 @@ StageCurrents stageCurrentsResults(const Batch& b, const std::vector<PointResult
     const auto& rows = res[i].rows;
     if (rows.size() != c.vdds.size()) throw Error(fmt::format("{}, point {}: {} supply rows, {} expected", b.label, b.points[i].id, rows.size(), c.vdds.size()));
     for (size_t j = 0; j < rows.size(); ++j) {
-      const auto& row = rows[j];  // v-sweep, n_full, n_low, p_full, p_low
-      if (row.size() != 5 || std::fabs(row[0] - c.vdds[j]) > 1e-6)
-        throw Error(fmt::format("{}, point {}: row {} is not the supply {:g} V and four currents", b.label, b.points[i].id, j, c.vdds[j]));
-      for (int k = 0; k < 4; ++k) {
-        double v = k < 2 ? row[k + 1] : -row[k + 1];  // the pull-up's current flows out of the output
+      const auto& row = rows[j];  // v-sweep, then one current per device and probe
+      if (row.size() != kinds.size() + 1 || std::fabs(row[0] - c.vdds[j]) > 1e-6)
+        throw Error(fmt::format("{}, point {}: row {} is not the supply {:g} V and {} currents", b.label, b.points[i].id, j,
+                                c.vdds[j], kinds.size()));
+      double sum[4] = {0, 0, 0, 0};
+      for (size_t q = 0; q < kinds.size(); ++q) {
+        double v = kinds[q] < 2 ? row[q + 1] : -row[q + 1];  // a pfet's current flows out of its drain
         if (!(v > 0) || !std::isfinite(v))
-          throw Error(fmt::format("{}, point {} ({:g} C, {:g} V): the {} network carries {:g} A, not a current > 0", b.label,
-                                  b.points[i].id, c.temps_c[i], c.vdds[j], StageCurrents::kNames[k], v));
-        c.tables[k][i][j] = v;
+          throw Error(fmt::format("{}, point {} ({:g} C, {:g} V): a {} device carries {:g} A, not a current > 0", b.label,
+                                  b.points[i].id, c.temps_c[i], c.vdds[j], StageCurrents::kNames[kinds[q]], v));
+        sum[kinds[q]] += v;
+      }
+      for (int k = 0; k < 4; ++k) {
+        if (!(sum[k] > 0)) throw Error(fmt::format("{}: no {} current", b.label, StageCurrents::kNames[k]));
+        c.tables[k][i][j] = sum[k];
       }
     }
   }
   return c;
 }
 
-Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd,
-                const std::vector<double>& d_guess) {
-  if (!d_guess.empty() && d_guess.size() != temp_vdd.size())
-    throw Error(fmt::format("ringBatch: {} delay guesses for {} points", d_guess.size(), temp_vdd.size()));
+Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd) {
   if (r.stages < 2 || r.stages % 2) throw Error("a ring needs an even number (>= 2) of stages after the enable gate");
   if (!(r.steps_per_delay >= 1) || !(r.reltol > 0 && r.reltol < 0.1))
     throw Error(fmt::format("ring numerical settings out of range: {} steps per delay, reltol {}", r.steps_per_delay, r.reltol));
@@ -244,32 +299,28 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
            {"stage_lines", lines}},
           {}};
   Deck point = Deck::fromTemplate("ring_point.sp");
-  const bool coarse = d_guess.empty();
+  // A stage-delay guess sizes only the coarse run of each point, which measures the period that
+  // sizes the run that counts. Measured on the development run (seed 1027, 34 points over the
+  // plane): the real delay is 0.4-1.3x this guess for inv_1, inv_8, nand2_1, mux2i_1 and xor2_1,
+  // 1.0-2.7x for a21oi_2 and 1.4-4.3x for nor3_2 before the factors below. The coarse run measures
+  // rises 2 and 3 within 20 guessed periods. Every measure that fails is an error, never a number.
+  double cell_factor = r.cell == "xor2_1" || r.cell == "mux2i_1" ? 2 : r.cell == "nor3_2" ? 2.5 : r.cell == "a21oi_2" ? 1.6 : 1;
   for (size_t k = 0; k < temp_vdd.size(); ++k) {
     auto [t, v] = temp_vdd[k];
-    // The stage delay that sizes the transient. A coarse run guesses it from the supply alone
-    // (0.5-2x of the measured delays at 1.8 V) and runs 24 of its periods at 2 steps per guessed
-    // delay; a sized run takes it from a measured or modelled delay and runs 9 periods at
-    // steps_per_delay. The measures need the probe's sixth rise: a window too short fails the
-    // measure, never a number. Measured on hd inv_8 at 25 C 1.8 V (stage delay 32 ps) against a
-    // run at 2.5 ps and reltol 1e-4: +0.14 % at a 5 ps step, +0.66 % at 10 ps, +2.9 % at 20 ps.
-    double d_est = coarse ? 60e-12 * std::pow(1.35 / std::max(v - 0.45, 0.2), 1.6) *
-                                (r.cell == "xor2_1" || r.cell == "mux2i_1" ? 2 : 1)
-                          : d_guess[k];
-    if (!(d_est > 0) || !std::isfinite(d_est)) throw Error(fmt::format("ringBatch: stage-delay guess {} s", d_est));
+    double d_est = 60e-12 * std::pow(1.35 / std::max(v - 0.45, 0.2), 1.6) * cell_factor;
     double period = 2.0 * r.loopStages() * d_est;
-    double step = coarse ? d_est / 2 : d_est / r.steps_per_delay;
     std::string id = fmt::format("p{}", k);
     b.points.push_back({id,
                         point.expand({{"point_id", id},
                                       {"temp_c", spiceNum(t)},
                                       {"vdd", spiceNum(v)},
-                                      {"t_step", spiceNum(step)},
-                                      {"t_stop", spiceNum((coarse ? 24 : 9) * period)},
-                                      {"t_max", spiceNum(step)},
+                                      {"c_step", spiceNum(d_est / 2)},
+                                      {"c_stop", spiceNum(20 * period)},
+                                      {"loop_stages", std::to_string(r.loopStages())},
+                                      {"steps_per_delay", spiceNum(r.steps_per_delay)},
                                       {"probe", fmt::format("n{}", r.stages / 2)},
                                       {"v_mid", spiceNum(v / 2)}}),
-                        {"i_leak", "t_a", "t_m", "t_b", "v_hi", "v_lo", "i_osc"}, 0, 0, {}});
+                        {"i_leak", "c_a", "c_b", "t_a", "t_m", "t_b", "v_hi", "v_lo", "i_osc"}, 0, 0, {}});
   }
   b.min_points_per_deck = 1;  // seconds per point: one ring transient per deck is enough
   return b;
@@ -299,23 +350,9 @@ std::vector<RingPoint> ringResults(const Batch& b, const std::vector<PointResult
   return out;
 }
 
-std::vector<double> ringCoarseDelays(const Batch& b, const std::vector<PointResult>& res) {
-  requireAllOk(res);
-  std::vector<double> d;
-  for (size_t k = 0; k < res.size(); ++k) {
-    double p = (res[k].values.at("t_b") - res[k].values.at("t_a")) / 4;
-    int n = 0;
-    if (auto it = b.params.find("stages"); it != b.params.end()) n = std::stoi(it->second) + 1;
-    if (!(p > 0) || !n) throw Error(fmt::format("{}, point {}: no period in the coarse run", b.label, b.points.at(k).id));
-    d.push_back(p / (2.0 * n));
-  }
-  return d;
-}
-
 std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSpec& r,
                                     const std::vector<std::pair<double, double>>& temp_vdd) {
-  Batch c = ringBatch(pdk, r, temp_vdd);
-  Batch b = ringBatch(pdk, r, temp_vdd, ringCoarseDelays(c, runner.run(c)));
+  Batch b = ringBatch(pdk, r, temp_vdd);
   return ringResults(b, runner.run(b), temp_vdd);
 }
 
@@ -386,9 +423,9 @@ std::string RingModel::toJson() const {
   j["corner"] = spec.corner;
   j["stages"] = spec.stages;
   j["form"] =
-      "1/f = 2 N d, N = stages + 1, d = V (Kn / In_eff + Kp / Ip_eff), I_eff = (I_full + I_low) / 2 of the stage's "
-      "pull-down (n) and pull-up (p) networks at DC: full = input on at V, output at V/2; low = input on at 0.75 V, "
-      "output across V; ln I bilinear in (T, V)";
+      "1/f = 2 N d, N = stages + 1, d = V (Kn / In_eff + Kp / Ip_eff), I_eff = (I_full + I_low) / 2 summed over the "
+      "transistors gated by the stage input in the output's pull-down (n) and pull-up (p) networks, each alone at DC "
+      "with source and body on its rail: full = |Vgs| V, |Vds| V/2; low = |Vgs| 0.75 V, |Vds| V; ln I bilinear in (T, V)";
   j["k_n_f"] = k_n_f;
   j["k_p_f"] = k_p_f;
   j["calibration"] = {{{"temp_c", cal1.first}, {"vdd", cal1.second}}, {{"temp_c", cal2.first}, {"vdd", cal2.second}}};
@@ -488,52 +525,26 @@ std::vector<RingRun> runRings(Runner& runner, const Pdk& pdk, const std::vector<
     out[q].model.cur = stageCurrentsResults(nets[q], net_res[q]);
     cal[q] = out[q].cal = chooseRingCalibration(out[q].model.cur, held_out);
   }
-  // 2. Both calibration points, a coarse run then a run sized by it.
-  std::vector<Batch> b0, b1, b3;
-  for (size_t q = 0; q < nr; ++q) b0.push_back(ringBatch(pdk, specs[q], {cal[q].first, cal[q].second}));
-  auto r0 = pool(b0);
-  std::vector<size_t> live;
-  for (size_t q = 0; q < nr; ++q) try {
-      b1.push_back(ringBatch(pdk, specs[q], {cal[q].first, cal[q].second}, ringCoarseDelays(b0[q], r0[q])));
-      live.push_back(q);
-    } catch (const Error& e) {
-      failed(q, e);
-    }
-  auto r1 = pool(b1);
-  std::vector<size_t> calibrated;
-  for (size_t i = 0; i < live.size(); ++i) {
-    size_t q = live[i];
-    try {
-      out[q].sim = ringResults(b1[i], r1[i], {cal[q].first, cal[q].second});
-      RingModel m = calibrateRing(specs[q], out[q].model.cur, out[q].sim[0], out[q].sim[1]);
-      out[q].model = m;
-      calibrated.push_back(q);
-    } catch (const Error& e) {
-      failed(q, e);
-    }
+  // 2. The calibration and held-out runs, every ring in one pool (each point sizes itself: a
+  // coarse run then the measured one, so no run depends on the model it judges).
+  std::vector<Batch> rb;
+  std::vector<std::vector<std::pair<double, double>>> tvs(nr);
+  for (size_t q = 0; q < nr; ++q) {
+    tvs[q] = {cal[q].first, cal[q].second};
+    tvs[q].insert(tvs[q].end(), run_set.begin(), run_set.end());
+    rb.push_back(ringBatch(pdk, specs[q], tvs[q]));
   }
-  // 3. The held-out runs, each sized by the model's own stage delay there (a model far off makes
-  // its window too short: the run fails and so does the ring, never a number).
-  for (size_t q : calibrated) {
-    std::vector<double> d;
-    for (auto& [t, v] : run_set) d.push_back(out[q].model.delay(v, t));
-    b3.push_back(ringBatch(pdk, specs[q], run_set, d));
-  }
-  auto r3 = pool(b3);
-  std::vector<std::pair<double, double>> tv;
-  for (size_t i = 0; i < calibrated.size(); ++i) {
-    size_t q = calibrated[i];
+  auto rr = pool(rb);
+  for (size_t q = 0; q < nr; ++q) {
     try {
-      auto pts = ringResults(b3[i], r3[i], run_set);
-      out[q].held = ringErrors(out[q].model, pts);
-      out[q].sim.insert(out[q].sim.end(), pts.begin(), pts.end());
+      out[q].sim = ringResults(rb[q], rr[q], tvs[q]);
+      out[q].model = calibrateRing(specs[q], out[q].model.cur, out[q].sim[0], out[q].sim[1]);
+      out[q].held = ringErrors(out[q].model, {out[q].sim.begin() + 2, out[q].sim.end()});
     } catch (const Error& e) {
       failed(q, e);
     }
     // Served (when its gate passes) where it was held out and calibrated, at its own stage count.
-    tv = {cal[q].first, cal[q].second};
-    tv.insert(tv.end(), run_set.begin(), run_set.end());
-    out[q].model.domain = ServedBox::span(tv, specs[q].stages);
+    out[q].model.domain = ServedBox::span(tvs[q], specs[q].stages);
   }
   return out;
 }

@@ -23,7 +23,10 @@ struct RingSpec {
   std::map<std::string, std::string> cell_netlists;
   // Numerical settings of the transient, varied only to show the result does not depend on them
   // (`obtra rings` runs the plane's corners again at half the step and a tenth of reltol).
-  double steps_per_delay = 8;  // maximum step = stage delay / steps_per_delay in the runs that count
+  // Maximum step of the measured run = stage delay / steps_per_delay. Measured on hd inv_8 at 25 C
+  // 1.8 V (stage delay 32 ps) against a run at 2.5 ps and reltol 1e-4: +0.14 % at a 5 ps step
+  // (1/6.4 of the delay), +0.66 % at 10 ps, +2.9 % at 20 ps.
+  double steps_per_delay = 8;
   double reltol = 1e-3;         // ngspice's default
   int loopStages() const { return stages + 1; }  // N in f = 1/(2 N d)
 };
@@ -37,29 +40,26 @@ struct RingPoint {
   double energyPerCycle() const { return vdd * i_osc_a / freq_hz; }
 };
 
-// The ring's deck and points, and their results (so many rings can share one worker pool).
-// d_guess empty: a coarse run, sized by a guess from the supply alone, whose periods only size the
-// next run (ringCoarseDelays), never a figure. d_guess per point: a run sized by that stage delay
-// (maximum step d / steps_per_delay, window 9 periods of 2 N d), whose results are figures.
-Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd,
-                const std::vector<double>& d_guess = {});
-// The stage delays a coarse run measured (period / 2N), to size the runs that count.
-std::vector<double> ringCoarseDelays(const Batch& coarse, const std::vector<PointResult>& res);
+// The ring's deck and points, and their results (so many rings can share one worker pool). Each
+// point runs a coarse transient that measures the period and then the measured one, sized by it
+// (maximum step = stage delay / steps_per_delay, 9 periods).
+Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd);
 std::vector<RingPoint> ringResults(const Batch& b, const std::vector<PointResult>& res,
                                    const std::vector<std::pair<double, double>>& temp_vdd);
-// Simulate the ring at each (T, V), a coarse run then a sized one; every failure is an Error
-// naming deck and point.
+// Simulate the ring at each (T, V); every failure is an Error naming deck and point.
 std::vector<RingPoint> simulateRing(Runner& runner, const Pdk& pdk, const RingSpec& r,
                                     const std::vector<std::pair<double, double>>& temp_vdd);
 
-// The currents of the ring stage's pull-down and pull-up networks at DC, as the ring sees the
-// stage (the cell's first inverting arc, side inputs tied as in the ring), on a (T, V) grid: one
-// cell instance per operating point, its input and output held at fractions of the supply
-// (templates/ring_network.sp). Stacks, parallel legs and the cell's own sizes are in them; no
-// ring run is.
-//   n_full: input V, output V/2 (pull-down)      p_full: input 0, output V/2 (pull-up)
-//   n_low:  input 0.75 V, output V               p_low:  input 0.25 V, output 0
+// The drive currents of a ring stage at DC, on a (T, V) grid: every transistor gated by the stage's
+// input (the cell's first inverting arc) in the output's channel-connected pull-down (nfets) and
+// pull-up (pfets) networks, each alone with its source and body on its rail, its gate and drain
+// held at fractions of the supply (templates/ring_network.sp), currents summed per network. The
+// cell's own sizes and layout parameters are in them; no ring run is.
+//   n_full: |Vgs| = V, |Vds| = V/2        p_full: the same for the pfets
+//   n_low:  |Vgs| = 0.75 V, |Vds| = V      p_low:  the same for the pfets
 // The effective current of a network is the mean of its two: I_eff = (I_full + I_low) / 2.
+// Chosen on a development run (seed 1027, docs/rings_report.md) over the currents of the whole
+// networks with the cell's own stacks (10 of 28 rings within 5 % there, against 21 of 28).
 struct StageCurrents {
   std::vector<double> temps_c, vdds;  // ascending grid
   // [k][t][v]: k = 0 n_full, 1 n_low, 2 p_full, 3 p_low; amperes, every one > 0.
@@ -76,6 +76,10 @@ struct StageCurrents {
 // The grid every ring's networks are run on: -40..125 C in 5 C steps, 1.2..1.95 V in 25 mV steps.
 std::vector<double> ringGridTemps();
 std::vector<double> ringGridVdds();
+// The stage's input-gated transistors in the output's pull-down and pull-up networks; an Error when
+// either is empty.
+std::pair<std::vector<Fet>, std::vector<Fet>> stageDrivers(const Subckt& net, const std::string& in_pin,
+                                                          const std::string& out_pin);
 Batch stageCurrentsBatch(const Pdk& pdk, const RingSpec& r);
 StageCurrents stageCurrentsResults(const Batch& b, const std::vector<PointResult>& res);
 

@@ -92,14 +92,12 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
       std::vector<Batch> bs;
       std::vector<size_t> judged;
       for (size_t q = 0; q < specs.size(); ++q) {
-        if (!runs[q].error.empty()) continue;  // no model, nothing to size the runs by
+        if (runs[q].sim.size() != 2 + held.size()) continue;  // its runs failed: no base to compare with
         RingSpec half = specs[q], tight = specs[q];
         half.steps_per_delay *= 2;
         tight.reltol /= 10;
-        std::vector<double> d;  // sized as the held-out runs are
-        for (auto& [t, v] : corners) d.push_back(runs[q].model.delay(v, t));
-        bs.push_back(ringBatch(pdk, half, corners, d));
-        bs.push_back(ringBatch(pdk, tight, corners, d));
+        bs.push_back(ringBatch(pdk, half, corners));
+        bs.push_back(ringBatch(pdk, tight, corners));
         judged.push_back(q);
       }
       std::vector<const Batch*> ptrs;
@@ -121,16 +119,20 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
         "# Enable-NAND rings ({} stages after the enable gate, {} corner)\n\n"
         "Model: f = 1/(2 N d), N = stages + 1, d = V (Kn / In_eff + Kp / Ip_eff) (the ring-oscillator paper by Yamaguchi et "
         "al., sections 2.1.1 and 2.2.1, with the delay split into the output's fall and rise). I_eff = (I_full + I_low) / 2 "
-        "of the stage's pull-down (n) and pull-up (p) networks at DC, the cell's own netlist with its side inputs tied as in "
-        "the ring: full = input on at V, output at V/2; low = input on at 0.75 V, output across V. Kn and Kp from two ring "
-        "runs at the grid points (10 C and 50 mV inside the plane, off the held-out set) whose ln(In_eff / Ip_eff) differ "
-        "most, chosen from the DC currents alone.\n\n"
+        "summed over the transistors gated by the stage input in the output's pull-down (n) and pull-up (p) networks of the "
+        "cell's own netlist, each alone at DC with source and body on its rail: full = |Vgs| V, |Vds| V/2; low = |Vgs| "
+        "0.75 V, |Vds| V; tabulated every 5 C and 25 mV, ln I bilinear between. Kn and Kp from two ring runs at the grid "
+        "points (10 C and 50 mV inside the plane, off the held-out set) whose ln(In_eff / Ip_eff) differ most, chosen from "
+        "the DC currents alone. Every ring run: a coarse transient sizes the measured one (maximum step 1/{} of the stage "
+        "delay, 9 periods); the probe must swing below 10 % and above 90 % of the supply and the period over cycles 2..4 "
+        "must match that over cycles 4..6 within 0.5 %.\n\n"
         "Held-out: the four corners of 1.2..1.95 V x -40..125 C and {} points drawn with seed {} ({} per ring), none used in "
         "calibration. Sensitivity: the largest change of f over the four corners at half the time step and at a tenth of "
         "reltol{}.\n\n"
         "| lib | cell | netlist | Kn (fF) | Kp (fF) | calibration | n | median | worst | worst at | step/2 | reltol/10 | model |\n"
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
-        a->stages, a->corner, a->held_out, a->seed, held.size(), a->sensitivity ? "" : " (not run: --no-sensitivity)");
+        a->stages, a->corner, RingSpec{}.steps_per_delay, a->held_out, a->seed, held.size(),
+        a->sensitivity ? "" : " (not run: --no-sensitivity)");
     int points = 0;
     std::string left_out;
     for (size_t q = 0; q < runs.size(); ++q) {
