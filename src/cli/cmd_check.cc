@@ -270,26 +270,25 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
     }
     part("N_leak ring, tsense");
 
-    // The enable-NAND rings of the 14 twins (20 stages), on the lod and the plain netlists: DC
-    // networks, calibration points chosen from them, calibration runs, and the model against the
-    // rings report's fixed sample of its held-out set (seed kRingHeldOutSeed): the plane's four
-    // corners and the first four drawn points. `obtra rings` judges the whole set (24 points).
+    // The enable-NAND rings of the 14 twins (20 stages, the default lod netlists): drive currents
+    // at DC, the calibration pair chosen from them, and the model against the rings report's fixed
+    // sample of its held-out set (seed kRingHeldOutSeed): the plane's four corners and the first
+    // two drawn points. `obtra rings` judges the whole set (24 points), on the plain netlists too.
     {
       std::vector<RingSpec> specs;
-      for (NetlistVariant v : {NetlistVariant::lod, NetlistVariant::plain})
-        for (auto& cell : cellList("twins"))
-          for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
-            RingSpec r;
-            r.lib = lib, r.cell = cell, r.variant = v;
-            specs.push_back(r);
-          }
-      for (auto& run : runRings(runner, pdk, specs, ringHeldOut(20, kRingHeldOutSeed), 8))
+      for (auto& cell : cellList("twins"))
+        for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
+          RingSpec r;
+          r.lib = lib, r.cell = cell;
+          specs.push_back(r);
+        }
+      for (auto& run : runRings(runner, pdk, specs, ringHeldOut(20, kRingHeldOutSeed), 6))
         rows.push_back(gatedRow(ringGate(
-            run, fmt::format("{} {} {} ring model vs direct runs at the plane's 4 corners and 4 drawn points (seed {})",
-                             shortName(run.spec.lib), run.spec.cell, variantName(run.spec.variant), kRingHeldOutSeed),
-            "sample8")));
+            run, fmt::format("{} {} ring model vs direct runs at the plane's 4 corners and 2 drawn points (seed {})",
+                             shortName(run.spec.lib), run.spec.cell, kRingHeldOutSeed),
+            "sample6")));
     }
-    part("cell rings: 14 twins, lod and plain");
+    part("cell rings: 14 twins");
 
     // Mapping, timing and SDF with every library, and an 8-cell path against ngspice.
     // At an off-grid point: no shipped corner and no characterised T/V of any other check.

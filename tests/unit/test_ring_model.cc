@@ -481,3 +481,44 @@ TEST(RingModel, PredictRingPrintsTheModelsFrequency) {
   EXPECT_EQ(out.out, "");
   EXPECT_EQ(lines(out.err), 1) << out.err;
 }
+
+// 9. stageDrivers: the transistors gated by the stage input inside the output's channel-connected
+// network, nfets and pfets apart: a stacked leg counts (through its internal node), a parallel leg
+// counts, a transistor gated by the input that drives another node (an internal stage, as in
+// xor2_1) does not, nor one gated by another pin; a network with no input-gated pfet is an Error.
+TEST(RingModel, StageDriversAreTheInputGatedTransistorsOfTheOutputNetwork) {
+  auto fet = [](std::string name, std::string d, std::string g, std::string s, bool n) {
+    Fet f;
+    f.name = std::move(name);
+    f.model = n ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt";
+    f.d = std::move(d), f.g = std::move(g), f.s = std::move(s), f.b = n ? "VNB" : "VPB";
+    f.w_um = n ? 0.65 : 1, f.l_um = 0.15;
+    return f;
+  };
+  Subckt net;
+  net.name = "test_cell";
+  net.pins = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  net.fets = {fet("N_stack_top", "Y", "A", "mid", true),   fet("N_stack_bot", "mid", "B", "VGND", true),
+              fet("N_parallel", "Y", "A", "VGND", true),   fet("N_internal", "int", "A", "VGND", true),
+              fet("P_out", "Y", "A", "VPWR", false),       fet("P_internal", "int", "A", "VPWR", false),
+              fet("P_other", "Y", "B", "VPWR", false),     fet("N_drives_int_from_Y_side", "int2", "B", "VGND", true)};
+  for (int order = 0; order < 2; ++order) {
+    auto [n, p] = stageDrivers(net, "A", "Y");
+    std::vector<std::string> nn, pn;
+    for (auto& f : n) nn.push_back(f.name);
+    for (auto& f : p) pn.push_back(f.name);
+    std::sort(nn.begin(), nn.end());
+    EXPECT_EQ(nn, (std::vector<std::string>{"N_parallel", "N_stack_top"})) << order;
+    EXPECT_EQ(pn, (std::vector<std::string>{"P_out"})) << order;
+    std::reverse(net.fets.begin(), net.fets.end());
+  }
+  Subckt no_p = net;
+  no_p.fets.erase(std::remove_if(no_p.fets.begin(), no_p.fets.end(), [](const Fet& f) { return f.name == "P_out"; }),
+                  no_p.fets.end());
+  try {
+    stageDrivers(no_p, "A", "Y");
+    FAIL() << "a pull-up with no input-gated pfet was accepted";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("no pfet gated by A"), std::string::npos) << e.what();
+  }
+}
