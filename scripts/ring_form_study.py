@@ -2,10 +2,12 @@
 """Compare ring-model forms on a development run of `obtra rings` (not the held-out set).
 
 Reads <dir>/<lib>_<cell>_<netlist>_points.csv (ring runs: the two calibration points first) and
-<dir>/<lib>_<cell>_<netlist>_networks.csv (the stage's DC network currents on the (T, V) grid), as
-`obtra rings --out-dir <dir>` writes them, and prints, per form, the median and worst |error| over
-every ring's non-calibration points when the form's two constants are fitted at the run's own two
-calibration points. Usage: ring_form_study.py DIR
+<dir>/<lib>_<cell>_<netlist>_networks.csv (the stage's drive currents at DC on the (T, V) grid:
+n_full, n_low, p_full, p_low as src/charz/ring.hh defines them), as `obtra rings --out-dir <dir>`
+writes them, and prints, per effective-current definition, the median and worst |error| over every
+ring's non-calibration points when the form's two constants are fitted at the run's own two
+calibration points. Run it on a development run (another --seed), never to choose a form on the
+held-out set. Usage: ring_form_study.py DIR
 """
 import csv
 import glob
@@ -64,8 +66,8 @@ def main(d):
             two = lambda r: (r["v"] / cur(g, r["t"], r["v"])[0], r["v"] / cur(g, r["t"], r["v"])[1])
             kn, kp = solve(pts[:2], two)
             errs = [1 / (kn * two(r)[0] + kp * two(r)[1]) / r["f"] - 1 for r in pts[2:]]
-            # The old form with these currents: 1/f = K V (1/In + 1/Ip) + d0.
             results.setdefault(name, []).append((ring, kn, kp, errs))
+        # One constant and a fixed delay instead of Kn, Kp: 1/f = K V (1/In + 1/Ip) + d0.
         one = lambda r: (r["v"] * (1 / FORMS["mean(full, low)"](g, r["t"], r["v"])[0] + 1 / FORMS["mean(full, low)"](g, r["t"], r["v"])[1]), 1.0)
         k, d0 = solve(pts[:2], one)
         results.setdefault("K (1/In + 1/Ip) + d0, mean currents", []).append(

@@ -87,6 +87,7 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
     auto runs = runRings(runner, pdk, specs, held);
     // The numerical settings varied at the plane's corners (the first four held-out points).
     std::vector<Sensitivity> sens(specs.size());
+    int sens_runs = 0;
     if (a->sensitivity) {
       auto corners = ringCheckSample(held, 4);
       std::vector<Batch> bs;
@@ -113,6 +114,7 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
           if (std::fabs(dt) >= std::fabs(sens[q].reltol)) sens[q].reltol = dt, sens[q].reltol_at = tvText(corners[k]);
         }
         sens[q].run = true;
+        sens_runs += static_cast<int>(2 * corners.size());
       }
     }
     std::string md = fmt::format(
@@ -182,8 +184,9 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
                              "refuses them):\n\n" +
                                  left_out;
     double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    md += fmt::format("\nTime: {:.0f} s for {} ring points ({:.2f} s per point on {} workers, including the DC networks).\n",
-                      wall, points, wall / std::max(points, 1), runner.options().jobs);
+    md += fmt::format("\nTime: {:.0f} s for {} ring points, {} runs of the sensitivity columns and the drive currents at DC, on {} "
+                      "workers.\n",
+                      wall, points, sens_runs, runner.options().jobs);
     writeFileAtomic(a->out_dir + "/rings.md", md);
     printRunnerStats(runner);
     fmt::print("{}", md);

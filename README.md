@@ -58,7 +58,8 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [
                   below a floor, outside a range, a model left out)
   predict ring    --lib hd --cell inv_1 --vdd --temp [--stages] [--leak]            -> Hz
                   (inside the model's served box and at its own stage count only; a model left
-                  out is refused with its measured error)
+                  out is refused with its measured error; stderr names the constants Kn and Kp,
+                  the calibration points and the drive currents it used at that point)
   check           the acceptance run CI calls: every gate of tests/gates.tsv it measures, then the
                   not-yet-met list with this run's values; non-zero exit on any failure
                   (--not-yet-met F); --full adds the hdll 8-cell path and the routed paths
@@ -109,8 +110,8 @@ Each evaluation is an instance with an id (`ring_model/tt/hd/lod/inv_1/x20/frequ
 and writes only what passes; what misses is left out of the model files, named with its measured
 error (worst and median, with where) in the report and in a `rejected/` folder beside the models,
 and `predict` refuses it in one line (exit 1) that quotes that note:
-- `obtra rings`: a ring model whose worst on the report's whole held-out set (20 (T, V) points) is
-  past 5 % is not written; a model that passes states its served box (the span of its calibration
+- `obtra rings`: a ring model whose worst on the report's whole held-out set (24 (T, V) points: the
+  four corners of 1.2..1.95 V x -40..125 C and 20 drawn with seed 27) is past 5 % is not written; a model that passes states its served box (the span of its calibration
   and held-out points, at its own stage count) and `predict ring` answers inside it only. The N_leak
   model is served on the widest supply interval around its calibration supply in which every
   held-out point and the 1.8 V sweep pass: 10..100 C x 1.692..1.897 V (below 1.692 V it misses by
@@ -139,11 +140,13 @@ run's values beside the recorded ones. **No release while the list holds a row**
 --version` says "development: N rows not yet met", and `scripts/release.sh` (which tags
 `v<version>`) refuses; `--dry-run` says which.
 
-Today the list holds 137 rows: two planted faults that survive (the doubled nfet length of hd and
+Today the list holds 134 rows: two planted faults that survive (the doubled nfet length of hd and
 of hdll inv_1 moves the cell_fall median against the kit's tables only to 22.9 / 22.5 %, inside the
 25 % of `shipped_median`; the read-back catches it; measured by `tests/faults/run_fixed.sh`,
-`docs/faults_report.md`), 14 cell-ring models (worst -5.5 to -19.8 %, all at -38.6 C 1.508 V;
-issue 27), the N_leak model outside its served supply interval (-20.1 % at 64.5 C 1.229 V; issue
+`docs/faults_report.md`), 7 of the 28 cell-ring models (lod and plain netlists) on the rings
+report's 24 held-out points (hd inv_1 lod -7.3 %, hd nor3_2 lod +5.7 % and plain +6.0 %, mux2i_1 of
+both libraries and netlists -5.0 to -7.1 % and +5.4 %; measured by `obtra rings`) and the four lod
+ones among them at the check's six points (measured by `obtra check`; issue 27), the N_leak model outside its served supply interval (-20.1 % at 64.5 C 1.229 V; issue
 31), the Magic-extracted inv_1 rise_transition median (hd 12.5 %, hdll 11.1 %: inv_1 is left out of
 extracted libraries at tt 25 C 1.8 V), the pfet_01v8 L0.15 subthreshold law at the fitted end -40 C
 (+5.4 %; served in -36.2..125 C only; measured by `obtra devices`); measured by `obtra compare`:
@@ -164,7 +167,7 @@ both refined laws of the nine FETs at held-out biases, as `obtra devices` runs t
 hd and hdll inv_1 Liberty read back by `obtra verify`'s code against direct runs, every entry type
 (≤ 5 %; the arcs and states, 0 mismatches); the N_leak
 model at held-out temperatures, over the report's 20 held-out supplies (listed) and as served, at
-four fresh points inside its served box (≤ 5 %), and the temperature estimate (≤ 1 C); the 14 enable-NAND rings (≤ 5 %); Yosys and OpenSTA exit codes and
+four fresh points inside its served box (≤ 5 %), and the temperature estimate (≤ 1 C); the 14 lod enable-NAND rings at the plane's four corners and two drawn points of the rings report's held-out set (≤ 5 %); Yosys and OpenSTA exit codes and
 warnings (0), the 8-cell path's delay and energy (≤ 10 %), and Yosys mapping
 `tests/cases/mux_xor.v` with exactly the file `obtra liberty --lib hd --cells twins` writes (at
 47 C 1.71 V). Rows without a bound are information and say why there is none. `tests/unit/test_gates.cc` feeds
@@ -485,10 +488,14 @@ in every deck. Speed and CI time: see "Speed" below.
   -1.8 % (the laws' domains), in the first Vds interval where the drain factor bends. The LUT is
   served above max(10 x the drain-side floor at T, the law's floor), where its replay measured it
   (for the pfets 7.8e-12 A at 112 C, so the subthreshold law serves below it).
-- Rings: `docs/rings_report.md` (cell rings; all 14 models left out: worst -5.5 to -19.8 % on the
-  20 held-out points, each at -38.6 C 1.508 V, medians 1.4-6.6 %), `docs/leak_rings_report.md`
-  (N_leak and Standard; the N_leak model served in 10..100 C x 1.692..1.897 V: worst +4.0 % there,
-  -20.1 % at 1.229 V outside it), both written at 5eec43f.
+- Rings: `docs/rings_report.md` (cell rings, written at dd00c00: d = V (Kn/In_eff + Kp/Ip_eff) from
+  the drive currents of each stage's input transistors at DC, calibrated where the n/p current
+  ratios differ most; 21 of 28 models (14 twins, lod and plain) served over the whole plane, worst
+  within 5 % on 24 held-out points, medians 0.6-2.9 %; 7 left out, worst -7.3 % (hd inv_1 lod, 125
+  C 1.2 V); half the step and a tenth of reltol move f by at most 0.30 %; the form was chosen on a
+  separate development draw, seed 1027), `docs/leak_rings_report.md` (N_leak and Standard, written
+  at 5eec43f; the N_leak model served in 10..100 C x 1.692..1.897 V: worst +4.0 % there, -20.1 % at
+  1.229 V outside it).
 - Temperature estimate: `docs/tsense_report.md` with `docs/tsense_error.png`.
 - Internal power (`docs/power_report.md`): held-out (slew, load) on every twin arc, fine grid,
   energy per output cycle median 0.06 %, worst +0.7 % (hd inv_1) / -0.5 % (hdll a21oi_2); each
