@@ -158,7 +158,7 @@ at ss and at ff (54 rows), the 14 cell rings and the N_leak ring at ss and at ff
 P_leak ring and its model, and body-bias fits, rings and Liberty. The three device-LUT rows (worst
 -5.7 to -7.5 % near the current floor) left the list with the LUT fix below.
 
-What `obtra check` gates (CI set; 116 gates pass, 17 listed, at ef09937): shipped-table medians
+What `obtra check` gates (CI set; 126 gates pass, 7 listed, at f5d3034): shipped-table medians
 per table kind (hd and hdll inv_1, ≤ 25 %); the default fine grid against direct runs at off-grid
 points, per kind including rise_power, fall_power and energy per cycle (≤ 5 %); Magic-extracted
 inv_1 and inv_8 per table kind (≤ 10 %; the extracted libraries it writes hold inv_8 only); the LUT
@@ -548,7 +548,13 @@ Liberty bytes, as the cache and the results are per point).
 Before the model sections (4e28857) the full check took 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
-**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), at ef09937
+**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), at f5d3034 (the
+cell rings' new model: drive currents at DC, every ring point a coarse and a measured transient, the
+14 lod rings at six held-out points each): 3117 s (52.0 min) on 2 cores (`taskset -c 0,1`, while a
+second clean-clone run held cores 2-7 for its first 1467 s; ctest -j 2 960 s of which the fixed
+fault list took 637 s, check about 1960 s: the hd path 920 s, the 14 rings 663 s, N_leak and tsense
+263 s, extracted inverters 54 s, devices 42 s, inv_1 tables 16 s); the run on cores 2-7 took 1467 s
+(ctest 571 s, the rings 252 s). Earlier, at ef09937
 (the planted-fault list and its runner's self-test in ctest, `obtra verify`'s read-back in the
 check): 2771 s (46.2 min) on 2 cores (`taskset -c 0,1`; deps already installed; configure and unity
 build about 165 s, ctest -j 2 945 s of which the fixed fault list took 568 s (a full build of one
