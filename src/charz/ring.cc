@@ -94,7 +94,7 @@ std::vector<double> ringGridVdds() { return gridOf(kRingVMin, kRingVMax, 0.025);
 double StageCurrents::current(int k, double vdd, double temp_c) const {
   int i = bracket(temps_c, temp_c), j = bracket(vdds, vdd);
   if (i < 0 || j < 0)
-    throw Error(fmt::format("stage currents: {:g} C, {:g} V is outside the grid the networks were run on ({:g}..{:g} C x "
+    throw Error(fmt::format("stage currents: {:g} C, {:g} V is outside the grid the drive currents were run on ({:g}..{:g} C x "
                             "{:g}..{:g} V)",
                             temp_c, vdd, temps_c.front(), temps_c.back(), vdds.front(), vdds.back()));
   const auto& t = tables.at(k);
@@ -513,7 +513,7 @@ std::vector<RingRun> runRings(Runner& runner, const Pdk& pdk, const std::vector<
     out[q].error = e.what();
     out[q].held.clear();
   };
-  // 1. The stage networks at DC, every ring in one pool; the calibration pair from them.
+  // 1. The stage drive currents at DC, every ring in one pool; the calibration pair from them.
   std::vector<Batch> nets;
   for (size_t q = 0; q < nr; ++q) {
     out[q].spec = out[q].model.spec = specs[q];

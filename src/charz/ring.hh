@@ -73,7 +73,7 @@ struct StageCurrents {
   static StageCurrents fromJson(const nlohmann::json& j);  // Error on a ragged, non-positive or unsorted table
 };
 
-// The grid every ring's networks are run on: -40..125 C in 5 C steps, 1.2..1.95 V in 25 mV steps.
+// The grid every ring's drive currents are run on: -40..125 C in 5 C steps, 1.2..1.95 V in 25 mV steps.
 std::vector<double> ringGridTemps();
 std::vector<double> ringGridVdds();
 // The stage's input-gated transistors in the output's pull-down and pull-up networks; an Error when
@@ -106,7 +106,7 @@ RingModel calibrateRing(const RingSpec& spec, const StageCurrents& cur, const Ri
 
 // The plane every ring is judged on and its calibration candidates.
 constexpr double kRingTMin = -40, kRingTMax = 125, kRingVMin = 1.2, kRingVMax = 1.95;
-// The calibration pair, from the network currents alone: among the grid points at least 10 C and
+// The calibration pair, from the drive currents alone: among the grid points at least 10 C and
 // 50 mV inside the plane's edges (so no corner of the plane, each of them held out) and off every
 // held-out point (none within 2.5 C and 12.5 mV), the two whose ln(In_eff / Ip_eff) differ most:
 // where the pull-down's share of the delay differs most, so Kn and Kp are best told apart. Ties go
@@ -122,7 +122,7 @@ constexpr unsigned kRingHeldOutSeed = 27;
 // come first in ringHeldOut).
 std::vector<std::pair<double, double>> ringCheckSample(const std::vector<std::pair<double, double>>& held, size_t n);
 
-// Rings simulated in one pool: networks at DC, calibration runs, held-out runs; the model against
+// Rings simulated in one pool: drive currents at DC, calibration runs, held-out runs; the model against
 // every held-out run.
 struct RingRun {
   RingSpec spec;

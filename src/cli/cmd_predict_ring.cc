@@ -97,7 +97,7 @@ void setupPredictRing(CLI::App* cmd) {
     RingModel m = RingModel::fromJson(readFile(path), path);
     requireInside(m.domain, r->vdd, r->temp_c, r->stages, what, path);
     fmt::print(stderr, "model {} (served in {})\n", path, m.domain.text());
-    // What the frequency is made of: the constants and the stage's network currents at this point.
+    // What the frequency is made of: the constants and the stage's drive currents at this point.
     const auto& c = m.cur;
     fmt::print(stderr,
                "constants: Kn = {:.4f} fF, Kp = {:.4f} fF (calibrated at {:g} C {:g} V and {:g} C {:g} V), N = {}\n"
