@@ -6,7 +6,7 @@
 * Leakage is 0.1 pA to nA: converge far below the default abstol of 1 pA. 1e-18, not 1e-20:
 * hd mux2i_1 at 15 C 1.5 V found no operating point at 1e-20 (gmin and source stepping failed),
 * and where both converge the two agree to 1e-5.
-.option abstol=1e-18 reltol=1e-6 vntol=1e-9
+.option abstol=1e-18 reltol={reltol} vntol=1e-9
 .option numdgt=10
 
 {subckt}

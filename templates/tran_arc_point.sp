@@ -2,7 +2,10 @@
 * Each edge's window runs from its input ramp to the next edge (rise) or to t_stop (fall); the
 * supply charge over it (e_*) and the settled supply current over its last quarter (iq_*, the
 * leakage of the new state) give the edge's internal energy. An average, not the current at one
-* time: a single sample carried +-0.6 uA of step-to-step ringing (hd xor2_1 at 0.5 fF).
+* time: a single sample carried +-0.6 uA of step-to-step ringing (hd xor2_1 at 0.5 fF). Where the
+* output rises the supply also carries the load's charge, some 100 times the cell's own at large
+* loads: there the energy takes the cell's own current (i_cell: supply less load, x_*, ix_*) and
+* the load's charge as C x the output's swing over the window (vo*_*), which no time step changes.
 echo "OBTRA_POINT {point_id}"
 option temp={temp_c}
 alter vdd dc={vdd}
@@ -20,5 +23,13 @@ meas tran e_r integ i(vdd) from={t_delay} to={t_r_end}
 meas tran iq_r avg i(vdd) from={t_rq} to={t_r_end}
 meas tran e_f integ i(vdd) from={t_f_start} to={t_stop}
 meas tran iq_f avg i(vdd) from={t_fq} to={t_stop}
+let i_cell = i(vdd) + i(vl)
+meas tran x_r integ i_cell from={t_delay} to={t_r_end}
+meas tran ix_r avg i_cell from={t_rq} to={t_r_end}
+meas tran x_f integ i_cell from={t_f_start} to={t_stop}
+meas tran ix_f avg i_cell from={t_fq} to={t_stop}
+meas tran vo0_r find v(out) at={t_delay}
+meas tran vo1_r find v(out) at={t_r_end}
+meas tran vo1_f find v(out) at={t_stop}
 * free this point's vectors so a worker's memory does not grow with its point count
 destroy all

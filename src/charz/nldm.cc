@@ -23,13 +23,31 @@ namespace {
 constexpr double kSettleBase_s = 1e-9;
 constexpr double kSettleAtMaxLoad_s = 10e-9;
 constexpr double kFirstEdge_s = 50e-12;
-// Time-step bound: a fraction of the input ramp, and never coarser than kMaxStep_s so that a fast
-// output edge after a slow input ramp is still resolved.
-constexpr double kStepsPerRamp = 20;
-constexpr double kMaxStep_s = 2e-12;
 // The settled state's supply current, for the leakage part of an edge's energy: averaged over this
 // last share of the settling window.
 constexpr double kLeakShare = 0.25;
+// Time steps (README, "Time step"). ngspice's own truncation-error control places the steps on the
+// output edges, wherever they fall: its charge tolerance chgtol, 1e-14 C by default, lies above
+// the charge of every node of a cell (1 fF at 1.8 V holds 1.8e-15 C), so by default the control
+// never acts and the maximum step alone sets the resolution, which is why a fixed 2 ps bound took
+// 11,000 steps over a 22 ns window. With kTranChgtol, kTranTrtol and kTranReltol it acts. The
+// maximum step bounds only what that control cannot see: the input ramp, a straight line, gets
+// kStepsPerRamp steps (the shorter of the two ramps), and the last kLeakShare of each settling
+// window, whose average current is measured, gets kStepsPerLeakWindow (with fewer, ngspice's `avg`
+// found no points in the window on o21ai_4 at 1.5 ns, 3.8 fF). Measured with
+// scripts/step_policy_study.py on the 425 points of `obtra --keep-decks liberty --lib hd --cells
+// o21ai_4 --grid shipped` (5 arc/side states), against a reference run at a quarter of the old
+// step and reltol 1e-4: CPU 261 s with min(ramp/20, 2 ps) and 68.6 s so; worst change of an
+// output transition 1.65 % before and 0.48 % so, of an edge energy (share of the energy per cycle)
+// 0.47 % and 0.39 %, of the input charge 0.27 % and 0.15 %.
+constexpr double kStepsPerRamp = 5;
+constexpr double kStepsPerLeakWindow = 10;
+constexpr double kTranReltol = 3e-5, kTranChgtol = 1e-18, kTranTrtol = 1;
+// The leakage operating points converge far below the default abstol (templates/dc_leak.sp), at
+// reltol 1e-5, whose tenth (the step study's run) converges too: at 1e-7 (a tenth of the 1e-6 used
+// before) ngspice's gmin and source stepping failed on hd nand2_1 at tt 25 C 1.8 V and the next
+// state's operating point came out 1000000 times too large with no message.
+constexpr double kLeakReltol = 1e-5;
 
 
 // The timing of one point's transient: input ramps (0-100 %), the settling window after each,
@@ -177,6 +195,9 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
               {"corner", s.cond.corner},
               {"model_lib", s.pdk->modelLib()},
               {"gmin", spiceNum(s.gmin)},
+              {"reltol", spiceNum(kTranReltol * s.numerics.reltol_scale)},
+              {"chgtol", spiceNum(kTranChgtol)},
+              {"trtol", spiceNum(kTranTrtol)},
               {"subckt", net.toSpice()},
               {"dut_ports", dutPorts(net, cell, arc)}};
   Deck point = Deck::fromTemplate("tran_arc_point.sp");
@@ -196,7 +217,8 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
     EdgeTimes et = edgeTimes(L, pts[k], max_load);
     const double t_rise = et.t_rise, t_fall = et.t_fall, settle = et.settle, t_f_start = et.t_f_start,
                  t_stop = et.t_stop;
-    double t_max = std::min(std::min(t_rise, t_fall) / kStepsPerRamp, kMaxStep_s);
+    double t_max = std::min(std::min(t_rise, t_fall) / kStepsPerRamp, kLeakShare * settle / kStepsPerLeakWindow) *
+                   s.numerics.step_scale;
     bool out_r = out_rises_on_in_rise, out_f = !out_rises_on_in_rise;
     auto [sl0_r, sl1_r] = slewLevels(out_r);
     auto [sl0_f, sl1_f] = slewLevels(out_f);
@@ -230,9 +252,10 @@ Batch arcBatch(const CellSetup& s, const Arc& arc, const std::vector<ArcCondPoin
         {"v_sl0_f", spiceNum(sl0_f)},
         {"v_sl1_f", spiceNum(sl1_f)},
     };
-    PointSpec ps{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f", "e_r", "iq_r", "e_f", "iq_f"}, 0, t_stop, {}};
-    // Second attempt (runner): half the max step, which the README's step study shows changes no
-    // printed digit where both run.
+    PointSpec ps{id, point.expand(pp), {"dly_r", "sl_r", "q_r", "dly_f", "sl_f", "q_f", "e_r", "iq_r", "e_f", "iq_f", "x_r", "ix_r", "x_f", "ix_f",
+                  "vo0_r", "vo1_r", "vo1_f"}, 0, t_stop, {}};
+    // Second attempt (runner): half the max step, within the step study's bound of this one
+    // (`obtra steps`, README "Time step").
     pp["t_step"] = pp["t_max"] = spiceNum(t_max / 2);
     ps.retry_text = point.expand(pp);
     b.points.push_back(std::move(ps));
@@ -257,11 +280,24 @@ std::vector<ArcPoint> arcResults(const CellSetup& s, const Arc& arc, const Batch
     p.cap_rise = -v.at("q_r") / vdd;
     p.cap_fall = v.at("q_f") / vdd;
     // Supply energy of each edge's window (the source current is negative while it delivers), less
-    // the settled state's leakage over the window and half the load's C*V^2.
+    // the settled state's leakage over the window and half the load's C*V^2. Where the output
+    // rises, the supply's charge is the cell's own (x_*, supply less load, and its settled
+    // current ix_*) plus the load's, C times the output's swing over the window: integrated with
+    // the rest, the load's charge moved by up to 5e-4 of itself with the step (hd inv_1, 181 fF),
+    // 7 % of the internal energy per cycle there.
     EdgeTimes et = edgeTimes(*s.shipped, pts[k], max_load);
     const double half_cv2 = 0.5 * pts[k].load * vdd * vdd;
-    double e_r = -vdd * (v.at("e_r") - v.at("iq_r") * (et.t_f_start - kFirstEdge_s)) - half_cv2;
-    double e_f = -vdd * (v.at("e_f") - v.at("iq_f") * (et.t_stop - et.t_f_start)) - half_cv2;
+    const double w_r = et.t_f_start - kFirstEdge_s, w_f = et.t_stop - et.t_f_start;
+    auto edgeEnergy = [&](bool out_rises, const char* e, const char* iq, const char* x, const char* ix, double window,
+                          double swing) {
+      if (!out_rises) return -vdd * (v.at(e) - v.at(iq) * window) - half_cv2;
+      return -vdd * (v.at(x) - v.at(ix) * window) + vdd * pts[k].load * swing - half_cv2;
+    };
+    // The output's swing over each window: the rise window from its start to the fall window's
+    // start, the fall window from there to t_stop.
+    const double swing_r = std::fabs(v.at("vo1_r") - v.at("vo0_r")), swing_f = std::fabs(v.at("vo1_f") - v.at("vo1_r"));
+    double e_r = edgeEnergy(out_rises_on_in_rise, "e_r", "iq_r", "x_r", "ix_r", w_r, swing_r);
+    double e_f = edgeEnergy(!out_rises_on_in_rise, "e_f", "iq_f", "x_f", "ix_f", w_f, swing_f);
     if (out_rises_on_in_rise) {
       p.cell_rise = d_r, p.rise_transition = s_r, p.cell_fall = d_f, p.fall_transition = s_f;
       p.rise_power = e_r, p.fall_power = e_f;
@@ -321,6 +357,7 @@ Batch leakageBatch(const CellSetup& s, std::vector<std::string>* whens) {
            {"corner", s.cond.corner},
            {"model_lib", s.pdk->modelLib()},
            {"gmin", spiceNum(s.gmin)},
+           {"reltol", spiceNum(kLeakReltol * s.numerics.reltol_scale)},
            {"subckt", net.toSpice()},
            {"dut_ports", ports}},
           {}};

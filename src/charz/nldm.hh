@@ -37,6 +37,13 @@ IndexGrid parseGrid(const std::string& s);
 std::string gridName(IndexGrid g);
 std::vector<double> refineGeometric(const std::vector<double>& ix);
 
+// Numerical settings of the NLDM and leakage decks. Only `obtra steps` changes them, to show that
+// the tables do not depend on them: half the maximum step of every point, a tenth of reltol.
+struct TranNumerics {
+  double step_scale = 1;    // every point's maximum step (and first step) times this
+  double reltol_scale = 1;  // reltol of the transients (1e-4) and of the leakage operating points (1e-6) times this
+};
+
 // Everything a characterisation of one cell needs.
 struct CellSetup {
   const Pdk* pdk = nullptr;
@@ -51,6 +58,7 @@ struct CellSetup {
   // Optional: a SPICE file whose .subckt <fullName()> is used instead of the kit's netlist
   // (LibraryRequest::cell_netlists).
   std::string netlist_file;
+  TranNumerics numerics;
 
   std::string fullName() const { return libName(lib) + "__" + cell; }  // the kit cell
   std::string libertyName() const;  // kit name, or kit name + "_obtra_<flavour>" for derived cells

@@ -16,6 +16,7 @@
 #include "dev/analysis.hh"
 #include "dev/served.hh"
 #include "charz/ship_gate.hh"
+#include "charz/step_study.hh"
 #include "liberty/compare.hh"
 #include "liberty/verify.hh"
 #include "report/gate.hh"
@@ -210,6 +211,20 @@ void setupCheck(CLI::App& app, GlobalOptions& g) {
       addAll(rows, verifyLiberty(runner, pdk, path, vo).results);
     }
     part("Liberty read back against direct runs");
+
+    // The step study on a fixed sample (`obtra steps`, README "Time step"): hd and hdll inv_1 and
+    // nand2_1 on the shipped grid at tt 25 C 1.8 V, every index point and cell centre of every arc
+    // and side state again at half its maximum step and at a tenth of reltol, and each leakage state
+    // at a tenth of reltol; the change per kind within step_converged's bound.
+    for (CellLib lib : {CellLib::hd, CellLib::hdll}) {
+      LibraryRequest req;
+      req.lib = lib;
+      req.cells = {"inv_1", "nand2_1"};
+      StepStudy st = runStepStudy(runner, pdk, req);
+      addAll(rows, stepGates(st, shortName(lib) + "/lod/tt_025C_1v80/shipped/inv_1,nand2_1",
+                             shortName(lib) + " inv_1+nand2_1 (shipped grid)"));
+    }
+    part("step study: half step and a tenth of reltol");
 
     // The N_leak ring: model calibrated at 20 and 80 C (1.8 V), replayed at temperatures and
     // supplies it never saw; the two-point temperature estimate from the same sweep. The rings report's 20 held-out points (seed 91) choose the served domain as

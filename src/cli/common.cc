@@ -62,6 +62,10 @@ void printRunnerStats(const Runner& r) {
              s.corrupt_entries ? fmt::format(" ({} corrupt entries re-run)", s.corrupt_entries) : "",
              s.retried ? fmt::format(", {} points on a finer step after a timestep abort", s.retried) : "", s.wall_s,
              s.peak_worker_rss_kb / 1024);
+  // CPU per simulated point of each deck kind (the template), for the step study's bench (bench/).
+  for (auto& [deck, k] : s.by_template)
+    fmt::print(stderr, "ngspice {}: {} runs, {} points, {:.1f} CPU-s, {:.4f} CPU-s per point\n", deck, k.runs, k.points,
+               k.cpu_s, k.points ? k.cpu_s / k.points : 0.0);
 }
 
 }  // namespace obtra::cli

@@ -90,6 +90,7 @@ void setupPaths(CLI::App& app, GlobalOptions& g);
 void setupScaling(CLI::App& app, GlobalOptions& g);
 void setupTvCheck(CLI::App& app, GlobalOptions& g);
 void setupHeldOut(CLI::App& app, GlobalOptions& g);
+void setupSteps(CLI::App& app, GlobalOptions& g);  // the step study (src/charz/step_study.hh)
 void setupRunBatch(CLI::App& app, GlobalOptions& g);
 
 }  // namespace obtra::cli

@@ -32,6 +32,7 @@ int main(int argc, char** argv) {
   obtra::cli::setupScaling(app, g);
   obtra::cli::setupTvCheck(app, g);
   obtra::cli::setupHeldOut(app, g);
+  obtra::cli::setupSteps(app, g);
   obtra::cli::setupRings(app, g);
   obtra::cli::setupTsense(app, g);
   obtra::cli::setupRunBatch(app, g);

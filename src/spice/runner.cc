@@ -65,6 +65,7 @@ struct ProcResult {
   int status = -1;  // exit code, or -signal
   bool hang_guard = false;  // killed by the hang guard (RunnerOptions::hang_guard_base_s)
   long max_rss_kb = 0;
+  double cpu_s = 0;  // user + system CPU of the process
 };
 
 // ngspice -b -n deck > log. guard_s is the hang guard, not a limit on any result: it is hours past
@@ -97,6 +98,7 @@ ProcResult runNgspice(const std::string& ngspice, const std::string& deck, const
     if (w == pid) {
       r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -WTERMSIG(st);
       r.max_rss_kb = ru.ru_maxrss;
+      r.cpu_s = ru.ru_utime.tv_sec + ru.ru_stime.tv_sec + 1e-6 * (ru.ru_utime.tv_usec + ru.ru_stime.tv_usec);
       return r;
     }
     if (std::chrono::duration<double>(Clock::now() - t0).count() > guard_s) {
@@ -359,7 +361,7 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
   std::vector<BatchJob> jobs;
   for (const Chunk& c : chunks) {
     const Batch& batch = *batches[c.batch];
-    BatchJob j{batch.label, "", {}, {}};
+    BatchJob j{batch.label, batch.deck.name(), "", {}, {}};
     std::string text;
     for (size_t i : c.points) {
       j.points.push_back(batch.points[i]);
@@ -395,8 +397,9 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       std::string tag = fmt::format("{}_{}_{}", hash128Hex(job.deck_text).substr(0, 16), ::getpid(), ci);
       int not_cached = 0;
       long rss = 0;
+      double cpu = 0;
       std::string log_path;
-      auto res = runJob(job, tag, &not_cached, &rss, [&](const std::string& log, int n) {
+      auto res = runJob(job, tag, &not_cached, &rss, &cpu, [&](const std::string& log, int n) {
         std::lock_guard<std::mutex> lock(mu);
         log_path = log;
         running[log] = n;
@@ -411,6 +414,8 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
       stats_.ngspice_runs++;
       stats_.peak_worker_rss_kb = std::max(stats_.peak_worker_rss_kb, rss);
       stats_.points_simulated += static_cast<int>(chunk.points.size());
+      DeckKindStats& k = stats_.by_template[job.deck_kind];
+      k.runs++, k.points += static_cast<int>(chunk.points.size()), k.cpu_s += cpu;
     }
   };
 
@@ -454,7 +459,7 @@ std::vector<std::vector<PointResult>> Runner::runOnce(const std::vector<const Ba
   return results;
 }
 
-std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb,
+std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb, double* cpu_s,
                                         const std::function<void(const std::string&, int)>& on_start) {
   const double guard_s = opt_.hang_guard_base_s + opt_.hang_guard_per_point_s * job.points.size();
   makeDirs(opt_.work_dir);
@@ -464,6 +469,7 @@ std::vector<PointResult> Runner::runJob(const BatchJob& job, const std::string& 
   if (on_start) on_start(log_path, static_cast<int>(job.points.size()));
   ProcResult pr = runNgspice(opt_.ngspice, deck_path, log_path, guard_s);
   *rss_kb = pr.max_rss_kb;
+  *cpu_s = pr.cpu_s;
   const std::string text = fileExists(log_path) ? readFile(log_path) : "";
   BatchLog log = parseBatchLog(text);
   LogOrder order = readLogOrder(text);
@@ -596,7 +602,7 @@ int Runner::runBatchFile(const std::string& path) {
     if (written != p) throw Error("batch file " + path + ": this machine's " + m.at("library").get<std::string>() +
                                   " differs from the planning machine's (" + written + " for " + p + ")");
   }
-  BatchJob job{b.at("label"), b.at("deck"), {}, {}};
+  BatchJob job{b.at("label"), "", b.at("deck"), {}, {}};
   for (auto& p : b.at("points")) {
     PointSpec ps;
     ps.id = p.at("id");
@@ -609,7 +615,8 @@ int Runner::runBatchFile(const std::string& path) {
   std::string stem = std::filesystem::path(path).stem().string();
   int not_cached = 0;
   long rss = 0;
-  auto res = runJob(job, fmt::format("{}_{}", stem, ::getpid()), &not_cached, &rss, nullptr);
+  double cpu = 0;
+  auto res = runJob(job, fmt::format("{}_{}", stem, ::getpid()), &not_cached, &rss, &cpu, nullptr);
   stats_.ngspice_runs = 1;
   stats_.points_simulated = static_cast<int>(res.size());
   stats_.peak_worker_rss_kb = rss;

@@ -94,6 +94,7 @@ struct RunnerOptions {
 // One deck of one batch's points, as a worker runs it or as `obtra run-batch` runs it from a job list.
 struct BatchJob {
   std::string label;
+  std::string deck_kind;  // the batch's template name (RunnerStats::by_template)
   std::string deck_text;
   std::vector<PointSpec> points;  // id, measures, rows and t_complete are used; the text is in the deck
   std::vector<std::string> keys;  // each point's cache key
@@ -106,7 +107,14 @@ struct JobListWritten : Error {
   JobListWritten(const std::string& file, int b, int p);
 };
 
+// CPU of the ngspice processes of one deck kind (its template), for `obtra check`'s table and bench/.
+struct DeckKindStats {
+  int runs = 0, points = 0;
+  double cpu_s = 0;  // user + system CPU of those processes
+};
+
 struct RunnerStats {
+  std::map<std::string, DeckKindStats> by_template;  // deck template name -> its runs
   int ngspice_runs = 0;
   int points_simulated = 0;
   int cache_hits = 0;
@@ -140,7 +148,7 @@ class Runner {
   // Runs one deck and judges its log; failures that are not the deck's own (crash, hang) are counted
   // in not_cached and kept out of the cache. Points the log shows finished before a crash or the
   // hang guard are judged as in any other run.
-  std::vector<PointResult> runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb,
+  std::vector<PointResult> runJob(const BatchJob& job, const std::string& tag, int* not_cached, long* rss_kb, double* cpu_s,
                                   const std::function<void(const std::string&, int)>& on_start);
   RunnerOptions opt_;
   std::unique_ptr<Cache> cache_;
