@@ -54,15 +54,35 @@ obtra="$(cd "$(dirname "$obtra")" && pwd)/$(basename "$obtra")"
 fault="$(cd "$(dirname "$fault")" && pwd)/$(basename "$fault")"
 judge="$(cd "$(dirname "$judge")" && pwd)/$(basename "$judge")"
 
-# The patched copy: one source folder and one build folder for every patch, so that ccache and make
-# rebuild only the unit a patch changes (and the unit the previous patch changed, restored).
+# The patched copy: one source folder and one build folder for every patch, so that make rebuilds
+# only the unit a patch changes (and the unit the previous patch changed, restored), and ccache
+# serves every other unit from the main build's compiles. CMakeLists.txt runs ccache with base_dir
+# at the source tree, so a unit's cache key holds its paths relative to its build folder; the copy's
+# build folder therefore lies where the main build's does in its tree (build/ -> <tree>/src/build).
+# The main build is the folder of --obtra when it holds a CMakeCache.txt and lies inside the tree;
+# otherwise the copy builds in <tree>/build and ccache serves it nothing the main build compiled.
+# Measured with ccache 4.11.2, cmake 3.31.6, an emptied private CCACHE_DIR, 4 cores (-j 4): after a
+# clean `cmake --build build -j 4`, build_patched() for lut_current_x1000.patch, then for
+# celsius_for_kelvin.patch, on a fresh <tree>. Before: 11 compiles, 0 hits (78 s), then 2 compiles,
+# 0 hits (39 s). Now: 2 compiles, 9 hits (24 s), then 1 compile, 1 hit (38 s). Compiled: the unity
+# unit holding src/dev/lut.cc and src/util/source_dir.cc (OBTRA_SOURCE_DIR is the copy's own path),
+# then the unit holding src/fit/tsense.cc. With base_dir but the copy built in <tree>/build (other
+# relative paths): 11 compiles, 0 hits, as before.
 [ -n "$tree" ] || tree="$work/tree"
-copy_src="$tree/src" copy_build="$tree/build"
+copy_src="$tree/src" copy_build="$tree/build" main_rel=""
+main_build="$(cd "$(dirname "$obtra")" && pwd -P)" src_real="$(cd "$src" && pwd -P)"
+if [ -f "$main_build/CMakeCache.txt" ]; then
+  case "$main_build" in "$src_real"/?*) main_rel="${main_build#"$src_real"/}" copy_build="$copy_src/$main_rel" ;; esac
+fi
+# A build of the copy in the former place (<tree>/build) is of no further use.
+[ "$copy_build" = "$tree/build" ] || [ ! -f "$tree/build/CMakeCache.txt" ] || rm -rf "$tree/build"
 build_patched() {  # $1 patch file; prints the log's tail on failure
   mkdir -p "$copy_src" "$copy_build"
   # Content compared, times not kept: a file restored from the previous patch gets a new time, so
   # make rebuilds its unit (from ccache).
-  rsync -r -l --checksum --delete --exclude '/build*' --exclude '/out' --exclude '/.git' "$src/" "$copy_src/" || return 1
+  # The main build folder is left out of the copy, and the copy's own build folder is kept.
+  rsync -r -l --checksum --delete --exclude '/build*' --exclude '/out' --exclude '/.git' \
+    ${main_rel:+--exclude "/$main_rel/"} "$src/" "$copy_src/" || return 1
   head -1 "$1" | grep -q '^DELIBERATE TEST BUG' || { echo "$1 does not open with 'DELIBERATE TEST BUG'"; return 1; }
   (cd "$copy_src" && patch -p1 --batch --forward --quiet < "$1") > "$tree/patch.log" 2>&1 ||
     { cat "$tree/patch.log"; return 1; }
