@@ -42,7 +42,7 @@ constexpr double kLeakShare = 0.25;
 // 0.47 % and 0.39 %, of the input charge 0.27 % and 0.15 %.
 constexpr double kStepsPerRamp = 5;
 constexpr double kStepsPerLeakWindow = 10;
-constexpr double kTranReltol = 3e-5, kTranChgtol = 1e-18, kTranTrtol = 1;
+constexpr double kTranReltol = 3e-5, kTranChgtol = 1e-18, kTranTrtol = 0.5;
 // The leakage operating points converge far below the default abstol (templates/dc_leak.sp), at
 // reltol 1e-5, whose tenth (the step study's run) converges too: at 1e-7 (a tenth of the 1e-6 used
 // before) ngspice's gmin and source stepping failed on hd nand2_1 at tt 25 C 1.8 V and the next
