@@ -29,7 +29,8 @@
 #                              reads tests/, templates/ and tcl/ of the source it was built from:
 #                              OBTRA_SOURCE_DIR), empty caches, before then after; wall, CPU-s, exit
 #                              status, and both "| part of the check |" tables. 20-90 minutes each.
-#   bench/steps.sh --ci2       `.ci/run` of both worktrees at the same time on 2 cores each (before on
+#   bench/steps.sh --ci2       `.ci/run` of both worktrees at once on 2 cores each, after first and before
+#                              CI_STAGGER seconds later (default 600, apart at the Slurm test; before on
 #                              `taskset -c 0,1`, after on `taskset -c 2,3`; CI_CPUS_BEFORE and
 #                              CI_CPUS_AFTER change them), each with HOME=$(mktemp -d) and without
 #                              CCACHE_DIR and XDG_CACHE_HOME (so ccache and ~/.cache start empty, as on
@@ -398,7 +399,11 @@ fi
 if [ $do_ci2 = 1 ]; then
   declare -A cpus=([before]=${CI_CPUS_BEFORE:-0,1} [after]=${CI_CPUS_AFTER:-2,3})
   declare -A pid_of
-  for side in before after; do
+  # The after run starts first and the before run CI_STAGGER seconds later (default 600): both
+  # ctests hold the Slurm job-list test, which refuses to start while another Slurm runs, and
+  # started together the two reach it at about the same time.
+  for side in after before; do
+    [ "$side" = after ] || sleep "${CI_STAGGER:-600}"
     home=$(mktemp -d "$work/home_$side.XXXXXX")
     say "ci2: $side: .ci/run on taskset -c ${cpus[$side]}"
     # setsid: each run in a process group of its own, which the exit trap can stop as a whole.

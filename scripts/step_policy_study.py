@@ -3,6 +3,7 @@
 
   obtra --keep-decks liberty --lib hd --cells o21ai_4 --grid shipped   (decks in out/decks)
   scripts/step_policy_study.py [-j N] --work DIR out/decks/*.sp
+  (the runs' results are kept in DIR/results.json; a second call with the same DIR compares again)
 
 Each deck is run by ngspice (-b -n) once per policy, with its points' `tran` lines and its
 `.option reltol=... chgtol=... trtol=...` line rewritten:
@@ -20,6 +21,7 @@ the gated study of the product's own settings.
 """
 import argparse
 import concurrent.futures as cf
+import json
 import os
 import re
 import statistics
@@ -138,10 +140,17 @@ def main():
     decks = [d for d in a.decks if open(d).readline().startswith("* Obtra NLDM deck")]
     jobs = [(d, p, a.work) for d in decks for p in POLICIES]
     res, cpu = {}, {p: 0.0 for p in POLICIES}
-    with cf.ThreadPoolExecutor(a.j) as ex:
-        for deck, policy, r, c in ex.map(run, jobs):
-            res[(deck, policy)] = r
-            cpu[policy] += c
+    saved = os.path.join(a.work, "results.json")
+    if os.path.exists(saved):  # a run of the same decks in this work folder: compare again
+        blob = json.load(open(saved))
+        res = {tuple(k.split("\t")): v for k, v in blob["res"].items()}
+        cpu = blob["cpu"]
+    else:
+        with cf.ThreadPoolExecutor(a.j) as ex:
+            for deck, policy, r, c in ex.map(run, jobs):
+                res[(deck, policy)] = r
+                cpu[policy] += c
+        json.dump({"res": {"\t".join(k): v for k, v in res.items()}, "cpu": cpu}, open(saved, "w"))
     n = sum(len(res[(d, "reference")]) for d in decks)
     print(f"{len(decks)} decks, {n} points")
     for p in POLICIES:
@@ -158,7 +167,8 @@ def main():
                         by.setdefault("missing", []).append((1.0, f"{os.path.basename(d)} {pid} {k}"))
                         continue
                     floor = 5e-12 if kind != "input charge" else 0.0
-                    by.setdefault(kind, []).append(((pv[k] - rv[k]) / max(abs(rv[k]), floor),
+                    den = max(abs(rv[k]), floor)
+                    by.setdefault(kind, []).append(((pv[k] - rv[k]) / den if den else float("inf"),
                                                     f"{os.path.basename(d)[:8]} {pid} {k}"))
                 try:
                     er, ep = cycle_energy(rv, fa[pid]), cycle_energy(pv, fa[pid])

@@ -9,7 +9,8 @@
 * with the default chgtol successive periods took two values 14 % apart and f was 15 % high, and
 * chgtol 1e-18 agrees with reltol 1e-6 to 0.01 % at a quarter of its time; gmin 1e-15 moved f by
 * 1 %. abstol/chgtol far below the branch currents of the Standard ring (mA) kept its edges from
-* converging, so it runs at {abstol} / {chgtol}. chgtol is set per run (templates/nleak_point.sp).
+* converging, so it runs at {abstol} / {chgtol}. chgtol and reltol are set per run
+* (templates/nleak_point.sp); the reltol here is that of the operating point.
 .option gmin={gmin} abstol={abstol} reltol=1e-4 method=gear
 
 .subckt obtra_leak_stage in y vpwr vgnd

@@ -1,6 +1,8 @@
 #include "charz/leak_ring.hh"
 
 #include <fmt/format.h>
+
+#include <set>
 #include <nlohmann/json.hpp>
 
 #include <cmath>
@@ -59,22 +61,55 @@ Batch leakRingBatch(const Pdk& pdk, const LeakRingSpec& r, const std::vector<std
            {"stage_lines", lines}},
           {}};
   Deck point = Deck::fromTemplate("nleak_point.sp");
-  const int cycles = 8;
+  // Where the CPU of a point goes, and the windows (counted in periods). Measured on the decks of
+  // `obtra --keep-decks tsense --corners tt --vdds 1.8` (0..110 C) and the same points at 1.2 and
+  // 1.95 V (10, 55, 100 C), N_leak, one point per ngspice process:
+  // - the measured run (chgtol 1e-18: truncation error sees the nodes' charge) is bounded by that
+  //   error, not by its maximum step: at 25 C about 1170 accepted steps per period, 690 of them
+  //   shorter than 1 us (the fast edges, 0.1 % of the period) and 120 at the maximum step; half
+  //   the maximum step moved f by 0.016 % and cost 3 % more, period/100 saved nothing. Looser
+  //   tolerances move f too far: reltol 3e-4 by +4.4 %, reltol 1e-3 by +14 % (period not steady),
+  //   trtol 20 by +1.05 %. So its settings stay.
+  // - the coarse run only sizes the measured one and took 45 % of the Newton iterations (25
+  //   guessed periods at reltol 1e-4, 7.6 iterations per step tried).
+  // Now the coarse run measures rises 2 and 3 (were 3 and 4) within 12 guessed periods (were 25)
+  // at reltol 1e-3, and the measured run averages the 8 cycles from rise 2 (was 3), its window
+  // ending 11 coarse periods after the coarse run's rise 2 (was 3). Rise 3 came 2.2-2.4 real
+  // periods into the coarse run; the real period was 0.75-1.18x the guess at tt, and the coarse
+  // one up to 2.19x at ss (10 C, 1.2 V) and 2.34x at fs (100 C, 1.2 V): 12 guessed periods cover a
+  // ring some 4.6x slower than the guess. The coarse period was 0.83-0.92x the measured one (was
+  // 0.84-1.01x), and the window ended 0.93-2.0 periods after t_b (was 0.97-3.1).
+  // Over the 14 points: 115515 -> 75956 transient Newton iterations per point (1.52x), 10.70 ->
+  // 7.18 CPU-s (1.49x; 1.52x without the model load, 0.39 CPU-s per process); f moved by at most
+  // 0.006 % and i_osc by 0.018 % (the tsense estimate over 10..100 C at 1.8 V by at most 0.0014 C,
+  // where 1 % of f is 0.13-0.23 C). With these settings half the maximum step moves f by 0.015 %
+  // and i_osc by 0.045 %, a tenth of reltol f by 0.037 % and i_osc by 0.041 %. The Standard ring
+  // (25 C, 1.2..1.95 V): 7.5-11.3 -> 2.7-3.5 CPU-s per point, f within 0.05 %, i_osc 0.17 %.
+  const int cycles = 8, coarse_periods = 12;
+  std::set<std::string> ids;
   for (size_t k = 0; k < temp_vdd.size(); ++k) {
     auto [t, v] = temp_vdd[k];
     double p = periodGuess(r, t, v);
-    std::string id = fmt::format("p{}", k);
+    // A point is named by its temperature and supply, not by its place in the batch: the name is in
+    // its cache key, so the same ring point asked by two commands is one cache entry (tsense's 1.8 V
+    // sweep, which the fixed fault list runs in ctest, is the check's: 19 points, 0 shared when
+    // named p<k>, since 10 C was p2 for one and p0 for the other).
+    std::string id = fmt::format("t{}_v{}", spiceNum(t), spiceNum(v));
+    if (!ids.insert(id).second) id += fmt::format("_{}", k);
     b.points.push_back({id,
                         point.expand({{"point_id", id},
                                       {"temp_c", spiceNum(t)},
                                       {"vdd", spiceNum(v)},
-                                      {"t_coarse", spiceNum(25 * p)},
+                                      {"t_coarse", spiceNum(coarse_periods * p)},
+                                      {"coarse_periods", std::to_string(coarse_periods)},
                                       {"t_max_coarse", spiceNum(p / 60)},
+                                      {"coarse_reltol", "1e-3"},
+                                      {"reltol", "1e-4"},
                                       {"steps_per_period", std::to_string(r.steps_per_period)},
                                       {"chgtol", nl ? "1e-18" : "1e-14"},
                                       {"cycles", std::to_string(cycles)},
-                                      {"rise_mid", std::to_string(3 + cycles / 2)},
-                                      {"rise_last", std::to_string(3 + cycles)},
+                                      {"rise_mid", std::to_string(2 + cycles / 2)},
+                                      {"rise_last", std::to_string(2 + cycles)},
                                       {"v_mid", spiceNum(v / 2)}}),
                         {"i_leak", "c_a", "c_b", "t_a", "t_m", "t_b", "v_hi", "v_lo", "i_osc"}});
   }

@@ -302,8 +302,30 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
   // A stage-delay guess sizes only the coarse run of each point, which measures the period that
   // sizes the run that counts. Measured on the development run (seed 1027, 34 points over the
   // plane): the real delay is 0.4-1.3x this guess for inv_1, inv_8, nand2_1, mux2i_1 and xor2_1,
-  // 1.0-2.7x for a21oi_2 and 1.4-4.3x for nor3_2 before the factors below. The coarse run measures
-  // rises 2 and 3 within 20 guessed periods. Every measure that fails is an error, never a number.
+  // 1.0-2.7x for a21oi_2 and 1.4-4.3x for nor3_2 before the factors below. Every measure that
+  // fails is an error, never a number.
+  // Window lengths, counted in periods (both runs are bounded by their maximum step, so their cost
+  // follows their length). Measured on the decks of `obtra --keep-decks rings --kind cells --libs
+  // hd --cells inv_1,nor3_2 --netlist lod` (tt, 26 points per ring), rerun one point per ngspice
+  // process, and on nor3_2 and a21oi_2 at ss (-40 C 1.2 V, -39.8 C 1.251 V, -30 C 1.25 V, 125 C 1.2 V):
+  // - coarse: rise 3 of the probe came 2.8-3.3 real periods after the start, and the real period
+  //   was 0.40-1.43x the guessed one at tt and up to 2.59x (nor3_2) and 2.48x (a21oi_2) at ss
+  //   -40 C 1.2 V, so rise 3 came by 7.3 guessed periods. 10 guessed periods (were 20) cover a
+  //   ring 3.4x slower than the guess.
+  // - measured: rise 6 (t_b) came 5.77-5.88 real periods after the start and the coarse period
+  //   was 0.998-1.145x the measured one, so 7 coarse periods (were 9) end at least 6.99 real
+  //   periods in. Its maximum step, reltol and rises are unchanged.
+  // Together with `noopiter` (ring.sp), over the 52 points: 23629 -> 13794 Newton iterations per
+  // point (1.71x), 10.21 -> 6.86 CPU-s (1.49x; 1.58x without the model load of 0.43 CPU-s per
+  // process for inv_1 and 1.66 for nor3_2); f moved by at most 0.036 % and i_osc by 0.033 %. At the
+  // check's 8 points per ring, half the maximum step moves f by up to 0.34 % (nor3_2) and a tenth of
+  // reltol by 0.08 %; against a run at a quarter of the step and reltol 1e-4, f is within 0.38 %.
+  // Stepping by truncation error instead (chgtol 1e-18, so that it sees the nodes' charge) did not
+  // pay here: a ring always has an edge in flight, and at reltol 3e-5 trtol 1 the measured run took
+  // 12-23x the points of the d/8 bound (f within 0.014 % of that reference); at reltol 1e-3 with a
+  // maximum step of d/4 or d/2 it took 13-15 % more Newton iterations than d/8 (inv_1, 8 points)
+  // and f was no closer to the reference (-0.34 % and -0.38 % against -0.14 %).
+  const int coarse_periods = 10, measured_periods = 7;
   double cell_factor = r.cell == "xor2_1" || r.cell == "mux2i_1" ? 2 : r.cell == "nor3_2" ? 2.5 : r.cell == "a21oi_2" ? 1.6 : 1;
   for (size_t k = 0; k < temp_vdd.size(); ++k) {
     auto [t, v] = temp_vdd[k];
@@ -315,7 +337,9 @@ Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<d
                                       {"temp_c", spiceNum(t)},
                                       {"vdd", spiceNum(v)},
                                       {"c_step", spiceNum(d_est / 2)},
-                                      {"c_stop", spiceNum(20 * period)},
+                                      {"c_stop", spiceNum(coarse_periods * period)},
+                                      {"c_periods", std::to_string(coarse_periods)},
+                                      {"m_periods", std::to_string(measured_periods)},
                                       {"loop_stages", std::to_string(r.loopStages())},
                                       {"steps_per_delay", spiceNum(r.steps_per_delay)},
                                       {"probe", fmt::format("n{}", r.stages / 2)},

@@ -42,7 +42,7 @@ struct RingPoint {
 
 // The ring's deck and points, and their results (so many rings can share one worker pool). Each
 // point runs a coarse transient that measures the period and then the measured one, sized by it
-// (maximum step = stage delay / steps_per_delay, 9 periods).
+// (maximum step = stage delay / steps_per_delay, 7 periods; see ringBatch for the window lengths).
 Batch ringBatch(const Pdk& pdk, const RingSpec& r, const std::vector<std::pair<double, double>>& temp_vdd);
 std::vector<RingPoint> ringResults(const Batch& b, const std::vector<PointResult>& res,
                                    const std::vector<std::pair<double, double>>& temp_vdd);

@@ -171,8 +171,8 @@ LeakRingRun runLeakRings(Runner& runner, const Pdk& pdk, const std::string& corn
       "(Vgs = 0); \"Standard\": the same gate on the stage input (a stacked inverter). The nfet is 12x the pfet "
       "width, not the paper's 3x: at 3x the pull-up's own Vgs = 0 current (GIDL, junction) held yb at 0.53 V at "
       "1.95 V and f fell 23 % from 1.2 to 1.95 V (measured).\n\n"
-      "Transient: Gear, chgtol and abstol 1e-18, gmin 1e-18, maximum step period/200 (period found by a coarse first run), 8 "
-      "cycles after 2; every point must swing full rail on the buffer and keep its period (first vs second half "
+      "Transient: Gear, chgtol and abstol 1e-18, gmin 1e-18, maximum step period/200 (period found by a coarse first "
+      "run of 12 guessed periods at reltol 1e-3), reltol 1e-4, 8 cycles after the first; every point must swing full rail on the buffer and keep its period (first vs second half "
       "within 0.5 %).\n\n"
       "Numerical check at the calibration points: half the step moves f by {:+.3f} % (20 C) and {:+.3f} % (80 C); "
       "gmin 1e-20 moves it by {:+.3f} % and {:+.3f} %.\n\n",

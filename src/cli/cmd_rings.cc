@@ -126,7 +126,7 @@ void setupRings(CLI::App& app, GlobalOptions& g) {
         "0.75 V, |Vds| V; tabulated every 5 C and 25 mV, ln I bilinear between. Kn and Kp from two ring runs at the grid "
         "points (10 C and 50 mV inside the plane, off the held-out set) whose ln(In_eff / Ip_eff) differ most, chosen from "
         "the DC currents alone. Every ring run: a coarse transient sizes the measured one (maximum step 1/{} of the stage "
-        "delay, 9 periods); the probe must swing below 10 % and above 90 % of the supply and the period over cycles 2..4 "
+        "delay, 7 periods; the coarse run 10 guessed periods); the probe must swing below 10 % and above 90 % of the supply and the period over cycles 2..4 "
         "must match that over cycles 4..6 within 0.5 %.\n\n"
         "Held-out: the four corners of 1.2..1.95 V x -40..125 C and {} points drawn with seed {} ({} per ring), none used in "
         "calibration. Sensitivity: the largest change of f over the four corners at half the time step and at a tenth of "
