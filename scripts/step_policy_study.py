@@ -3,7 +3,8 @@
 
   obtra --keep-decks liberty --lib hd --cells o21ai_4 --grid shipped   (decks in out/decks)
   scripts/step_policy_study.py [-j N] --work DIR out/decks/*.sp
-  (the runs' results are kept in DIR/results.json; a second call with the same DIR compares again)
+  (the runs' results are kept in DIR/results.json; a second call with the same DIR runs only the policies
+  missing there and compares again)
 
 Each deck is run by ngspice (-b -n) once per policy, with its points' `tran` lines and its
 `.option reltol=... chgtol=... trtol=...` line rewritten:
@@ -12,7 +13,8 @@ Each deck is run by ngspice (-b -n) once per policy, with its points' `tran` lin
               before the step study: the truncation-error control off)
   half        the deck's max step / 2
   tenth       the deck's reltol / 10
-  reference   the deck's max step / 4, reltol 1e-6
+  reference   the deck's max step / 4 and its reltol / 10 (at reltol 1e-6, a quarter of the step
+              aborted 378 of 850 o21ai_4 measures with "Timestep too small")
 and every policy is compared with the reference: delays and transitions relative to the larger of
 the value and 5 ps, input charges relative, the energy per output cycle (supply less load, over
 both windows) relative. Prints CPU per policy and worst and median per kind, with where.
@@ -44,7 +46,7 @@ def rewrite(text, policy):
             if policy == "tenth":
                 line = f".option reltol={reltol / 10:g} chgtol={m.group(2)} trtol={m.group(3)}"
             if policy == "reference":
-                line = f".option reltol=1e-6 chgtol={m.group(2)} trtol={m.group(3)}"
+                line = f".option reltol={reltol / 10:g} chgtol={m.group(2)} trtol={m.group(3)}"
         m = PWL.match(line)
         if m:
             v = [float(x) for x in m.group(1).split()]
@@ -141,16 +143,16 @@ def main():
     jobs = [(d, p, a.work) for d in decks for p in POLICIES]
     res, cpu = {}, {p: 0.0 for p in POLICIES}
     saved = os.path.join(a.work, "results.json")
-    if os.path.exists(saved):  # a run of the same decks in this work folder: compare again
+    if os.path.exists(saved):  # runs of the same decks in this work folder: only the policies they lack
         blob = json.load(open(saved))
         res = {tuple(k.split("\t")): v for k, v in blob["res"].items()}
-        cpu = blob["cpu"]
-    else:
-        with cf.ThreadPoolExecutor(a.j) as ex:
-            for deck, policy, r, c in ex.map(run, jobs):
-                res[(deck, policy)] = r
-                cpu[policy] += c
-        json.dump({"res": {"\t".join(k): v for k, v in res.items()}, "cpu": cpu}, open(saved, "w"))
+        cpu.update(blob["cpu"])
+        jobs = [j for j in jobs if (j[0], j[1]) not in res]
+    with cf.ThreadPoolExecutor(a.j) as ex:
+        for deck, policy, r, c in ex.map(run, jobs):
+            res[(deck, policy)] = r
+            cpu[policy] += c
+    json.dump({"res": {"\t".join(k): v for k, v in res.items()}, "cpu": cpu}, open(saved, "w"))
     n = sum(len(res[(d, "reference")]) for d in decks)
     print(f"{len(decks)} decks, {n} points")
     for p in POLICIES:

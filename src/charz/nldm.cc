@@ -34,12 +34,15 @@ constexpr double kLeakShare = 0.25;
 // maximum step bounds only what that control cannot see: the input ramp, a straight line, gets
 // kStepsPerRamp steps (the shorter of the two ramps), and the last kLeakShare of each settling
 // window, whose average current is measured, gets kStepsPerLeakWindow (with fewer, ngspice's `avg`
-// found no points in the window on o21ai_4 at 1.5 ns, 3.8 fF). Measured with
-// scripts/step_policy_study.py on the 425 points of `obtra --keep-decks liberty --lib hd --cells
-// o21ai_4 --grid shipped` (5 arc/side states), against a reference run at a quarter of the old
-// step and reltol 1e-4: CPU 261 s with min(ramp/20, 2 ps) and 68.6 s so; worst change of an
-// output transition 1.65 % before and 0.48 % so, of an edge energy (share of the energy per cycle)
-// 0.47 % and 0.39 %, of the input charge 0.27 % and 0.15 %.
+// found no points in the window on o21ai_4 at 1.5 ns, 3.8 fF). trtol 0.5, not 1: at 1 the delay of
+// hd inv_8 at 1.5 ns and 14 fF (about 0 ps) moved by 0.07 ps at half the step, past the step
+// study's 1 % of 5 ps. Measured with scripts/step_policy_study.py -j 2 on the 425 points of
+// `obtra --keep-decks liberty --lib hd --cells o21ai_4 --grid shipped` at d11e28e, against a
+// reference at a quarter of the step and a tenth of reltol: CPU 0.649 s per point with the old
+// min(ramp/20, 2 ps) and default tolerances, 0.228 s so; worst change of an output transition
+// 1.68 % before and 0.14 % so, of a delay (against 5 ps at least) 0.26 % and 0.37 %, of the
+// energy per output cycle 0.49 % and 0.04 % (where the reference has values: it lacks 133 of its
+// 1700 delays and transitions, its tighter settings having aborted points of one deck).
 constexpr double kStepsPerRamp = 5;
 constexpr double kStepsPerLeakWindow = 10;
 constexpr double kTranReltol = 3e-5, kTranChgtol = 1e-18, kTranTrtol = 0.5;
