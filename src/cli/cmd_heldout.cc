@@ -17,8 +17,7 @@ namespace obtra::cli {
 namespace {
 
 struct HeldOutArgs {
-  std::string lib = "hd", cells = "twins", netlist = "lod", corner = "tt", flavour = "shipped", grid = "fine";
-  double temp = 25, vdd = 1.8;
+  LibraryArgs lib;
   int points = 8;
   unsigned seed = 7;
 };
@@ -29,27 +28,13 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
   auto a = std::make_shared<HeldOutArgs>();
   auto* cmd = app.add_subcommand("heldout", "our Liberty at one (corner, T, V): bilinear lookup at off-grid "
                                             "(slew, load) points against direct ngspice runs, every arc");
-  cmd->add_option("--lib", a->lib, "hd or hdll")->capture_default_str();
-  cmd->add_option("--cells", a->cells, "short names, or 'twins'")->capture_default_str();
-  cmd->add_option("--netlist", a->netlist, "plain, lod, junction or extracted")->capture_default_str();
-  cmd->add_option("--flavour", a->flavour, "shipped, svt or lvt")->capture_default_str();
-  cmd->add_option("--corner", a->corner)->capture_default_str();
-  cmd->add_option("--temp", a->temp, "C")->capture_default_str();
-  cmd->add_option("--vdd", a->vdd, "V")->capture_default_str();
-  cmd->add_option("--grid", a->grid, "shipped (the kit's indices) or fine (shipped + a geometric midpoint "
-                                     "in each interval)")->capture_default_str();
+  a->lib.addTo(cmd);
   cmd->add_option("--points", a->points, "held-out points per arc")->capture_default_str();
   cmd->add_option("--seed", a->seed, "random seed of the points")->capture_default_str();
   cmd->callback([a, &g]() {
     Pdk pdk = Pdk::fromEnv();
     Runner runner(runnerOptions(g));
-    LibraryRequest req;
-    req.lib = parseCellLib(a->lib);
-    req.variant = parseVariant(a->netlist);
-    req.flavour = parseFlavour(a->flavour);
-    req.cond = Condition{a->corner, a->temp, a->vdd};
-    req.cells = cellList(a->cells);
-    req.grid = parseGrid(a->grid);
+    const LibraryRequest req = a->lib.request();
     LibraryResult lib = buildLibrary(runner, pdk, req);
 
     std::map<std::string, std::vector<ErrorSample>> by_kind;
@@ -57,14 +42,11 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
     // Gated per cell and table kind, as `obtra check` gates its fine-grid tables:
     // direct_worst/<lib>/<netlist>/<condition>/<grid>/<cell>/<kind>.
     std::vector<GateResult> gated;
-    const std::string netlist_tag =
-        variantName(req.variant) + (req.flavour == Flavour::shipped ? "" : "_" + flavourName(req.flavour));
     for (auto& hc : heldOutErrors(runner, pdk, req, lib, a->points, a->seed)) {
       std::vector<std::string> kinds;
       for (auto& [kind, es] : hc.by_kind) kinds.push_back(kind);
       auto rs = evaluatePerKind(gate("direct_worst"),
-                                fmt::format("{}/{}/{}/{}/{}", shortName(req.lib), netlist_tag,
-                                            cornerName(a->corner, a->temp, a->vdd), gridName(req.grid), hc.liberty_name.substr(hc.liberty_name.find("__") + 2)),
+                                a->lib.instancePrefix() + "/" + hc.liberty_name.substr(hc.liberty_name.find("__") + 2),
                                 fmt::format("{} {{kind}} table vs direct runs, {} off-grid points per arc", hc.liberty_name,
                                             a->points),
                                 relativeByKind(hc.by_kind), kinds);
@@ -97,7 +79,7 @@ void setupHeldOut(CLI::App& app, GlobalOptions& g) {
         "(their sum), since each crosses zero.\n\n"
         "| table | points | median | largest abs error | worst | worst at |\n|---|---|---|---|---|---|\n{}\n"
         "| cell | table | points | median | worst | worst at |\n|---|---|---|---|---|---|\n{}",
-        lib.library_name, a->corner, a->temp, a->vdd, a->netlist, a->grid, a->points, a->seed, summary, rows);
+        lib.library_name, a->lib.corner, a->lib.temp, a->lib.vdd, a->lib.netlist, a->lib.grid, a->points, a->seed, summary, rows);
     std::string out = fmt::format("out/reports/heldout_{}.md", lib.library_name);
     writeFileAtomic(out, md);
     printRunnerStats(runner);

@@ -80,3 +80,37 @@ double childCpuSeconds() {
 }
 
 }  // namespace obtra::cli
+
+namespace obtra::cli {
+
+void LibraryArgs::addTo(CLI::App* cmd) {
+  cmd->add_option("--lib", lib, "hd or hdll")->capture_default_str();
+  cmd->add_option("--cells", cells, "short names, or 'twins'")->capture_default_str();
+  cmd->add_option("--netlist", netlist, "plain, lod, junction or extracted")->capture_default_str();
+  cmd->add_option("--flavour", flavour, "shipped, svt or lvt")->capture_default_str();
+  cmd->add_option("--corner", corner)->capture_default_str();
+  cmd->add_option("--temp", temp, "C")->capture_default_str();
+  cmd->add_option("--vdd", vdd, "V")->capture_default_str();
+  cmd->add_option("--grid", grid, "fine (the default of liberty: shipped + a geometric midpoint in each interval, "
+                                  "refined) or shipped (the kit's indices)")->capture_default_str();
+}
+
+LibraryRequest LibraryArgs::request() const {
+  LibraryRequest req;
+  req.lib = parseCellLib(lib);
+  req.variant = parseVariant(netlist);
+  req.flavour = parseFlavour(flavour);
+  req.cond = Condition{corner, temp, vdd};
+  req.cells = cellList(cells);
+  req.grid = parseGrid(grid);
+  return req;
+}
+
+std::string LibraryArgs::instancePrefix() const {
+  LibraryRequest req = request();
+  return fmt::format("{}/{}{}/{}/{}", shortName(req.lib), variantName(req.variant),
+                     req.flavour == Flavour::shipped ? "" : "_" + flavourName(req.flavour), cornerName(corner, temp, vdd),
+                     gridName(req.grid));
+}
+
+}  // namespace obtra::cli

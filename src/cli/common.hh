@@ -3,6 +3,7 @@
 
 #include <string>
 
+#include "charz/library.hh"
 #include "charz/nldm.hh"
 #include "charz/leak_ring.hh"
 #include "charz/ring.hh"
@@ -27,6 +28,16 @@ struct GlobalOptions {
 };
 
 void addGlobalOptions(CLI::App& app, GlobalOptions& g);
+
+// The library a table-checking subcommand characterises (heldout, steps): its options and request.
+struct LibraryArgs {
+  std::string lib = "hd", cells = "twins", netlist = "lod", corner = "tt", flavour = "shipped", grid = "fine";
+  double temp = 25, vdd = 1.8;
+  void addTo(CLI::App* cmd);
+  LibraryRequest request() const;  // Error on an unknown library, netlist, flavour or grid
+  // <lib>/<netlist>[_<flavour>]/<corner_T_V>/<grid>: the start of gate instance ids.
+  std::string instancePrefix() const;
+};
 std::vector<std::string> splitList(const std::string& comma_separated);  // empty items dropped
 // Short cell names from a comma list, "twins" standing for the seven twin cells.
 std::vector<std::string> cellList(const std::string& comma_separated);
