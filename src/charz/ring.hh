@@ -25,8 +25,9 @@ struct RingSpec {
   // (`obtra rings` runs the plane's corners again at half the step and a tenth of reltol).
   // Maximum step of the measured run = stage delay / steps_per_delay. Measured on hd inv_8 at 25 C
   // 1.8 V (stage delay 32 ps) against a run at 2.5 ps and reltol 1e-4: +0.14 % at a 5 ps step
-  // (1/6.4 of the delay), +0.66 % at 10 ps, +2.9 % at 20 ps.
-  double steps_per_delay = 8;
+  // (1/6.4 of the delay), +0.66 % at 10 ps, +2.9 % at 20 ps. 6 (8 before this step study,
+  // which took 6 for the 2-core CI's time; `obtra rings` at the plane's corners: see README).
+  double steps_per_delay = 6;
   double reltol = 1e-3;         // ngspice's default
   int loopStages() const { return stages + 1; }  // N in f = 1/(2 N d)
 };
