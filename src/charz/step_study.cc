@@ -1,6 +1,7 @@
 #include "charz/step_study.hh"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
 #include <cmath>
@@ -58,10 +59,23 @@ void addArcPointChanges(const ArcPoint& c, const ArcPoint& o, const std::string&
   by_kind["pin charge"].push_back({(o.cap_fall - c.cap_fall) / c.cap_fall, where + ": input charge, falling input"});
 }
 
-StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req) {
+namespace {
+bool stepRuns(const std::vector<std::string>& runs, const std::string& id) {
+  return runs.empty() || std::find(runs.begin(), runs.end(), id) != runs.end();
+}
+}  // namespace
+
+StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req, const std::vector<std::string>& runs) {
+  std::vector<StepVariant> variants;
+  for (auto& v : stepVariants())
+    if (stepRuns(runs, v.id)) variants.push_back(v);
+  if (variants.size() != (runs.empty() ? stepVariants().size() : runs.size()))
+    throw Error(fmt::format("steps: unknown run in '{}' (step_half, reltol_tenth)", fmt::join(runs, ",")));
   LibraryResult lib = buildLibrary(runner, pdk, req);
   StepStudy st;
   st.library_name = lib.library_name;
+  for (auto& v : variants) st.runs.push_back(v.id);
+  const bool leak_tenth = stepRuns(runs, "reltol_tenth");
 
   // Batches: per cell, arc and side state, the chosen settings and each variant; per cell the
   // leakage at the chosen reltol and a tenth of it.
@@ -90,7 +104,7 @@ StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req
         j.arc.other_sides.clear();
         for (auto [x, y] : stepGridPoints(at.cell_rise)) j.pts.push_back({x, y, req.cond.temp_c, req.cond.vdd});
         j.batches.push_back(arcBatch(chosen, j.arc, j.pts));
-        for (auto& v : stepVariants()) {
+        for (auto& v : variants) {
           CellSetup s = chosen;
           s.numerics = v.numerics;
           j.batches.push_back(arcBatch(s, j.arc, j.pts));
@@ -99,6 +113,7 @@ StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req
         arc_jobs.push_back(std::move(j));
       }
     }
+    if (!leak_tenth) continue;
     LeakJob lj{req.cells[c], {}, {}};
     lj.batches.push_back(leakageBatch(chosen, &lj.whens));
     CellSetup tight = chosen;
@@ -119,12 +134,12 @@ StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req
   for (auto& j : arc_jobs) {
     std::vector<std::vector<ArcPoint>> meas;
     for (auto& b : j.batches) meas.push_back(arcResults(j.setup, j.arc, b, res.at(r++), j.pts));
-    for (size_t v = 0; v < stepVariants().size(); ++v)
+    for (size_t v = 0; v < variants.size(); ++v)
       for (size_t k = 0; k < j.pts.size(); ++k)
         addArcPointChanges(meas[0][k], meas[v + 1][k],
                            fmt::format("{}, slew {:.1f} ps, load {:.2f} fF", j.where, j.pts[k].slew / kStepPs,
                                        j.pts[k].load / kStepFf),
-                           st.changes[stepVariants()[v].id]);
+                           st.changes[variants[v].id]);
     st.arc_points += static_cast<int>(j.pts.size());
   }
   for (auto& j : leak_jobs) {
@@ -144,6 +159,7 @@ StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req
 std::vector<GateResult> stepGates(const StepStudy& st, const std::string& prefix, const std::string& what) {
   std::vector<GateResult> out;
   for (auto& v : stepVariants()) {
+    if (!stepRuns(st.runs, v.id)) continue;
     std::vector<std::string> kinds;
     for (auto& k : stepKinds())
       if (k != "leakage" || v.id == "reltol_tenth") kinds.push_back(k);  // leakage is DC: no time step
@@ -159,12 +175,13 @@ std::vector<GateResult> stepGates(const StepStudy& st, const std::string& prefix
 
 std::string stepStudyMarkdown(const StepStudy& st, const std::vector<GateResult>& gates) {
   std::string md = fmt::format(
-      "`{}`: {} arc points and {} leakage states, each run with the chosen settings and again at half "
-      "the maximum step and at a tenth of reltol. Change (other - chosen): delay and transition relative to the "
+      "`{}`: {} arc points and {} leakage states, each run with the chosen settings and again ({}). Change (other - chosen): delay and transition relative to the "
       "larger of the time and {:g} ps; each edge's internal energy as a share of the energy per output cycle; "
       "input charge and leakage relative. Gate `step_converged` (worst within {:g} %).\n\n"
       "| instance | n | median | worst | worst at | result |\n|---|---|---|---|---|---|\n",
-      st.library_name, st.arc_points, st.leakage_points, kStepTimeFloor_s / kStepPs,
+      st.library_name, st.arc_points, st.leakage_points,
+      st.runs.empty() ? std::string("step_half, reltol_tenth") : fmt::format("{}", fmt::join(st.runs, ", ")),
+      kStepTimeFloor_s / kStepPs,
       gate("step_converged").bound * 100);
   for (auto& g : gates)
     md += fmt::format("| {} | {} | {:.3f} % | {:+.3f} % | {} | {} |\n", g.instance, g.n, g.median_abs * 100,

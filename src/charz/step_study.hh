@@ -37,14 +37,17 @@ void addArcPointChanges(const ArcPoint& chosen, const ArcPoint& other, const std
 struct StepStudy {
   std::string library_name;
   int arc_points = 0, leakage_points = 0;  // measured values compared per variant
+  std::vector<std::string> runs;           // the variant ids run (empty: every one)
   // variant id -> kind -> changes
   std::map<std::string, std::map<std::string, std::vector<GateValue>>> changes;
 };
 
-// Characterises req (cache hits where it ran before) and runs the study on its final grids.
-StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req);
+// Characterises req (cache hits where it ran before) and runs the study on its final grids; runs:
+// the variant ids to run (empty: every one; an unknown id is an Error).
+StepStudy runStepStudy(Runner& runner, const Pdk& pdk, const LibraryRequest& req,
+                       const std::vector<std::string>& runs = {});
 
-// Gate step_converged on each variant and kind:
+// Gate step_converged on each variant the study ran (st.runs; every one when empty) and kind:
 // step_converged/<prefix>/<variant>/<kind>.
 std::vector<GateResult> stepGates(const StepStudy& st, const std::string& prefix, const std::string& what);
 

@@ -162,3 +162,13 @@ TEST(StepStudy, AnEmptyOrGarbledSampleNeverPasses) {
   for (auto& r : stepGates(z, "t", "t")) failed += !r.pass;
   EXPECT_EQ(failed, 1);
 }
+
+TEST(StepStudy, ARunNotMadeIsNotGated) {
+  StepStudy st = planted("", "", -1, 0);
+  st.runs = {"step_half"};
+  auto rs = stepGates(st, "t", "t");
+  EXPECT_EQ(rs.size(), 4u);  // delay, transition, internal energy, pin charge: no leakage, no reltol_tenth
+  for (auto& r : rs) EXPECT_EQ(r.instance.find("reltol_tenth"), std::string::npos) << r.instance;
+  st.runs = {"reltol_tenth"};
+  EXPECT_EQ(stepGates(st, "t", "t").size(), 5u);
+}

@@ -38,6 +38,8 @@ obtra [-j N] [--no-cache] [--cache-dir D] [-q] [--keep-decks] [--whole-models] [
                   against the kit's: per cell/arc type/library medians and worsts, errors.csv, histograms
   scaling         delay of every arc against supply (1.2..1.95 V) and temperature (-55..150 C, outside
                   -40..125 flagged); temperature-inversion supply per arc
+  steps           the step study: every point of a characterisation's final grids again at half its
+                  maximum step and at a tenth of reltol (--runs), the change per kind (step_converged)
   heldout         our Liberty at one (corner, T, V), every arc, looked up at off-grid (slew, load)
                   points against direct ngspice runs (worst and median per cell and table)
   tvcheck         held-out (slew, load, T, V): libraries on a 4x4 T x V grid interpolated, vs ngspice
@@ -140,7 +142,8 @@ run's values beside the recorded ones. **No release while the list holds a row**
 --version` says "development: N rows not yet met", and `scripts/release.sh` (which tags
 `v<version>`) refuses; `--dry-run` says which.
 
-Today the list holds 134 rows: two planted faults that survive (the doubled nfet length of hd and
+Today the list holds 135 rows: the step study of hd a31oi_4 at a tenth of reltol (no value: the run
+stops at "Timestep too small"; measured by `obtra steps`; issue 42), two planted faults that survive (the doubled nfet length of hd and
 of hdll inv_1 moves the cell_fall median against the kit's tables only to 22.9 / 22.5 %, inside the
 25 % of `shipped_median`; the read-back catches it; measured by `tests/faults/run_fixed.sh`,
 `docs/faults_report.md`), 7 of the 28 cell-ring models (lod and plain netlists) on the rings
@@ -165,14 +168,15 @@ inv_1 and inv_8 per table kind (≤ 10 %; the extracted libraries it writes hold
 (uniform draws and draws in the laws' domains, every axis's first and last interval included) and
 both refined laws of the nine FETs at held-out biases, as `obtra devices` runs them (≤ 5 %); a
 hd and hdll inv_1 Liberty read back by `obtra verify`'s code against direct runs, every entry type
-(≤ 5 %; the arcs and states, 0 mismatches); the N_leak
+(≤ 5 %; the arcs and states, 0 mismatches); the step study on hd and hdll inv_1 and nand2_1 (shipped
+grid): every point again at half its maximum step and at a tenth of reltol, per kind (≤ 1 %); the N_leak
 model at held-out temperatures, over the report's 20 held-out supplies (listed) and as served, at
 four fresh points inside its served box (≤ 5 %), and the temperature estimate (≤ 1 C); the 14 lod enable-NAND rings at the plane's four corners and two drawn points of the rings report's held-out set (≤ 5 %); Yosys and OpenSTA exit codes and
 warnings (0), the 8-cell path's delay and energy (≤ 10 %), and Yosys mapping
 `tests/cases/mux_xor.v` with exactly the file `obtra liberty --lib hd --cells twins` writes (at
 47 C 1.71 V). Rows without a bound are information and say why there is none. `tests/unit/test_gates.cc` feeds
 every declared gate a case just past its bound on each side it bounds, for each kind of value,
-and one just inside (14 gates, 27 sides, 36 kinds, 140 cases), plus NaN, infinity and empty
+and one just inside (14 gates, 26 sides, 39 kinds, 150 cases, as `Gates.JustPastEveryBoundFailsAndJustInsidePasses` prints them), plus NaN, infinity and empty
 samples; changing `<=` to a 3 % wider bound, or a median to a maximum, makes it fail.
 
 ## Planted faults and the fault draw
@@ -264,10 +268,39 @@ entry x1.25 caught at +25.45 % (`docs/fault_draw_seed26.md`); survivors would be
   `slew_derate_from_library`), and the input charge of each edge (pin capacitance = Q/VDD).
 - **Input ramp**: linear, 0-100 % over `index × derate / (upper − lower threshold)`: the index is
   the 20-80 % time scaled by the library's derate (hd 1.0 → slew/0.6; hdll 0.75 → slew·1.25).
-- **Time step**: bounded by min(ramp/20, 2 ps). A bound of ramp/20 alone was measured to move the
-  median fall_transition error of hd inv_1 from 4.3 % to 2.4 %: a slow input ramp let the step grow
-  past the fast output edge at small loads. With the 2 ps cap the tables agree with a ramp/200 run
-  to the printed digits.
+- **Time step**: each point's steps follow its own edges. ngspice's truncation-error control puts
+  them on the output edges, wherever they fall; Obtra's maximum step bounds only what that control
+  cannot see. Up to a93ca64 every point ran at a maximum step of min(ramp/20, 2 ps) with ngspice's
+  default tolerances, under which the control never acted: its charge tolerance `chgtol` (1e-14 C)
+  lies above the charge of every node of a cell (1 fF at 1.8 V holds 1.8e-15 C), so the fixed bound
+  set every step (11,000 steps over a 22 ns window, most on a settled output). The NLDM decks now set
+  `chgtol=1e-18 trtol=0.5 reltol=3e-5` (templates/tran_arc.sp), and each point's maximum step is
+  the smaller of its shorter input ramp / 5 (a straight line, which the control cannot see) and the
+  last quarter of its settling window / 10 (whose mean supply current is measured; with fewer steps
+  ngspice's `avg` found no point in it). Where the output rises, the edge's energy takes the cell's
+  own current (supply less load, through a zero-volt source in series with the load) and the load's
+  charge as C × the output's swing over the window: integrated with the rest, the load's charge
+  moved by 5e-4 of itself with the step on hd inv_1 at 181 fF, 7 % of the internal energy per cycle
+  there. The leakage operating points run at reltol 1e-5 (1e-6 before): at 1e-7 ngspice's gmin and
+  source stepping failed on hd nand2_1 and the next state's operating point came out 10^6 times too
+  large with no message, so the study's tenth of reltol could not run at 1e-6.
+  How the settings were chosen: `scripts/step_policy_study.py` on kept decks (hd o21ai_4, inv_1,
+  nand2_1, inv_8), each policy against a reference run at a quarter of the step and reltol 1e-6.
+  **The step study** (`obtra steps`, gate `step_converged`, bound 1 %) runs every point of a
+  characterisation's final grids (index points and cell centres, every side state) again at half its
+  maximum step and at a tenth of reltol, and each leakage state at a tenth of reltol, and judges the
+  change per kind: delay and transition relative to the larger of the time and 5 ps (1 % or 0.05 ps,
+  the adaptive grid's absolute floor), each edge's internal energy as a share of the energy per output
+  cycle, input charge and leakage relative. The check runs it on hd and hdll inv_1 and nand2_1 (shipped
+  grid, tt 25 C 1.8 V). Measured (`docs/steps_report.md`, `obtra steps` at d11e28e): over the hd twins (17,038 arc points per run) and
+  the hdll twins (15,988), the worst change at half the step or a tenth of reltol was 0.91 % for a delay
+  (hd inv_8 at 1.43 ns and 13 fF, a delay of about 0 ps: 0.05 ps), 0.18 % for a transition, 0.10 % for
+  an edge's internal energy, 0.13 % for an input charge and 0.03 % for a leakage state; every median
+  0.03 % or less. On hd o21ai_4, a31oi_4, nand3b_4 and xnor3_4 (shipped
+  grid, 5,100 arc points a run) half the step moved no value by more than 0.52 %, and a tenth of reltol
+  none of o21ai_4, nand3b_4 and xnor3_4 by more than 0.34 %; a31oi_4 at a tenth of reltol (3e-6) does
+  not run: ngspice ends a point with "Timestep too small" at the input ramp's corner, its finer-step
+  attempt too, so that figure is listed (no value). `--runs step_half|reltol_tenth` runs one of the two.
 - **Table grid** (`--grid`): `fine`, the default of `liberty`, `heldout` and `tvcheck`, starts
   from each cell's shipped index grid with the geometric midpoint of every interval added (13x13
   for 7x7); every shipped index stays a node, so comparisons with the kit's tables read our values
@@ -505,6 +538,33 @@ in every deck. Speed and CI time: see "Speed" below.
   (rise_power + fall_power) has medians of 26-29 % for plain and lod, which carry no junction
   areas (signed -21 to -25 %), 11.0 % (hd) and 15.0 % (hdll) for `junction`, 11.0 / 18.3 % for
   extracted (signed +10 / +18 %).
+
+## CPU per simulated point, before and after the step study (`bench/steps.sh`)
+
+`bench/steps.sh --points -j 4` (run under `taskset -c 4-7` on this machine, 2026-12-18) builds
+a93ca64 (before) and 01e27b3 (after: the NLDM and leakage-ring settings of this README; the cell
+rings' maximum step went from an eighth to a sixth of the stage delay after it) and runs each command
+on both binaries on empty caches through job lists, every ngspice batch timed on its own (user +
+system CPU of `obtra run-batch`):
+
+| deck kind | points | CPU-s per point before | after | after / before |
+|---|---|---|---|---|
+| NLDM (`liberty --lib hd --cells twins`) | 9346 / 9456 | 0.2574 | 0.1053 | 0.409 |
+| NLDM (`liberty --lib hdll --cells twins`) | 8760 / 8762 | 0.3040 | 0.1050 | 0.345 |
+| N_leak ring (`tsense --corners tt --vdds 1.8`) | 23 | 10.44 | 7.32 | 0.701 |
+| enable-NAND ring (`rings ... --cells inv_1`, 26 ring runs) | 26 | 2.84 | 2.35 | 0.827 |
+| leakage operating points (the two libraries) | 76 | 0.063 | 0.075 | 1.195 |
+| device sweeps and held-out points (`devices --devices nfet_01v8`, unchanged decks) | 224, 1920 | 0.066, 0.0041 | 0.049, 0.0036 | 0.750, 0.880 |
+
+The device decks did not change: their ratios (and the leakage decks', whose CPU is mostly the
+model load) show what the machine's varying load does to a kind of few or short runs. The hd twin
+library took 668 s wall before and 293 s after on the 4 workers, the hdll one 802 s and 349 s.
+The tables of the two runs (`bench/lib_diff.py`, every entry where both files have the index
+point): medians 0.01 % (delay), 0.03 % (transition), 0.02 % (internal energy as a share of the
+cycle's), 0.00-0.01 % (leakage, pin capacitance); the worst, hd inv_8 fall_transition at 23 ps and
+0.5 fF, -5.0 % (the fastest output edge, which the fixed 2 ps step resolved worst; the step study
+moves the new value by at most 0.18 %), a delay near 0 ps by 3.5 % of 5 ps, and hd inv_1 rise_power
+at 181 fF by 2.1 % of the cycle's energy (the load's charge, integrated before).
 
 ## Speed (`bench/speed.sh --check`, this machine, 8 cores, ngspice-45, at a248901)
 

@@ -23,4 +23,20 @@ Runs: `obtra -j 5 --gate-results <set>.tsv steps --lib hd --cells twins` and `..
 | hdll twins | reltol / 10 | pin charge | 15988 | 0.000 % | +0.104 % | nand2_1 A->Y when (B) (B=1), slew 988.0 ps, load 114.68 fF: input charge, rising input |
 | hdll twins | reltol / 10 | leakage | 36 | 0.000 % | +0.020 % | a21oi_2 when !A1&!A2&!B1 |
 
-hd twins: 29755 points simulated in 1410 s wall on 5 workers, 2 of them on the finer-step second attempt after a timestep abort; hdll twins: 27175 points in 1500 s, 2 likewise (0.112 and 0.123 CPU-s per NLDM point, on a machine loaded by other runs). The four multi-finger cells: see below.
+hd twins: 29755 points simulated in 1410 s wall on 5 workers, 2 of them on the finer-step second attempt after a timestep abort; hdll twins: 27175 points in 1500 s, 2 likewise (0.112 and 0.123 CPU-s per NLDM point, on a machine loaded by other runs).
+
+## The four multi-finger cells (hd, shipped grid)
+
+Runs (binary of 228d7dd plus `--runs`, -j 4): `obtra steps --lib hd --cells o21ai_4,a31oi_4,nand3b_4,xnor3_4 --grid shipped` stopped in its tenth-of-reltol run: hd a31oi_4 A2->Y point p5 ended with 'Timestep too small' at 4.717 ns on vin#branch (a 4e-24 s step at the input ramp's corner), its finer-step attempt too (3 A2->Y and 2 B1->Y points of a31oi_4 took that attempt). From the same cache: `--runs step_half` on the four cells, and `--runs reltol_tenth` on o21ai_4, nand3b_4 and xnor3_4. a31oi_4 at a tenth of reltol is listed in tests/not_yet_met.tsv (no value).
+
+| cells | run | kind | n | median | worst | worst at |
+|---|---|---|---|---|---|---|
+| hd o21ai_4, a31oi_4, nand3b_4, xnor3_4 | half step | delay | 5100 | 0.001 % | -0.518 % | o21ai_4 B1->Y (-) (A1=0 A2=1), slew 1500.0 ps, load 3.83 fF: cell_fall |
+| hd o21ai_4, a31oi_4, nand3b_4, xnor3_4 | half step | transition | 5100 | 0.006 % | +0.106 % | nand3b_4 C->Y (-) (A_N=0 B=1), slew 650.7 ps, load 4.93 fF: rise_transition |
+| hd o21ai_4, a31oi_4, nand3b_4, xnor3_4 | half step | internal energy | 5100 | 0.001 % | +0.096 % | xnor3_4 A->X (-) (B=1 C=1), slew 87.8 ps, load 1.05 fF: fall_power |
+| hd o21ai_4, a31oi_4, nand3b_4, xnor3_4 | half step | pin charge | 5100 | 0.000 % | +0.017 % | xnor3_4 A->X (+) (B=1 C=0), slew 1500.0 ps, load 554.82 fF: input charge, rising input |
+| hd o21ai_4, nand3b_4, xnor3_4 | reltol / 10 | delay | 3400 | 0.002 % | +0.334 % | o21ai_4 B1->Y (-) (A1=1 A2=1), slew 1500.0 ps, load 3.83 fF: cell_fall |
+| hd o21ai_4, nand3b_4, xnor3_4 | reltol / 10 | transition | 3400 | 0.028 % | -0.139 % | o21ai_4 B1->Y (-) (A1=0 A2=1), slew 53.1 ps, load 0.50 fF: fall_transition |
+| hd o21ai_4, nand3b_4, xnor3_4 | reltol / 10 | internal energy | 3400 | 0.001 % | -0.080 % | xnor3_4 A->X (-) (B=0 C=0), slew 53.1 ps, load 0.50 fF: fall_power |
+| hd o21ai_4, nand3b_4, xnor3_4 | reltol / 10 | pin charge | 3400 | 0.000 % | -0.014 % | xnor3_4 C->X (+) (A=1 B=0), slew 282.3 ps, load 554.82 fF: input charge, rising input |
+| hd o21ai_4, nand3b_4, xnor3_4 | reltol / 10 | leakage | 24 | 0.000 % | +0.007 % | nand3b_4 when A_N&!B&!C |
