@@ -161,7 +161,7 @@ at ss and at ff (54 rows), the 14 cell rings and the N_leak ring at ss and at ff
 P_leak ring and its model, and body-bias fits, rings and Liberty. The three device-LUT rows (worst
 -5.7 to -7.5 % near the current floor) left the list with the LUT fix below.
 
-What `obtra check` gates (CI set; 126 gates pass, 7 listed, at f5d3034): shipped-table medians
+What `obtra check` gates (CI set; 144 gates pass, 7 listed, at 228d7dd): shipped-table medians
 per table kind (hd and hdll inv_1, ≤ 25 %); the default fine grid against direct runs at off-grid
 points, per kind including rise_power, fall_power and energy per cycle (≤ 5 %); Magic-extracted
 inv_1 and inv_8 per table kind (≤ 10 %; the extracted libraries it writes hold inv_8 only); the LUT
@@ -608,7 +608,16 @@ Liberty bytes, as the cache and the results are per point).
 Before the model sections (4e28857) the full check took 720 s on a quiet 8-core machine and 1206 s on a busy one, 228
 ngspice processes that spent about 23 CPU-minutes parsing models.
 
-**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), at f5d3034 (the
+**CI time.** `.ci/run` on a clean clone with an empty HOME (`HOME=$(mktemp -d)`), on 2 cores
+(`taskset -c 0,1`): at b480f2a, with nothing else running, green in 1675 s (27.9 min; ctest
+497 s, of which the fixed fault list 286 s; the check: the hd path 379 s, the 14 rings 400 s, N_leak
+and tsense 117 s, devices 41 s, the step study 32 s, extracted inverters 19 s, inv_1 tables 11 s;
+144 gates passed, 7 listed). At 228d7dd (the same code but `obtra steps --runs`), 1847 s on cores
+2,3 while other runs held the rest of the machine (ctest 620 s, of which the fixed fault list 370 s;
+the check: the hd path 372 s, the 14 rings 384 s, N_leak and tsense 117 s, devices 52 s, the step
+study 32 s, extracted inverters 32 s). `bench/steps.sh --ci2` ran a93ca64 and 35cc4f6 at once on 2
+cores each (after on 2,3, before on 0,1 600 s later, cores 4-7 busy with other runs): 3695 s before,
+2051 s after (0.555); the issue measured a93ca64 at 2664 s on a quieter machine. Earlier, at f5d3034 (the
 cell rings' new model: drive currents at DC, every ring point a coarse and a measured transient, the
 14 lod rings at six held-out points each): 3117 s (52.0 min) on 2 cores (`taskset -c 0,1`, while a
 second clean-clone run held cores 2-7 for its first 1467 s; ctest -j 2 960 s of which the fixed
