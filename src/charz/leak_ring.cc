@@ -92,8 +92,8 @@ Batch leakRingBatch(const Pdk& pdk, const LeakRingSpec& r, const std::vector<std
     double p = periodGuess(r, t, v);
     // A point is named by its temperature and supply, not by its place in the batch: the name is in
     // its cache key, so the same ring point asked by two commands is one cache entry (tsense's 1.8 V
-    // sweep, which the fixed fault list runs in ctest, is the check's: 19 points, 0 shared when
-    // named p<k>, since 10 C was p2 for one and p0 for the other).
+    // sweep, which ctest also runs, is the check's: 19 points, 0 shared when named p<k>, since 10 C
+    // was p2 for one and p0 for the other).
     std::string id = fmt::format("t{}_v{}", spiceNum(t), spiceNum(v));
     if (!ids.insert(id).second) id += fmt::format("_{}", k);
     b.points.push_back({id,
